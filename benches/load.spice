@@ -20,3 +20,10 @@ Rmid_leak ref_mid vss 1e9
 XMout_cascode vout ref_top out_mid vss sky130_fd_pr__nfet_g5v0d10v5 W=1000 L=0.5 nf=10 as=290 ad=290 ps=2058 pd=2058
 XMout_mirror out_mid ref_mid vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1000 L=0.5 nf=10 as=290 ad=290 ps=2058 pd=2058
 .ends wakrel_bench_load
+
+* Stabilizer probe: one unit sink on nbias/ncas into a fixed 1.5 V, read as i(v.xprobe.vprobe)
+.subckt wakrel_bench_unit_probe nbias ncas vss
+Vprobe probe_drain vss 1.5
+XMcascode probe_drain ncas probe_mid vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=1 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMsink probe_mid nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=4 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+.ends wakrel_bench_unit_probe

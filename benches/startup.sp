@@ -1,0 +1,48 @@
+Wakrel start-up from an input ramp
+.param iload=0.005 tramp=1e-5
+.csparam tramp={tramp}
+.include blocks/wakrel_ldo.spice
+.include benches/load.spice
+
+* input through the source impedance
+Vsource source 0 PWL(0 0 {tramp} {vdd})
+Rsource source source_l 1
+Lsource source_l vin 1n
+
+Xldo vin vout 0 wakrel_ldo
+Xload vout 0 wakrel_bench_load iload={iload}
+Xprobe xldo.nbias xldo.ncas 0 wakrel_bench_unit_probe
+
+.control
+let ramp_end = tramp
+let stop = ramp_end + 70e-6
+tran 20n $&stop 0 50n
+
+* working state at the end of the run
+let last = length(time) - 1
+let vout_final = v(vout)[last]
+let unit_ua = -1e6 * i(v.xprobe.vprobe)[last]
+
+if unit_ua < 0.5
+  echo "dead: stabilizer unit current $&unit_ua uA"
+else
+  if vout_final < 1.71 or vout_final > 1.89
+    echo "dead: vout $&vout_final V outside 1.71 to 1.89 V"
+  else
+    * vectors rather than meas, since meas prints its result even in a dead state
+    let vout_peak_v = vecmax(v(vout))
+    let vout_ramp_min_v = vecmin(v(vout) + 10 * (time gt ramp_end))
+    let last_out = vecmax(time * (abs(v(vout) - vout_final) gt 0.01 * vout_final))
+    let settle_us = 1e6 * (last_out - ramp_end)
+    if settle_us < 0
+      let settle_us = 0
+    end
+    echo "vout_v = $&vout_final"
+    echo "settle_us = $&settle_us"
+    echo "vout_peak_v = $&vout_peak_v"
+    echo "vout_ramp_min_v = $&vout_ramp_min_v"
+    echo "unit_ua = $&unit_ua"
+  end
+end
+.endc
+.end
