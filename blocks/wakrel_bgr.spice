@@ -1,0 +1,172 @@
+* Wakrel bandgap core
+.subckt wakrel_bgr vin vss nbias ncas vref ota shunt
+
+* PMOS bias line
+* one unit sink into a diode at gm/ID 9, VSG 1.22 V tt
+XMB1C pbias ncas b1 vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=1 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMB1 b1 nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=4 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMPD pbias pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=10 L=4 nf=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XCPB pbias vin sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+
+* top node source
+* 8 uA in four units, 3.8 uA for the branches and the rest for the shunt
+XMT1 vref pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=10 L=4 nf=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMT2 vref pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=10 L=4 nf=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMT3 vref pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=10 L=4 nf=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMT4 vref pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=10 L=4 nf=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+
+* branch resistors in unit strips of 7.1 kOhm
+* Ra is 39 units in each branch and Rb 4 units. The ratio of 9.75 is near the least box drift
+* from -40 to 105 C at tt.
+XRA1_1 vref ra1_1 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA1_2 ra1_1 ra1_2 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA1_3 ra1_2 ra1_3 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA1_4 ra1_3 ra1_4 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA1_5 ra1_4 ra1_5 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA1_6 ra1_5 ra1_6 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA1_7 ra1_6 ra1_7 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA1_8 ra1_7 ra1_8 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA1_9 ra1_8 ra1_9 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA1_10 ra1_9 ra1_10 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA1_11 ra1_10 ra1_11 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA1_12 ra1_11 ra1_12 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA1_13 ra1_12 ra1_13 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA1_14 ra1_13 ra1_14 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA1_15 ra1_14 ra1_15 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA1_16 ra1_15 ra1_16 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA1_17 ra1_16 ra1_17 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA1_18 ra1_17 ra1_18 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA1_19 ra1_18 ra1_19 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA1_20 ra1_19 ra1_20 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA1_21 ra1_20 ra1_21 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA1_22 ra1_21 ra1_22 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA1_23 ra1_22 ra1_23 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA1_24 ra1_23 ra1_24 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA1_25 ra1_24 ra1_25 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA1_26 ra1_25 ra1_26 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA1_27 ra1_26 ra1_27 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA1_28 ra1_27 ra1_28 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA1_29 ra1_28 ra1_29 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA1_30 ra1_29 ra1_30 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA1_31 ra1_30 ra1_31 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA1_32 ra1_31 ra1_32 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA1_33 ra1_32 ra1_33 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA1_34 ra1_33 ra1_34 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA1_35 ra1_34 ra1_35 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA1_36 ra1_35 ra1_36 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA1_37 ra1_36 ra1_37 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA1_38 ra1_37 ra1_38 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA1_39 ra1_38 va vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA2_1 vref ra2_1 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA2_2 ra2_1 ra2_2 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA2_3 ra2_2 ra2_3 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA2_4 ra2_3 ra2_4 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA2_5 ra2_4 ra2_5 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA2_6 ra2_5 ra2_6 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA2_7 ra2_6 ra2_7 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA2_8 ra2_7 ra2_8 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA2_9 ra2_8 ra2_9 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA2_10 ra2_9 ra2_10 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA2_11 ra2_10 ra2_11 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA2_12 ra2_11 ra2_12 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA2_13 ra2_12 ra2_13 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA2_14 ra2_13 ra2_14 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA2_15 ra2_14 ra2_15 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA2_16 ra2_15 ra2_16 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA2_17 ra2_16 ra2_17 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA2_18 ra2_17 ra2_18 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA2_19 ra2_18 ra2_19 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA2_20 ra2_19 ra2_20 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA2_21 ra2_20 ra2_21 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA2_22 ra2_21 ra2_22 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA2_23 ra2_22 ra2_23 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA2_24 ra2_23 ra2_24 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA2_25 ra2_24 ra2_25 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA2_26 ra2_25 ra2_26 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA2_27 ra2_26 ra2_27 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA2_28 ra2_27 ra2_28 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA2_29 ra2_28 ra2_29 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA2_30 ra2_29 ra2_30 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA2_31 ra2_30 ra2_31 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA2_32 ra2_31 ra2_32 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA2_33 ra2_32 ra2_33 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA2_34 ra2_33 ra2_34 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA2_35 ra2_34 ra2_35 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA2_36 ra2_35 ra2_36 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA2_37 ra2_36 ra2_37 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA2_38 ra2_37 ra2_38 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRA2_39 ra2_38 vb vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRB_1 vb rb_1 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRB_2 rb_1 rb_2 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRB_3 rb_2 rb_3 vss sky130_fd_pr__res_high_po W=1 L=20.5
+XRB_4 rb_3 q2e vss sky130_fd_pr__res_high_po W=1 L=20.5
+
+* PNP pair, 1:8
+XQ1 vss vss va sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ21 vss vss q2e sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ22 vss vss q2e sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ23 vss vss q2e sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ24 vss vss q2e sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ25 vss vss q2e sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ26 vss vss q2e sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ27 vss vss q2e sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ28 vss vss q2e sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+* OTA
+* The output rises when vb rises above va, which turns the shunt on.
+* tail: one unit of the bias line
+XMOT tail pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=10 L=4 nf=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+* input pair: 0.5 uA a side at gm/ID 18, two W=80 L=8 devices a side for offset. The bodies sit
+* on the tail because their drain wells on vin coupled 1 MHz ripple straight into ota.
+XMOB1 mirror vb tail tail sky130_fd_pr__pfet_g5v0d10v5 W=80 L=8 nf=1 as=23.2 ad=23.2 ps=160.58 pd=160.58
+XMOB2 mirror vb tail tail sky130_fd_pr__pfet_g5v0d10v5 W=80 L=8 nf=1 as=23.2 ad=23.2 ps=160.58 pd=160.58
+XMOA1 ota va tail tail sky130_fd_pr__pfet_g5v0d10v5 W=80 L=8 nf=1 as=23.2 ad=23.2 ps=160.58 pd=160.58
+XMOA2 ota va tail tail sky130_fd_pr__pfet_g5v0d10v5 W=80 L=8 nf=1 as=23.2 ad=23.2 ps=160.58 pd=160.58
+* load: two L=20 devices in series, since the load set most of the offset at one
+XMOM1 mirror mirror mirror_mid vss sky130_fd_pr__nfet_g5v0d10v5 W=10 L=20 nf=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMOM2 mirror_mid mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 W=10 L=20 nf=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMOO1 ota mirror ota_mid vss sky130_fd_pr__nfet_g5v0d10v5 W=10 L=20 nf=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMOO2 ota_mid mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 W=10 L=20 nf=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+
+* shunt
+* 4.4 uA at gm/ID 7 tt, sized so that its VGS (1.05 V) is near the load diode's (1.09 V)
+XMS vref shunt vss vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=4 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+
+* compensation
+* The 92 kOhm in series with 5.2 pF puts a zero on the pole of vref, which sits near 200 kHz
+* once the next stage's filter capacitor hangs on it.
+XRZ_1 shunt rz_1 vss sky130_fd_pr__res_high_po W=1 L=22
+XRZ_2 rz_1 rz_2 vss sky130_fd_pr__res_high_po W=1 L=22
+XRZ_3 rz_2 rz_3 vss sky130_fd_pr__res_high_po W=1 L=22
+XRZ_4 rz_3 rz_4 vss sky130_fd_pr__res_high_po W=1 L=22
+XRZ_5 rz_4 rz_5 vss sky130_fd_pr__res_high_po W=1 L=22
+XRZ_6 rz_5 rz_6 vss sky130_fd_pr__res_high_po W=1 L=22
+XRZ_7 rz_6 rz_7 vss sky130_fd_pr__res_high_po W=1 L=22
+XRZ_8 rz_7 rz_8 vss sky130_fd_pr__res_high_po W=1 L=22
+XRZ_9 rz_8 rz_9 vss sky130_fd_pr__res_high_po W=1 L=22
+XRZ_10 rz_9 rz_10 vss sky130_fd_pr__res_high_po W=1 L=22
+XRZ_11 rz_10 rz_11 vss sky130_fd_pr__res_high_po W=1 L=22
+XRZ_12 rz_11 zero vss sky130_fd_pr__res_high_po W=1 L=22
+XCC zero vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50
+
+* start-up
+* A comparator of vref against va holds the shunt off until Q1's Ra drops about 50 mV. Its input
+* pair (2:1) and mirror (1:2) are unbalanced by 4:1, so hold is high while both inputs sit together
+* and falls to vss once the core runs. Releasing on VREF alone would let the OTA's offset decide
+* the state at -40 C, where the PNPs barely conduct at half a volt.
+XMCT detect_tail pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=5 L=8 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMCR hold vref detect_tail vin sky130_fd_pr__pfet_g5v0d10v5 W=10 L=2 nf=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMCE detect_mirror va detect_tail vin sky130_fd_pr__pfet_g5v0d10v5 W=5 L=2 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMCM1 detect_mirror detect_mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMCM2 detect_mirror detect_mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMCO hold detect_mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMSP shunt hold vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* estimated wire loads
+Cwire_vref vref vss 20f
+Cwire_va va vss 10f
+Cwire_vb vb vss 10f
+Cwire_ota ota vss 10f
+Cwire_shunt shunt vss 10f
+Cwire_pbias pbias vss 5f
+.ends wakrel_bgr

@@ -1,0 +1,8 @@
+* Wakrel core: ripple stabilizer and bandgap
+.include wakrel_stab.spice
+.include wakrel_bgr.spice
+
+.subckt wakrel_core vin vss vref nbias ncas ota shunt
+Xstab vin vss nbias ncas wakrel_stab
+Xbgr vin vss nbias ncas vref ota shunt wakrel_bgr
+.ends wakrel_core
