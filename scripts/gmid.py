@@ -41,8 +41,9 @@ def load(folder, device, length):
 
 
 def table(folder, device, corner):
-    print(f"\n{device}_g5v0d10v5, {corner}, |VDS| = 1 V, W = {WIDTH_UM:g} um")
-    print("| L (um) | gm/ID (1/V) | ID/W (uA/um) | |VGS| (V) | gm/gds |")
+    print(f"\n## {device}_g5v0d10v5 at {corner}\n")
+    print(f"Magnitudes, with VDS of 1 V and W = {WIDTH_UM:g} um.\n")
+    print("| L (um) | gm/ID (1/V) | ID/W (uA/um) | VGS (V) | gm/gds |")
     print("|---|---|---|---|---|")
     for length in LENGTHS:
         vgs, gm, current, gds = load(folder, device, length)
