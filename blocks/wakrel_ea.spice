@@ -1,0 +1,96 @@
+* Wakrel error amplifier
+.subckt wakrel_ea vin vss nbias ncas vref fb gate comp
+
+* vref low-pass, 440 kOhm and 12 pF, corner 30 kHz
+XRf1 vref rf1 vss sky130_fd_pr__res_high_po W=1 L=450
+XRf2 rf1 rf2 vss sky130_fd_pr__res_high_po W=1 L=450
+XRf3 rf2 vfilt vss sky130_fd_pr__res_high_po W=1 L=450
+XCf vfilt vss sky130_fd_pr__cap_mim_m3_1 W=77.5 L=77.5
+
+* pbias line, 2 uA at gm/ID 9
+XMpb pbias pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=8 L=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMpb_cas pbias ncas pb_mid vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMpb_sink pb_mid nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XCpb pbias vin sky130_fd_pr__cap_mim_m3_1 W=32 L=32
+
+* pcas line: a narrow diode sits well below pbias, so the long mirror devices keep 0.5 V
+XMpc pcas pcas vin vin sky130_fd_pr__pfet_g5v0d10v5 W=1 L=6 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMpc_cas pcas ncas pc_mid vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMpc_sink pc_mid nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XCpc pcas vin sky130_fd_pr__cap_mim_m3_1 W=32 L=32
+
+* tail, 2 uA
+XMtail tail pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=8 L=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
+
+* input pair, 1 uA each at gm/ID 10, L 8 for matching
+XM1 fold_m fb tail tail sky130_fd_pr__pfet_g5v0d10v5 W=12 L=8 as=3.48 ad=3.48 ps=24.58 pd=24.58
+XM2 comp vfilt tail tail sky130_fd_pr__pfet_g5v0d10v5 W=12 L=8 as=3.48 ad=3.48 ps=24.58 pd=24.58
+
+* fold line: a long strong-inversion diode, so the fold sinks match to 0.5%
+XMfl_src nfold pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=8 L=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMfl nfold nfold vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4.5 L=16 as=1.31 ad=1.31 ps=9.58 pd=9.58
+XCfl nfold vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+
+* fold sinks, 2 uA at gm/ID 5; the fold nodes are held by the boost loops, so no cascode
+XMsink_m fold_m nfold vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4.5 L=16 as=1.31 ad=1.31 ps=9.58 pd=9.58
+XMsink_c comp nfold vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4.5 L=16 as=1.31 ad=1.31 ps=9.58 pd=9.58
+
+* regulated NMOS cascodes, 1 to 2 uA
+XMcm drain_m boost_m fold_m vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMcn gate boost_c comp vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* boost amplifiers, 20 uA each at tt: the short load caps their gain near 30, and the
+* current keeps their pole above the buffer crossover, so the regulated cascode does not peak
+XMam boost_m fold_m vss vss sky130_fd_pr__nfet_g5v0d10v5 W=32 L=1 as=9.28 ad=9.28 ps=64.58 pd=64.58
+XMlm boost_m pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMac boost_c comp vss vss sky130_fd_pr__nfet_g5v0d10v5 W=32 L=1 as=9.28 ad=9.28 ps=64.58 pd=64.58
+XMlc boost_c pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* PMOS cascode mirror, 1 uA at gm/ID 7, L 16 for matching
+XMpm src_m drain_m vin vin sky130_fd_pr__pfet_g5v0d10v5 W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58
+XMpm_cas drain_m pcas src_m vin sky130_fd_pr__pfet_g5v0d10v5 W=8 L=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMpo src_o drain_m vin vin sky130_fd_pr__pfet_g5v0d10v5 W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58
+XMpo_cas gate pcas src_o vin sky130_fd_pr__pfet_g5v0d10v5 W=8 L=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+
+* class AB pull-up, same current each way from comp
+XMab_diode comp comp vss vss sky130_fd_pr__nfet_g5v0d10v5 W=8 L=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMab_copy fold_m comp vss vss sky130_fd_pr__nfet_g5v0d10v5 W=8 L=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
+
+* load-release kick: a fast rise of vout pushes more Cc current into comp than the cascode
+* carries, boost_c collapses, and a strong pull-up lifts gate until the cascode conducts
+* again. It draws nothing into gate in regulation, so it adds no offset.
+XMrel_sense release boost_c vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMrel_load release pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMkick_drive kick release vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMkick_load kick pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMkick gate kick vin vin sky130_fd_pr__pfet_g5v0d10v5 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* droop pull-down: a 1:8 pair sees fb fall 60 mV below vref and, past the 0.5 uA sink,
+* sinks 6 uA more from comp, which the cascode takes from gate. It is off in regulation,
+* so it adds no offset, and it acts through comp so that the Cc loop does not fight it.
+XMtail_droop tail_droop pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMdroop_fb droop fb tail_droop tail_droop sky130_fd_pr__pfet_g5v0d10v5 W=2 L=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMdroop_ref vss vfilt tail_droop tail_droop sky130_fd_pr__pfet_g5v0d10v5 W=16 L=8 as=4.64 ad=4.64 ps=32.58 pd=32.58
+XMdroop_sink droop nfold vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1.2 L=16 as=0.35 ad=0.35 ps=2.98 pd=2.98
+XMdroop_pull comp droop vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* start-up hold: gate is held at vin until pbias and the filtered reference are both up,
+* so no sink can pull gate down before the PMOS lines are charged
+XMhold gate hold vin vin sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMrelease hold pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=16 L=4 as=4.64 ad=4.64 ps=32.58 pd=32.58
+XMhold_cas hold ncas hold_mid vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMhold_sink hold_mid nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMref_low hold ref_low vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMref_load ref_low pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=8 L=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMref_sense ref_low vfilt vss vss sky130_fd_pr__nfet_g5v0d10v5 W=8 L=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+
+* estimated wire loads
+Cw_gate gate vss 10f
+Cw_comp comp vss 10f
+Cw_fold fold_m vss 5f
+Cw_boost_m boost_m vss 3f
+Cw_boost_c boost_c vss 3f
+Cw_drain drain_m vss 5f
+Cw_tail tail vss 5f
+Cw_droop droop vss 3f
+.ends wakrel_ea
