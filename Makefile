@@ -14,8 +14,11 @@ test: setup
 # every main bench at the typical corner, then one table of their rows
 table: setup
 	@mkdir -p build
+	@rm -rf $(addprefix build/signoff/wakrel.sim.,$(MAIN_BENCHES))
+	@# signoff sim exits non-zero on a missed row, which the table shows, so only a missing table stops us
 	@for bench in $(MAIN_BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner tt > build/table.$$bench.log 2>&1 || { cat build/table.$$bench.log; exit 1; }; \
+	  signoff sim $(CONFIG) $$bench --corner tt > build/table.$$bench.log 2>&1; \
+	  test -s build/signoff/wakrel.sim.$$bench/spec/table.md || { cat build/table.$$bench.log; exit 1; }; \
 	done
 	@head -n 2 build/signoff/wakrel.sim.startup/spec/table.md
 	@for bench in $(MAIN_BENCHES); do tail -n +3 build/signoff/wakrel.sim.$$bench/spec/table.md; done

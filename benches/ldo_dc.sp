@@ -13,7 +13,8 @@ Xprobe xldo.nbias xldo.ncas 0 wakrel_bench_unit_probe
 
 .control
 * input inner, load outer; a dead state fails the rows by itself
-dc vsource 3.15 3.6 0.05 i.xload.iref 0 5m 0.5m
+* Both ends of each range are on the grid, and the 180 mismatch runs keep it coarse for CI time.
+dc vsource 3.15 3.6 0.15 i.xload.iref 0 5m 1m
 let vout_min_v = vecmin(v(vout))
 let vout_max_v = vecmax(v(vout))
 let unit_ua = -1e6 * vecmax(i(v.xprobe.vprobe))

@@ -16,12 +16,15 @@ Istep xload.ref_supply xload.ref_top PWL(0 0 80u 0 81u 5m 130u 5m 131u 0)
 
 .control
 tran 20n 180u 0 50n
-meas tran vout_before find v(vout) at=79u
-meas tran unit_a find i(v.xprobe.vprobe) at=79u
-meas tran vout_min_v min v(vout) from=80u to=180u
-meas tran vout_max_v max v(vout) from=80u to=180u
+
+* vectors rather than meas, since meas prints its result even in a dead state
+let before = (time ge 75e-6) * (time le 79e-6)
+let vout_before = mean(v(vout) * before) / mean(before)
+let unit_ua = -1e6 * mean(i(v.xprobe.vprobe) * before) / mean(before)
+let steps = time ge 80e-6
+let vout_min_v = vecmin(v(vout) + 10 * (1 - steps))
+let vout_max_v = vecmax(v(vout) * steps)
 let vout_v = v(vout)[length(time) - 1]
-let unit_ua = -1e6 * unit_a
 
 if unit_ua < 0.5
   echo "dead: stabilizer unit current $&unit_ua uA"
