@@ -6,10 +6,10 @@ MAIN_BENCHES := startup ripple line loop ldo_dc iq load_step stab_line stab_star
 .PHONY: setup test table gmid signoff corners clean
 
 setup:
-	$(PYTHON) -m pip install --quiet -r requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 test: setup
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q tests $(PYTEST_ARGS)
 
 # every main bench at the typical corner, then one table of their rows
 table: setup

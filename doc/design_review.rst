@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan of Wakrel was reviewed before design work by reviewers who took no part in it, and a second
-review of the plan followed. Each row below is a failing case that a review showed, with the fix that
-the design carries and the test or run that covers it. A row whose covering run is not built yet says
-so and stands in ``signoff/pending``.
+review of the plan followed. Rows R1 to R12 come from the first review and S1 and S2 from the second.
+Each row below is a failing case that a review showed, with the fix that the design carries and the
+test or run that covers it. A row whose covering run is not built yet says so and stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +27,7 @@ so and stands in ``signoff/pending``.
      - Indirect compensation into a 10 uA cascode leaves the non-dominant pole pair underdamped at
        5 mA (zeta 0.26, about 27 degrees).
      - breaks ``ldo_pm``
-     - A gain-boosted common-gate buffer at ``comp`` with gm_c of at least 1.5 mS, held to
+     - A regulated-cascode current buffer at ``comp`` (gm_c about 1.9 mS at tt), sized by
        zeta = 0.5 sqrt(gm_c Cg C_L / (gm Cc^2)) >= 0.6.
      - ``loop`` at 5 mA, row ``ldo_pm`` at every corner.
    * - R3
@@ -68,8 +69,10 @@ so and stands in ``signoff/pending``.
      - A 5 to 0 mA load release cuts the cascode off, and only the load pulls the gate up, so ``vout``
        climbs to the input within 0.15 us and takes about 40 us to come back.
      - harms 1.8 V loads
-     - Class-AB gate drive.
-     - ``load_step``, the project's own rows ``load_step_low`` and ``load_step_high``.
+     - A class-AB pull-up mirrored from ``comp``, and a kick with no standing current that lifts
+       ``gate`` when the buffer's boost node collapses.
+     - ``load_step``, the project's own rows ``load_step_low`` and ``load_step_high``. The release peak
+       is 1.872 V at tt and 1.892 V at ss_cold, 2 mV over the row, which stands in ``signoff/pending``.
    * - R10
      - A bandgap start-up that releases at VREF = 0.5 V fails cold, where the OTA offset decides the
        sign in about half the samples.
@@ -93,12 +96,14 @@ so and stands in ``signoff/pending``.
      - A 40 to 60 uA common-gate current buffer on a 10 uS input pair turns a 1% branch mismatch into
        60 mV (3.3%) at ``vout``, and the accuracy budget sums to 5.7 to 7.3%.
      - breaks ``vout_low``, ``vout_high``
-     - The buffer carries a few microamperes and gets its gm_c from a gain-boosting amplifier. The
-       amplifier offset is budgeted as branch-current mismatch over gm1.
+     - The buffer is a regulated cascode with 1 to 2 uA of standing current, and its boost amplifier
+       gives gm_c of about 1.9 mS at tt. The fold branches come from a long strong-inversion line,
+       and the amplifier offset is budgeted as branch-current mismatch over gm1.
      - ``ldo_dc`` with 20 mismatch samples, rows ``vout_low`` and ``vout_high``.
    * - S2
      - During start-up the amplifier's NMOS sinks turn on before its PMOS lines, pull ``gate`` down, and
        drive ``vout`` to the input for tens of microseconds while every row still passes.
      - harms 1.8 V loads
-     - ``gate`` is held at ``vin`` until the amplifier's bias is up.
+     - A start-up hold keeps ``gate`` at ``vin`` until the amplifier's PMOS line and the filtered
+       reference are up.
      - ``startup`` prints ``vout_peak_v``, the project's own row ``startup_peak``.

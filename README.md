@@ -78,6 +78,9 @@ What is still open:
 - The corner crossings outside CI (slow and cold, fast and hot at low supply) have not been run yet.
 - The stabilizer's start-up leg is kicked by the input ramp through a MIM. It was run with 10 us and
   1 ms ramps only.
+- In a development run at ss_cold, VREF overshot to about 1.99 V during start-up. The output follows
+  it only through the 30 kHz filter, and `startup_peak` holds at every corner (1.855 V at ss_cold),
+  but the bandgap start-up is not yet tuned against it.
 
 ## How it works
 
@@ -137,7 +140,9 @@ garbled or missing files, which must fail. Its inputs are in `tests/cases/`, wri
 
 `.ci/run` installs what it uses (`make` and `patch` from Debian, the Python packages of
 `requirements.txt` from PyPI), runs `make test`, prints `signoff/pending`, and then runs
-`signoff run` on every configuration in `signoff/`. CI_TIME
+`signoff run` on every configuration in `signoff/`. In a fresh clone with an empty HOME on this
+8-core machine it took 279 s, of which the sign-off took 272 s, and the whole run used about 35 CPU minutes. On a
+2-core machine we expect about 18 minutes, an estimate from that CPU time that was not run.
 
 ## Layout of the repository
 
