@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/wakrel.toml
 MAIN_BENCHES := startup ripple line loop ldo_dc iq load_step stab_line stab_start bgr_tc bgr_start bgr_loop
 
-.PHONY: setup test table gmid signoff corners clean
+.PHONY: setup test table gmid signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt

@@ -127,10 +127,13 @@ def measure(time, vin, vout, expected_amplitude, freq=RIPPLE_HZ):
     if cycles < MIN_CYCLES - CYCLE_SLACK:
         raise MeasureError(f"window holds {cycles:.2f} cycles, need {MIN_CYCLES}")
 
-    # Regulator alive
+    # Regulator alive over the whole window, not only on average
     level = window_mean(time, vout)
     if not VOUT_LOW <= level <= VOUT_HIGH:
         raise MeasureError(f"output mean {level:.3f} V is outside {VOUT_LOW} to {VOUT_HIGH} V")
+    if vout.min() < VOUT_LOW or vout.max() > VOUT_HIGH:
+        raise MeasureError(f"output swings {vout.min():.3f} to {vout.max():.3f} V, "
+                           f"outside {VOUT_LOW} to {VOUT_HIGH} V")
 
     # Input ripple
     ripple_in = fit_sine(time, vin, freq)

@@ -131,6 +131,15 @@ def test_output_stuck_at_input_fails():
         sinefit.measure(times, vin, vin.copy(), 0.1)
 
 
+def test_output_swinging_out_of_window_fails():
+    # mean inside the window, but the output rings 0.15 V either way
+    times = uneven_times()
+    vin = sine(times, 0.1, 0.0, 3.3)
+    vout = sine(times, 0.15, 0.0, 1.8)
+    with pytest.raises(sinefit.MeasureError, match="output swings"):
+        sinefit.measure(times, vin, vout, 0.1)
+
+
 def test_missing_input_ripple_fails():
     times = uneven_times()
     vin = np.full_like(times, 3.3)

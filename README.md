@@ -34,8 +34,8 @@ to the input, so that ripple does not ride in on the bias currents.
 ## Results
 
 The typical column comes from `make table` (each bench through `signoff sim` at tt, 3.3 V, 27 C, on
-the schematic). The worst column comes from `signoff run signoff/wakrel.toml` over tt, ss_cold (ss,
-3.15 V, -40 C) and ff_hot (ff, 3.6 V, 105 C), also on the schematic, with the mismatch samples that
+the schematic). The worst column comes from `signoff run signoff/wakrel.toml` in the last clean-clone CI
+run, over tt, ss_cold (ss, 3.15 V, -40 C) and ff_hot (ff, 3.6 V, 105 C), also on the schematic, with the mismatch samples that
 each row names. No figure comes from an extracted layout yet, because the core is not drawn.
 
 | Row | Bench and figure | Limit | Typical | Worst over corners | Status |
@@ -134,7 +134,7 @@ does. `make gmid` rewrites `doc/gmid_tables.md` from the gm/ID sweeps of the kit
 
 `make test` runs the tests of the project's own measurement code under pytest. The ripple sine fit
 (`scripts/sinefit.py`) is tested on a known sine, a swapped sign, unequal amplitudes in both orders,
-dead-state waveforms (a flat output, an output stuck at the input, a missing ripple) and truncated,
+dead-state waveforms (a flat output, an output stuck at the input, an output swinging out of its window, a missing ripple) and truncated,
 garbled or missing files, which must fail. Its inputs are in `tests/cases/`, written by
 `tests/cases/make_cases.py`.
 
