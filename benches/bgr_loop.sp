@@ -78,23 +78,30 @@ let loop = (tv*ti-1)/(tv+ti+2)
 let loop_db = db(loop)
 let loop_phase = 180/pi*cph(loop)
 
-let crossing = 0
+* a failed meas keeps the old value, so start from one that no crossing can have
+let crossing = -1
 meas ac crossing when loop_db=0 fall=1
 let crossing_phase = 0
-meas ac crossing_phase find loop_phase at=$&crossing
+if crossing > 0
+  meas ac crossing_phase find loop_phase at=$&crossing
+end
 let low_gain = loop_db[0]
 
 setplot op1
 if alive = 1
-  if ac2.low_gain > 0
-    let pm_deg = 180 + ac2.crossing_phase
-    let ugf_hz = ac2.crossing
-    let dc_gain_db = ac2.low_gain
-    echo "pm_deg = $&pm_deg"
-    echo "ugf_hz = $&ugf_hz"
-    echo "dc_gain_db = $&dc_gain_db"
-  else
+  if ac2.low_gain <= 0
     echo "dead: loop gain below 1 at DC"
+  else
+    if ac2.crossing < 0
+      echo "dead: loop gain never falls through 0 dB below 100 MHz"
+    else
+      let pm_deg = 180 + ac2.crossing_phase
+      let ugf_hz = ac2.crossing
+      let dc_gain_db = ac2.low_gain
+      echo "pm_deg = $&pm_deg"
+      echo "ugf_hz = $&ugf_hz"
+      echo "dc_gain_db = $&dc_gain_db"
+    end
   end
 end
 .endc
