@@ -1,10 +1,14 @@
 * Wakrel error amplifier
-.subckt wakrel_ea vin vss nbias ncas vref fb gate comp
+.include wakrel_hold.spice
+.subckt wakrel_ea vin vss nbias ncas vref ready fb gate comp
 
 * vref low-pass, 440 kOhm and 12 pF, corner 30 kHz
+* The switch opens while the amplifier is held, so the filter takes nothing from vref then. It
+* sits at the capacitor end, where the string's own charge is small against the 12 pF.
 XRf1 vref rf1 vss sky130_fd_pr__res_high_po W=1 L=450
 XRf2 rf1 rf2 vss sky130_fd_pr__res_high_po W=1 L=450
-XRf3 rf2 vfilt vss sky130_fd_pr__res_high_po W=1 L=450
+XRf3 rf2 rf3 vss sky130_fd_pr__res_high_po W=1 L=450
+XMsoft_in rf3 enabled vfilt vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XCf vfilt vss sky130_fd_pr__cap_mim_m3_1 W=77.5 L=77.5
 
 * pbias line, 2 uA at gm/ID 9
@@ -74,15 +78,16 @@ XMdroop_ref vss vfilt tail_droop tail_droop sky130_fd_pr__pfet_g5v0d10v5 W=16 L=
 XMdroop_sink droop nfold vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1.2 L=16 as=0.35 ad=0.35 ps=2.98 pd=2.98
 XMdroop_pull comp droop vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* start-up hold: gate is held at vin until pbias and the filtered reference are both up,
-* so no sink can pull gate down before the PMOS lines are charged
-XMhold gate hold vin vin sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMrelease hold pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=16 L=4 as=4.64 ad=4.64 ps=32.58 pd=32.58
-XMhold_cas hold ncas hold_mid vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
-XMhold_sink hold_mid nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
-XMref_low hold ref_low vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMref_load ref_low pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=8 L=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XMref_sense ref_low vfilt vss vss sky130_fd_pr__nfet_g5v0d10v5 W=8 L=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+* start-up hold
+* gate stays at vin until the amplifier has headroom and the reference is in control
+Xhold vin vss nbias ncas pbias vref ready enabled held wakrel_hold
+XMhold gate enabled vin vin sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+
+* soft start
+* vfilt follows fb while held, so on release the amplifier starts balanced at the present output
+* and its reference climbs to vref through the filter, from 0 V at power-up or from a partly
+* discharged output after a brown-out.
+XMsoft_track vfilt held fb vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * estimated wire loads
 Cw_gate gate vss 10f

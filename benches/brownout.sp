@@ -1,0 +1,50 @@
+Wakrel brown-out: the input dips after power-up and returns
+.param iload=0.005 vdip=1.0 edge=1e-6
+.csparam edge={edge}
+.include blocks/wakrel_ldo.spice
+.include benches/load.spice
+
+* power-up by a 10 us ramp, settle, then a 20 us dip with edges of {edge}
+.param dip_start=80e-6
+.csparam dip_start={dip_start}
+Vsource source 0 PWL(0 0 10u {vdd} {dip_start} {vdd} {dip_start + edge} {vdip}
++ {dip_start + edge + 20u} {vdip} {dip_start + 2 * edge + 20u} {vdd})
+Rsource source source_l 1
+Lsource source_l vin 1n
+
+Xldo vin vout 0 wakrel_ldo
+Xload vout 0 wakrel_bench_load iload={iload}
+Xprobe xldo.nbias xldo.ncas 0 wakrel_bench_unit_probe
+
+.control
+save v(vout) i(v.xprobe.vprobe)
+let back = dip_start + 2 * edge + 20u
+let stop = back + 80u
+let step = edge / 50
+if step > 200n
+  let step = 200n
+end
+tran $&step $&stop 0 $&step
+
+* vectors rather than meas, since meas prints its result even in a dead state
+let before = (time ge dip_start - 10u) * (time le dip_start)
+let vout_before = mean(v(vout) * before) / mean(before)
+let unit_before_ua = -1e6 * mean(i(v.xprobe.vprobe) * before) / mean(before)
+let last = length(time) - 1
+let vout_end_v = v(vout)[last]
+let unit_ua = -1e6 * i(v.xprobe.vprobe)[last]
+let vout_peak_v = vecmax(v(vout) * (time ge dip_start))
+
+if unit_before_ua < 0.5 or vout_before < 1.71 or vout_before > 1.89
+  echo "dead: before the dip, vout $&vout_before V and stabilizer unit current $&unit_before_ua uA"
+else
+  if unit_ua < 0.5
+    echo "dead: stabilizer unit current $&unit_ua uA after the dip"
+  else
+    echo "vout_peak_v = $&vout_peak_v"
+    echo "vout_end_v = $&vout_end_v"
+    echo "unit_ua = $&unit_ua"
+  end
+end
+.endc
+.end

@@ -1,0 +1,24 @@
+* Wakrel start-up hold of the error amplifier
+.include wakrel_unit.spice
+.subckt wakrel_hold vin vss nbias ncas pbias vref ready enabled held
+
+* headroom replica
+* The amplifier's tail and one input device against vref, at four times the real pair's current
+* density, so room rises only once the real tail is out of triode with about 80 mV to spare.
+XMroom_tail1 room_tail pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=8 L=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMroom_tail2 room_tail pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=8 L=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMroom_input room vref room_tail room_tail sky130_fd_pr__pfet_g5v0d10v5 W=6 L=8 as=1.74 ad=1.74 ps=12.58 pd=12.58
+Xroom_sink room nbias ncas vss wakrel_unit_sink
+
+* release latch
+* held falls once room and ready are both high, and enabled then keeps it low until room falls.
+* The latch stops the release from chattering when the filter's first charge pulls on vref.
+XMheld_load held pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=8 L=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMheld_room held room both vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMheld_ready both ready vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMheld_latch both enabled vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* output stage
+XMenable enabled held vin vin sky130_fd_pr__pfet_g5v0d10v5 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Xenable_sink enabled nbias ncas vss wakrel_unit_sink
+.ends wakrel_hold
