@@ -5,7 +5,7 @@ Vsupply supply 0 {vdd}
 Rsupply supply supply_mid 1
 Lsupply supply_mid vin 1n
 
-Xcore vin 0 vref nbias ncas ota shunt wakrel_core
+Xcore vin 0 vref nbias ncas ota shunt ready wakrel_core
 
 * loop probe between the OTA output and the shunt gate
 Vprobe shunt ota dc 0 ac 0

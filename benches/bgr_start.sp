@@ -7,7 +7,7 @@ Vsupply supply 0 pwl(0 0 {tramp} {vdd})
 Rsupply supply supply_mid 1
 Lsupply supply_mid vin 1n
 
-Xcore vin 0 vref nbias ncas shunt shunt wakrel_core
+Xcore vin 0 vref nbias ncas shunt shunt ready wakrel_core
 
 * error amplifier input filter
 XRfilter vref filter 0 sky130_fd_pr__res_high_po W=1 L=303
@@ -33,7 +33,7 @@ Xload9 rail nbias ncas 0 unit_sink
 Xload10 rail nbias ncas 0 unit_sink
 
 .control
-save vref xcore.xbgr.va xcore.xbgr.vb @m.xcore.xbgr.xms.msky130_fd_pr__nfet_g5v0d10v5[id]
+save vin vref ready xcore.xbgr.va xcore.xbgr.vb @m.xcore.xbgr.xms.msky130_fd_pr__nfet_g5v0d10v5[id]
 let tstop = tramp + 100u
 let tmax = tstop/4000
 tran $&tmax $&tstop 0 $&tmax
@@ -43,10 +43,19 @@ let ishunt = @m.xcore.xbgr.xms.msky130_fd_pr__nfet_g5v0d10v5[id]
 let vref_end = 0
 let balance_end = 1
 let ishunt_end = 0
+let vin_end = 0
+let ready_end = 0
 let tsettled = tstop - 10u
 meas tran vref_end avg v(vref) from=$&tsettled to=$&tstop
 meas tran balance_end avg balance from=$&tsettled to=$&tstop
 meas tran ishunt_end avg ishunt from=$&tsettled to=$&tstop
+meas tran vin_end avg v(vin) from=$&tsettled to=$&tstop
+meas tran ready_end avg v(ready) from=$&tsettled to=$&tstop
+
+* first rise of ready through half the input
+let ready_margin = v(ready) - 0.5*v(vin)
+let ready_time = -1
+meas tran ready_time when ready_margin=0 rise=1
 
 let balance_mv = 1000*balance_end
 let ishunt_ua = 1e6*ishunt_end
@@ -56,10 +65,21 @@ else
   if ishunt_end < 0.1u
     echo "dead: shunt carries $&ishunt_ua uA, vref $&vref_end V"
   else
-    let vref_v = vref_end
-    echo "vref_v = $&vref_v"
-    echo "balance_mv = $&balance_mv"
-    echo "shunt_ua = $&ishunt_ua"
+    if ready_end < 0.8*vin_end or ready_time < 0
+      echo "dead: ready at $&ready_end V with the input at $&vin_end V"
+    else
+      * ready_us is negative where ready asserts before the ramp ends
+      let vref_v = vref_end
+      let vref_peak_v = vecmax(v(vref))
+      let vref_ready_peak_v = vecmax(v(vref)*(time ge ready_time))
+      let ready_us = 1e6*(ready_time - tramp)
+      echo "vref_v = $&vref_v"
+      echo "vref_peak_v = $&vref_peak_v"
+      echo "vref_ready_peak_v = $&vref_ready_peak_v"
+      echo "ready_us = $&ready_us"
+      echo "balance_mv = $&balance_mv"
+      echo "shunt_ua = $&ishunt_ua"
+    end
   end
 end
 .endc

@@ -8,7 +8,7 @@ Rsource source source_l 1
 Lsource source_l vin 1n
 
 * wakrel_ldo wired by hand, with Tian's probe between the amplifier and the pass gate
-Xcore vin 0 vref nbias ncas ota ota wakrel_core
+Xcore vin 0 vref nbias ncas ota ota ready wakrel_core
 Xea vin 0 nbias ncas vref fb gate_ea comp wakrel_ea
 Vprobe gate gate_ea dc 0 ac 0
 Iprobe 0 gate_ea dc 0 ac 0

@@ -7,7 +7,7 @@ Vsupply supply 0 pwl(0 0 {tramp} {vdd})
 Rsupply supply supply_mid 1
 Lsupply supply_mid vin 1n
 
-Xcore vin 0 vref nbias ncas shunt shunt wakrel_core
+Xcore vin 0 vref nbias ncas shunt shunt ready wakrel_core
 
 * error amplifier input filter
 XRfilter vref filter 0 sky130_fd_pr__res_high_po W=1 L=303

@@ -1,12 +1,12 @@
 * Wakrel bandgap core
-.subckt wakrel_bgr vin vss nbias ncas vref ota shunt
+.subckt wakrel_bgr vin vss nbias ncas vref ota shunt ready
 
 * PMOS bias line
 * one unit sink into a diode at gm/ID 9, VSG 1.22 V tt
 XMB1C pbias ncas b1 vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=1 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
 XMB1 b1 nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=4 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
 XMPD pbias pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=10 L=4 nf=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XCPB pbias vin sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+XCPB pbias vin sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 
 * top node source
 * 8 uA in four units, 3.8 uA for the branches and the rest for the shunt
@@ -150,7 +150,7 @@ XRZ_12 rz_11 zero vss sky130_fd_pr__res_high_po W=1 L=22
 XCC zero vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50
 
 * start-up
-* A comparator of vref against va holds the shunt off until Q1's Ra drops about 50 mV. Its input
+* A comparator of vref against va holds the shunt preset until Q1's Ra drops about 50 mV. Its input
 * pair (2:1) and mirror (1:2) are unbalanced by 4:1, so hold is high while both inputs sit together
 * and falls to vss once the core runs. Releasing on VREF alone would let the OTA's offset decide
 * the state at -40 C, where the PNPs barely conduct at half a volt.
@@ -160,7 +160,67 @@ XMCE detect_mirror va detect_tail vin sky130_fd_pr__pfet_g5v0d10v5 W=5 L=2 nf=1 
 XMCM1 detect_mirror detect_mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMCM2 detect_mirror detect_mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMCO hold detect_mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMSP shunt hold vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* take-over sense
+* The shunt stays preset while hold is high, and after that until the OTA runs and the shunt
+* carries about half its nominal current. We sense the OTA by a copy of its mirror stack (same
+* W/L, 1 uA at tt) against 0.5 uA rather than by headroom alone, because the tail and the mirror
+* need about a microsecond to charge their large gates after the headroom is there. The shunt
+* sense is a half-size copy of the shunt against 1 uA.
+XMCIP released hold vin vin sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMCIN released hold vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMSU shunt_low pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=5 L=4 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMSS shunt_low shunt vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2.5 L=4 nf=1 as=0.73 ad=0.73 ps=5.58 pd=5.58
+XMSIP shunt_on shunt_low vin vin sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMSIN shunt_on shunt_low vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMHP take_n pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=2.5 L=4 nf=1 as=0.73 ad=0.73 ps=5.58 pd=5.58
+XMHF1 take_n released vin vin sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMHF2 take_n shunt_on vin vin sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMHL take_n released take_mid vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMHS take_mid shunt_on sense_mid vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMHM sense_mid mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2.5 L=10 nf=1 as=0.73 ad=0.73 ps=5.58 pd=5.58
+XMTIP take take_n vin vin sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMTIN take take_n vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* release delay
+* preset rises at once when a condition drops and falls about 2 us after the last one is met
+* (0.35 uA into the MIM), so that the clamp below has settled. The MIM goes to vin, so preset
+* starts high in a ramp, and it sits on a node of its own because on the sense stack its 1 MHz
+* current reached the OTA mirror through the copy's gate. Once preset is low a keeper holds it,
+* so no ripple reaches nbias through the sink's drain.
+XMDF preset take vin vin sky130_fd_pr__pfet_g5v0d10v5 W=2 L=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMDS preset take delay_mid vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMDD delay_mid nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XCHD preset vin sky130_fd_pr__cap_mim_m3_1 W=15 L=15
+XMDL preset preset_n vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMHIP preset_n preset vin vin sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMHIN preset_n preset vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* shunt preset
+* While preset is high, a transmission gate ties Cc to vref, so the shunt is a diode on the top
+* node. vref then charges with Cc and settles at the shunt's VGS less a little, about 1.09 V at
+* tt and never above 1.15 V at the corners, since the shunt's nominal VGS stays between 0.97 and
+* 1.12 V. The branches still carry 1 uA or more, so hold lets go, and the OTA takes over with Cc
+* already near its final voltage. The PMOS halves sit in a well of their own on vref, and their
+* gate is pulled to vref when off rather than to vin, because a gate on vin couples 1 MHz ripple
+* through the gate oxide into that well.
+XMPG1 tg_gate vss vref vref sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=10 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMPG2 tg_gate preset vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMPN1 vref preset shunt vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMPP1 shunt tg_gate vref vref sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMPN2 vref preset zero vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMPP2 zero tg_gate vref vref sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* ready
+* ready_n follows preset up at once and falls about 4 us after it, by the same scheme, so that
+* the OTA has trimmed vref from the preset level to within 1% first.
+XMRF ready_n preset_n vin vin sky130_fd_pr__pfet_g5v0d10v5 W=2 L=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMRH ready_n preset_n ready_mid vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMRD ready_mid nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XCRD ready_n vin sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+XMRL ready_n ready vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMRP ready ready_n vin vin sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMRN ready ready_n vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * estimated wire loads
 Cwire_vref vref vss 20f
@@ -169,4 +229,5 @@ Cwire_vb vb vss 10f
 Cwire_ota ota vss 10f
 Cwire_shunt shunt vss 10f
 Cwire_pbias pbias vss 5f
+Cwire_ready ready vss 5f
 .ends wakrel_bgr

@@ -2,7 +2,7 @@
 .subckt wakrel_ldo vin vout vss
 
 * ota and shunt are joined here so that bgr_loop can break the loop between them
-Xcore vin vss vref nbias ncas ota ota wakrel_core
+Xcore vin vss vref nbias ncas ota ota ready wakrel_core
 Xea vin vss nbias ncas vref fb gate comp wakrel_ea
 Xpass vin vss gate vout fb comp wakrel_pass
 .ends wakrel_ldo

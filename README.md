@@ -25,8 +25,8 @@ to the input, so that ripple does not ride in on the bias currents.
 | Cell | Ports | File |
 |---|---|---|
 | `wakrel_stab` | `vin vss nbias ncas` | `blocks/wakrel_stab.spice` |
-| `wakrel_bgr` | `vin vss nbias ncas vref ota shunt` | `blocks/wakrel_bgr.spice` |
-| `wakrel_core` | `vin vss vref nbias ncas ota shunt` | `blocks/wakrel_core.spice` |
+| `wakrel_bgr` | `vin vss nbias ncas vref ota shunt ready` | `blocks/wakrel_bgr.spice` |
+| `wakrel_core` | `vin vss vref nbias ncas ota shunt ready` | `blocks/wakrel_core.spice` |
 | `wakrel_ea` | `vin vss nbias ncas vref fb gate comp` | `blocks/wakrel_ea.spice` |
 | `wakrel_pass` | `vin vss gate vout fb comp` | `blocks/wakrel_pass.spice` |
 | `wakrel_ldo` | `vin vout vss` | `blocks/wakrel_ldo.spice` |
