@@ -163,22 +163,39 @@ XMCO hold detect_mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 nf=1 as=0.5
 
 * take-over sense
 * The shunt stays preset while hold is high, and after that until the OTA runs and the shunt
-* carries about half its nominal current. We sense the OTA by a copy of its mirror stack (same
-* W/L, 1 uA at tt) against 0.5 uA rather than by headroom alone, because the tail and the mirror
-* need about a microsecond to charge their large gates after the headroom is there. The shunt
-* sense is a half-size copy of the shunt against 1 uA.
+* carries about half its nominal current. The OTA counts as running when a replica of its tail
+* and one input device on va has headroom and a copy of its mirror stack (same W/L, 1 uA at tt)
+* beats a 0.5 uA pull-up, and so does the replica's current. Both pull-ups drop to 0.25 uA once
+* preset is low, since without that hysteresis the hand-over cycled at a 1.9 V input on slow
+* ramps. The replica runs at 1 uA and eight times the OTA's input current density, so it loses
+* headroom first. The copy is there because the tail and the mirror need about a microsecond to
+* charge their large gates after the headroom is there, and the replica alone released too early
+* on fast ramps. The shunt sense is a half-size copy of the shunt against 1 uA.
 XMCIP released hold vin vin sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMCIN released hold vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMSU shunt_low pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=5 L=4 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
 XMSS shunt_low shunt vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2.5 L=4 nf=1 as=0.73 ad=0.73 ps=5.58 pd=5.58
 XMSIP shunt_on shunt_low vin vin sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMSIN shunt_on shunt_low vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMHP take_n pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=2.5 L=4 nf=1 as=0.73 ad=0.73 ps=5.58 pd=5.58
+XMHP1 take_n pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=1.25 L=4 nf=1 as=0.36 ad=0.36 ps=3.08 pd=3.08
+XMHP2 take_hyst pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=1.25 L=4 nf=1 as=0.36 ad=0.36 ps=3.08 pd=3.08
+XMHPS take_n preset_n take_hyst vin sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMHF1 take_n released vin vin sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMHF2 take_n shunt_on vin vin sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMHL take_n released take_mid vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMHS take_mid shunt_on sense_mid vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMHM sense_mid mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2.5 L=10 nf=1 as=0.73 ad=0.73 ps=5.58 pd=5.58
+XMHW sense_mid room copy_mid vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMHM copy_mid mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2.5 L=10 nf=1 as=0.73 ad=0.73 ps=5.58 pd=5.58
+XMHF3 take_n room vin vin sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMHQ1 room_n pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=1.25 L=4 nf=1 as=0.36 ad=0.36 ps=3.08 pd=3.08
+XMHQ2 room_hyst pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=1.25 L=4 nf=1 as=0.36 ad=0.36 ps=3.08 pd=3.08
+XMHQS room_n preset_n room_hyst vin sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMHR room_n replica_drain vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=8 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMRIP room room_n vin vin sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMRIN room room_n vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMHT replica_tail pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=5 L=4 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMHI replica_drain va replica_tail replica_tail sky130_fd_pr__pfet_g5v0d10v5 W=20 L=8 nf=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XMHD replica_drain replica_drain vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=8 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMTIP take take_n vin vin sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMTIN take take_n vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
@@ -212,12 +229,12 @@ XMPN2 vref preset zero vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 nf=1 as=0.29 ad=
 XMPP2 zero tg_gate vref vref sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * ready
-* ready_n follows preset up at once and falls about 4 us after it, by the same scheme, so that
+* ready_n follows preset up at once and falls about 8 us after it, by the same scheme, so that
 * the OTA has trimmed vref from the preset level to within 1% first.
 XMRF ready_n preset_n vin vin sky130_fd_pr__pfet_g5v0d10v5 W=2 L=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMRH ready_n preset_n ready_mid vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMRD ready_mid nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XCRD ready_n vin sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+XCRD ready_n vin sky130_fd_pr__cap_mim_m3_1 W=28 L=28
 XMRL ready_n ready vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMRP ready ready_n vin vin sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMRN ready ready_n vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
