@@ -78,9 +78,10 @@ What is still open:
 - The corner crossings outside CI (slow and cold, fast and hot at low supply) have not been run yet.
 - The stabilizer's start-up leg is kicked by the input ramp through a MIM. It was run with 10 us and
   1 ms ramps only.
-- In a development run at ss_cold, VREF overshot to about 1.99 V during start-up. The output follows
-  it only through the 30 kHz filter, and `startup_peak` holds at every corner (1.855 V at ss_cold),
-  but the bandgap start-up is not yet tuned against it.
+- The bandgap's `ready` output is not wired into the error amplifier yet. On the return from a deep
+  brown-out with 1 us edges (to 0.5 or 1.0 V), VREF still rises to 1.33 to 1.49 V for a few
+  microseconds before the OTA takes over, because the take-over logic holds its state while the
+  input sits below about 1 V. `ready` stays low over that time.
 
 ## How it works
 
@@ -97,6 +98,14 @@ and Rb under the eight-unit side gives VREF = (1 + Ra/Rb) dVBE + VEB. A PMOS sou
 node, and a PMOS-input five-transistor OTA drives an NMOS shunt on that node until the two branch
 nodes agree. The OTA output and the shunt gate are separate ports (`ota`, `shunt`), joined in
 `wakrel_ldo`, so that `bgr_loop` can break the loop there.
+
+Until the OTA can hold the top node, the shunt is preset. A transmission gate ties the shunt gate and
+its compensation capacitor to `vref`, so the shunt is a diode and VREF waits at the shunt's VGS, about
+1.1 V, instead of being driven far above its target by the top-node source. The preset lets go about
+2 us after the start-up comparator has released, a replica of the OTA tail has headroom, a copy of
+the OTA mirror carries current and the shunt carries about half its nominal current. The `ready`
+output goes high about 8 us after that, once VREF is within 1% of its final value, and falls at once
+when any of those conditions drops.
 
 The error amplifier is a PMOS-input folded cascode with `fb` as its non-inverting input. `vref`
 reaches it through a `res_high_po` and MIM low-pass. Cc runs from `vout` into the low-impedance node
