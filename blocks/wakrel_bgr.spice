@@ -170,7 +170,10 @@ XMCO hold detect_mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 nf=1 as=0.5
 * ramps. The replica runs at 1 uA and eight times the OTA's input current density, so it loses
 * headroom first. The copy is there because the tail and the mirror need about a microsecond to
 * charge their large gates after the headroom is there, and the replica alone released too early
-* on fast ramps. The shunt sense is a half-size copy of the shunt against 1 uA.
+* on fast ramps. The shunt sense is a half-size copy of the shunt against 1 uA. It counts only
+* for the release: once preset is low it is bypassed, because the error amplifier's filter draws
+* up to 2.8 uA from vref when its soft start begins, which starves the shunt for a few us and
+* had re-armed the preset and cost 10 us of start-up at ss_cold.
 XMCIP released hold vin vin sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMCIN released hold vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMSU shunt_low pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=5 L=4 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
@@ -181,9 +184,11 @@ XMHP1 take_n pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=1.25 L=4 nf=1 as=0.36 
 XMHP2 take_hyst pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=1.25 L=4 nf=1 as=0.36 ad=0.36 ps=3.08 pd=3.08
 XMHPS take_n preset_n take_hyst vin sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMHF1 take_n released vin vin sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMHF2 take_n shunt_on vin vin sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMHF2 take_n shunt_on shunt_up vin sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMHF2S shunt_up preset_n vin vin sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMHL take_n released take_mid vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMHS take_mid shunt_on sense_mid vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMHSB take_mid preset_n sense_mid vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMHW sense_mid room copy_mid vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMHM copy_mid mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2.5 L=10 nf=1 as=0.73 ad=0.73 ps=5.58 pd=5.58
 XMHF3 take_n room vin vin sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -229,12 +234,13 @@ XMPN2 vref preset zero vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 nf=1 as=0.29 ad=
 XMPP2 zero tg_gate vref vref sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * ready
-* ready_n follows preset up at once and falls about 8 us after it, by the same scheme, so that
-* the OTA has trimmed vref from the preset level to within 1% first.
+* ready_n follows preset up at once and falls about 3 us after it, by the same scheme. The OTA is
+* then still trimming vref up from the preset level, but it comes from below, and the amplifier's
+* soft start follows it through a 30 kHz filter, so no overshoot reaches the output.
 XMRF ready_n preset_n vin vin sky130_fd_pr__pfet_g5v0d10v5 W=2 L=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMRH ready_n preset_n ready_mid vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMRD ready_mid nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XCRD ready_n vin sky130_fd_pr__cap_mim_m3_1 W=28 L=28
+XCRD ready_n vin sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XMRL ready_n ready vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMRP ready ready_n vin vin sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMRN ready ready_n vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
