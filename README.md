@@ -54,8 +54,10 @@ each row names. No figure comes from an extracted layout yet, because the core i
 | psrr_dc | `line.rej_dc_db` | at least 46 dB | 77.5 dB | 76.0 dB (ff_hot) | met |
 | ldo_pm | `loop.pm_deg` at 0, 0.1, 1 and 5 mA | at least 45 deg | 71.2 deg | 66.8 deg (ff_hot, 0 mA) | met |
 | iq | `iq.iq_ua` | at most 180 uA | 100.2 uA | tt only | met |
-| load_step_low (own) | `load_step.vout_min_v` | at least 1.71 V | 1.359 V | 1.281 V (ff_hot) | missed, pending |
-| load_step_high (own) | `load_step.vout_max_v` | at most 1.89 V | 1.872 V | 1.892 V (ss_cold) | missed, pending |
+| load_step_low (own) | `load_step.rise_min_v`, 1 us edge, ripple off and on | at least 1.71 V | 1.358 V | 1.281 V (ff_hot) | missed, pending |
+| load_step_high (own) | `load_step.release_max_v`, 1 us edge, ripple off and on | at most 1.89 V | 1.881 V | 1.892 V (ss_cold) | missed, pending |
+| load_step_release_low (own) | `load_step.release_min_v`, 1 us edge, ripple off and on | at least 1.71 V | 1.652 V | 1.597 V (ss_cold) | missed, pending |
+| load_step_fast_high (own) | `load_step.release_max_v`, 100 ns edge, ripple off and on | at most 1.98 V (stretch 1.89) | 2.738 V | 2.803 V (ff_hot) | missed, pending |
 | model_agree | `model.rej_err_db` | at most 3 dB | | | not built, pending |
 
 Rows marked (own) are the project's, in `signoff/wakrel.toml`. The others are the specification's,
