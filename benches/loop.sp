@@ -17,6 +17,10 @@ Xload vout 0 wakrel_bench_load iload={iload}
 Xprobe nbias ncas 0 wakrel_bench_unit_probe
 
 .control
+* The start-up hold's latch defeats Newton, gmin and source stepping, so the operating point comes
+* from ngspice's transient op. Its default 10 us leaves the soft start unsettled, so it runs 200 us.
+optran 1 1 1 100n 200u 0
+
 * operating point kept in variables, since each analysis opens a new plot
 op
 let vout_op = v(vout)
