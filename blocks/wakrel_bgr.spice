@@ -1,10 +1,10 @@
 * Wakrel bandgap core
+.include wakrel_unit.spice
 .subckt wakrel_bgr vin vss nbias ncas vref ota shunt ready
 
 * PMOS bias line
 * one unit sink into a diode at gm/ID 9, VSG 1.22 V tt
-XMB1C pbias ncas b1 vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=1 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
-XMB1 b1 nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=4 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+Xb1_sink pbias nbias ncas vss wakrel_unit_sink
 XMPD pbias pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=10 L=4 nf=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
 XCPB pbias vin sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 

@@ -13,14 +13,12 @@ XCf vfilt vss sky130_fd_pr__cap_mim_m3_1 W=77.5 L=77.5
 
 * pbias line, 2 uA at gm/ID 9
 XMpb pbias pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=8 L=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XMpb_cas pbias ncas pb_mid vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
-XMpb_sink pb_mid nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
+Xpb_sink pbias nbias ncas vss wakrel_unit_sink
 XCpb pbias vin sky130_fd_pr__cap_mim_m3_1 W=32 L=32
 
 * pcas line: a narrow diode sits well below pbias, so the long mirror devices keep 0.5 V
 XMpc pcas pcas vin vin sky130_fd_pr__pfet_g5v0d10v5 W=1 L=6 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMpc_cas pcas ncas pc_mid vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
-XMpc_sink pc_mid nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
+Xpc_sink pcas nbias ncas vss wakrel_unit_sink
 XCpc pcas vin sky130_fd_pr__cap_mim_m3_1 W=32 L=32
 
 * tail, 2 uA
