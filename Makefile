@@ -1,6 +1,7 @@
 # Wakrel: benches, tests and sign-off
 PYTHON ?= python3
 CONFIG := signoff/wakrel.toml
+JOBS ?= 4
 MAIN_BENCHES := startup ripple line loop ldo_dc iq load_step stab_line stab_start bgr_tc bgr_start bgr_loop
 
 .PHONY: setup test table gmid signoff crossings ramps clean
@@ -37,7 +38,7 @@ CROSSINGS := ss_cold_3v6,ff_hot_3v15,ss_hot_3v15,ff_cold_3v6,ss_rc_low,ff_rc_hig
 CROSSING_BENCHES := stab_line stab_start bgr_start bgr_loop hold loop startup ripple load_step
 crossings: setup
 	@mkdir -p build
-	-signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings -j 4 > build/crossings.log 2>&1
+	-signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings -j $(JOBS) > build/crossings.log 2>&1
 	$(PYTHON) scripts/run_report.py build/crossings/spec "Corner crossings" \
 	  "Each block's shortest bench, run once on the schematic at the crossings of process, supply, temperature and passives that the specification's ranges allow, without mismatch samples." \
 	  "signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0" crossings > doc/crossings.md
@@ -46,7 +47,7 @@ crossings: setup
 RAMP_CONFIG := crossings/wakrel_ramps.toml
 ramps: setup
 	@mkdir -p build
-	-signoff sim $(RAMP_CONFIG) startup --corner tt,ss_cold,ff_hot --out build/ramps -j 4 > build/ramps.log 2>&1
+	-signoff sim $(RAMP_CONFIG) startup --corner tt,ss_cold,ff_hot --out build/ramps -j $(JOBS) > build/ramps.log 2>&1
 	$(PYTHON) scripts/run_report.py build/ramps/spec "Start-up over every ramp with mismatch" \
 	  "The start-up bench at ramps of 10 us to 10 ms, 0 and 5 mA, with 10 mismatch samples at each of the three corners of CI, on the schematic." \
 	  "signoff sim $(RAMP_CONFIG) startup --corner tt,ss_cold,ff_hot" ramps > doc/ramps.md

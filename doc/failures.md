@@ -4,6 +4,10 @@ Each failure met while building Wakrel, with its cause and the fix that the desi
 
 ## Benches
 
+- `bgr_loop` set `crossing` to 0 before its `meas`, and a failed `meas` keeps the old value, so a loop gain that never crossed 0 dB printed a phase margin of 180 degrees. It now starts from -1 and prints no margin without a crossing, which a run with the sweep cut to 1 kHz confirmed.
+- `load_step` took its lowest value over both steps, so the droop after the rise hid a burst of the kick loop after the release (1.684 V at tt with ripple on). Each step now has its own window.
+- `startup` used a fixed 50 ns step, so a 10 ms ramp would have cost 200,000 points and about 580 MB. The step now follows the ramp and only the needed nodes are saved.
+
 - The ripple sine fit accepted an output whose mean lay inside 1.71 to 1.89 V while it swung outside that window. It now checks the lowest and highest sample too.
 - The `ripple` bench wrote no data, so its post script found no file. Cause: the deck wrote `ripple_50mv` and `ripple_200mv`, while the script reads the same names with `.dat`. Fix: the deck names the files with their extension.
 - The `iq`, `startup` and `load_step` benches printed their figures even when the regulator never started. Cause: `meas` prints its result as soon as it runs, ahead of the working-state guard. Fix: the figures come from vector expressions, echoed only inside the guard.
@@ -18,6 +22,18 @@ Each failure met while building Wakrel, with its cause and the fix that the desi
 - The bandgap loop margin fell to 45.6 degrees at ff_hot, because the top-node pole (about 150 kOhm with the next stage's 5 pF) sat at the crossover. A 92 kOhm `res_high_po` in series with the 5.2 pF compensation MIM gives 74 to 78 degrees.
 - VREF carried only -11.5 dB of the 1 MHz input ripple, because the wells of the OTA input devices sat on `vin` and coupled ripple into `ota`. Their bodies now go to the tail (-30 dB), and MIM from the stabilizer's `pgate` and `pcas` to `vin` brings it to -32 dB.
 - Two `signoff sim` runs of the same bench at once empty each other's build folder, so parallel runs need their own `--out`.
+- While the start-up comparator held the shunt off, the top-node source drove VREF to 1.5 to 2.0 V (1.98 V at ss_cold on a 10 us ramp). The shunt is now preset as a diode on `vref` until the OTA runs, so VREF waits near 1.1 V and rises to its target from below.
+- A preset fed from a fixed share of the top-node current needed about 1 us to charge the 5.2 pF compensation MIM, and the comparator let go within 0.2 us, so VREF still reached 1.78 V at tt. The diode preset replaced it.
+- Presetting only the shunt gate let the compensation MIM lag behind its 92 kOhm resistor, and charge sharing at the release pulled the shunt gate from 0.65 to 0.33 V. The MIM's node is now tied to `vref` as well.
+- A preset that let go as soon as the comparator did, or on a replica of the OTA's headroom alone, released before the OTA's tail and mirror had charged their large gates. The OTA then pulled VREF to 0.56 V at ff_hot and the comparator fired again. The release now also waits for a copy of the OTA mirror to carry current and for a 2 us delay.
+- With the mirror copy alone, the OTA's imbalance in the preset state passed the copy at part headroom, and `ready` came at VREF = 1.02 V (ff_hot, 1 ms ramp). Both senses are now required.
+- Stacking both senses in one branch starved the upper device, and the preset never let go. Each sense now has its own comparator.
+- On a 10 ms ramp the hand-over cycled every 3.5 us near 1.9 V of input. The pull-ups of the two senses now drop by half once the preset has let go.
+- Two long PMOS bleeders meant as the default of `ready` sourced 0.17 to 0.35 uA and kept it from falling. They were removed, since the MIM to `vin` and the bias-fed pull-downs give the default.
+- A PMOS of L = 50 um has no model bin (the largest L is 20.2 um), and ngspice stopped with "could not find a valid modelname".
+- The first preset made the 1 MHz ripple on VREF up to 5 dB worse. The transmission gate's PMOS gate had coupled `vin` into its well on `vref`, a delay MIM to `vin` reached the OTA mirror through the copy's drain, ripple on the delay nodes reached `nbias` through the sink drains, and the new loads on `pbias` weakened its tracking of `vin`. The PMOS gate is now pulled to `vref` when off, the delay has a node of its own, keepers hold the delay nodes low, and the `pbias` MIM grew from 20 to 30 um square.
+- Shortening two `pbias` sources to L = 2 um moved them into another model bin, changed their current, and left the shunt sense at mid-rail at ff_hot, where the preset cycled. They are back at L = 4 um.
+- When the amplifier's soft start begins, its filter draws up to 2.8 uA from `vref`, which starved the shunt, re-armed the preset and cost 10 us of start-up at ss_cold. The shunt sense now counts only for the first release.
 
 ## Error amplifier and pass stage
 
@@ -27,5 +43,10 @@ Each failure met while building Wakrel, with its cause and the fix that the desi
 - A droop pull-down placed at `gate` fought the Cc loop and the kick in a relaxation oscillation. It now injects at `comp`, so the cascode conveys it.
 - A 30 uA droop pull-down limit-cycled between 1.71 and 1.93 V at ss_cold with no load after a release, and start-up peaked at 1.91 V. It is now 6 uA with a 1:8 threshold pair.
 - The first ss_cold DC rejection was 49 dB, because the output had not settled by 80 us with only the 2 uA tail to slew the gate. The droop pull-down also speeds the start-up, and the figure is now 79 dB.
+- The first cut's start-up hold let go of `gate` once `pbias` and `vfilt` were up, at 1.0 to 1.2 V of input, but the input pair controls `gate` only above 2.6 to 2.7 V. On a 1 ms ramp `vout` followed the input to 2.06 V at tt and 2.18 V at ff_hot. The hold now releases on a replica of the amplifier's tail and input device against `vref` (about 2.7 V of input at every corner) and on the bandgap's `ready`, and a soft start brings the amplifier's reference up from the present output.
+- A replica input device at eight times the real pair's current density released 0.2 to 0.5 V late (3.0 V at ff_hot, too near the 3.05 V ripple trough), and one at twice the density released before the real tail saturated. Four times the density leaves 0.05 to 0.10 V of margin at every corner.
+- The soft-start switch at the `vref` end of the filter disconnected the string from `vref`, and its first charge pulled VREF down by 0.2 V. The switch now sits at the capacitor end.
+- Without a latch, the filter's pull on `vref` at the release dropped `ready` and the hold engaged again. The hold now keeps its release until the headroom replica falls.
+- The hold's latch and the bandgap's preset have no unique DC solution, so the `loop` bench's operating point and every point of the `ldo_dc` DC sweep fell back on ngspice's 10 us transient op and came out unsettled or dead. `loop` now runs a 200 us transient op, and `ldo_dc` takes settled points of one transient.
 - `pcas` sat too high for the long strong-inversion mirror (0.37 V across it). A narrower, longer `pcas` diode (W = 1 um, L = 6 um) fixed it.
 - A DC sweep in `line` landed the bandgap in a false operating point (VREF 1.688 V, `vout` 2.53 V). `line` now ramps to 3.15 V, holds, steps to 3.6 V and holds again, and takes both ends as settled states of one transient.
