@@ -1,6 +1,6 @@
 * Wakrel error amplifier
 .include wakrel_hold.spice
-.subckt wakrel_ea vin vss nbias ncas vref ready fb gate comp
+.subckt wakrel_ea vin vss nbias ncas vref ready fb gate comp pull
 
 * vref low-pass, 440 kOhm and 12 pF, corner 30 kHz
 * The switch opens while the amplifier is held, so the filter takes nothing from vref then. It
@@ -69,6 +69,33 @@ XMkick_drive kick release vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 as=0.58 a
 XMkick_load kick pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMkick gate kick vin vin sky130_fd_pr__pfet_g5v0d10v5 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
+* output sink drive
+* A release pushes more Cc current into comp than the cascode carries, and boost_c falls by a
+* volt or more. Chigh carries that fall onto high, which turns on Mpull and, through the pull
+* port, the sink on vout. Chigh stays near 0.13 pF because 2 pF made the sink loop ring at 12 MHz.
+XMhigh_sink high_bias nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=16 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMhigh_diode high_bias high_bias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=16 L=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
+XRhigh high_bias high vss sky130_fd_pr__res_high_po W=0.35 L=2400
+XChigh boost_c high sky130_fd_pr__cap_mim_m3_1 W=8 L=8
+
+* pull source, an eighth of the 0.1 uA diode, so the sink stands at a few uA
+XMpull pull high vin vin sky130_fd_pr__pfet_g5v0d10v5 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* boost_c load, 20 uA more
+* Chigh loads boost_c, and the boost amplifier needs twice its current to keep 10 dB of gain
+* margin at ss_cold and 5 mA (5.8 dB without this device).
+XMlc_sink boost_c pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* sink share
+* A copy of the pull current, less the 0.5 uA offset, is mirrored 11 times into gate, so the
+* pass device turns off while the sink carries the surplus and the sink then falls back. The
+* offset keeps it class B, so nothing flows into gate in regulation and it adds no output offset.
+* Near 11 the margins balance: 8 lifts gate too slowly at ff_hot, 16 lifts it past its no-load level.
+XMshare_copy share pull vss vss sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMshare_offset share pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMshare_diode share share vin vin sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMshare gate share vin vin sky130_fd_pr__pfet_g5v0d10v5 W=44 L=1 as=12.76 ad=12.76 ps=88.58 pd=88.58
+
 * droop pull-down: a 1:8 pair sees fb fall 60 mV below vref and, past the 0.5 uA sink,
 * sinks 6 uA more from comp, which the cascode takes from gate. It is off in regulation,
 * so it adds no offset, and it acts through comp so that the Cc loop does not fight it.
@@ -98,4 +125,6 @@ Cw_boost_c boost_c vss 3f
 Cw_drain drain_m vss 5f
 Cw_tail tail vss 5f
 Cw_droop droop vss 3f
+Cw_pull pull vss 5f
+Cw_high high vss 3f
 .ends wakrel_ea
