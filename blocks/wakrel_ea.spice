@@ -78,7 +78,7 @@ XMhigh_diode high_bias high_bias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=16 L=1 a
 XRhigh high_bias high vss sky130_fd_pr__res_high_po W=0.35 L=2400
 XChigh boost_c high sky130_fd_pr__cap_mim_m3_1 W=8 L=8
 
-* pull source, a quarter of the 0.1 uA diode, so the sink stands at about 10 uA
+* pull source, a quarter of the 0.1 uA diode, so the sink stands at 5 to 12 uA
 XMpull pull high vin vin sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * boost_c load, 20 uA more
