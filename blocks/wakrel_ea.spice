@@ -78,6 +78,32 @@ XMdroop_ref vss vfilt tail_droop tail_droop sky130_fd_pr__pfet_g5v0d10v5 W=16 L=
 XMdroop_sink droop nfold vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1.2 L=16 as=0.35 ad=0.35 ps=2.98 pd=2.98
 XMdroop_pull comp droop vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
+* droop sense
+* A falling fb draws current through Csense out of the common-gate source, which a unit bias
+* holds low-impedance. The copy stands against a floor 0.5 uA above its own 2 uA, so the
+* pull-down carries nothing until fb falls faster than about 60 mV/us (three times the slope
+* of the 1 MHz ripple). Past that it draws 20 times the excess from comp.
+XCsense sense fb sky130_fd_pr__cap_mim_m3_1 W=63 L=63
+XMsense_cas sense_drain ncas sense vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMsense_bias sense nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMsense_diode sense_drain sense_drain vin vin sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMsense_copy sense_out sense_drain vin vin sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMsense_floor1 sense_out nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMsense_floor2 sense_out nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1.25 L=4 as=0.36 ad=0.36 ps=3.08 pd=3.08
+XMsense_mirror sense_out sense_out vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMsense_pull comp sense_out vss vss sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
+
+* release hold-off
+* Each kick sets sense_hold, which shorts the sense mirror for about 2 us. Without it the sense
+* answers the kick's own undershoots during a release, pulls gate back down and keeps the kick
+* firing, which raised the release peak by up to 80 mV at ss_cold and ff_hot.
+XMsense_hold_set vin release sense_hold vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMsense_hold_reset sense_hold nfold vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XChold sense_hold vss sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+XMsense_lock sense_out sense_hold vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Cw_sense sense vss 3f
+Cw_sense_out sense_out vss 3f
+
 * start-up hold
 * gate stays at vin until the amplifier has headroom and the reference is in control
 Xhold vin vss nbias ncas pbias vref ready enabled held wakrel_hold
