@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/wakrel.toml
 JOBS ?= 4
-MAIN_BENCHES := startup ripple line loop ldo_dc iq load_step stab_line stab_start bgr_tc bgr_start bgr_loop
+MAIN_BENCHES := startup ripple line loop ldo_dc iq load_step brownout hold stab_line stab_start bgr_tc bgr_start bgr_loop
 
 .PHONY: setup test table gmid signoff crossings ramps clean
 

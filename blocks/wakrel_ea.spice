@@ -94,9 +94,10 @@ XMshare_offset share pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=2 L=4 as=0.58 
 XMshare_diode share share vin vin sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMshare gate share vin vin sky130_fd_pr__pfet_g5v0d10v5 W=44 L=1 as=12.76 ad=12.76 ps=88.58 pd=88.58
 
-* droop pull-down: a 1:8 pair sees fb fall 60 mV below vref and, past the 0.5 uA sink,
-* sinks 6 uA more from comp, which the cascode takes from gate. It is off in regulation,
-* so it adds no offset, and it acts through comp so that the Cc loop does not fight it.
+* droop pull-down: a 1:8 pair on fb against vfilt turns over only about 250 mV below vfilt,
+* since its devices are in strong inversion, and past the 0.5 uA sink it pulls 6 uA more from
+* comp. It is off in regulation, so it adds no offset, and it acts through comp so that the Cc
+* loop does not fight it. The droop sense below answers a fast fall much sooner.
 XMtail_droop tail_droop pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMdroop_fb droop fb tail_droop tail_droop sky130_fd_pr__pfet_g5v0d10v5 W=2 L=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMdroop_ref vss vfilt tail_droop tail_droop sky130_fd_pr__pfet_g5v0d10v5 W=16 L=8 as=4.64 ad=4.64 ps=32.58 pd=32.58
@@ -105,16 +106,18 @@ XMdroop_pull comp droop vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=20 as=0.29 ad
 
 * droop sense
 * A falling fb draws current through Csense out of the common-gate source, which a unit bias
-* holds low-impedance. The copy stands against a floor 0.5 uA above its own 2 uA, so the
-* pull-down carries nothing until fb falls faster than about 60 mV/us (three times the slope
-* of the 1 MHz ripple). Past that it draws 20 times the excess from comp.
+* holds low-impedance. The copy stands against a floor 1 uA above its own 2 uA, so the
+* pull-down carries nothing until fb falls faster than about 125 mV/us (six times the slope
+* of the 1 MHz ripple). Past that it draws 20 times the excess from comp. A 0.5 uA band was
+* overcome by the copy's channel-length modulation and mismatch in a quarter of the samples at
+* ss_cold, where the pull then held the loop open.
 XCsense sense fb sky130_fd_pr__cap_mim_m3_1 W=63 L=63
 XMsense_cas sense_drain ncas sense vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
 XMsense_bias sense nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
 XMsense_diode sense_drain sense_drain vin vin sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMsense_copy sense_out sense_drain vin vin sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMsense_floor1 sense_out nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
-XMsense_floor2 sense_out nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1.25 L=4 as=0.36 ad=0.36 ps=3.08 pd=3.08
+XMsense_floor2 sense_out nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2.5 L=4 as=0.73 ad=0.73 ps=5.58 pd=5.58
 XMsense_mirror sense_out sense_out vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMsense_pull comp sense_out vss vss sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
 

@@ -50,3 +50,23 @@ Each failure met while building Wakrel, with its cause and the fix that the desi
 - The hold's latch and the bandgap's preset have no unique DC solution, so the `loop` bench's operating point and every point of the `ldo_dc` DC sweep fell back on ngspice's 10 us transient op and came out unsettled or dead. `loop` now runs a 200 us transient op, and `ldo_dc` takes settled points of one transient.
 - `pcas` sat too high for the long strong-inversion mirror (0.37 V across it). A narrower, longer `pcas` diode (W = 1 um, L = 6 um) fixed it.
 - A DC sweep in `line` landed the bandgap in a false operating point (VREF 1.688 V, `vout` 2.53 V). `line` now ramps to 3.15 V, holds, steps to 3.6 V and holds again, and takes both ends as settled states of one transient.
+
+## Output sink and droop sense
+
+- A copy of the kick current driving the output sink chattered like a one-shot slope trigger, and the output fell to about 0.02 V after a release. Speeding up the kick's recovery turned the same path into a 50 ns relaxation oscillation. The sink is no longer driven from the kick.
+- A capacitor from `comp` to an isolated sink gate was stable but weak, because `comp` rises only about 0.35 V on a release, and the 100 ns peak came down only to 2.24 V. The sink now follows the much larger fall of `boost_c`.
+- L = 0.5 um mirror devices feeding the sink raised its standing current to about 60 uA through drain-induced barrier lowering, and `iq` reached 164 uA. The bias devices are L = 1 um or longer at 0.1 uA.
+- A gate pull-up driven from `high` with a standing current added 2.7 to 3.7 mV of output offset. The share path is class B, a copy of the pull current less a 0.5 uA offset.
+- A 2 pF coupling capacitor onto `high` made the sink loop ring at 12 MHz, and the sink rectified it and pulled the output down to 0.74 to 1.5 V. `XChigh` is 0.13 pF.
+- Any load on `boost_c` cut the gain margin at ss_cold and 5 mA from 11.3 to 5.7 dB. A separate device adds 20 uA of boost current, which is most of the rise of `iq`.
+- With the share path at 1:1 the sink reached only 0.5 mA while chattering near 5 MHz, and the pass device's tail lifted `vout` to 2.00 V at tt on a 1 us release. At 16 times the share lifted `gate` past its no-load level and the output undershot to 1.71 V, and at 8 times the peak was 1.90 V at ff_hot. It is 11 times.
+- Sensing a half-current copy of the boost amplifier instead of `boost_c` saved 10 uA but made the sink pulse at 10 MHz, and the release undershoot at ss_cold reached 1.58 to 1.69 V. It was not kept.
+- The release with the sink in place is a burst of 3 to 10 MHz pulses of the sink and share path, not a smooth response, and one ff_hot point moved from 1.868 to 1.903 V with only the stop time and the save list changed. The rows hold with margin of 15 to 30 mV, and the sink was also run at 0.9 and 1.1 us edges.
+- A droop pull-down placed at `gate` fought the kick in a relaxation oscillation (0.61 to 1.27 V). The droop sense pulls through `comp`.
+- A droop sense active during releases answered the kick's own undershoots and raised the release peak by up to 80 mV. It is held off from the kick's `release` node for about 1.7 us.
+- A lock device gated by `boost_c` loaded the boost amplifier and cut the gain margin at 5 mA to 7.3 dB at ss_cold. The lock now acts on the mirror node.
+- A 0.25 uA dead band let channel-length modulation push the copy past its floor at ss_cold, so the sense drew current at rest and moved `vout` by 1.6 mV. A 0.5 uA band passed the nominal runs, but in the sign-off's `ldo_dc` with 20 samples it was overcome in 5 samples at ss_cold, where the pull on `comp` held the loop open and the output followed the input up to 2.1 V. The band is 1 uA, which costs droop (1.478 V against 1.602 V at ff_hot).
+- Sense gain above about 200 pF of effective capacitance (1:30, or a 4 uA sense bias) made the droop response ring at ss_cold and ff_hot. It stays at 1:20 with 8 pF.
+- The existing 1:8 droop pair turns over about 250 mV below `vfilt`, not 60 mV, because its devices are in strong inversion, so it hardly helps a 1 us step. Its comment now says so.
+- A level droop path with a 12 uA pull saturated `gate` in dropout, and the brown-out peak reached 2.275 V (ss_cold, dip to 2.5 V with 50 us edges, 5 mA). It stays at 6 uA.
+- The 8 pF droop sense on `fb` makes `fb` lag `vout` above about 500 kHz, which raised the release peaks by 0.3 to 16 mV before the sink was merged.
