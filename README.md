@@ -27,8 +27,10 @@ to the input, so that ripple does not ride in on the bias currents.
 | `wakrel_stab` | `vin vss nbias ncas` | `blocks/wakrel_stab.spice` |
 | `wakrel_bgr` | `vin vss nbias ncas vref ota shunt ready` | `blocks/wakrel_bgr.spice` |
 | `wakrel_core` | `vin vss vref nbias ncas ota shunt ready` | `blocks/wakrel_core.spice` |
-| `wakrel_ea` | `vin vss nbias ncas vref fb gate comp` | `blocks/wakrel_ea.spice` |
-| `wakrel_pass` | `vin vss gate vout fb comp` | `blocks/wakrel_pass.spice` |
+| `wakrel_ea` | `vin vss nbias ncas vref ready fb gate comp pull` | `blocks/wakrel_ea.spice` |
+| `wakrel_hold` | `vin vss nbias ncas pbias vref ready enabled held` | `blocks/wakrel_hold.spice` |
+| `wakrel_pass` | `vin vss gate vout fb comp pull` | `blocks/wakrel_pass.spice` |
+| `wakrel_unit_sink` | `drain nbias ncas vss` | `blocks/wakrel_unit.spice` |
 | `wakrel_ldo` | `vin vout vss` | `blocks/wakrel_ldo.spice` |
 
 ## Results
@@ -40,24 +42,28 @@ each row names. No figure comes from an extracted layout yet, because the core i
 
 | Row | Bench and figure | Limit | Typical | Worst over corners | Status |
 |---|---|---|---|---|---|
-| regulate_tt, regulate | `startup.vout_v` | 1.71 to 1.89 V | 1.839 V | 1.830 to 1.839 V | met |
-| settle | `startup.settle_us` | at most 50 us | 19.3 us | 19.3 us (tt, 5 mA) | met |
-| startup_peak (own) | `startup.vout_peak_v` | at most 1.89 V | 1.839 V | 1.855 V (ss_cold, 0 mA) | met |
-| stab_line | `stab_line.i_change_pct` | at most 1% | 0.058% | 0.084% (ss_cold) | met |
-| stab_startup | `stab_start.i_ua`, 10 samples, both ramps | at least 0.5 uA | 1.75 uA | 1.11 uA (ss_cold) | met |
+| regulate_tt, regulate | `startup.vout_v` | 1.71 to 1.89 V | 1.839 V | 1.832 to 1.839 V | met |
+| settle | `startup.settle_us` | at most 50 us | 31.0 us | 42.4 us (ss_cold, 5 mA) | met |
+| startup_peak (own) | `startup.vout_peak_v`, 10 us to 10 ms ramps, 0 and 5 mA | at most 1.89 V | 1.840 V | 1.840 V (tt, 5 mA, 1 ms) | met |
+| brownout_peak (own) | `brownout.vout_peak_v`, dips to 0.5 to 2.5 V, 1 and 50 us edges | at most 1.89 V | 1.840 V | 1.840 V (tt) | met |
+| brownout_recover (own) | `brownout.vout_end_v`, 80 us after the dip | 1.71 to 1.89 V | 1.839 V | 1.832 to 1.839 V | met |
+| hold_release (own) | `hold.release_v`, 10 samples | at most 2.95 V | 2.698 to 2.748 V | 2.770 V (ss_cold) | met |
+| hold_margin (own) | `hold.margin_v`, 10 samples | at least 0 V | 0.053 V | 0.040 V (ss_cold) | met |
+| stab_line | `stab_line.i_change_pct` | at most 1% | 0.057% | 0.090% (ss_cold) | met |
+| stab_startup | `stab_start.i_ua`, 10 samples, both ramps | at least 0.5 uA | 1.72 uA | 1.08 uA (ss_cold) | met |
 | vref_tc | `bgr_tc.tc_ppm` | at most 60 ppm/C (stretch 30) | 26.9 ppm/C | tt only | met, stretch met |
 | bgr_startup | `bgr_start.vref_v`, 10 samples, both ramps | 1.1 to 1.3 V | 1.221 to 1.232 V | 1.215 to 1.232 V | met |
-| bgr_pm | `bgr_loop.pm_deg` | at least 45 deg | 76.5 deg | 74.5 deg (ff_hot) | met |
-| vout_low | `ldo_dc.vout_min_v`, 3 sigma of 20 samples | at least 1.71 V | 1.802 V | 1.801 V (ff_hot, 105 C) | met |
-| vout_high | `ldo_dc.vout_max_v`, 3 sigma of 20 samples | at most 1.89 V | 1.864 V | 1.867 V (ss_cold, 27 C) | met |
-| psrr_1m | `ripple.rej_db` | at least 20 dB (stretch 30) | 26.8 dB | 26.4 dB (ff_hot) | met, stretch missed |
-| psrr_dc | `line.rej_dc_db` | at least 46 dB | 77.5 dB | 76.0 dB (ff_hot) | met |
-| ldo_pm | `loop.pm_deg` at 0, 0.1, 1 and 5 mA | at least 45 deg | 71.2 deg | 66.8 deg (ff_hot, 0 mA) | met |
-| iq | `iq.iq_ua` | at most 180 uA | 100.2 uA | tt only | met |
-| load_step_low (own) | `load_step.rise_min_v`, 1 us edge, ripple off and on | at least 1.71 V | 1.358 V | 1.281 V (ff_hot) | missed, pending |
-| load_step_high (own) | `load_step.release_max_v`, 1 us edge, ripple off and on | at most 1.89 V | 1.881 V | 1.892 V (ss_cold) | missed, pending |
-| load_step_release_low (own) | `load_step.release_min_v`, 1 us edge, ripple off and on | at least 1.71 V | 1.652 V | 1.597 V (ss_cold) | missed, pending |
-| load_step_fast_high (own) | `load_step.release_max_v`, 100 ns edge, ripple off and on | at most 1.98 V (stretch 1.89) | 2.738 V | 2.803 V (ff_hot) | missed, pending |
+| bgr_pm | `bgr_loop.pm_deg` | at least 45 deg | 75.9 deg | 73.9 deg (ff_hot) | met |
+| vout_low | `ldo_dc.vout_min_v`, 3 sigma of 20 samples | at least 1.71 V | 1.804 V | 1.804 V (ff_hot, 105 C) | met |
+| vout_high | `ldo_dc.vout_max_v`, 3 sigma of 20 samples | at most 1.89 V | 1.866 V | 1.868 V (ss_cold, 27 C) | met |
+| psrr_1m | `ripple.rej_db` | at least 20 dB (stretch 30) | 26.2 dB | 25.7 dB (ff_hot) | met, stretch missed |
+| psrr_dc | `line.rej_dc_db` | at least 46 dB | 75.0 dB | 67.9 dB (ss_cold) | met |
+| ldo_pm | `loop.pm_deg` at 0, 0.1, 1 and 5 mA | at least 45 deg | 72.8 deg | 69.6 deg (ss_cold, 5 mA) | met |
+| iq | `iq.iq_ua` | at most 180 uA | 140.0 uA | tt only | met |
+| load_step_low (own) | `load_step.rise_min_v`, 1 us edge, ripple off and on | at least 1.71 V | 1.578 V | 1.478 V (ff_hot) | missed after three attempts, pending |
+| load_step_high (own) | `load_step.release_max_v`, 1 us edge, ripple off and on | at most 1.89 V | 1.862 V | 1.872 V (ff_hot) | met |
+| load_step_release_low (own) | `load_step.release_min_v`, 1 us edge, ripple off and on | at least 1.71 V | 1.768 V | 1.742 V (ss_cold) | met |
+| load_step_fast_high (own) | `load_step.release_max_v`, 100 ns edge, ripple off and on | at most 1.98 V (stretch 1.89) | 1.879 V | 1.883 V (ff_hot) | met, stretch met |
 | model_agree | `model.rej_err_db` | at most 3 dB | | | not built, pending |
 
 Rows marked (own) are the project's, in `signoff/wakrel.toml`. The others are the specification's,
@@ -68,22 +74,33 @@ in `signoff/wakrel.limits.toml`. The 50 mV ripple gives the same rejection as th
 
 `signoff run signoff/wakrel.toml` ends in SIGNOFF OPEN. Every row that is not met, and every part of
 the specification that is not built yet, stands in `signoff/pending` with its figure and reason, and
-CI prints that list. Only SIGNOFF PASS is signed off. One planted fault, `tests/faults/stab_startup_open.patch`,
-cuts the stabilizer's start-up injector, and sign-off checks that row `regulate_tt` then fails.
+CI prints that list. Only SIGNOFF PASS is signed off. Two planted faults come with the parts that they
+test. `tests/faults/stab_startup_open.patch` cuts the stabilizer's start-up injector, and sign-off
+checks that row `regulate_tt` then fails. `tests/faults/hold_replica_ground.patch` puts the gate of
+the hold's headroom replica on `vss`, so the hold lets go at about 1.7 V, and row `hold_margin` must
+then fail.
 
 What is still open:
 
-- The load-step rows. A 0 to 5 mA step in 1 us needs the gate to fall about 0.65 V, and all of that
-  charge comes through Cc, so with Cg and Cc both near 20 pF the output droops by about half a volt.
+- Row `load_step_low`. A 0 to 5 mA step in 1 us needs the gate to fall about 0.65 V, and Cc carries
+  that charge, so the output droops to 1.48 V at ff_hot. Three attempts are recorded in
+  `signoff/pending` and `doc/failures.md`, and the row stays pending until the rest of the
+  specification is built.
 - The model and its agreement row, the drawn and extracted core, the layout fault and the fault that
   must move a model figure.
-- The corner crossings outside CI (slow and cold, fast and hot at low supply) have not been run yet.
-- The stabilizer's start-up leg is kicked by the input ramp through a MIM. It was run with 10 us and
-  1 ms ramps only.
-- The bandgap's `ready` output is not wired into the error amplifier yet. On the return from a deep
-  brown-out with 1 us edges (to 0.5 or 1.0 V), VREF still rises to 1.33 to 1.49 V for a few
-  microseconds before the OTA takes over, because the take-over logic holds its state while the
-  input sits below about 1 V. `ready` stays low over that time.
+- The output sink's release is a burst of 3 to 10 MHz pulses of the sink and its share path rather
+  than a smooth response. The release rows hold with 15 to 30 mV to spare, but the peak moves by tens
+  of millivolts with small changes of the circuit or of the simulator's steps.
+- The sink and its extra boost current raise the no-load input current to 140 uA at tt (the
+  specification's limit is 180 uA and the design budget 150 uA) and to 211 uA at ff_hot, where no row
+  applies. That ff_hot figure comes from `signoff sim signoff/wakrel.toml iq --corner ff_hot`.
+- The `loop` bench's operating point comes from ngspice's transient op, run for 200 us, because the
+  start-up latches have no unique DC solution. Sign-off notes this on every `loop` run. The margins
+  agree with the first cut's, which converged by Newton's method.
+
+The corner crossings (`make crossings`, `doc/crossings.md`) and the start-up sweep with mismatch
+(`make ramps`, `doc/ramps.md`) run outside CI, and their results are recorded with the command that
+made them, failures too.
 
 ## How it works
 
@@ -106,14 +123,37 @@ its compensation capacitor to `vref`, so the shunt is a diode and VREF waits at 
 1.1 V, instead of being driven far above its target by the top-node source. The preset lets go about
 2 us after the start-up comparator has released, a replica of the OTA tail has headroom, a copy of
 the OTA mirror carries current and the shunt carries about half its nominal current. The `ready`
-output goes high about 8 us after that, once VREF is within 1% of its final value, and falls at once
-when any of those conditions drops.
+output goes high about 3 us after that, while the OTA trims VREF up from the preset level, and falls
+at once when the preset engages again. VREF therefore approaches its target from below. In the
+sign-off's `bgr_start` runs (three corners, both ramps, 10 samples) its highest value after `ready`
+was 1.217 to 1.240 V. In the whole regulator the amplifier's filter pulls on VREF when the hold lets
+go, and VREF rings up to about 1.25 V for a few microseconds at ss_cold, which the filter keeps from
+the output.
 
 The error amplifier is a PMOS-input folded cascode with `fb` as its non-inverting input. `vref`
 reaches it through a `res_high_po` and MIM low-pass. Cc runs from `vout` into the low-impedance node
 `comp` of the amplifier, so a rise of `vout` turns the pass device down through the inner loop. That
 inner loop, not the main loop, sets the rejection at 1 MHz. The pass device is a long-channel
 `pfet_g5v0d10v5` with its body on `vin`, and the divider of gain 1.5 draws the 20 uA minimum load.
+
+A start-up hold (`wakrel_hold`) keeps `gate` at `vin` until two conditions hold together. A replica
+of the amplifier's tail and one input device, with its gate on `vref` and four times the real
+pair's current density, must have headroom, which happens at 2.70 to 2.77 V of input, 0.04 to 0.10 V
+above the point where the real tail saturates and about 0.3 V below the 3.05 V ripple trough. The
+bandgap's `ready` must be high. The hold then latches until the replica loses headroom, so a
+brown-out below about 2.7 V engages it again. While held, `vfilt` follows `fb` and the filter is
+cut off from `vref`. On release the amplifier starts balanced at the present output and its
+reference climbs to VREF through the 30 kHz filter. This soft start takes about 25 us, which is most
+of the 42 us settling time at ss_cold.
+
+The output is push-pull. On a fast release the Cc current outruns the current buffer and `boost_c`
+falls by a volt or more. A 0.13 pF MIM carries that fall to a mirror that drives an 800 um
+`nfet_g5v0d10v5` sink on `vout`, which stands at 5 to 12 uA in regulation. A class-B copy of the
+sink's drive lifts `gate` eleven times as hard, so the pass device turns off while the sink takes the
+surplus. A 100 ns release then peaks at 1.88 V instead of 2.8 V. On a load rise, a class-B sense of a
+falling `fb` through 8 pF pulls `comp` down at twenty times its current past a 1 uA dead band, and it
+is held off for about 2 us after each release kick so that it does not answer the kick's own
+undershoot.
 
 The reference settles at its least-drift level of about 1.226 V rather than at 1.200 V, so with the
 divider gain of 1.5 the output sits near 1.84 V at tt, inside the 1.71 to 1.89 V window. Wakrel has no
@@ -139,7 +179,12 @@ make test
 ```
 
 `make signoff` runs the whole sign-off (`signoff run signoff/wakrel.toml`), and `.ci/run` does what CI
-does. `make gmid` rewrites `doc/gmid_tables.md` from the gm/ID sweeps of the kit devices.
+does. `make gmid` rewrites `doc/gmid_tables.md` from the gm/ID sweeps of the kit devices. Two longer
+runs stay outside CI and write their results, failures too, with `scripts/run_report.py`.
+`make crossings` runs each block's shortest bench at six corner crossings
+(`crossings/wakrel_crossings.toml`, into `doc/crossings.md`), and `make ramps` runs the start-up
+bench over every ramp and load with 10 mismatch samples at the three corners
+(`crossings/wakrel_ramps.toml`, into `doc/ramps.md`). `JOBS` sets their cores (default 4).
 
 ## Tests and CI
 
@@ -164,5 +209,7 @@ garbled or missing files, which must fail. Its inputs are in `tests/cases/`, wri
 | `gmid/`, `scripts/gmid.py` | gm/ID sweeps of the 5 V devices and the script that prints their tables |
 | `scripts/sinefit.py` | The `ripple` bench's sine fit |
 | `signoff/` | The sign-off configuration, the locked limits and `pending` |
+| `crossings/` | The configurations of the runs outside CI: the corner crossings and the start-up sweep |
+| `scripts/run_report.py` | Writes such a run's table and figures as a document |
 | `tests/` | pytest tests, their cases and the planted faults |
-| `doc/` | The review table, the design failures and the gm/ID tables |
+| `doc/` | The review table, the design failures, the gm/ID tables and the records of the runs outside CI |

@@ -10,24 +10,24 @@ The verdicts below are the ones that `signoff sim` printed for each row, worst o
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output after power-up, 0 and 5 mA, typical | at least 1.71, at most 1.89 | 1.8405 | V | ss_rc_low iload=0 | 1.83 | 1.8405 | met on the schematic |
-| Output after power-up, 0 and 5 mA | at least 1.71, at most 1.89 | 1.8405 | V | ss_rc_low iload=0 | 1.83 | 1.8405 | met on the schematic |
-| Settling to 1% after a 10 us input ramp, from the ramp's end | at most 50 | 40.517 | us | ff_rc_high iload=0.005 | 22.53 | 40.517 | met on the schematic |
+| Output after power-up, 0 and 5 mA, typical | at least 1.71, at most 1.89 | 1.8409 | V | ss_rc_low iload=0 | 1.831 | 1.8409 | met on the schematic |
+| Output after power-up, 0 and 5 mA | at least 1.71, at most 1.89 | 1.8409 | V | ss_rc_low iload=0 | 1.831 | 1.8409 | met on the schematic |
+| Settling to 1% after a 10 us input ramp, from the ramp's end | at most 50 | 39.856 | us | ff_rc_high iload=0.005 | 22.407 | 39.856 | met on the schematic |
 | Stabilizer current change, input 3.05 to 3.6 V DC | at most 1 | 0.089845 | % | ss_cold_3v6 | 0.051788 | 0.089845 | met on the schematic |
 | Bandgap core loop phase margin | at least 45 | 73.982 | deg | ss_rc_low | 73.982 | 77.522 | met on the schematic |
-| Rejection of 200 mV pp at 1 MHz, 5 mA, transient | at least 20 | 24.514 | dB | ff_hot_3v15 | 24.514 | 29.378 | met on the schematic |
-| Rejection at 1 MHz, stretch goal | at least 30 | 24.514 | dB | ff_hot_3v15 | 24.514 | 29.378 | missed on the schematic (stretch) |
-| Regulator loop phase margin, 0 to 5 mA | at least 45 | 66.619 | deg | ff_hot_3v15 iload=0 | 66.619 | 85.021 | met on the schematic |
-| Highest output from the start of the input ramp, 10 us to 10 ms ramps, 0 and 5 mA | at most 1.89 | 1.8419 | V | ss_rc_low iload=0 tramp=0.001 | 1.83 | 1.8419 | met on the schematic |
-| Lowest output after a 0 to 5 mA step, 1 us edge | at least 1.71 | 1.2501 | V | ss_hot_3v15 edge=1e-06 ripple_pp=0.2 | 1.2501 | 1.456 | missed on the schematic |
-| Highest output after a 5 to 0 mA release, 1 us edge | at most 1.89 | 1.9944 | V | ss_hot_3v15 edge=1e-06 ripple_pp=0.2 | 1.8665 | 1.9944 | missed on the schematic |
-| Lowest output after a 5 to 0 mA release, 1 us edge | at least 1.71 | 1.5302 | V | ff_cold_3v6 edge=1e-06 ripple_pp=0 | 1.5302 | 1.7743 | missed on the schematic |
-| Highest output after a 5 to 0 mA release, 100 ns edge | at most 1.98 | 3.0568 | V | ss_hot_3v15 edge=1e-07 ripple_pp=0.2 | 2.3656 | 3.0568 | missed on the schematic |
-| Highest output after a 5 to 0 mA release, 100 ns edge, stretch goal | at most 1.89 | 3.0568 | V | ss_hot_3v15 edge=1e-07 ripple_pp=0.2 | 2.3656 | 3.0568 | missed on the schematic (stretch) |
+| Rejection of 200 mV pp at 1 MHz, 5 mA, transient | at least 20 | 23.806 | dB | ff_hot_3v15 | 23.806 | 28.886 | met on the schematic |
+| Rejection at 1 MHz, stretch goal | at least 30 | 23.806 | dB | ff_hot_3v15 | 23.806 | 28.886 | missed on the schematic (stretch) |
+| Regulator loop phase margin, 0 to 5 mA | at least 45 | 69.305 | deg | ff_rc_high iload=0.005 | 69.305 | 88.142 | met on the schematic |
+| Highest output from the start of the input ramp, 10 us to 10 ms ramps, 0 and 5 mA | at most 1.89 | 1.8414 | V | ss_rc_low iload=0.005 tramp=0.001 | 1.831 | 1.8414 | met on the schematic |
+| Lowest output after a 0 to 5 mA step, 1 us edge | at least 1.71 | 1.5175 | V | ff_hot_3v15 edge=1e-06 ripple_pp=0 | 1.5175 | 1.663 | missed on the schematic |
+| Highest output after a 5 to 0 mA release, 1 us edge | at most 1.89 | 1.8783 | V | ss_rc_low edge=1e-06 ripple_pp=0.2 | 1.8465 | 1.8783 | met on the schematic |
+| Lowest output after a 5 to 0 mA release, 1 us edge | at least 1.71 | 1.7474 | V | ff_hot_3v15 edge=1e-06 ripple_pp=0 | 1.7474 | 1.8016 | met on the schematic |
+| Highest output after a 5 to 0 mA release, 100 ns edge | at most 1.98 | 1.8901 | V | ss_hot_3v15 edge=1e-07 ripple_pp=0 | 1.8579 | 1.8901 | met on the schematic |
+| Highest output after a 5 to 0 mA release, 100 ns edge, stretch goal | at most 1.89 | 1.8901 | V | ss_hot_3v15 edge=1e-07 ripple_pp=0 | 1.8579 | 1.8901 | missed on the schematic (stretch) |
 | Stabilizer current after power-up, fast and slow ramps, no mismatch | at least 0.5 | 1.5267 | uA | ff_cold_3v6 tramp=1e-05 | 1.5267 | 2.6013 | met on the schematic |
 | Reference after power-up, fast and slow ramps, no mismatch | at least 1.1, at most 1.3 | 1.227 | V | ss_rc_low tramp=1e-05 | 1.2201 | 1.227 | met on the schematic |
-| Input at which the amplifier's start-up hold lets go, 1 ms ramp, no mismatch | at most 2.95 | 2.8341 | V | ss_rc_low | 2.6414 | 2.8341 | met on the schematic |
-| Release input less the amplifier's headroom need, no mismatch | at least 0 | 0.071336 | V | ff_hot_3v15 | 0.071336 | 0.098441 | met on the schematic |
+| Input at which the amplifier's start-up hold lets go, 1 ms ramp, no mismatch | at most 2.95 | 2.8316 | V | ss_rc_low | 2.6174 | 2.8316 | met on the schematic |
+| Release input less the amplifier's headroom need, no mismatch | at least 0 | 0.055449 | V | ff_rc_high | 0.055449 | 0.098201 | met on the schematic |
 
 ## Every figure
 
@@ -36,40 +36,40 @@ The verdicts below are the ones that `signoff sim` printed for each row, worst o
 | bgr_pm | - | deg | 76.133 | 75.8497 | 77.5216 | 76.0326 | 75.7948 | 73.9817 |
 | bgr_startup_crossing | tramp=0.001 | V | 1.2225 | 1.22005 | 1.22525 | 1.22445 | 1.22236 | 1.22697 |
 | bgr_startup_crossing | tramp=1e-05 | V | 1.2225 | 1.22005 | 1.22525 | 1.22445 | 1.22236 | 1.22697 |
-| hold_margin_crossing | - | V | 0.0781492 | 0.071336 | 0.0817706 | 0.079847 | 0.0984405 | 0.0928722 |
-| hold_release_crossing | - | V | 2.68761 | 2.64141 | 2.64355 | 2.78319 | 2.77139 | 2.83407 |
-| ldo_pm | iload=0 | deg | 74.96 | 66.619 | 70.8993 | 75.1566 | 66.8667 | 71.5506 |
-| ldo_pm | iload=0.0001 | deg | 84.655 | 82.8554 | 83.6667 | 85.0211 | 83.0622 | 83.7322 |
-| ldo_pm | iload=0.001 | deg | 80.0337 | 78.7048 | 77.6664 | 81.8423 | 80.1303 | 81.5262 |
-| ldo_pm | iload=0.005 | deg | 71.1991 | 72.0733 | 68.9016 | 73.7777 | 73.9543 | 75.2495 |
-| load_step_fast_high | edge=1e-07 ripple_pp=0 | V | 2.37329 | 2.98442 | 2.79812 | 2.43882 | 3.03201 | 2.79811 |
-| load_step_fast_high | edge=1e-07 ripple_pp=0.2 | V | 2.3656 | 2.99082 | 2.78575 | 2.42904 | 3.05684 | 2.78626 |
-| load_step_fast_high_stretch | edge=1e-07 ripple_pp=0 | V | 2.37329 | 2.98442 | 2.79812 | 2.43882 | 3.03201 | 2.79811 |
-| load_step_fast_high_stretch | edge=1e-07 ripple_pp=0.2 | V | 2.3656 | 2.99082 | 2.78575 | 2.42904 | 3.05684 | 2.78626 |
-| load_step_high | edge=1e-06 ripple_pp=0 | V | 1.87245 | 1.97788 | 1.87175 | 1.87582 | 1.93295 | 1.87402 |
-| load_step_high | edge=1e-06 ripple_pp=0.2 | V | 1.87381 | 1.90684 | 1.87563 | 1.8665 | 1.99441 | 1.87897 |
-| load_step_low | edge=1e-06 ripple_pp=0 | V | 1.4526 | 1.25465 | 1.34659 | 1.45604 | 1.25073 | 1.36786 |
-| load_step_low | edge=1e-06 ripple_pp=0.2 | V | 1.44948 | 1.25408 | 1.34565 | 1.45299 | 1.25014 | 1.36721 |
-| load_step_release_low | edge=1e-06 ripple_pp=0 | V | 1.5302 | 1.66578 | 1.77427 | 1.53529 | 1.69242 | 1.71065 |
-| load_step_release_low | edge=1e-06 ripple_pp=0.2 | V | 1.54682 | 1.69374 | 1.57891 | 1.6223 | 1.64396 | 1.70117 |
-| psrr_1m | - | dB | 28.899 | 24.514 | 26.005 | 29.378 | 24.813 | 25.719 |
-| psrr_1m_stretch | - | dB | 28.899 | 24.514 | 26.005 | 29.378 | 24.813 | 25.719 |
-| regulate | iload=0 | V | 1.83376 | 1.83036 | 1.83774 | 1.83668 | 1.83374 | 1.84047 |
-| regulate | iload=0.005 | V | 1.83373 | 1.83004 | 1.83766 | 1.83665 | 1.83352 | 1.84045 |
-| regulate_tt | iload=0 | V | 1.83376 | 1.83036 | 1.83774 | 1.83668 | 1.83374 | 1.84047 |
-| regulate_tt | iload=0.005 | V | 1.83373 | 1.83004 | 1.83766 | 1.83665 | 1.83352 | 1.84045 |
-| settle | iload=0 | us | 31.5958 | 29.7748 | 38.9104 | 32.4989 | 30.0777 | 22.5298 |
-| settle | iload=0.005 | us | 32.2613 | 30.42 | 40.5175 | 33.331 | 31.9216 | 23.6949 |
+| hold_margin_crossing | - | V | 0.0811759 | 0.0921304 | 0.0554493 | 0.0782404 | 0.098201 | 0.0901754 |
+| hold_release_crossing | - | V | 2.69079 | 2.66262 | 2.61744 | 2.78173 | 2.77151 | 2.83159 |
+| ldo_pm | iload=0 | deg | 79.7864 | 73.1609 | 76.036 | 79.2384 | 72.0766 | 76.2156 |
+| ldo_pm | iload=0.0001 | deg | 88.1418 | 86.6454 | 87.0854 | 88.1028 | 86.3292 | 86.9408 |
+| ldo_pm | iload=0.001 | deg | 81.024 | 79.2592 | 78.5294 | 82.456 | 80.4239 | 81.8267 |
+| ldo_pm | iload=0.005 | deg | 71.9863 | 71.8574 | 69.3046 | 74.2706 | 73.3726 | 74.6477 |
+| load_step_fast_high | edge=1e-07 ripple_pp=0 | V | 1.86211 | 1.88458 | 1.87966 | 1.86784 | 1.89006 | 1.87987 |
+| load_step_fast_high | edge=1e-07 ripple_pp=0.2 | V | 1.85791 | 1.87928 | 1.8765 | 1.86451 | 1.88376 | 1.87913 |
+| load_step_fast_high_stretch | edge=1e-07 ripple_pp=0 | V | 1.86211 | 1.88458 | 1.87966 | 1.86784 | 1.89006 | 1.87987 |
+| load_step_fast_high_stretch | edge=1e-07 ripple_pp=0.2 | V | 1.85791 | 1.87928 | 1.8765 | 1.86451 | 1.88376 | 1.87913 |
+| load_step_high | edge=1e-06 ripple_pp=0 | V | 1.84824 | 1.86103 | 1.85993 | 1.8518 | 1.86441 | 1.86587 |
+| load_step_high | edge=1e-06 ripple_pp=0.2 | V | 1.84653 | 1.85788 | 1.85584 | 1.84963 | 1.86143 | 1.87832 |
+| load_step_low | edge=1e-06 ripple_pp=0 | V | 1.61967 | 1.51746 | 1.59784 | 1.66122 | 1.55696 | 1.5639 |
+| load_step_low | edge=1e-06 ripple_pp=0.2 | V | 1.6178 | 1.51987 | 1.60014 | 1.66297 | 1.55867 | 1.56535 |
+| load_step_release_low | edge=1e-06 ripple_pp=0 | V | 1.74909 | 1.74745 | 1.75956 | 1.77182 | 1.76812 | 1.79814 |
+| load_step_release_low | edge=1e-06 ripple_pp=0.2 | V | 1.76413 | 1.75491 | 1.76 | 1.76119 | 1.76572 | 1.80158 |
+| psrr_1m | - | dB | 28.523 | 23.806 | 25.367 | 28.886 | 24.109 | 25.076 |
+| psrr_1m_stretch | - | dB | 28.523 | 23.806 | 25.367 | 28.886 | 24.109 | 25.076 |
+| regulate | iload=0 | V | 1.83407 | 1.83137 | 1.83817 | 1.83696 | 1.8346 | 1.84093 |
+| regulate | iload=0.005 | V | 1.83402 | 1.83103 | 1.83808 | 1.83691 | 1.83437 | 1.84089 |
+| regulate_tt | iload=0 | V | 1.83407 | 1.83137 | 1.83817 | 1.83696 | 1.8346 | 1.84093 |
+| regulate_tt | iload=0.005 | V | 1.83402 | 1.83103 | 1.83808 | 1.83691 | 1.83437 | 1.84089 |
+| settle | iload=0 | us | 31.1869 | 29.8694 | 38.8356 | 32.3142 | 30.1047 | 22.4069 |
+| settle | iload=0.005 | us | 31.6586 | 31.1383 | 39.8558 | 32.8503 | 31.45 | 23.3068 |
 | stab_line | - | % | 0.0842834 | 0.0544403 | 0.0825782 | 0.0898455 | 0.0517882 | 0.0538414 |
 | stab_startup_crossing | tramp=0.001 | uA | 1.52671 | 2.46612 | 1.66191 | 1.59022 | 2.58276 | 2.60129 |
 | stab_startup_crossing | tramp=1e-05 | uA | 1.5267 | 2.46611 | 1.6619 | 1.59022 | 2.58276 | 2.60129 |
-| startup_peak | iload=0 tramp=0.0002 | V | 1.83543 | 1.83037 | 1.83789 | 1.83804 | 1.83375 | 1.84047 |
-| startup_peak | iload=0 tramp=0.001 | V | 1.83412 | 1.83086 | 1.83832 | 1.83717 | 1.83421 | 1.84187 |
-| startup_peak | iload=0 tramp=0.01 | V | 1.8338 | 1.83041 | 1.83793 | 1.83672 | 1.83375 | 1.84052 |
-| startup_peak | iload=0 tramp=1e-05 | V | 1.83376 | 1.83036 | 1.83774 | 1.83668 | 1.83374 | 1.84047 |
-| startup_peak | iload=0 tramp=5e-05 | V | 1.83377 | 1.83037 | 1.83787 | 1.83668 | 1.83375 | 1.84047 |
-| startup_peak | iload=0.005 tramp=0.0002 | V | 1.83607 | 1.83005 | 1.83786 | 1.83862 | 1.83353 | 1.84045 |
-| startup_peak | iload=0.005 tramp=0.001 | V | 1.83445 | 1.83078 | 1.83867 | 1.83729 | 1.83497 | 1.84088 |
-| startup_peak | iload=0.005 tramp=0.01 | V | 1.83383 | 1.83023 | 1.83786 | 1.83671 | 1.8336 | 1.84045 |
-| startup_peak | iload=0.005 tramp=1e-05 | V | 1.83373 | 1.83004 | 1.83766 | 1.83665 | 1.83352 | 1.84045 |
-| startup_peak | iload=0.005 tramp=5e-05 | V | 1.83374 | 1.83005 | 1.83783 | 1.83666 | 1.83353 | 1.84045 |
+| startup_peak | iload=0 tramp=0.0002 | V | 1.83647 | 1.83138 | 1.83832 | 1.83887 | 1.83461 | 1.84093 |
+| startup_peak | iload=0 tramp=0.001 | V | 1.83455 | 1.83185 | 1.83887 | 1.83746 | 1.83502 | 1.84122 |
+| startup_peak | iload=0 tramp=0.01 | V | 1.83412 | 1.83143 | 1.83844 | 1.83701 | 1.83461 | 1.84096 |
+| startup_peak | iload=0 tramp=1e-05 | V | 1.83407 | 1.83137 | 1.83817 | 1.83696 | 1.8346 | 1.84093 |
+| startup_peak | iload=0 tramp=5e-05 | V | 1.83408 | 1.83138 | 1.8383 | 1.83697 | 1.83461 | 1.84093 |
+| startup_peak | iload=0.005 tramp=0.0002 | V | 1.83657 | 1.83104 | 1.83827 | 1.83907 | 1.83438 | 1.84089 |
+| startup_peak | iload=0.005 tramp=0.001 | V | 1.83471 | 1.83194 | 1.83931 | 1.83854 | 1.83529 | 1.84143 |
+| startup_peak | iload=0.005 tramp=0.01 | V | 1.83412 | 1.83112 | 1.83844 | 1.83697 | 1.83446 | 1.84089 |
+| startup_peak | iload=0.005 tramp=1e-05 | V | 1.83402 | 1.83103 | 1.83808 | 1.83691 | 1.83437 | 1.84089 |
+| startup_peak | iload=0.005 tramp=5e-05 | V | 1.83403 | 1.83104 | 1.83824 | 1.83692 | 1.83438 | 1.84089 |

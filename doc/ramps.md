@@ -10,230 +10,230 @@ The verdicts below are the ones that `signoff sim` printed for each row, worst o
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output after power-up, 0 and 5 mA, typical | at least 1.71, at most 1.89 | 1.839 | V | tt iload=0 | 1.8303 | 1.839 | met on the schematic |
-| Output after power-up, 0 and 5 mA | at least 1.71, at most 1.89 | 1.839 | V | tt iload=0 | 1.8303 | 1.839 | met on the schematic |
-| Settling to 1% after a 10 us input ramp, from the ramp's end | at most 50 | 42.985 | us | ss_cold iload=0.005 | 20.994 | 42.985 | met on the schematic |
-| Highest output from the start of the input ramp, 10 us to 10 ms ramps, 0 and 5 mA | at most 1.89 | 1.8404 | V | tt iload=0.005 tramp=0.001 | 1.8303 | 1.8404 | met on the schematic |
-| Highest output from the start of the input ramp, 10 us to 10 ms ramps, 0 and 5 mA, mismatch | at most 1.89 | 1.8462 | V | tt iload=0.005 tramp=0.001 sample 5 | 1.8152 | 1.8462 | met on the schematic |
-| Output after power-up, 10 us to 10 ms ramps, 0 and 5 mA, mismatch | at least 1.71, at most 1.89 | 1.8454 | V | tt iload=0 tramp=5e-05 sample 5 | 1.8152 | 1.8454 | met on the schematic |
+| Output after power-up, 0 and 5 mA, typical | at least 1.71, at most 1.89 | 1.8394 | V | tt iload=0 | 1.8315 | 1.8394 | met on the schematic |
+| Output after power-up, 0 and 5 mA | at least 1.71, at most 1.89 | 1.8394 | V | tt iload=0 | 1.8315 | 1.8394 | met on the schematic |
+| Settling to 1% after a 10 us input ramp, from the ramp's end | at most 50 | 42.403 | us | ss_cold iload=0.005 | 20.125 | 42.403 | met on the schematic |
+| Highest output from the start of the input ramp, 10 us to 10 ms ramps, 0 and 5 mA | at most 1.89 | 1.84 | V | tt iload=0.005 tramp=0.001 | 1.8315 | 1.84 | met on the schematic |
+| Highest output from the start of the input ramp, 10 us to 10 ms ramps, 0 and 5 mA, mismatch | at most 1.89 | 1.846 | V | ss_cold iload=0.005 tramp=0.001 sample 2 | 1.8149 | 1.846 | met on the schematic |
+| Output after power-up, 10 us to 10 ms ramps, 0 and 5 mA, mismatch | at least 1.71, at most 1.89 | 1.8453 | V | ss_cold iload=0 tramp=0.0002 sample 2 | 1.8149 | 1.8453 | met on the schematic |
 
 ## Every figure
 
 | Row | Parameters | Unit | ff_hot | ss_cold | tt |
 |---|---|---|---|---|---|
-| regulate | iload=0 | V | 1.831 | 1.83701 | 1.83899 |
-| regulate | iload=0.005 | V | 1.83029 | 1.83692 | 1.83896 |
-| regulate_sampled | iload=0 tramp=0.0002 sample 1 | V | 1.83657 | 1.83677 | 1.84124 |
-| regulate_sampled | iload=0 tramp=0.0002 sample 10 | V | 1.82462 | 1.83307 | 1.8338 |
-| regulate_sampled | iload=0 tramp=0.0002 sample 2 | V | 1.83237 | 1.8429 | 1.84238 |
-| regulate_sampled | iload=0 tramp=0.0002 sample 3 | V | 1.81575 | 1.82601 | 1.82568 |
-| regulate_sampled | iload=0 tramp=0.0002 sample 4 | V | 1.83466 | 1.83756 | 1.84086 |
-| regulate_sampled | iload=0 tramp=0.0002 sample 5 | V | 1.83569 | 1.84449 | 1.84544 |
-| regulate_sampled | iload=0 tramp=0.0002 sample 6 | V | 1.82047 | 1.82746 | 1.82903 |
-| regulate_sampled | iload=0 tramp=0.0002 sample 7 | V | 1.8306 | 1.83557 | 1.8381 |
-| regulate_sampled | iload=0 tramp=0.0002 sample 8 | V | 1.82879 | 1.83638 | 1.83751 |
-| regulate_sampled | iload=0 tramp=0.0002 sample 9 | V | 1.83558 | 1.84062 | 1.84291 |
-| regulate_sampled | iload=0 tramp=0.001 sample 1 | V | 1.83657 | 1.83677 | 1.84124 |
-| regulate_sampled | iload=0 tramp=0.001 sample 10 | V | 1.82462 | 1.83307 | 1.8338 |
-| regulate_sampled | iload=0 tramp=0.001 sample 2 | V | 1.83237 | 1.8429 | 1.84238 |
-| regulate_sampled | iload=0 tramp=0.001 sample 3 | V | 1.81575 | 1.82601 | 1.82568 |
-| regulate_sampled | iload=0 tramp=0.001 sample 4 | V | 1.83466 | 1.83756 | 1.84086 |
-| regulate_sampled | iload=0 tramp=0.001 sample 5 | V | 1.83569 | 1.84449 | 1.84544 |
-| regulate_sampled | iload=0 tramp=0.001 sample 6 | V | 1.82047 | 1.82746 | 1.82903 |
-| regulate_sampled | iload=0 tramp=0.001 sample 7 | V | 1.8306 | 1.83557 | 1.8381 |
-| regulate_sampled | iload=0 tramp=0.001 sample 8 | V | 1.82879 | 1.83638 | 1.83751 |
-| regulate_sampled | iload=0 tramp=0.001 sample 9 | V | 1.83558 | 1.84062 | 1.84291 |
-| regulate_sampled | iload=0 tramp=0.01 sample 1 | V | 1.83657 | 1.83677 | 1.84124 |
-| regulate_sampled | iload=0 tramp=0.01 sample 10 | V | 1.82462 | 1.83307 | 1.8338 |
-| regulate_sampled | iload=0 tramp=0.01 sample 2 | V | 1.83237 | 1.8429 | 1.84238 |
-| regulate_sampled | iload=0 tramp=0.01 sample 3 | V | 1.81575 | 1.82601 | 1.82568 |
-| regulate_sampled | iload=0 tramp=0.01 sample 4 | V | 1.83466 | 1.83756 | 1.84086 |
-| regulate_sampled | iload=0 tramp=0.01 sample 5 | V | 1.83569 | 1.84449 | 1.84544 |
-| regulate_sampled | iload=0 tramp=0.01 sample 6 | V | 1.82047 | 1.82746 | 1.82903 |
-| regulate_sampled | iload=0 tramp=0.01 sample 7 | V | 1.8306 | 1.83557 | 1.8381 |
-| regulate_sampled | iload=0 tramp=0.01 sample 8 | V | 1.82879 | 1.83638 | 1.83751 |
-| regulate_sampled | iload=0 tramp=0.01 sample 9 | V | 1.83558 | 1.84062 | 1.84291 |
-| regulate_sampled | iload=0 tramp=1e-05 sample 1 | V | 1.83657 | 1.83659 | 1.84123 |
-| regulate_sampled | iload=0 tramp=1e-05 sample 10 | V | 1.82462 | 1.83289 | 1.83379 |
-| regulate_sampled | iload=0 tramp=1e-05 sample 2 | V | 1.83237 | 1.84268 | 1.84237 |
-| regulate_sampled | iload=0 tramp=1e-05 sample 3 | V | 1.81575 | 1.82584 | 1.82568 |
-| regulate_sampled | iload=0 tramp=1e-05 sample 4 | V | 1.83466 | 1.83735 | 1.84085 |
-| regulate_sampled | iload=0 tramp=1e-05 sample 5 | V | 1.83569 | 1.84431 | 1.84543 |
-| regulate_sampled | iload=0 tramp=1e-05 sample 6 | V | 1.82047 | 1.8273 | 1.82902 |
-| regulate_sampled | iload=0 tramp=1e-05 sample 7 | V | 1.8306 | 1.8354 | 1.83809 |
-| regulate_sampled | iload=0 tramp=1e-05 sample 8 | V | 1.82879 | 1.83615 | 1.8375 |
-| regulate_sampled | iload=0 tramp=1e-05 sample 9 | V | 1.83558 | 1.84043 | 1.8429 |
-| regulate_sampled | iload=0 tramp=5e-05 sample 1 | V | 1.83657 | 1.83675 | 1.84124 |
-| regulate_sampled | iload=0 tramp=5e-05 sample 10 | V | 1.82462 | 1.83305 | 1.8338 |
-| regulate_sampled | iload=0 tramp=5e-05 sample 2 | V | 1.83237 | 1.84289 | 1.84238 |
-| regulate_sampled | iload=0 tramp=5e-05 sample 3 | V | 1.81575 | 1.826 | 1.82568 |
-| regulate_sampled | iload=0 tramp=5e-05 sample 4 | V | 1.83466 | 1.83754 | 1.84086 |
-| regulate_sampled | iload=0 tramp=5e-05 sample 5 | V | 1.83569 | 1.84447 | 1.84544 |
-| regulate_sampled | iload=0 tramp=5e-05 sample 6 | V | 1.82047 | 1.82745 | 1.82903 |
-| regulate_sampled | iload=0 tramp=5e-05 sample 7 | V | 1.8306 | 1.83556 | 1.8381 |
-| regulate_sampled | iload=0 tramp=5e-05 sample 8 | V | 1.82879 | 1.83636 | 1.83751 |
-| regulate_sampled | iload=0 tramp=5e-05 sample 9 | V | 1.83558 | 1.8406 | 1.84291 |
-| regulate_sampled | iload=0.005 tramp=0.0002 sample 1 | V | 1.83585 | 1.83674 | 1.84121 |
-| regulate_sampled | iload=0.005 tramp=0.0002 sample 10 | V | 1.82391 | 1.83305 | 1.83377 |
-| regulate_sampled | iload=0.005 tramp=0.0002 sample 2 | V | 1.83184 | 1.84285 | 1.84234 |
-| regulate_sampled | iload=0.005 tramp=0.0002 sample 3 | V | 1.81518 | 1.82598 | 1.82566 |
-| regulate_sampled | iload=0.005 tramp=0.0002 sample 4 | V | 1.83391 | 1.83753 | 1.84083 |
-| regulate_sampled | iload=0.005 tramp=0.0002 sample 5 | V | 1.835 | 1.84447 | 1.84542 |
-| regulate_sampled | iload=0.005 tramp=0.0002 sample 6 | V | 1.81994 | 1.82743 | 1.829 |
-| regulate_sampled | iload=0.005 tramp=0.0002 sample 7 | V | 1.82993 | 1.83554 | 1.83807 |
-| regulate_sampled | iload=0.005 tramp=0.0002 sample 8 | V | 1.82814 | 1.83635 | 1.83748 |
-| regulate_sampled | iload=0.005 tramp=0.0002 sample 9 | V | 1.83484 | 1.8406 | 1.84289 |
-| regulate_sampled | iload=0.005 tramp=0.001 sample 1 | V | 1.83585 | 1.83674 | 1.84121 |
-| regulate_sampled | iload=0.005 tramp=0.001 sample 10 | V | 1.82391 | 1.83305 | 1.83377 |
-| regulate_sampled | iload=0.005 tramp=0.001 sample 2 | V | 1.83184 | 1.84285 | 1.84234 |
-| regulate_sampled | iload=0.005 tramp=0.001 sample 3 | V | 1.81518 | 1.82598 | 1.82566 |
-| regulate_sampled | iload=0.005 tramp=0.001 sample 4 | V | 1.83391 | 1.83753 | 1.84083 |
-| regulate_sampled | iload=0.005 tramp=0.001 sample 5 | V | 1.835 | 1.84447 | 1.84542 |
-| regulate_sampled | iload=0.005 tramp=0.001 sample 6 | V | 1.81994 | 1.82743 | 1.829 |
-| regulate_sampled | iload=0.005 tramp=0.001 sample 7 | V | 1.82993 | 1.83554 | 1.83807 |
-| regulate_sampled | iload=0.005 tramp=0.001 sample 8 | V | 1.82814 | 1.83635 | 1.83748 |
-| regulate_sampled | iload=0.005 tramp=0.001 sample 9 | V | 1.83484 | 1.8406 | 1.84289 |
-| regulate_sampled | iload=0.005 tramp=0.01 sample 1 | V | 1.83585 | 1.83674 | 1.84121 |
-| regulate_sampled | iload=0.005 tramp=0.01 sample 10 | V | 1.82391 | 1.83305 | 1.83377 |
-| regulate_sampled | iload=0.005 tramp=0.01 sample 2 | V | 1.83184 | 1.84285 | 1.84234 |
-| regulate_sampled | iload=0.005 tramp=0.01 sample 3 | V | 1.81518 | 1.82598 | 1.82566 |
-| regulate_sampled | iload=0.005 tramp=0.01 sample 4 | V | 1.83391 | 1.83753 | 1.84083 |
-| regulate_sampled | iload=0.005 tramp=0.01 sample 5 | V | 1.835 | 1.84447 | 1.84542 |
-| regulate_sampled | iload=0.005 tramp=0.01 sample 6 | V | 1.81994 | 1.82743 | 1.829 |
-| regulate_sampled | iload=0.005 tramp=0.01 sample 7 | V | 1.82993 | 1.83554 | 1.83807 |
-| regulate_sampled | iload=0.005 tramp=0.01 sample 8 | V | 1.82814 | 1.83635 | 1.83748 |
-| regulate_sampled | iload=0.005 tramp=0.01 sample 9 | V | 1.83484 | 1.8406 | 1.84289 |
-| regulate_sampled | iload=0.005 tramp=1e-05 sample 1 | V | 1.83585 | 1.83651 | 1.8412 |
-| regulate_sampled | iload=0.005 tramp=1e-05 sample 10 | V | 1.82391 | 1.83282 | 1.83376 |
-| regulate_sampled | iload=0.005 tramp=1e-05 sample 2 | V | 1.83184 | 1.84252 | 1.84233 |
-| regulate_sampled | iload=0.005 tramp=1e-05 sample 3 | V | 1.81518 | 1.82573 | 1.82565 |
-| regulate_sampled | iload=0.005 tramp=1e-05 sample 4 | V | 1.83391 | 1.83727 | 1.84082 |
-| regulate_sampled | iload=0.005 tramp=1e-05 sample 5 | V | 1.835 | 1.84422 | 1.84541 |
-| regulate_sampled | iload=0.005 tramp=1e-05 sample 6 | V | 1.81994 | 1.8272 | 1.82899 |
-| regulate_sampled | iload=0.005 tramp=1e-05 sample 7 | V | 1.82993 | 1.83531 | 1.83806 |
-| regulate_sampled | iload=0.005 tramp=1e-05 sample 8 | V | 1.82814 | 1.83605 | 1.83747 |
-| regulate_sampled | iload=0.005 tramp=1e-05 sample 9 | V | 1.83484 | 1.84035 | 1.84288 |
-| regulate_sampled | iload=0.005 tramp=5e-05 sample 1 | V | 1.83585 | 1.83672 | 1.84121 |
-| regulate_sampled | iload=0.005 tramp=5e-05 sample 10 | V | 1.82391 | 1.83303 | 1.83377 |
-| regulate_sampled | iload=0.005 tramp=5e-05 sample 2 | V | 1.83184 | 1.84283 | 1.84234 |
-| regulate_sampled | iload=0.005 tramp=5e-05 sample 3 | V | 1.81518 | 1.82597 | 1.82566 |
-| regulate_sampled | iload=0.005 tramp=5e-05 sample 4 | V | 1.83391 | 1.83751 | 1.84083 |
-| regulate_sampled | iload=0.005 tramp=5e-05 sample 5 | V | 1.835 | 1.84445 | 1.84541 |
-| regulate_sampled | iload=0.005 tramp=5e-05 sample 6 | V | 1.81994 | 1.82741 | 1.829 |
-| regulate_sampled | iload=0.005 tramp=5e-05 sample 7 | V | 1.82993 | 1.83553 | 1.83807 |
-| regulate_sampled | iload=0.005 tramp=5e-05 sample 8 | V | 1.82814 | 1.83633 | 1.83748 |
-| regulate_sampled | iload=0.005 tramp=5e-05 sample 9 | V | 1.83484 | 1.84058 | 1.84289 |
-| regulate_tt | iload=0 | V | 1.831 | 1.83701 | 1.83899 |
-| regulate_tt | iload=0.005 | V | 1.83029 | 1.83692 | 1.83896 |
-| settle | iload=0 | us | 20.9938 | 42.1478 | 30.1487 |
-| settle | iload=0.005 | us | 22.486 | 42.9853 | 31.4971 |
-| startup_peak | iload=0 tramp=0.0002 | V | 1.83259 | 1.8372 | 1.839 |
-| startup_peak | iload=0 tramp=0.001 | V | 1.83132 | 1.83759 | 1.83942 |
-| startup_peak | iload=0 tramp=0.01 | V | 1.831 | 1.83724 | 1.839 |
-| startup_peak | iload=0 tramp=1e-05 | V | 1.831 | 1.83701 | 1.83899 |
-| startup_peak | iload=0 tramp=5e-05 | V | 1.831 | 1.83718 | 1.839 |
-| startup_peak | iload=0.005 tramp=0.0002 | V | 1.83271 | 1.83718 | 1.83897 |
-| startup_peak | iload=0.005 tramp=0.001 | V | 1.83099 | 1.83842 | 1.8404 |
-| startup_peak | iload=0.005 tramp=0.01 | V | 1.83056 | 1.83737 | 1.83909 |
-| startup_peak | iload=0.005 tramp=1e-05 | V | 1.83029 | 1.83692 | 1.83896 |
-| startup_peak | iload=0.005 tramp=5e-05 | V | 1.83029 | 1.83715 | 1.83897 |
-| startup_peak_sampled | iload=0 tramp=0.0002 sample 1 | V | 1.83816 | 1.83677 | 1.84124 |
-| startup_peak_sampled | iload=0 tramp=0.0002 sample 10 | V | 1.82616 | 1.83307 | 1.8338 |
-| startup_peak_sampled | iload=0 tramp=0.0002 sample 2 | V | 1.83408 | 1.8429 | 1.84238 |
-| startup_peak_sampled | iload=0 tramp=0.0002 sample 3 | V | 1.81743 | 1.82601 | 1.82568 |
-| startup_peak_sampled | iload=0 tramp=0.0002 sample 4 | V | 1.83623 | 1.83756 | 1.84086 |
-| startup_peak_sampled | iload=0 tramp=0.0002 sample 5 | V | 1.8373 | 1.84449 | 1.84544 |
-| startup_peak_sampled | iload=0 tramp=0.0002 sample 6 | V | 1.82215 | 1.82746 | 1.82903 |
-| startup_peak_sampled | iload=0 tramp=0.0002 sample 7 | V | 1.83225 | 1.83557 | 1.8381 |
-| startup_peak_sampled | iload=0 tramp=0.0002 sample 8 | V | 1.83042 | 1.83638 | 1.83751 |
-| startup_peak_sampled | iload=0 tramp=0.0002 sample 9 | V | 1.83719 | 1.84062 | 1.84291 |
-| startup_peak_sampled | iload=0 tramp=0.001 sample 1 | V | 1.83689 | 1.83716 | 1.84158 |
-| startup_peak_sampled | iload=0 tramp=0.001 sample 10 | V | 1.82493 | 1.83344 | 1.83414 |
-| startup_peak_sampled | iload=0 tramp=0.001 sample 2 | V | 1.83271 | 1.84334 | 1.84275 |
-| startup_peak_sampled | iload=0 tramp=0.001 sample 3 | V | 1.81636 | 1.82656 | 1.82617 |
-| startup_peak_sampled | iload=0 tramp=0.001 sample 4 | V | 1.83498 | 1.83793 | 1.84127 |
-| startup_peak_sampled | iload=0 tramp=0.001 sample 5 | V | 1.83736 | 1.84501 | 1.84595 |
-| startup_peak_sampled | iload=0 tramp=0.001 sample 6 | V | 1.82092 | 1.82794 | 1.82946 |
-| startup_peak_sampled | iload=0 tramp=0.001 sample 7 | V | 1.83094 | 1.836 | 1.83845 |
-| startup_peak_sampled | iload=0 tramp=0.001 sample 8 | V | 1.8292 | 1.83682 | 1.83807 |
-| startup_peak_sampled | iload=0 tramp=0.001 sample 9 | V | 1.83621 | 1.84111 | 1.84352 |
-| startup_peak_sampled | iload=0 tramp=0.01 sample 1 | V | 1.83659 | 1.83681 | 1.84125 |
-| startup_peak_sampled | iload=0 tramp=0.01 sample 10 | V | 1.82465 | 1.83311 | 1.83393 |
-| startup_peak_sampled | iload=0 tramp=0.01 sample 2 | V | 1.83239 | 1.84295 | 1.84243 |
-| startup_peak_sampled | iload=0 tramp=0.01 sample 3 | V | 1.81587 | 1.82626 | 1.82568 |
-| startup_peak_sampled | iload=0 tramp=0.01 sample 4 | V | 1.83469 | 1.8376 | 1.84088 |
-| startup_peak_sampled | iload=0 tramp=0.01 sample 5 | V | 1.83582 | 1.84482 | 1.84574 |
-| startup_peak_sampled | iload=0 tramp=0.01 sample 6 | V | 1.82054 | 1.82758 | 1.8292 |
-| startup_peak_sampled | iload=0 tramp=0.01 sample 7 | V | 1.83064 | 1.83562 | 1.83813 |
-| startup_peak_sampled | iload=0 tramp=0.01 sample 8 | V | 1.82886 | 1.8365 | 1.83751 |
-| startup_peak_sampled | iload=0 tramp=0.01 sample 9 | V | 1.83587 | 1.84094 | 1.84304 |
-| startup_peak_sampled | iload=0 tramp=1e-05 sample 1 | V | 1.83657 | 1.83659 | 1.84123 |
-| startup_peak_sampled | iload=0 tramp=1e-05 sample 10 | V | 1.82462 | 1.83289 | 1.83379 |
-| startup_peak_sampled | iload=0 tramp=1e-05 sample 2 | V | 1.83237 | 1.84268 | 1.84237 |
-| startup_peak_sampled | iload=0 tramp=1e-05 sample 3 | V | 1.81575 | 1.82584 | 1.82568 |
-| startup_peak_sampled | iload=0 tramp=1e-05 sample 4 | V | 1.83466 | 1.83735 | 1.84085 |
-| startup_peak_sampled | iload=0 tramp=1e-05 sample 5 | V | 1.83569 | 1.84431 | 1.84543 |
-| startup_peak_sampled | iload=0 tramp=1e-05 sample 6 | V | 1.82047 | 1.8273 | 1.82902 |
-| startup_peak_sampled | iload=0 tramp=1e-05 sample 7 | V | 1.8306 | 1.8354 | 1.83809 |
-| startup_peak_sampled | iload=0 tramp=1e-05 sample 8 | V | 1.82879 | 1.83615 | 1.8375 |
-| startup_peak_sampled | iload=0 tramp=1e-05 sample 9 | V | 1.83558 | 1.84043 | 1.8429 |
-| startup_peak_sampled | iload=0 tramp=5e-05 sample 1 | V | 1.83657 | 1.83675 | 1.84124 |
-| startup_peak_sampled | iload=0 tramp=5e-05 sample 10 | V | 1.82462 | 1.83305 | 1.8338 |
-| startup_peak_sampled | iload=0 tramp=5e-05 sample 2 | V | 1.83237 | 1.84289 | 1.84238 |
-| startup_peak_sampled | iload=0 tramp=5e-05 sample 3 | V | 1.81575 | 1.826 | 1.82568 |
-| startup_peak_sampled | iload=0 tramp=5e-05 sample 4 | V | 1.83466 | 1.83754 | 1.84086 |
-| startup_peak_sampled | iload=0 tramp=5e-05 sample 5 | V | 1.83569 | 1.84447 | 1.84544 |
-| startup_peak_sampled | iload=0 tramp=5e-05 sample 6 | V | 1.82047 | 1.82745 | 1.82903 |
-| startup_peak_sampled | iload=0 tramp=5e-05 sample 7 | V | 1.8306 | 1.83556 | 1.8381 |
-| startup_peak_sampled | iload=0 tramp=5e-05 sample 8 | V | 1.82879 | 1.83636 | 1.83751 |
-| startup_peak_sampled | iload=0 tramp=5e-05 sample 9 | V | 1.83558 | 1.8406 | 1.84291 |
-| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 1 | V | 1.83827 | 1.83674 | 1.84121 |
-| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 10 | V | 1.82625 | 1.83305 | 1.83377 |
-| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 2 | V | 1.83445 | 1.84285 | 1.84234 |
-| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 3 | V | 1.81775 | 1.82598 | 1.82566 |
-| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 4 | V | 1.83628 | 1.83753 | 1.84083 |
-| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 5 | V | 1.83747 | 1.84447 | 1.84542 |
-| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 6 | V | 1.82252 | 1.82743 | 1.82907 |
-| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 7 | V | 1.83245 | 1.83554 | 1.83807 |
-| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 8 | V | 1.83063 | 1.83635 | 1.83748 |
-| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 9 | V | 1.83731 | 1.8406 | 1.84289 |
-| startup_peak_sampled | iload=0.005 tramp=0.001 sample 1 | V | 1.83665 | 1.83739 | 1.84177 |
-| startup_peak_sampled | iload=0.005 tramp=0.001 sample 10 | V | 1.82467 | 1.83366 | 1.83433 |
-| startup_peak_sampled | iload=0.005 tramp=0.001 sample 2 | V | 1.83235 | 1.84358 | 1.84296 |
-| startup_peak_sampled | iload=0.005 tramp=0.001 sample 3 | V | 1.81625 | 1.82682 | 1.82647 |
-| startup_peak_sampled | iload=0.005 tramp=0.001 sample 4 | V | 1.83452 | 1.83813 | 1.8414 |
-| startup_peak_sampled | iload=0.005 tramp=0.001 sample 5 | V | 1.83602 | 1.84527 | 1.84623 |
-| startup_peak_sampled | iload=0.005 tramp=0.001 sample 6 | V | 1.82077 | 1.82821 | 1.82975 |
-| startup_peak_sampled | iload=0.005 tramp=0.001 sample 7 | V | 1.8305 | 1.83631 | 1.83867 |
-| startup_peak_sampled | iload=0.005 tramp=0.001 sample 8 | V | 1.82893 | 1.8372 | 1.83839 |
-| startup_peak_sampled | iload=0.005 tramp=0.001 sample 9 | V | 1.83558 | 1.8414 | 1.84363 |
-| startup_peak_sampled | iload=0.005 tramp=0.01 sample 1 | V | 1.83588 | 1.83681 | 1.84127 |
-| startup_peak_sampled | iload=0.005 tramp=0.01 sample 10 | V | 1.82393 | 1.83316 | 1.83383 |
-| startup_peak_sampled | iload=0.005 tramp=0.01 sample 2 | V | 1.83187 | 1.84334 | 1.8424 |
-| startup_peak_sampled | iload=0.005 tramp=0.01 sample 3 | V | 1.81549 | 1.82638 | 1.82608 |
-| startup_peak_sampled | iload=0.005 tramp=0.01 sample 4 | V | 1.83394 | 1.8376 | 1.84089 |
-| startup_peak_sampled | iload=0.005 tramp=0.01 sample 5 | V | 1.83546 | 1.84501 | 1.8459 |
-| startup_peak_sampled | iload=0.005 tramp=0.01 sample 6 | V | 1.82022 | 1.82769 | 1.82927 |
-| startup_peak_sampled | iload=0.005 tramp=0.01 sample 7 | V | 1.83041 | 1.8357 | 1.83813 |
-| startup_peak_sampled | iload=0.005 tramp=0.01 sample 8 | V | 1.82826 | 1.83658 | 1.83748 |
-| startup_peak_sampled | iload=0.005 tramp=0.01 sample 9 | V | 1.83535 | 1.84099 | 1.8432 |
-| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 1 | V | 1.83585 | 1.83651 | 1.8412 |
-| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 10 | V | 1.82391 | 1.83282 | 1.83376 |
-| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 2 | V | 1.83184 | 1.84252 | 1.84233 |
-| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 3 | V | 1.81518 | 1.82573 | 1.82565 |
-| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 4 | V | 1.83391 | 1.83727 | 1.84082 |
-| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 5 | V | 1.835 | 1.84422 | 1.84541 |
-| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 6 | V | 1.81994 | 1.8272 | 1.82899 |
-| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 7 | V | 1.82993 | 1.83531 | 1.83806 |
-| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 8 | V | 1.82814 | 1.83605 | 1.83747 |
-| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 9 | V | 1.83484 | 1.84035 | 1.84288 |
-| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 1 | V | 1.83585 | 1.83672 | 1.84121 |
-| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 10 | V | 1.82391 | 1.83303 | 1.83377 |
-| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 2 | V | 1.83184 | 1.84283 | 1.84234 |
-| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 3 | V | 1.81518 | 1.82597 | 1.82566 |
-| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 4 | V | 1.83391 | 1.83751 | 1.84083 |
-| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 5 | V | 1.835 | 1.84445 | 1.84541 |
-| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 6 | V | 1.81994 | 1.82741 | 1.829 |
-| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 7 | V | 1.82993 | 1.83553 | 1.83807 |
-| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 8 | V | 1.82814 | 1.83633 | 1.83748 |
-| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 9 | V | 1.83484 | 1.84058 | 1.84289 |
+| regulate | iload=0 | V | 1.83234 | 1.83727 | 1.83943 |
+| regulate | iload=0.005 | V | 1.83151 | 1.83718 | 1.83938 |
+| regulate_sampled | iload=0 tramp=0.0002 sample 1 | V | 1.83919 | 1.83836 | 1.84296 |
+| regulate_sampled | iload=0 tramp=0.0002 sample 10 | V | 1.82755 | 1.83515 | 1.83593 |
+| regulate_sampled | iload=0 tramp=0.0002 sample 2 | V | 1.83507 | 1.8453 | 1.84458 |
+| regulate_sampled | iload=0 tramp=0.0002 sample 3 | V | 1.81558 | 1.8246 | 1.82459 |
+| regulate_sampled | iload=0 tramp=0.0002 sample 4 | V | 1.83719 | 1.83911 | 1.84251 |
+| regulate_sampled | iload=0 tramp=0.0002 sample 5 | V | 1.83388 | 1.84085 | 1.84244 |
+| regulate_sampled | iload=0 tramp=0.0002 sample 6 | V | 1.81981 | 1.82593 | 1.82758 |
+| regulate_sampled | iload=0 tramp=0.0002 sample 7 | V | 1.83582 | 1.83969 | 1.84243 |
+| regulate_sampled | iload=0 tramp=0.0002 sample 8 | V | 1.82867 | 1.83508 | 1.83644 |
+| regulate_sampled | iload=0 tramp=0.0002 sample 9 | V | 1.83284 | 1.83598 | 1.83892 |
+| regulate_sampled | iload=0 tramp=0.001 sample 1 | V | 1.83919 | 1.83836 | 1.84296 |
+| regulate_sampled | iload=0 tramp=0.001 sample 10 | V | 1.82755 | 1.83515 | 1.83593 |
+| regulate_sampled | iload=0 tramp=0.001 sample 2 | V | 1.83507 | 1.8453 | 1.84458 |
+| regulate_sampled | iload=0 tramp=0.001 sample 3 | V | 1.81558 | 1.8246 | 1.82459 |
+| regulate_sampled | iload=0 tramp=0.001 sample 4 | V | 1.83719 | 1.83911 | 1.84251 |
+| regulate_sampled | iload=0 tramp=0.001 sample 5 | V | 1.83388 | 1.84085 | 1.84244 |
+| regulate_sampled | iload=0 tramp=0.001 sample 6 | V | 1.81981 | 1.82593 | 1.82758 |
+| regulate_sampled | iload=0 tramp=0.001 sample 7 | V | 1.83582 | 1.83969 | 1.84243 |
+| regulate_sampled | iload=0 tramp=0.001 sample 8 | V | 1.82867 | 1.83508 | 1.83644 |
+| regulate_sampled | iload=0 tramp=0.001 sample 9 | V | 1.83284 | 1.83598 | 1.83892 |
+| regulate_sampled | iload=0 tramp=0.01 sample 1 | V | 1.83919 | 1.83836 | 1.84296 |
+| regulate_sampled | iload=0 tramp=0.01 sample 10 | V | 1.82755 | 1.83515 | 1.83593 |
+| regulate_sampled | iload=0 tramp=0.01 sample 2 | V | 1.83507 | 1.8453 | 1.84458 |
+| regulate_sampled | iload=0 tramp=0.01 sample 3 | V | 1.81558 | 1.8246 | 1.82459 |
+| regulate_sampled | iload=0 tramp=0.01 sample 4 | V | 1.83719 | 1.83911 | 1.84251 |
+| regulate_sampled | iload=0 tramp=0.01 sample 5 | V | 1.83388 | 1.84085 | 1.84244 |
+| regulate_sampled | iload=0 tramp=0.01 sample 6 | V | 1.81981 | 1.82593 | 1.82758 |
+| regulate_sampled | iload=0 tramp=0.01 sample 7 | V | 1.83582 | 1.83969 | 1.84243 |
+| regulate_sampled | iload=0 tramp=0.01 sample 8 | V | 1.82867 | 1.83508 | 1.83644 |
+| regulate_sampled | iload=0 tramp=0.01 sample 9 | V | 1.83284 | 1.83598 | 1.83892 |
+| regulate_sampled | iload=0 tramp=1e-05 sample 1 | V | 1.83919 | 1.83819 | 1.84295 |
+| regulate_sampled | iload=0 tramp=1e-05 sample 10 | V | 1.82755 | 1.83497 | 1.83592 |
+| regulate_sampled | iload=0 tramp=1e-05 sample 2 | V | 1.83507 | 1.84508 | 1.84458 |
+| regulate_sampled | iload=0 tramp=1e-05 sample 3 | V | 1.81558 | 1.82443 | 1.82458 |
+| regulate_sampled | iload=0 tramp=1e-05 sample 4 | V | 1.83719 | 1.83891 | 1.8425 |
+| regulate_sampled | iload=0 tramp=1e-05 sample 5 | V | 1.83388 | 1.84067 | 1.84243 |
+| regulate_sampled | iload=0 tramp=1e-05 sample 6 | V | 1.81981 | 1.82577 | 1.82757 |
+| regulate_sampled | iload=0 tramp=1e-05 sample 7 | V | 1.83582 | 1.83952 | 1.84242 |
+| regulate_sampled | iload=0 tramp=1e-05 sample 8 | V | 1.82867 | 1.83486 | 1.83643 |
+| regulate_sampled | iload=0 tramp=1e-05 sample 9 | V | 1.83284 | 1.8358 | 1.83891 |
+| regulate_sampled | iload=0 tramp=5e-05 sample 1 | V | 1.83919 | 1.83835 | 1.84296 |
+| regulate_sampled | iload=0 tramp=5e-05 sample 10 | V | 1.82755 | 1.83513 | 1.83593 |
+| regulate_sampled | iload=0 tramp=5e-05 sample 2 | V | 1.83507 | 1.84529 | 1.84458 |
+| regulate_sampled | iload=0 tramp=5e-05 sample 3 | V | 1.81558 | 1.82459 | 1.82459 |
+| regulate_sampled | iload=0 tramp=5e-05 sample 4 | V | 1.83719 | 1.83909 | 1.8425 |
+| regulate_sampled | iload=0 tramp=5e-05 sample 5 | V | 1.83388 | 1.84083 | 1.84244 |
+| regulate_sampled | iload=0 tramp=5e-05 sample 6 | V | 1.81981 | 1.82592 | 1.82758 |
+| regulate_sampled | iload=0 tramp=5e-05 sample 7 | V | 1.83582 | 1.83967 | 1.84243 |
+| regulate_sampled | iload=0 tramp=5e-05 sample 8 | V | 1.82867 | 1.83506 | 1.83644 |
+| regulate_sampled | iload=0 tramp=5e-05 sample 9 | V | 1.83284 | 1.83597 | 1.83892 |
+| regulate_sampled | iload=0.005 tramp=0.0002 sample 1 | V | 1.83834 | 1.83831 | 1.84292 |
+| regulate_sampled | iload=0.005 tramp=0.0002 sample 10 | V | 1.82671 | 1.83511 | 1.83589 |
+| regulate_sampled | iload=0.005 tramp=0.0002 sample 2 | V | 1.83445 | 1.8452 | 1.84452 |
+| regulate_sampled | iload=0.005 tramp=0.0002 sample 3 | V | 1.81494 | 1.82454 | 1.82454 |
+| regulate_sampled | iload=0.005 tramp=0.0002 sample 4 | V | 1.83629 | 1.83906 | 1.84246 |
+| regulate_sampled | iload=0.005 tramp=0.0002 sample 5 | V | 1.83309 | 1.84081 | 1.8424 |
+| regulate_sampled | iload=0.005 tramp=0.0002 sample 6 | V | 1.81922 | 1.82586 | 1.82753 |
+| regulate_sampled | iload=0.005 tramp=0.0002 sample 7 | V | 1.83502 | 1.83963 | 1.84238 |
+| regulate_sampled | iload=0.005 tramp=0.0002 sample 8 | V | 1.82788 | 1.83501 | 1.83639 |
+| regulate_sampled | iload=0.005 tramp=0.0002 sample 9 | V | 1.83198 | 1.83594 | 1.83888 |
+| regulate_sampled | iload=0.005 tramp=0.001 sample 1 | V | 1.83834 | 1.83831 | 1.84292 |
+| regulate_sampled | iload=0.005 tramp=0.001 sample 10 | V | 1.82671 | 1.83511 | 1.83589 |
+| regulate_sampled | iload=0.005 tramp=0.001 sample 2 | V | 1.83445 | 1.8452 | 1.84452 |
+| regulate_sampled | iload=0.005 tramp=0.001 sample 3 | V | 1.81494 | 1.82454 | 1.82454 |
+| regulate_sampled | iload=0.005 tramp=0.001 sample 4 | V | 1.83629 | 1.83906 | 1.84246 |
+| regulate_sampled | iload=0.005 tramp=0.001 sample 5 | V | 1.83309 | 1.84081 | 1.8424 |
+| regulate_sampled | iload=0.005 tramp=0.001 sample 6 | V | 1.81922 | 1.82586 | 1.82753 |
+| regulate_sampled | iload=0.005 tramp=0.001 sample 7 | V | 1.83502 | 1.83963 | 1.84238 |
+| regulate_sampled | iload=0.005 tramp=0.001 sample 8 | V | 1.82788 | 1.83501 | 1.83639 |
+| regulate_sampled | iload=0.005 tramp=0.001 sample 9 | V | 1.83198 | 1.83595 | 1.83888 |
+| regulate_sampled | iload=0.005 tramp=0.01 sample 1 | V | 1.83834 | 1.83831 | 1.84292 |
+| regulate_sampled | iload=0.005 tramp=0.01 sample 10 | V | 1.82671 | 1.83511 | 1.83589 |
+| regulate_sampled | iload=0.005 tramp=0.01 sample 2 | V | 1.83445 | 1.8452 | 1.84452 |
+| regulate_sampled | iload=0.005 tramp=0.01 sample 3 | V | 1.81494 | 1.82454 | 1.82454 |
+| regulate_sampled | iload=0.005 tramp=0.01 sample 4 | V | 1.83629 | 1.83906 | 1.84246 |
+| regulate_sampled | iload=0.005 tramp=0.01 sample 5 | V | 1.83309 | 1.84081 | 1.8424 |
+| regulate_sampled | iload=0.005 tramp=0.01 sample 6 | V | 1.81922 | 1.82586 | 1.82753 |
+| regulate_sampled | iload=0.005 tramp=0.01 sample 7 | V | 1.83502 | 1.83963 | 1.84238 |
+| regulate_sampled | iload=0.005 tramp=0.01 sample 8 | V | 1.82788 | 1.83501 | 1.83639 |
+| regulate_sampled | iload=0.005 tramp=0.01 sample 9 | V | 1.83198 | 1.83595 | 1.83888 |
+| regulate_sampled | iload=0.005 tramp=1e-05 sample 1 | V | 1.83834 | 1.83809 | 1.84291 |
+| regulate_sampled | iload=0.005 tramp=1e-05 sample 10 | V | 1.82671 | 1.8349 | 1.83588 |
+| regulate_sampled | iload=0.005 tramp=1e-05 sample 2 | V | 1.83445 | 1.8449 | 1.84451 |
+| regulate_sampled | iload=0.005 tramp=1e-05 sample 3 | V | 1.81494 | 1.82431 | 1.82453 |
+| regulate_sampled | iload=0.005 tramp=1e-05 sample 4 | V | 1.83629 | 1.83882 | 1.84245 |
+| regulate_sampled | iload=0.005 tramp=1e-05 sample 5 | V | 1.83309 | 1.84058 | 1.84239 |
+| regulate_sampled | iload=0.005 tramp=1e-05 sample 6 | V | 1.81922 | 1.82565 | 1.82752 |
+| regulate_sampled | iload=0.005 tramp=1e-05 sample 7 | V | 1.83502 | 1.83941 | 1.84237 |
+| regulate_sampled | iload=0.005 tramp=1e-05 sample 8 | V | 1.82788 | 1.83474 | 1.83638 |
+| regulate_sampled | iload=0.005 tramp=1e-05 sample 9 | V | 1.83198 | 1.83572 | 1.83887 |
+| regulate_sampled | iload=0.005 tramp=5e-05 sample 1 | V | 1.83834 | 1.83829 | 1.84291 |
+| regulate_sampled | iload=0.005 tramp=5e-05 sample 10 | V | 1.82671 | 1.83509 | 1.83589 |
+| regulate_sampled | iload=0.005 tramp=5e-05 sample 2 | V | 1.83445 | 1.84518 | 1.84451 |
+| regulate_sampled | iload=0.005 tramp=5e-05 sample 3 | V | 1.81494 | 1.82453 | 1.82454 |
+| regulate_sampled | iload=0.005 tramp=5e-05 sample 4 | V | 1.83629 | 1.83904 | 1.84246 |
+| regulate_sampled | iload=0.005 tramp=5e-05 sample 5 | V | 1.83309 | 1.84079 | 1.8424 |
+| regulate_sampled | iload=0.005 tramp=5e-05 sample 6 | V | 1.81922 | 1.82584 | 1.82753 |
+| regulate_sampled | iload=0.005 tramp=5e-05 sample 7 | V | 1.83502 | 1.83961 | 1.84238 |
+| regulate_sampled | iload=0.005 tramp=5e-05 sample 8 | V | 1.82788 | 1.83499 | 1.83639 |
+| regulate_sampled | iload=0.005 tramp=5e-05 sample 9 | V | 1.83198 | 1.83592 | 1.83888 |
+| regulate_tt | iload=0 | V | 1.83234 | 1.83727 | 1.83943 |
+| regulate_tt | iload=0.005 | V | 1.83151 | 1.83718 | 1.83938 |
+| settle | iload=0 | us | 21.0855 | 41.8 | 30.0945 |
+| settle | iload=0.005 | us | 20.125 | 42.4032 | 31.0262 |
+| startup_peak | iload=0 tramp=0.0002 | V | 1.83437 | 1.83747 | 1.83961 |
+| startup_peak | iload=0 tramp=0.001 | V | 1.83273 | 1.83779 | 1.83986 |
+| startup_peak | iload=0 tramp=0.01 | V | 1.83237 | 1.83751 | 1.83946 |
+| startup_peak | iload=0 tramp=1e-05 | V | 1.83234 | 1.83727 | 1.83943 |
+| startup_peak | iload=0 tramp=5e-05 | V | 1.83234 | 1.83745 | 1.83943 |
+| startup_peak | iload=0.005 tramp=0.0002 | V | 1.83417 | 1.83741 | 1.83939 |
+| startup_peak | iload=0.005 tramp=0.001 | V | 1.83213 | 1.83835 | 1.84005 |
+| startup_peak | iload=0.005 tramp=0.01 | V | 1.83154 | 1.83741 | 1.83952 |
+| startup_peak | iload=0.005 tramp=1e-05 | V | 1.83151 | 1.83718 | 1.83938 |
+| startup_peak | iload=0.005 tramp=5e-05 | V | 1.83151 | 1.83739 | 1.83939 |
+| startup_peak_sampled | iload=0 tramp=0.0002 sample 1 | V | 1.84107 | 1.83836 | 1.84296 |
+| startup_peak_sampled | iload=0 tramp=0.0002 sample 10 | V | 1.82949 | 1.83515 | 1.83595 |
+| startup_peak_sampled | iload=0 tramp=0.0002 sample 2 | V | 1.83705 | 1.8453 | 1.84528 |
+| startup_peak_sampled | iload=0 tramp=0.0002 sample 3 | V | 1.81773 | 1.8246 | 1.82543 |
+| startup_peak_sampled | iload=0 tramp=0.0002 sample 4 | V | 1.83928 | 1.83911 | 1.84272 |
+| startup_peak_sampled | iload=0 tramp=0.0002 sample 5 | V | 1.83591 | 1.84085 | 1.84269 |
+| startup_peak_sampled | iload=0 tramp=0.0002 sample 6 | V | 1.822 | 1.82593 | 1.82868 |
+| startup_peak_sampled | iload=0 tramp=0.0002 sample 7 | V | 1.83772 | 1.83969 | 1.84275 |
+| startup_peak_sampled | iload=0 tramp=0.0002 sample 8 | V | 1.8306 | 1.83508 | 1.83672 |
+| startup_peak_sampled | iload=0 tramp=0.0002 sample 9 | V | 1.83495 | 1.83598 | 1.83894 |
+| startup_peak_sampled | iload=0 tramp=0.001 sample 1 | V | 1.83956 | 1.83884 | 1.84337 |
+| startup_peak_sampled | iload=0 tramp=0.001 sample 10 | V | 1.82793 | 1.8356 | 1.83633 |
+| startup_peak_sampled | iload=0 tramp=0.001 sample 2 | V | 1.83546 | 1.84579 | 1.845 |
+| startup_peak_sampled | iload=0 tramp=0.001 sample 3 | V | 1.81617 | 1.825 | 1.82499 |
+| startup_peak_sampled | iload=0 tramp=0.001 sample 4 | V | 1.8376 | 1.83956 | 1.84354 |
+| startup_peak_sampled | iload=0 tramp=0.001 sample 5 | V | 1.83461 | 1.84111 | 1.84325 |
+| startup_peak_sampled | iload=0 tramp=0.001 sample 6 | V | 1.82024 | 1.8265 | 1.82813 |
+| startup_peak_sampled | iload=0 tramp=0.001 sample 7 | V | 1.8362 | 1.84014 | 1.84283 |
+| startup_peak_sampled | iload=0 tramp=0.001 sample 8 | V | 1.82905 | 1.83564 | 1.83701 |
+| startup_peak_sampled | iload=0 tramp=0.001 sample 9 | V | 1.83357 | 1.83654 | 1.83942 |
+| startup_peak_sampled | iload=0 tramp=0.01 sample 1 | V | 1.83919 | 1.83841 | 1.84296 |
+| startup_peak_sampled | iload=0 tramp=0.01 sample 10 | V | 1.82758 | 1.83519 | 1.83595 |
+| startup_peak_sampled | iload=0 tramp=0.01 sample 2 | V | 1.83511 | 1.84535 | 1.84459 |
+| startup_peak_sampled | iload=0 tramp=0.01 sample 3 | V | 1.81562 | 1.82488 | 1.82477 |
+| startup_peak_sampled | iload=0 tramp=0.01 sample 4 | V | 1.83722 | 1.83911 | 1.84253 |
+| startup_peak_sampled | iload=0 tramp=0.01 sample 5 | V | 1.834 | 1.84105 | 1.84288 |
+| startup_peak_sampled | iload=0 tramp=0.01 sample 6 | V | 1.81984 | 1.826 | 1.82766 |
+| startup_peak_sampled | iload=0 tramp=0.01 sample 7 | V | 1.83585 | 1.83973 | 1.84247 |
+| startup_peak_sampled | iload=0 tramp=0.01 sample 8 | V | 1.82871 | 1.83532 | 1.83652 |
+| startup_peak_sampled | iload=0 tramp=0.01 sample 9 | V | 1.83308 | 1.83642 | 1.83892 |
+| startup_peak_sampled | iload=0 tramp=1e-05 sample 1 | V | 1.83919 | 1.83819 | 1.84295 |
+| startup_peak_sampled | iload=0 tramp=1e-05 sample 10 | V | 1.82755 | 1.83497 | 1.83592 |
+| startup_peak_sampled | iload=0 tramp=1e-05 sample 2 | V | 1.83507 | 1.84508 | 1.84458 |
+| startup_peak_sampled | iload=0 tramp=1e-05 sample 3 | V | 1.81558 | 1.82443 | 1.82458 |
+| startup_peak_sampled | iload=0 tramp=1e-05 sample 4 | V | 1.83719 | 1.83891 | 1.8425 |
+| startup_peak_sampled | iload=0 tramp=1e-05 sample 5 | V | 1.83388 | 1.84067 | 1.84243 |
+| startup_peak_sampled | iload=0 tramp=1e-05 sample 6 | V | 1.81981 | 1.82577 | 1.82757 |
+| startup_peak_sampled | iload=0 tramp=1e-05 sample 7 | V | 1.83582 | 1.83952 | 1.84242 |
+| startup_peak_sampled | iload=0 tramp=1e-05 sample 8 | V | 1.82867 | 1.83486 | 1.83643 |
+| startup_peak_sampled | iload=0 tramp=1e-05 sample 9 | V | 1.83284 | 1.8358 | 1.83891 |
+| startup_peak_sampled | iload=0 tramp=5e-05 sample 1 | V | 1.83919 | 1.83835 | 1.84296 |
+| startup_peak_sampled | iload=0 tramp=5e-05 sample 10 | V | 1.82755 | 1.83513 | 1.83593 |
+| startup_peak_sampled | iload=0 tramp=5e-05 sample 2 | V | 1.83507 | 1.84529 | 1.84458 |
+| startup_peak_sampled | iload=0 tramp=5e-05 sample 3 | V | 1.81558 | 1.82459 | 1.82459 |
+| startup_peak_sampled | iload=0 tramp=5e-05 sample 4 | V | 1.83719 | 1.83909 | 1.8425 |
+| startup_peak_sampled | iload=0 tramp=5e-05 sample 5 | V | 1.83388 | 1.84083 | 1.84244 |
+| startup_peak_sampled | iload=0 tramp=5e-05 sample 6 | V | 1.81981 | 1.82592 | 1.82758 |
+| startup_peak_sampled | iload=0 tramp=5e-05 sample 7 | V | 1.83582 | 1.83967 | 1.84243 |
+| startup_peak_sampled | iload=0 tramp=5e-05 sample 8 | V | 1.82867 | 1.83506 | 1.83644 |
+| startup_peak_sampled | iload=0 tramp=5e-05 sample 9 | V | 1.83284 | 1.83597 | 1.83892 |
+| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 1 | V | 1.84098 | 1.83831 | 1.84292 |
+| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 10 | V | 1.82929 | 1.83511 | 1.83589 |
+| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 2 | V | 1.8373 | 1.8452 | 1.84469 |
+| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 3 | V | 1.81776 | 1.82454 | 1.82454 |
+| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 4 | V | 1.83891 | 1.83906 | 1.84246 |
+| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 5 | V | 1.83582 | 1.84081 | 1.8424 |
+| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 6 | V | 1.82205 | 1.82586 | 1.82795 |
+| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 7 | V | 1.83779 | 1.83963 | 1.84238 |
+| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 8 | V | 1.83061 | 1.83501 | 1.83639 |
+| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 9 | V | 1.8347 | 1.83594 | 1.83888 |
+| startup_peak_sampled | iload=0.005 tramp=0.001 sample 1 | V | 1.83897 | 1.83895 | 1.84353 |
+| startup_peak_sampled | iload=0.005 tramp=0.001 sample 10 | V | 1.82749 | 1.83574 | 1.83648 |
+| startup_peak_sampled | iload=0.005 tramp=0.001 sample 2 | V | 1.83502 | 1.84596 | 1.84517 |
+| startup_peak_sampled | iload=0.005 tramp=0.001 sample 3 | V | 1.81584 | 1.8255 | 1.82561 |
+| startup_peak_sampled | iload=0.005 tramp=0.001 sample 4 | V | 1.83694 | 1.83974 | 1.84306 |
+| startup_peak_sampled | iload=0.005 tramp=0.001 sample 5 | V | 1.83411 | 1.84178 | 1.84285 |
+| startup_peak_sampled | iload=0.005 tramp=0.001 sample 6 | V | 1.82032 | 1.82674 | 1.82846 |
+| startup_peak_sampled | iload=0.005 tramp=0.001 sample 7 | V | 1.8361 | 1.84037 | 1.84321 |
+| startup_peak_sampled | iload=0.005 tramp=0.001 sample 8 | V | 1.82885 | 1.83589 | 1.83813 |
+| startup_peak_sampled | iload=0.005 tramp=0.001 sample 9 | V | 1.83306 | 1.83678 | 1.83998 |
+| startup_peak_sampled | iload=0.005 tramp=0.01 sample 1 | V | 1.83838 | 1.83838 | 1.84301 |
+| startup_peak_sampled | iload=0.005 tramp=0.01 sample 10 | V | 1.82679 | 1.83522 | 1.83595 |
+| startup_peak_sampled | iload=0.005 tramp=0.01 sample 2 | V | 1.8345 | 1.84528 | 1.84458 |
+| startup_peak_sampled | iload=0.005 tramp=0.01 sample 3 | V | 1.81523 | 1.82508 | 1.82487 |
+| startup_peak_sampled | iload=0.005 tramp=0.01 sample 4 | V | 1.83633 | 1.83913 | 1.84246 |
+| startup_peak_sampled | iload=0.005 tramp=0.01 sample 5 | V | 1.83346 | 1.84149 | 1.84303 |
+| startup_peak_sampled | iload=0.005 tramp=0.01 sample 6 | V | 1.81935 | 1.82632 | 1.82782 |
+| startup_peak_sampled | iload=0.005 tramp=0.01 sample 7 | V | 1.83506 | 1.83993 | 1.84244 |
+| startup_peak_sampled | iload=0.005 tramp=0.01 sample 8 | V | 1.82793 | 1.83542 | 1.83657 |
+| startup_peak_sampled | iload=0.005 tramp=0.01 sample 9 | V | 1.83244 | 1.83649 | 1.83937 |
+| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 1 | V | 1.83834 | 1.83809 | 1.84291 |
+| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 10 | V | 1.82671 | 1.8349 | 1.83588 |
+| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 2 | V | 1.83445 | 1.8449 | 1.84451 |
+| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 3 | V | 1.81494 | 1.82431 | 1.82453 |
+| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 4 | V | 1.83629 | 1.83882 | 1.84245 |
+| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 5 | V | 1.83309 | 1.84058 | 1.84239 |
+| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 6 | V | 1.81922 | 1.82565 | 1.82752 |
+| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 7 | V | 1.83502 | 1.83941 | 1.84237 |
+| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 8 | V | 1.82788 | 1.83474 | 1.83638 |
+| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 9 | V | 1.83198 | 1.83572 | 1.83887 |
+| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 1 | V | 1.83834 | 1.83829 | 1.84291 |
+| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 10 | V | 1.82671 | 1.83509 | 1.83589 |
+| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 2 | V | 1.83445 | 1.84518 | 1.84451 |
+| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 3 | V | 1.81494 | 1.82453 | 1.82454 |
+| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 4 | V | 1.83629 | 1.83904 | 1.84246 |
+| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 5 | V | 1.83309 | 1.84079 | 1.8424 |
+| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 6 | V | 1.81922 | 1.82584 | 1.82753 |
+| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 7 | V | 1.83502 | 1.83961 | 1.84238 |
+| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 8 | V | 1.82788 | 1.83499 | 1.83639 |
+| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 9 | V | 1.83198 | 1.83592 | 1.83888 |
