@@ -4,7 +4,8 @@
 
 * headroom replica
 * The amplifier's tail and one input device against vref, at four times the real pair's current
-* density, so room rises only once the real tail is out of triode with about 80 mV to spare.
+* density, so room rises only once the real tail is out of triode, with 40 to 100 mV to spare
+* over the corners and mismatch.
 XMroom_tail1 room_tail pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=8 L=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XMroom_tail2 room_tail pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=8 L=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XMroom_input room vref room_tail room_tail sky130_fd_pr__pfet_g5v0d10v5 W=6 L=8 as=1.74 ad=1.74 ps=12.58 pd=12.58

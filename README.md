@@ -197,8 +197,9 @@ garbled or missing files, which must fail. Its inputs are in `tests/cases/`, wri
 `.ci/run` installs what it uses (`make` and `patch` from Debian, the Python packages of
 `requirements.txt` from PyPI), runs `make test`, prints `signoff/pending`, and then runs
 `signoff run` on every configuration in `signoff/`. In a fresh clone with an empty HOME on this
-8-core machine it took 285 s, of which the sign-off took 280 s, and the whole run used about 35 CPU minutes. On a
-2-core machine we expect about 18 minutes, an estimate from that CPU time that was not run.
+8-core machine it took 382 s, of which the sign-off's rows took 332 s and its planted faults 44 s, and
+the whole run used about 45 CPU minutes. On a 2-core machine we expect about 23 minutes, an estimate
+from that CPU time that was not run.
 
 ## Layout of the repository
 
