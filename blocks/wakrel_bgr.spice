@@ -174,12 +174,10 @@ XMCO hold detect_mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 nf=1 as=0.5
 * for the release: once preset is low it is bypassed, because the error amplifier's filter draws
 * up to 2.8 uA from vref when its soft start begins, which starves the shunt for a few us and
 * had re-armed the preset and cost 10 us of start-up at ss_cold.
-XMCIP released hold vin vin sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMCIN released hold vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XC_inv released hold vin vss wakrel_inverter
 XMSU shunt_low pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=5 L=4 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
 XMSS shunt_low shunt vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2.5 L=4 nf=1 as=0.73 ad=0.73 ps=5.58 pd=5.58
-XMSIP shunt_on shunt_low vin vin sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMSIN shunt_on shunt_low vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XS_inv shunt_on shunt_low vin vss wakrel_inverter
 XMHP1 take_n pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=1.25 L=4 nf=1 as=0.36 ad=0.36 ps=3.08 pd=3.08
 XMHP2 take_hyst pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=1.25 L=4 nf=1 as=0.36 ad=0.36 ps=3.08 pd=3.08
 XMHPS take_n preset_n take_hyst vin sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -196,13 +194,11 @@ XMHQ1 room_n pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=1.25 L=4 nf=1 as=0.36 
 XMHQ2 room_hyst pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=1.25 L=4 nf=1 as=0.36 ad=0.36 ps=3.08 pd=3.08
 XMHQS room_n preset_n room_hyst vin sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMHR room_n replica_drain vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=8 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMRIP room room_n vin vin sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMRIN room room_n vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XR_inv room room_n vin vss wakrel_inverter
 XMHT replica_tail pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=5 L=4 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
 XMHI replica_drain va replica_tail replica_tail sky130_fd_pr__pfet_g5v0d10v5 W=20 L=8 nf=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
 XMHD replica_drain replica_drain vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=8 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMTIP take take_n vin vin sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMTIN take take_n vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XT_inv take take_n vin vss wakrel_inverter
 
 * release delay
 * preset rises at once when a condition drops and falls about 2 us after the last one is met
@@ -215,8 +211,7 @@ XMDS preset take delay_mid vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 nf=1 as=0.29
 XMDD delay_mid nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XCHD preset vin sky130_fd_pr__cap_mim_m3_1 W=15 L=15
 XMDL preset preset_n vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMHIP preset_n preset vin vin sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMHIN preset_n preset vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XH_inv preset_n preset vin vss wakrel_inverter
 
 * shunt preset
 * While preset is high, a transmission gate ties Cc to vref, so the shunt is a diode on the top

@@ -14,12 +14,16 @@ Xroom_sink room nbias ncas vss wakrel_unit_sink
 * release latch
 * held falls once room and ready are both high, and enabled then keeps it low until room falls.
 * The latch stops the release from chattering when the filter's first charge pulls on vref.
+* The load is one unit of the pbias line, and each W=2 L=1 device of the stack sinks many
+* times that, so held swings to within a few millivolts of vss.
 XMheld_load held pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=8 L=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XMheld_room held room both vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMheld_ready both ready vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMheld_latch both enabled vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * output stage
+* The PMOS outdrives one unit sink, so enabled sits within about 15 mV of vin when released
+* and XMhold in the amplifier is fully off.
 XMenable enabled held vin vin sky130_fd_pr__pfet_g5v0d10v5 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 Xenable_sink enabled nbias ncas vss wakrel_unit_sink
 .ends wakrel_hold

@@ -127,8 +127,8 @@ output goes high about 3 us after that, while the OTA trims VREF up from the pre
 at once when the preset engages again. VREF therefore approaches its target from below. In the
 sign-off's `bgr_start` runs (three corners, both ramps, 10 samples) its highest value after `ready`
 was 1.217 to 1.240 V. In the whole regulator the amplifier's filter pulls on VREF when the hold lets
-go, and VREF rings up to about 1.25 V for a few microseconds at ss_cold, which the filter keeps from
-the output.
+go, and in a development run of the start-up bench at ss_cold on a 10 us ramp VREF rang up to about
+1.25 V for a few microseconds, which the filter keeps from the output.
 
 The error amplifier is a PMOS-input folded cascode with `fb` as its non-inverting input. `vref`
 reaches it through a `res_high_po` and MIM low-pass. Cc runs from `vout` into the low-impedance node
@@ -143,8 +143,8 @@ above the point where the real tail saturates and about 0.3 V below the 3.05 V r
 bandgap's `ready` must be high. The hold then latches until the replica loses headroom, so a
 brown-out below about 2.7 V engages it again. While held, `vfilt` follows `fb` and the filter is
 cut off from `vref`. On release the amplifier starts balanced at the present output and its
-reference climbs to VREF through the 30 kHz filter. This soft start takes about 25 us, which is most
-of the 42 us settling time at ss_cold.
+reference climbs to VREF through the 30 kHz filter. In development runs of the start-up bench at
+ss_cold this soft start took about 25 us of the 42 us settling time that sign-off measures there.
 
 The output is push-pull. On a fast release the Cc current outruns the current buffer and `boost_c`
 falls by a volt or more. A 0.13 pF MIM carries that fall to a mirror that drives an 800 um
