@@ -240,12 +240,4 @@ XMRL ready_n ready vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 nf=1 as=0.29 ad=
 XMRP ready ready_n vin vin sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMRN ready ready_n vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* estimated wire loads
-Cwire_vref vref vss 20f
-Cwire_va va vss 10f
-Cwire_vb vb vss 10f
-Cwire_ota ota vss 10f
-Cwire_shunt shunt vss 10f
-Cwire_pbias pbias vss 5f
-Cwire_ready ready vss 5f
 .ends wakrel_bgr

@@ -107,9 +107,4 @@ XCNC ncas vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCPG pgate vin sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCPC pcas vin sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 
-* estimated wire loads
-Cwire_pgate pgate vss 5f
-Cwire_pcas pcas vss 5f
-Cwire_nbias nbias vss 10f
-Cwire_ncas ncas vss 10f
 .ends wakrel_stab

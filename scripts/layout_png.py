@@ -1,0 +1,16 @@
+"""Renders the drawn core to a PNG with the kit's layer colours (run with $PYTHON_EXE)."""
+import os
+import sys
+
+import klayout.lay as lay
+
+gds, png = sys.argv[1], sys.argv[2]
+width = int(sys.argv[3]) if len(sys.argv) > 3 else 1200
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.load_layout(gds)
+view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+view.max_hier()
+view.zoom_fit()
+view.save_image(png, width, width)
