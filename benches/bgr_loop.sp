@@ -11,6 +11,12 @@ Xcore vin 0 vref nbias ncas ota shunt ready wakrel_core
 Vprobe shunt ota dc 0 ac 0
 Iprobe 0 ota dc 0 ac 0
 
+* copy of the shunt, driven through ideal followers so that it loads nothing, since the
+* extracted core keeps no device names to probe
+Eshunt_gate shunt_copy_gate 0 shunt 0 1
+Eshunt_drain shunt_copy_drain 0 vref 0 1
+XMshunt_copy shunt_copy_drain shunt_copy_gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=5 L=4 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+
 * error amplifier input filter
 XRfilter vref filter 0 sky130_fd_pr__res_high_po W=1 L=303
 XCfilter filter 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50
@@ -42,11 +48,11 @@ Xunit unit nbias ncas 0 unit_sink
 .nodeset v(nbias)=1.0 v(ncas)=1.35 v(vref)=1.2 v(ota)=0.9
 
 .control
-save all @m.xcore.xbgr.xms.msky130_fd_pr__nfet_g5v0d10v5[id]
+save all i(Eshunt_drain)
 op
 let iunit = -i(Vunit)
 let balance = v(xcore.xbgr.va) - v(xcore.xbgr.vb)
-let ishunt = @m.xcore.xbgr.xms.msky130_fd_pr__nfet_g5v0d10v5[id]
+let ishunt = -i(Eshunt_drain)
 let iunit_ua = 1e6*iunit
 let balance_mv = 1000*balance
 let ishunt_ua = 1e6*ishunt

@@ -9,6 +9,12 @@ Lsupply supply_mid vin 1n
 
 Xcore vin 0 vref nbias ncas shunt shunt ready wakrel_core
 
+* copy of the shunt, driven through ideal followers so that it loads nothing, since the
+* extracted core keeps no device names to probe
+Eshunt_gate shunt_copy_gate 0 shunt 0 1
+Eshunt_drain shunt_copy_drain 0 vref 0 1
+XMshunt_copy shunt_copy_drain shunt_copy_gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=5 L=4 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+
 * error amplifier input filter
 XRfilter vref filter 0 sky130_fd_pr__res_high_po W=1 L=303
 XCfilter filter 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50
@@ -33,12 +39,12 @@ Xload9 rail nbias ncas 0 unit_sink
 Xload10 rail nbias ncas 0 unit_sink
 
 .control
-save vin vref ready xcore.xbgr.va xcore.xbgr.vb @m.xcore.xbgr.xms.msky130_fd_pr__nfet_g5v0d10v5[id]
+save vin vref ready xcore.xbgr.va xcore.xbgr.vb i(Eshunt_drain)
 let tstop = tramp + 100u
 let tmax = tstop/4000
 tran $&tmax $&tstop 0 $&tmax
 let balance = v(xcore.xbgr.va) - v(xcore.xbgr.vb)
-let ishunt = @m.xcore.xbgr.xms.msky130_fd_pr__nfet_g5v0d10v5[id]
+let ishunt = -i(Eshunt_drain)
 
 let vref_end = 0
 let balance_end = 1
@@ -52,10 +58,13 @@ meas tran ishunt_end avg ishunt from=$&tsettled to=$&tstop
 meas tran vin_end avg v(vin) from=$&tsettled to=$&tstop
 meas tran ready_end avg v(ready) from=$&tsettled to=$&tstop
 
-* first rise of ready through half the input
+* first rise of ready through half the input once the input is past 1.5 V, because until its
+* inverter has a threshold voltage of supply, ready sits near half the input through its wiring
 let ready_margin = v(ready) - 0.5*v(vin)
 let ready_time = -1
-meas tran ready_time when ready_margin=0 rise=1
+let powered = 0
+meas tran powered when v(vin)=1.5 rise=1
+meas tran ready_time when ready_margin=0 rise=1 td=$&powered
 
 let balance_mv = 1000*balance_end
 let ishunt_ua = 1e6*ishunt_end

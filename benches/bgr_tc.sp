@@ -7,6 +7,12 @@ Lsupply supply_mid vin 1n
 
 Xcore vin 0 vref nbias ncas shunt shunt ready wakrel_core
 
+* copy of the shunt, driven through ideal followers so that it loads nothing, since the
+* extracted core keeps no device names to probe
+Eshunt_gate shunt_copy_gate 0 shunt 0 1
+Eshunt_drain shunt_copy_drain 0 vref 0 1
+XMshunt_copy shunt_copy_drain shunt_copy_gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=5 L=4 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+
 * error amplifier input filter
 XRfilter vref filter 0 sky130_fd_pr__res_high_po W=1 L=303
 XCfilter filter 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50
@@ -31,7 +37,7 @@ Xload9 rail nbias ncas 0 unit_sink
 Xload10 rail nbias ncas 0 unit_sink
 
 .control
-save vref xcore.xbgr.va xcore.xbgr.vb @m.xcore.xbgr.xms.msky130_fd_pr__nfet_g5v0d10v5[id]
+save vref xcore.xbgr.va xcore.xbgr.vb i(Eshunt_drain)
 
 * one ramped start for each temperature, since a DC sweep can land in the dead state
 let vref_all = vector(31)
@@ -41,7 +47,7 @@ foreach t 27 -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50 55 60
   option temp=$t
   tran 100n 100u 0 100n
   let balance = v(xcore.xbgr.va) - v(xcore.xbgr.vb)
-  let ishunt = @m.xcore.xbgr.xms.msky130_fd_pr__nfet_g5v0d10v5[id]
+  let ishunt = -i(Eshunt_drain)
   let vref_end = 0
   let balance_end = 1
   let ishunt_end = 0

@@ -205,11 +205,12 @@ XT_inv take take_n vin vss wakrel_inverter
 * (0.35 uA into the MIM), so that the clamp below has settled. The MIM goes to vin, so preset
 * starts high in a ramp, and it sits on a node of its own because on the sense stack its 1 MHz
 * current reached the OTA mirror through the copy's gate. Once preset is low a keeper holds it,
-* so no ripple reaches nbias through the sink's drain.
+* so no ripple reaches nbias through the sink's drain. The MIM counts on the 0.1 pF of wiring that
+* the drawn core adds to the node.
 XMDF preset take vin vin sky130_fd_pr__pfet_g5v0d10v5 W=2 L=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMDS preset take delay_mid vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMDD delay_mid nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XCHD preset vin sky130_fd_pr__cap_mim_m3_1 W=15 L=15
+XCHD preset vin sky130_fd_pr__cap_mim_m3_1 W=13 L=13
 XMDL preset preset_n vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XH_inv preset_n preset vin vss wakrel_inverter
 
@@ -231,11 +232,12 @@ XMPP2 zero tg_gate vref vref sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 nf=1 as=1.16 a
 * ready
 * ready_n follows preset up at once and falls about 3 us after it, by the same scheme. The OTA is
 * then still trimming vref up from the preset level, but it comes from below, and the amplifier's
-* soft start follows it through a 30 kHz filter, so no overshoot reaches the output.
+* soft start follows it through a 30 kHz filter, so no overshoot reaches the output. The MIM
+* counts on the 80 fF of drawn wiring on ready_n.
 XMRF ready_n preset_n vin vin sky130_fd_pr__pfet_g5v0d10v5 W=2 L=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMRH ready_n preset_n ready_mid vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMRD ready_mid nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XCRD ready_n vin sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCRD ready_n vin sky130_fd_pr__cap_mim_m3_1 W=10.5 L=10.5
 XMRL ready_n ready vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMRP ready ready_n vin vin sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMRN ready ready_n vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58

@@ -13,9 +13,9 @@ PORTS = ["vin", "vss", "vref", "nbias", "ncas", "ota", "shunt", "ready"]
 PNP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                    "sky130A/libs.tech/klayout/pymacros/cells/fixed_devices/bjt/pnp",
                    "sky130_fd_pr__pnp_05v5_W3p40L3p40.gds")
-TRACK = 0.8        # metal2 track pitch in a channel
-TRUNK = 1.0        # metal3 trunk pitch
-ROW_GAP = 2.2      # clear space between a channel and the next row's shapes
+TRACK = 0.5        # metal2 track pitch in a channel
+TRUNK = 0.8        # metal3 trunk pitch
+ROW_GAP = 1.6      # clear space between a channel and the next row's shapes
 
 
 class Row:
@@ -35,6 +35,18 @@ class Row:
     def bbox(self):
         (x0, y0), (x1, y1) = self.cell.bounding_box()
         return x0, y0, x1, y1
+
+
+def beside(name, *rows, gap=3.0):
+    """Rows side by side, bottoms aligned, sharing one channel."""
+    joined = Row(name)
+    for row in rows:
+        x0, y0, x1, y1 = row.bbox()
+        dx, dy = snap(joined.x - x0), snap(-y0)
+        joined.cell.add(gdstk.Reference(row.cell, (dx, dy)))
+        joined.pins += [(net, snap(x + dx), snap(y + dy)) for net, x, y in row.pins]
+        joined.x = snap(joined.x + x1 - x0 + gap)
+    return joined
 
 
 # device rows
@@ -316,7 +328,7 @@ def route(top, rows):
                 ends.append(hi)
         for net, (lo, hi) in spans.items():
             ty = snap(base + 0.6 + track_of[net] * TRACK)
-            rect(top, "m2", lo - 0.25, ty - 0.16, hi + 0.25, ty + 0.16)
+            rect(top, "m2", lo - 0.25, ty - 0.15, hi + 0.25, ty + 0.15)
             if net in trunk_x:
                 tx = trunk_x[net]
                 rect(top, "via2", tx - 0.1, ty - 0.1, tx + 0.1, ty + 0.1)
@@ -362,7 +374,7 @@ def stab_rows():
         "S": ("top", "s2", "vss"), "Z": ("top", "shunt", "zero")})
     caps = mim_row("stab_mims", [(30, 30, "start", "vin"), (30, 30, "nbias", "vss"), (30, 30, "ncas", "vss"),
                                  (30, 30, "pgate", "vin"), (30, 30, "pcas", "vin")])
-    return [nmos, cascodes, pmos, resistors, caps]
+    return nmos, cascodes, pmos, resistors, caps
 
 
 def bgr_rows():
@@ -386,7 +398,11 @@ def bgr_rows():
             (1.25, 4, "take_n", "pbias", "vin"), (1.25, 4, "take_hyst", "pbias", "vin"),
             (1.25, 4, "room_n", "pbias", "vin"), (1.25, 4, "room_hyst", "pbias", "vin")]),
     ])
+    # the logic sits at the right, next to the trunks, to keep its sense nodes short
     logic_p = mos_row("bgr_pmos_logic", [
+        ("p", "replica_tail", [(20, 8, "replica_drain", "va", "replica_tail")]),
+        ("p", "vref", [(0.42, 10, "tg_gate", "vss", "vref"), (4, 1, "shunt", "tg_gate", "vref"),
+                       (4, 1, "zero", "tg_gate", "vref")]),
         ("p", "vin", [(10, 2, "hold", "vref", "detect_tail"), (5, 2, "detect_mirror", "va", "detect_tail"),
                       (1, 1, "take_n", "preset_n", "take_hyst"), (1, 1, "take_n", "released", "vin"),
                       (1, 1, "take_n", "shunt_on", "shunt_up"), (1, 1, "shunt_up", "preset_n", "vin"),
@@ -394,9 +410,6 @@ def bgr_rows():
                       (2, 1, "preset", "take", "vin"), (2, 1, "ready_n", "preset_n", "vin"),
                       (1, 1, "ready", "ready_n", "vin")]
          + [(1, 2, out, inp, "vin") for out, inp in inverters]),
-        ("p", "replica_tail", [(20, 8, "replica_drain", "va", "replica_tail")]),
-        ("p", "vref", [(0.42, 10, "tg_gate", "vss", "vref"), (4, 1, "shunt", "tg_gate", "vref"),
-                       (4, 1, "zero", "tg_gate", "vref")]),
     ])
     analog_n = mos_row("bgr_nmos", [
         ("n", "vss", [(5, 4, "vref", "shunt", "vss"), (5, 1, "pbias", "ncas", "sink_mid"),
@@ -416,14 +429,19 @@ def bgr_rows():
                       (1, 4, "ready_n", "ready", "vss"), (1, 1, "ready", "ready_n", "vss")]
          + [(1, 2, out, inp, "vss") for out, inp in inverters]),
     ])
-    caps = mim_row("bgr_mims", [(30, 30, "pbias", "vin"), (50, 50, "zero", "vss"),
-                                (15, 15, "preset", "vin"), (12, 12, "ready_n", "vin")])
-    return [logic_n, analog_n, logic_p, bias, ota, resistors, pnp, caps]
+    caps = mim_row("bgr_mims", [(30, 30, "pbias", "vin"), (50, 50, "zero", "vss")])
+    # the two delay MIMs sit by the logic that charges them, to keep their nodes short
+    delays = mim_row("bgr_delay_mims", [(13, 13, "preset", "vin"), (10.5, 10.5, "ready_n", "vin")])
+    return logic_n, analog_n, logic_p, delays, bias, ota, resistors, pnp, caps
 
 
 def main(out):
     top = lib.new_cell("wakrel_core")
-    rows = stab_rows() + bgr_rows()
+    nmos, cascodes, pmos, resistors, caps = stab_rows()
+    logic_n, analog_n, logic_p, delays, bias, ota, bgr_resistors, pnp, bgr_caps = bgr_rows()
+    rows = [caps, beside("stab_devices", nmos, cascodes), beside("stab_resistors_pmos", resistors, pmos),
+            beside("bgr_nmos_all", analog_n, logic_n), beside("bgr_logic", logic_p, delays), bias, ota,
+            bgr_resistors, beside("bgr_pnp_mims", bgr_caps, pnp)]
     route(top, rows)
 
     # Magic reads each GDS cell on its own, so a device cell without its row's well would

@@ -5,7 +5,7 @@ import sys
 import klayout.lay as lay
 
 gds, png = sys.argv[1], sys.argv[2]
-width = int(sys.argv[3]) if len(sys.argv) > 3 else 1200
+height = int(sys.argv[3]) if len(sys.argv) > 3 else 1200
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
@@ -13,4 +13,5 @@ view.load_layout(gds)
 view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, width, width)
+box = view.active_cellview().cell.dbbox()
+view.save_image(png, int(height * box.width() / box.height()) + 1, height)

@@ -70,3 +70,14 @@ Each failure met while building Wakrel, with its cause and the fix that the desi
 - The existing 1:8 droop pair turns over about 250 mV below `vfilt`, not 60 mV, because its devices are in strong inversion, so it hardly helps a 1 us step. Its comment now says so.
 - A level droop path with a 12 uA pull saturated `gate` in dropout, and the brown-out peak reached 2.275 V (ss_cold, dip to 2.5 V with 50 us edges, 5 mA). It stays at 6 uA.
 - The 8 pF droop sense on `fb` makes `fb` lag `vout` above about 500 kHz, which raised the release peaks by 0.3 to 16 mV before the sink was merged.
+
+## Drawn core
+
+- Magic read the first layout's device cells without the well that their row drew, so every PMOS diffusion read as a p-tap outside a well, with 297 DRC errors in a two-row trial. Magic interprets each GDS cell on its own. The script now writes one flat cell.
+- The 4-finger OTA input devices left diffusion more than 15 um from a tap (LU.3). Every device now has a tap column on each side, on the row's tap strip.
+- The kit's PNP cell carries the text labels Emitter, Base and Collector, which would have named nine emitters alike once the cell was flattened. The script drops the labels of the cell that it reads.
+- The first resistor array reserved room for the bottom exits by the strings' entries only, so the exits of odd strings ran over the strips (metal1 spacing). The exits now follow from each string's strip count.
+- `bgr_start`, `bgr_tc` and `bgr_loop` read the shunt's drain current by its device name, which the extracted netlist does not keep, so all three printed nothing. They now read a copy of the shunt in the bench, driven from `shunt` and `vref` through ideal followers, which loads neither node.
+- Before its inverter has a threshold voltage of supply, `ready` sits at half the input through its drawn wiring, and `bgr_start` took that as the rise of `ready` at 4 ps. The rise now counts once the input is past 1.5 V.
+- The drawn wiring added 176 fF to `preset` and 147 fF to `ready_n`, the two delay nodes, so `ready` came 6.1 us after a 10 us ramp at tt instead of 3.0 us, and the regulator settled in 47.3 us at ss_cold and 5 mA against 42.4 us on the schematic. The delay MIMs now sit beside the bandgap's logic, which sits at the trunk end of its row (101 and 83 fF of wiring), and they are cut from 15 and 12 um to 13 and 10.5 um. In single runs of `signoff sim` on the extracted core, `ready` then came 3.97 us after the ramp at tt and settling took 43.9 us at ss_cold and 5 mA.
+- The planted fault `stab_startup_open` patched the stabilizer's schematic only, and once the drawn core was signed off the extracted netlist still had its injector, so no row failed. The patch now cuts the drawn injector's drain too, and the fault rebuilds the GDS.
