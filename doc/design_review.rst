@@ -66,7 +66,8 @@ test or run that covers it. A row whose covering run is not built yet says so an
        put its probe.
      - breaks ``bgr_pm``
      - ``ota`` and ``shunt`` are separate ports of ``wakrel_core``, joined in ``wakrel_ldo``.
-     - ``bgr_loop`` breaks the loop at those ports; on the extracted core it is pending with the layout.
+     - ``bgr_loop`` breaks the loop at those ports of the extracted core (row ``bgr_pm``, every corner),
+       and the drawn core labels both ports on metal.
    * - R9
      - A 5 to 0 mA load release cuts the cascode off, and only the load pulls the gate up, so ``vout``
        climbs to the input within 0.15 us and takes about 40 us to come back.

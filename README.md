@@ -35,50 +35,90 @@ to the input, so that ripple does not ride in on the bias currents.
 
 ## Results
 
-The typical column comes from `make table` (each bench through `signoff sim` at tt, 3.3 V, 27 C, on
-the schematic). The worst column comes from `signoff run signoff/wakrel.toml` in the last clean-clone CI
-run, over tt, ss_cold (ss, 3.15 V, -40 C) and ff_hot (ff, 3.6 V, 105 C), also on the schematic, with the mismatch samples that
-each row names. No figure comes from an extracted layout yet, because the core is not drawn.
+Every bench instantiates `wakrel_core`, and since the core is drawn, sign-off simulates its netlist
+extracted by Magic (capacitance only) in each of them. The rows of the core's own benches (`stab_line`,
+`stab_start`, `bgr_tc`, `bgr_start`, `bgr_loop`) therefore come wholly from the extracted core, and
+the Netlist column says so. The regulator's rows run the extracted core with the error amplifier
+and the pass stage from their schematics, which are not drawn and keep their estimated wire loads.
+Both columns of figures come from `signoff run signoff/wakrel.toml` on the drawn core in this
+issue's last run. The typical column is its tt items, and the worst column is the worst over tt,
+ss_cold (ss, 3.15 V, -40 C) and ff_hot (ff, 3.6 V, 105 C), with the mismatch samples that each row
+names.
 
-| Row | Bench and figure | Limit | Typical | Worst over corners | Status |
-|---|---|---|---|---|---|
-| regulate_tt, regulate | `startup.vout_v` | 1.71 to 1.89 V | 1.839 V | 1.832 to 1.839 V | met |
-| settle | `startup.settle_us` | at most 50 us | 31.0 us | 42.4 us (ss_cold, 5 mA) | met |
-| startup_peak (own) | `startup.vout_peak_v`, 10 us to 10 ms ramps, 0 and 5 mA | at most 1.89 V | 1.840 V | 1.840 V (tt, 5 mA, 1 ms) | met |
-| brownout_peak (own) | `brownout.vout_peak_v`, dips to 0.5 to 2.5 V, 1 and 50 us edges | at most 1.89 V | 1.840 V | 1.840 V (tt) | met |
-| brownout_recover (own) | `brownout.vout_end_v`, 80 us after the dip | 1.71 to 1.89 V | 1.839 V | 1.832 to 1.839 V | met |
-| hold_release (own) | `hold.release_v`, 10 samples | at most 2.95 V | 2.698 to 2.748 V | 2.770 V (ss_cold) | met |
-| hold_margin (own) | `hold.margin_v`, 10 samples | at least 0 V | 0.053 V | 0.040 V (ss_cold) | met |
-| stab_line | `stab_line.i_change_pct` | at most 1% | 0.057% | 0.090% (ss_cold) | met |
-| stab_startup | `stab_start.i_ua`, 10 samples, both ramps | at least 0.5 uA | 1.72 uA | 1.08 uA (ss_cold) | met |
-| vref_tc | `bgr_tc.tc_ppm` | at most 60 ppm/C (stretch 30) | 26.9 ppm/C | tt only | met, stretch met |
-| bgr_startup | `bgr_start.vref_v`, 10 samples, both ramps | 1.1 to 1.3 V | 1.221 to 1.232 V | 1.215 to 1.232 V | met |
-| bgr_pm | `bgr_loop.pm_deg` | at least 45 deg | 75.9 deg | 73.9 deg (ff_hot) | met |
-| vout_low | `ldo_dc.vout_min_v`, 3 sigma of 20 samples | at least 1.71 V | 1.804 V | 1.804 V (ff_hot, 105 C) | met |
-| vout_high | `ldo_dc.vout_max_v`, 3 sigma of 20 samples | at most 1.89 V | 1.866 V | 1.868 V (ss_cold, 27 C) | met |
-| psrr_1m | `ripple.rej_db` | at least 20 dB (stretch 30) | 26.2 dB | 25.7 dB (ff_hot) | met, stretch missed |
-| psrr_dc | `line.rej_dc_db` | at least 46 dB | 75.0 dB | 67.9 dB (ss_cold) | met |
-| ldo_pm | `loop.pm_deg` at 0, 0.1, 1 and 5 mA | at least 45 deg | 72.8 deg | 69.6 deg (ss_cold, 5 mA) | met |
-| iq | `iq.iq_ua` | at most 180 uA | 140.0 uA | tt only | met |
-| load_step_low (own) | `load_step.rise_min_v`, 1 us edge, ripple off and on | at least 1.71 V | 1.578 V | 1.478 V (ff_hot) | missed after three attempts, pending |
-| load_step_high (own) | `load_step.release_max_v`, 1 us edge, ripple off and on | at most 1.89 V | 1.862 V | 1.872 V (ff_hot) | met |
-| load_step_release_low (own) | `load_step.release_min_v`, 1 us edge, ripple off and on | at least 1.71 V | 1.768 V | 1.742 V (ss_cold) | met |
-| load_step_fast_high (own) | `load_step.release_max_v`, 100 ns edge, ripple off and on | at most 1.98 V (stretch 1.89) | 1.879 V | 1.883 V (ff_hot) | met, stretch met |
-| model_agree | `model.rej_err_db` | at most 3 dB | | | not built, pending |
+| Row | Bench and figure | Netlist | Limit | Typical | Worst over corners | Status |
+|---|---|---|---|---|---|---|
+| regulate_tt, regulate | `startup.vout_v` | extracted core, schematic amplifier | 1.71 to 1.89 V | 1.839 V | 1.832 to 1.839 V | met |
+| settle | `startup.settle_us` | extracted core, schematic amplifier | at most 50 us | 31.0 to 31.9 us | 43.9 us (ss_cold, 5 mA) | met |
+| startup_peak (own) | `startup.vout_peak_v`, 10 us to 10 ms ramps, 0 and 5 mA | extracted core, schematic amplifier | at most 1.89 V | 1.840 V | 1.840 V (tt, 5 mA, 1 ms) | met |
+| brownout_peak (own) | `brownout.vout_peak_v`, dips to 0.5 to 2.5 V, 1 and 50 us edges | extracted core, schematic amplifier | at most 1.89 V | 1.840 V | 1.840 V (tt) | met |
+| brownout_recover (own) | `brownout.vout_end_v`, 80 us after the dip | extracted core, schematic amplifier | 1.71 to 1.89 V | 1.839 V | 1.832 to 1.839 V | met |
+| hold_release (own) | `hold.release_v`, 10 samples | extracted core, schematic amplifier | at most 2.95 V | 2.707 to 2.764 V | 2.788 V (ss_cold) | met |
+| hold_margin (own) | `hold.margin_v`, 10 samples | extracted core, schematic amplifier | at least 0 V | 0.064 V | 0.049 V (ss_cold) | met |
+| stab_line | `stab_line.i_change_pct` | extracted core | at most 1% | 0.129% | 0.187% (ss_cold) | met |
+| stab_startup | `stab_start.i_ua`, 10 samples, both ramps | extracted core | at least 0.5 uA | 1.79 uA | 1.14 uA (ss_cold) | met |
+| vref_tc | `bgr_tc.tc_ppm` | extracted core | at most 60 ppm/C (stretch 30) | 26.9 ppm/C | tt only | met, stretch met |
+| bgr_startup | `bgr_start.vref_v`, 10 samples, both ramps | extracted core | 1.1 to 1.3 V | 1.215 to 1.232 V | 1.210 to 1.232 V | met |
+| bgr_pm | `bgr_loop.pm_deg` | extracted core | at least 45 deg | 74.0 deg | 71.7 deg (ff_hot) | met |
+| vout_low | `ldo_dc.vout_min_v`, 3 sigma of 20 samples | extracted core, schematic amplifier | at least 1.71 V | 1.800 V | 1.800 V (ff_hot, 105 C) | met |
+| vout_high | `ldo_dc.vout_max_v`, 3 sigma of 20 samples | extracted core, schematic amplifier | at most 1.89 V | 1.871 V | 1.874 V (ss_cold, 27 C) | met |
+| psrr_1m | `ripple.rej_db` | extracted core, schematic amplifier | at least 20 dB (stretch 30) | 25.8 dB | 25.3 dB (ff_hot) | met, stretch missed |
+| psrr_dc | `line.rej_dc_db` | extracted core, schematic amplifier | at least 46 dB | 74.9 dB | 66.9 dB (ss_cold) | met |
+| ldo_pm | `loop.pm_deg` at 0, 0.1, 1 and 5 mA | extracted core, schematic amplifier | at least 45 deg | 72.8 deg | 69.6 deg (ss_cold, 5 mA) | met |
+| iq | `iq.iq_ua` | extracted core, schematic amplifier | at most 180 uA | 139.9 uA | tt only | met |
+| load_step_low (own) | `load_step.rise_min_v`, 1 us edge, ripple off and on | extracted core, schematic amplifier | at least 1.71 V | 1.578 V | 1.477 V (ff_hot) | missed after three attempts, pending |
+| load_step_high (own) | `load_step.release_max_v`, 1 us edge, ripple off and on | extracted core, schematic amplifier | at most 1.89 V | 1.862 V | 1.872 V (ff_hot) | met |
+| load_step_release_low (own) | `load_step.release_min_v`, 1 us edge, ripple off and on | extracted core, schematic amplifier | at least 1.71 V | 1.769 V | 1.742 V (ss_cold) | met |
+| load_step_fast_high (own) | `load_step.release_max_v`, 100 ns edge, ripple off and on | extracted core, schematic amplifier | at most 1.98 V (stretch 1.89) | 1.879 V | 1.883 V (ff_hot) | met, stretch met |
+| model_agree | `model.rej_err_db` | | at most 3 dB | | | not built, pending |
+| wakrel_core stab_line | `stab_line.i_change_pct`, in `signoff/wakrel_core.toml` | extracted core | at most 1% | 0.129% | 0.187% (ss_cold) | met |
 
 Rows marked (own) are the project's, in `signoff/wakrel.toml`. The others are the specification's,
 in `signoff/wakrel.limits.toml`. The 50 mV ripple gives the same rejection as the 200 mV one at tt
 (`ripple.rej_db_50mv`), so the regulator is linear at that level.
 
+Against the last sign-off on the schematic, extraction moved the stabilizer's line figure from
+0.090% to 0.187% at ss_cold, the bandgap's margin from 73.9 to 71.7 degrees at ff_hot, the 1 MHz
+rejection from 25.7 to 25.3 dB at ff_hot, and settling from 42.4 to 43.9 us at ss_cold. The drift
+stayed at 26.9 ppm/C.
+
+## Drawn core
+
+![The drawn wakrel_core](doc/wakrel_core_layout.png)
+
+`layout/core.py` draws `wakrel_core` with gdstk into `build/gds/wakrel_core.gds` (`make layout`), and
+`signoff run signoff/wakrel_core.toml` checks it alone: Magic and KLayout DRC, netgen LVS (259
+devices and 8 ports after parallel devices are merged), extraction, and the stabilizer's line row at
+the three corners. In this issue's last run it ended in SIGNOFF PASS, with an area of 66,455 um2
+(215 by 309 um) and 4.33 pF of extracted wiring capacitance.
+
+The devices stand in rows, each with all its pins at its top edge. A metal2 channel above each row
+joins the pins of a net on one track, and nets that reach more than one row, or leave the core,
+join on metal3 trunks at the right, where the ports are labelled. Every MOSFET has tap columns at
+both sides, and PMOS rows have one well for each body net. The nine PNPs are the kit's fixed
+3.4 um cell, read from the PDK at build time, in a 3 x 3 array with Q1 in the middle, inside a
+grounded tap ring. Ra, Ra and Rb are 82 interdigitated strips of W = 1 um, L = 20.5 um
+(`AB` nineteen times, `RR AB RR`, `BA` nineteen times) between two dummies at each end, so both
+branches share one centroid. The stabilizer's resistors and the bandgap's zero resistor are 65
+strips of L = 22 um in one array of the same kind. The OTA input pair is ABBA, its load ABBA, both in
+one guard ring, and the stabilizer's mirror pairs are interdigitated (the PMOS pair as W = 5 um
+halves, ABBA; the NMOS unit in the middle of its eight K-side units). The delay MIMs of the bandgap's
+start-up sit beside its logic, which keeps their nodes short.
+
+The drawing is not compact. The channels and trunks take about half the area, and the area is that
+of a first drawn core, not a target.
+
 ## Sign-off
 
-`signoff run signoff/wakrel.toml` ends in SIGNOFF OPEN. Every row that is not met, and every part of
-the specification that is not built yet, stands in `signoff/pending` with its figure and reason, and
-CI prints that list. Only SIGNOFF PASS is signed off. Two planted faults come with the parts that they
-test. `tests/faults/stab_startup_open.patch` cuts the stabilizer's start-up injector, and sign-off
-checks that row `regulate_tt` then fails. `tests/faults/hold_replica_ground.patch` puts the gate of
-the hold's headroom replica on `vss`, so the hold lets go at about 1.7 V, and row `hold_margin` must
-then fail.
+`signoff run signoff/wakrel.toml` ends in SIGNOFF OPEN and `signoff run signoff/wakrel_core.toml` in
+SIGNOFF PASS. Every row that is not met, and every part of the specification that is not built yet,
+stands in `signoff/pending` with its figure and reason, and CI prints that list. Only SIGNOFF PASS is
+signed off. Three planted faults come with the parts that they test.
+`tests/faults/stab_startup_open.patch` cuts the stabilizer's start-up injector in the schematic and
+in the drawn core, and sign-off checks that row `regulate_tt` then fails.
+`tests/faults/hold_replica_ground.patch` puts the gate of the hold's headroom replica on `vss`, so
+the hold lets go at about 1.7 V, and row `hold_margin` must then fail.
+`tests/faults/pnp_missing_via.patch` leaves out the via between one outer PNP's emitter and the
+metal3 that joins the outer eight, and the core's LVS must then fail.
 
 What is still open:
 
@@ -86,21 +126,23 @@ What is still open:
   that charge, so the output droops to 1.48 V at ff_hot. Three attempts are recorded in
   `signoff/pending` and `doc/failures.md`, and the row stays pending until the rest of the
   specification is built.
-- The model and its agreement row, the drawn and extracted core, the layout fault and the fault that
-  must move a model figure.
+- The model and its agreement row, and the fault that must move a model figure.
 - The output sink's release is a burst of 3 to 10 MHz pulses of the sink and its share path rather
   than a smooth response. The release rows hold with 15 to 30 mV to spare, but the peak moves by tens
   of millivolts with small changes of the circuit or of the simulator's steps.
 - The sink and its extra boost current raise the no-load input current to 140 uA at tt (the
   specification's limit is 180 uA and the design budget 150 uA) and to 211 uA at ff_hot, where no row
-  applies. That ff_hot figure comes from `signoff sim signoff/wakrel.toml iq --corner ff_hot`.
+  applies. That ff_hot figure comes from `signoff sim signoff/wakrel.toml iq --corner ff_hot` on the
+  schematic, before the core was drawn.
 - The `loop` bench's operating point comes from ngspice's transient op, run for 200 us, because the
   start-up latches have no unique DC solution. Sign-off notes this on every `loop` run. The margins
   agree with the first cut's, which converged by Newton's method.
+- The core is extracted with capacitance only, as the kit notes advise, so wire resistance is not
+  in any figure.
 
 The corner crossings (`make crossings`, `doc/crossings.md`) and the start-up sweep with mismatch
 (`make ramps`, `doc/ramps.md`) run outside CI, and their results are recorded with the command that
-made them, failures too.
+made them, failures too. Both were last run on the schematic, before the core was drawn.
 
 ## How it works
 
@@ -125,8 +167,8 @@ its compensation capacitor to `vref`, so the shunt is a diode and VREF waits at 
 the OTA mirror carries current and the shunt carries about half its nominal current. The `ready`
 output goes high about 3 us after that, while the OTA trims VREF up from the preset level, and falls
 at once when the preset engages again. VREF therefore approaches its target from below. In the
-sign-off's `bgr_start` runs (three corners, both ramps, 10 samples) its highest value after `ready`
-was 1.217 to 1.240 V. In the whole regulator the amplifier's filter pulls on VREF when the hold lets
+sign-off's `bgr_start` runs on the drawn core (three corners, both ramps, 10 samples) its highest
+value after `ready` was 1.210 to 1.240 V. In the whole regulator the amplifier's filter pulls on VREF when the hold lets
 go, and in a development run of the start-up bench at ss_cold on a 10 us ramp VREF rang up to about
 1.25 V for a few microseconds, which the filter keeps from the output.
 
@@ -165,8 +207,9 @@ trim.
 |---|---|
 | `signoff` | The project's sign-off command. It is needed to run the benches and the checks, and only its last line SIGNOFF PASS means signed off. |
 | ngspice | Every bench |
-| Magic, netgen | DRC and LVS of the drawn core, once it is drawn |
-| Python 3 with numpy, scipy, control, gdstk, matplotlib, pytest | The sine fit, the gm/ID tables, the tests |
+| Magic, netgen, KLayout | DRC, LVS and extraction of the drawn core, run by `signoff` |
+| KLayout's Python module (`$PYTHON_EXE`) | The PNG of the drawn core (`make layout-png`) |
+| Python 3 with numpy, scipy, control, gdstk, matplotlib, pytest | The layout script, the sine fit, the gm/ID tables, the tests |
 
 ## Commands
 
@@ -178,7 +221,9 @@ make table
 make test
 ```
 
-`make signoff` runs the whole sign-off (`signoff run signoff/wakrel.toml`), and `.ci/run` does what CI
+`make layout` draws the core into `build/gds/wakrel_core.gds`, and `make layout-png` renders it to
+`doc/wakrel_core_layout.png`. `make signoff` draws the core and runs the whole sign-off
+(`signoff run signoff/wakrel.toml`, then `signoff/wakrel_core.toml`), and `.ci/run` does what CI
 does. `make gmid` rewrites `doc/gmid_tables.md` from the gm/ID sweeps of the kit devices. Two longer
 runs stay outside CI and write their results, failures too, with `scripts/run_report.py`.
 `make crossings` runs each block's shortest bench at six corner crossings
@@ -206,10 +251,12 @@ from that CPU time that was not run.
 | Folder | Contents |
 |---|---|
 | `blocks/` | One subcircuit a file |
+| `layout/` | The gdstk script of the drawn core and its device drawing functions |
+| `scripts/layout_png.py` | Renders the drawn core to a PNG |
 | `benches/` | One ngspice deck a bench, and `load.spice` with the regulator load and the stabilizer probe |
 | `gmid/`, `scripts/gmid.py` | gm/ID sweeps of the 5 V devices and the script that prints their tables |
 | `scripts/sinefit.py` | The `ripple` bench's sine fit |
-| `signoff/` | The sign-off configuration, the locked limits and `pending` |
+| `signoff/` | The sign-off configurations of the regulator and of the drawn core, the locked limits and `pending` |
 | `crossings/` | The configurations of the runs outside CI: the corner crossings and the start-up sweep |
 | `scripts/run_report.py` | Writes such a run's table and figures as a document |
 | `tests/` | pytest tests, their cases and the planted faults |
