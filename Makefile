@@ -48,7 +48,7 @@ crossings: setup
 	@mkdir -p build
 	-signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings -j $(JOBS) > build/crossings.log 2>&1
 	$(PYTHON) scripts/run_report.py build/crossings/spec "Corner crossings" \
-	  "Each block's shortest bench, run once on the schematic at the crossings of process, supply, temperature and passives that the specification's ranges allow, without mismatch samples." \
+	  "Each block's shortest bench, run once at the crossings of process, supply, temperature and passives that the specification's ranges allow, without mismatch samples. The core is the drawn one (extracted, capacitance only), and the error amplifier and pass stage come from their schematics, which signoff sim reports as on the schematic." \
 	  "signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0" crossings > doc/crossings.md
 
 # every start-up ramp and load with mismatch samples at the three corners, outside CI
@@ -57,7 +57,7 @@ ramps: setup
 	@mkdir -p build
 	-signoff sim $(RAMP_CONFIG) startup --corner tt,ss_cold,ff_hot --out build/ramps -j $(JOBS) > build/ramps.log 2>&1
 	$(PYTHON) scripts/run_report.py build/ramps/spec "Start-up over every ramp with mismatch" \
-	  "The start-up bench at ramps of 10 us to 10 ms, 0 and 5 mA, with 10 mismatch samples at each of the three corners of CI, on the schematic." \
+	  "The start-up bench at ramps of 10 us to 10 ms, 0 and 5 mA, with 10 mismatch samples at each of the three corners of CI. The core is the drawn one (extracted, capacitance only), and the error amplifier and pass stage come from their schematics, which signoff sim reports as on the schematic." \
 	  "signoff sim $(RAMP_CONFIG) startup --corner tt,ss_cold,ff_hot" ramps > doc/ramps.md
 
 clean:

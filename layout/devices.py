@@ -1,4 +1,6 @@
 """Drawing functions for the few SKY130 device kinds that the Wakrel core uses."""
+import math
+
 import gdstk
 
 LAYER = {
@@ -35,7 +37,7 @@ def label(cell, layer, text, x, y):
 
 def row_of(size, pitch, start, end):
     """Positions of cuts of one size and pitch that fit between start and end, centred."""
-    count = int((end - start - size) / pitch + 1e-9) + 1
+    count = math.floor((end - start - size) / pitch + 1e-9) + 1
     if count < 1:
         raise ValueError(f"no room for a {size} um cut between {start} and {end}")
     used = (count - 1) * pitch + size
