@@ -237,14 +237,18 @@ bench over every ramp and load with 10 mismatch samples at the three corners
 (`scripts/sinefit.py`) is tested on a known sine, a swapped sign, unequal amplitudes in both orders,
 dead-state waveforms (a flat output, an output stuck at the input, an output swinging out of its window, a missing ripple) and truncated,
 garbled or missing files, which must fail. Its inputs are in `tests/cases/`, written by
-`tests/cases/make_cases.py`.
+`tests/cases/make_cases.py`. The layout script's tests check its cut placement (a row with no
+room must fail), that a resistor strip's marker is exactly the schematic's length (the length that
+extraction reads), the pin order of a MOSFET, and that the drawn core is one flat cell with every
+port labelled on metal3.
 
 `.ci/run` installs what it uses (`make` and `patch` from Debian, the Python packages of
-`requirements.txt` from PyPI), runs `make test`, prints `signoff/pending`, and then runs
+`requirements.txt` from PyPI), runs `make test`, draws the core, prints `signoff/pending`, and then runs
 `signoff run` on every configuration in `signoff/`. In a fresh clone with an empty HOME on this
-8-core machine it took 382 s, of which the sign-off's rows took 332 s and its planted faults 44 s, and
-the whole run used about 45 CPU minutes. On a 2-core machine we expect about 23 minutes, an estimate
-from that CPU time that was not run.
+8-core machine it took 634 s, of which the regulator's rows took 550 s and its planted faults 64 s,
+and the whole run used about 74 CPU minutes, more than before the core was drawn because every bench
+now simulates the extracted core with its 1,290 wiring capacitors. On a 2-core machine we expect
+about 37 minutes, an estimate from that CPU time that was not run.
 
 ## Layout of the repository
 
