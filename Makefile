@@ -44,7 +44,7 @@ signoff: layout
 CROSSING_CONFIG := crossings/wakrel_crossings.toml
 CROSSINGS := ss_cold_3v6,ff_hot_3v15,ss_hot_3v15,ff_cold_3v6,ss_rc_low,ff_rc_high
 CROSSING_BENCHES := stab_line stab_start bgr_start bgr_loop hold loop startup ripple load_step
-crossings: setup
+crossings: layout
 	@mkdir -p build
 	-signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings -j $(JOBS) > build/crossings.log 2>&1
 	$(PYTHON) scripts/run_report.py build/crossings/spec "Corner crossings" \
@@ -53,7 +53,7 @@ crossings: setup
 
 # every start-up ramp and load with mismatch samples at the three corners, outside CI
 RAMP_CONFIG := crossings/wakrel_ramps.toml
-ramps: setup
+ramps: layout
 	@mkdir -p build
 	-signoff sim $(RAMP_CONFIG) startup --corner tt,ss_cold,ff_hot --out build/ramps -j $(JOBS) > build/ramps.log 2>&1
 	$(PYTHON) scripts/run_report.py build/ramps/spec "Start-up over every ramp with mismatch" \

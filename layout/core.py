@@ -6,8 +6,8 @@ import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import devices  # noqa: E402
-from devices import (Device, STUB, label, mim, mosfet, pnp_cell, rect, resistor_strip,
-                     snap, tap_column, tap_strip, via_stack)
+from devices import (STUB, label, mim, mosfet, pnp_cell, rect, resistor_strip, snap,
+                     tap_column, tap_ring, tap_strip, via_stack)
 
 PORTS = ["vin", "vss", "vref", "nbias", "ncas", "ota", "shunt", "ready"]
 PNP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
@@ -94,19 +94,7 @@ def mos_row(name, groups, ring=False):
     if ring:
         # the ring's lower side joins the last group's substrate tap strip on li
         x0, y0, x1, y1 = 0.0, -2.8, snap(row.x + 0.6), snap(top + 1.9)
-        for ring_rect in ((x0, y0, x1, y0 + 0.5), (x0, y1 - 0.5, x1, y1),
-                          (x0, y0, x0 + 0.5, y1), (x1 - 0.5, y0, x1, y1)):
-            rect(row.cell, "tap", *ring_rect)
-            rect(row.cell, "li", *ring_rect)
-        for edge in ((x0, y0, x1, y0 + 0.5), (x0, y1 - 0.5, x1, y1),
-                     (x0, y0, x0 + 0.5, y1), (x1 - 0.5, y0, x1, y1)):
-            rect(row.cell, "psdm", edge[0] - 0.125, edge[1] - 0.125, edge[2] + 0.125, edge[3] + 0.125)
-        for x in devices.row_of(0.17, 0.34, x0 + 0.2, x1 - 0.2):
-            for yb in (y0, y1 - 0.5):
-                rect(row.cell, "licon", x, yb + 0.165, x + 0.17, yb + 0.335)
-        for y in devices.row_of(0.17, 0.34, y0 + 0.7, y1 - 0.7):
-            for xb in (x0, x1 - 0.5):
-                rect(row.cell, "licon", xb + 0.165, y, xb + 0.335, y + 0.17)
+        tap_ring(row.cell, x0, y0, x1, y1)
         rect(row.cell, "li", x1 - 2.0, -1.0, x1 - 0.5, -0.6)
     return row
 
@@ -229,20 +217,7 @@ def pnp_row(name, kit_gds, centre_net, outer_net, ground):
     # the ring, on metal1 along its left side for the ground pin
     x0, y0 = origin - ring - 0.5, origin - ring - 0.5
     x1, y1 = origin + 2 * pitch + size + ring + 0.5, origin + 2 * pitch + size + ring + 0.5
-    for ring_rect in ((x0, y0, x1, y0 + 0.5), (x0, y1 - 0.5, x1, y1),
-                      (x0, y0, x0 + 0.5, y1), (x1 - 0.5, y0, x1, y1)):
-        rect(row.cell, "tap", *ring_rect)
-        rect(row.cell, "li", *ring_rect)
-    rect(row.cell, "psdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + 0.625)
-    rect(row.cell, "psdm", x0 - 0.125, y1 - 0.625, x1 + 0.125, y1 + 0.125)
-    rect(row.cell, "psdm", x0 - 0.125, y0 - 0.125, x0 + 0.625, y1 + 0.125)
-    rect(row.cell, "psdm", x1 - 0.625, y0 - 0.125, x1 + 0.125, y1 + 0.125)
-    for x in devices.row_of(0.17, 0.34, x0 + 0.2, x1 - 0.2):
-        for yb in (y0, y1 - 0.5):
-            rect(row.cell, "licon", x, yb + 0.165, x + 0.17, yb + 0.335)
-    for y in devices.row_of(0.17, 0.34, y0 + 0.7, y1 - 0.7):
-        for xb in (x0, x1 - 0.5):
-            rect(row.cell, "licon", xb + 0.165, y, xb + 0.335, y + 0.17)
+    tap_ring(row.cell, x0, y0, x1, y1)
     for y in devices.row_of(0.17, 0.36, y0 + 0.7, y1 - 0.7):
         rect(row.cell, "mcon", x0 + 0.165, y, x0 + 0.335, y + 0.17)
     rect(row.cell, "m1", x0, y0 + 0.6, x0 + 0.5, y1 + 3.0 + 3 * TRACK)

@@ -157,6 +157,21 @@ def tap_column(cell, kind, x0, y0, y1, metal=False):
         rect(cell, "m1", x0, cuts[0] - 0.14, x0 + 0.4, y1)
 
 
+def tap_ring(cell, x0, y0, x1, y1):
+    """A substrate tap ring 0.5 um wide on the box, with contacts all round."""
+    sides = ((x0, y0, x1, y0 + 0.5), (x0, y1 - 0.5, x1, y1), (x0, y0, x0 + 0.5, y1), (x1 - 0.5, y0, x1, y1))
+    for side in sides:
+        rect(cell, "tap", *side)
+        rect(cell, "li", *side)
+        rect(cell, "psdm", side[0] - 0.125, side[1] - 0.125, side[2] + 0.125, side[3] + 0.125)
+    for x in row_of(0.17, 0.34, x0 + 0.2, x1 - 0.2):
+        for yb in (y0, y1 - 0.5):
+            rect(cell, "licon", x, yb + 0.165, x + 0.17, yb + 0.335)
+    for y in row_of(0.17, 0.34, y0 + 0.7, y1 - 0.7):
+        for xb in (x0, x1 - 0.5):
+            rect(cell, "licon", xb + 0.165, y, xb + 0.335, y + 0.17)
+
+
 def mim(lib, name, w, l):
     """A metal3 to capm MIM capacitor: top plate (pin 'top') on metal4, bottom plate ('bottom') on metal3."""
     cell = lib.new_cell(name)
