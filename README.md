@@ -40,8 +40,8 @@ extracted by Magic (capacitance only) in each of them. The rows of the core's ow
 `stab_start`, `bgr_tc`, `bgr_start`, `bgr_loop`) therefore come wholly from the extracted core, and
 the Netlist column says so. The regulator's rows run the extracted core with the error amplifier
 and the pass stage from their schematics, which are not drawn and keep their estimated wire loads.
-Both columns of figures come from `signoff run signoff/wakrel.toml` on the drawn core in this
-issue's last run. The typical column is its tt items, and the worst column is the worst over tt,
+Both columns of figures come from `signoff run signoff/wakrel.toml` on the drawn core, in the
+clean-clone CI run that Tests and CI records. The typical column is its tt items, and the worst column is the worst over tt,
 ss_cold (ss, 3.15 V, -40 C) and ff_hot (ff, 3.6 V, 105 C), with the mismatch samples that each row
 names.
 
@@ -88,7 +88,7 @@ stayed at 26.9 ppm/C.
 `layout/core.py` draws `wakrel_core` with gdstk into `build/gds/wakrel_core.gds` (`make layout`), and
 `signoff run signoff/wakrel_core.toml` checks it alone: Magic and KLayout DRC, netgen LVS (259
 devices and 8 ports after parallel devices are merged), extraction, and the stabilizer's line row at
-the three corners. In this issue's last run it ended in SIGNOFF PASS, with an area of 66,455 um2
+the three corners. In the clean-clone CI run it ended in SIGNOFF PASS, with an area of 66,455 um2
 (215 by 309 um) and 4.33 pF of extracted wiring capacitance.
 
 The devices stand in rows, each with all its pins at its top edge. A metal2 channel above each row
@@ -142,7 +142,10 @@ What is still open:
 
 The corner crossings (`make crossings`, `doc/crossings.md`) and the start-up sweep with mismatch
 (`make ramps`, `doc/ramps.md`) run outside CI, and their results are recorded with the command that
-made them, failures too. Both were last run on the schematic, before the core was drawn.
+made them, failures too. Both were last run on the drawn core. At the crossings every row held but
+`load_step_low` (1.517 V at ff, 105 C, 3.15 V) and the stretch goal of the 100 ns release (1.890 V at
+ss, 105 C, 3.15 V), and over the sweep the highest output was 1.857 V (ss_cold, 5 mA, 1 ms ramp, one
+of the 10 samples).
 
 ## How it works
 

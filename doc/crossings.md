@@ -2,7 +2,7 @@
 
 # Corner crossings
 
-Each block's shortest bench, run once on the schematic at the crossings of process, supply, temperature and passives that the specification's ranges allow, without mismatch samples. The run was
+Each block's shortest bench, run once at the crossings of process, supply, temperature and passives that the specification's ranges allow, without mismatch samples. The core is the drawn one (extracted, capacitance only), and the error amplifier and pass stage come from their schematics, which signoff sim reports as on the schematic. The run was
 
     signoff sim crossings/wakrel_crossings.toml stab_line stab_start bgr_start bgr_loop hold loop startup ripple load_step --corner ss_cold_3v6,ff_hot_3v15,ss_hot_3v15,ff_cold_3v6,ss_rc_low,ff_rc_high --samples 0
 
@@ -12,64 +12,64 @@ The verdicts below are the ones that `signoff sim` printed for each row, worst o
 |---|---|---|---|---|---|---|---|
 | Output after power-up, 0 and 5 mA, typical | at least 1.71, at most 1.89 | 1.8409 | V | ss_rc_low iload=0 | 1.831 | 1.8409 | met on the schematic |
 | Output after power-up, 0 and 5 mA | at least 1.71, at most 1.89 | 1.8409 | V | ss_rc_low iload=0 | 1.831 | 1.8409 | met on the schematic |
-| Settling to 1% after a 10 us input ramp, from the ramp's end | at most 50 | 39.856 | us | ff_rc_high iload=0.005 | 22.407 | 39.856 | met on the schematic |
-| Stabilizer current change, input 3.05 to 3.6 V DC | at most 1 | 0.089845 | % | ss_cold_3v6 | 0.051788 | 0.089845 | met on the schematic |
-| Bandgap core loop phase margin | at least 45 | 73.982 | deg | ss_rc_low | 73.982 | 77.522 | met on the schematic |
-| Rejection of 200 mV pp at 1 MHz, 5 mA, transient | at least 20 | 23.806 | dB | ff_hot_3v15 | 23.806 | 28.886 | met on the schematic |
-| Rejection at 1 MHz, stretch goal | at least 30 | 23.806 | dB | ff_hot_3v15 | 23.806 | 28.886 | missed on the schematic (stretch) |
-| Regulator loop phase margin, 0 to 5 mA | at least 45 | 69.305 | deg | ff_rc_high iload=0.005 | 69.305 | 88.142 | met on the schematic |
-| Highest output from the start of the input ramp, 10 us to 10 ms ramps, 0 and 5 mA | at most 1.89 | 1.8414 | V | ss_rc_low iload=0.005 tramp=0.001 | 1.831 | 1.8414 | met on the schematic |
-| Lowest output after a 0 to 5 mA step, 1 us edge | at least 1.71 | 1.5175 | V | ff_hot_3v15 edge=1e-06 ripple_pp=0 | 1.5175 | 1.663 | missed on the schematic |
-| Highest output after a 5 to 0 mA release, 1 us edge | at most 1.89 | 1.8783 | V | ss_rc_low edge=1e-06 ripple_pp=0.2 | 1.8465 | 1.8783 | met on the schematic |
-| Lowest output after a 5 to 0 mA release, 1 us edge | at least 1.71 | 1.7474 | V | ff_hot_3v15 edge=1e-06 ripple_pp=0 | 1.7474 | 1.8016 | met on the schematic |
-| Highest output after a 5 to 0 mA release, 100 ns edge | at most 1.98 | 1.8901 | V | ss_hot_3v15 edge=1e-07 ripple_pp=0 | 1.8579 | 1.8901 | met on the schematic |
-| Highest output after a 5 to 0 mA release, 100 ns edge, stretch goal | at most 1.89 | 1.8901 | V | ss_hot_3v15 edge=1e-07 ripple_pp=0 | 1.8579 | 1.8901 | missed on the schematic (stretch) |
-| Stabilizer current after power-up, fast and slow ramps, no mismatch | at least 0.5 | 1.5267 | uA | ff_cold_3v6 tramp=1e-05 | 1.5267 | 2.6013 | met on the schematic |
-| Reference after power-up, fast and slow ramps, no mismatch | at least 1.1, at most 1.3 | 1.227 | V | ss_rc_low tramp=1e-05 | 1.2201 | 1.227 | met on the schematic |
-| Input at which the amplifier's start-up hold lets go, 1 ms ramp, no mismatch | at most 2.95 | 2.8316 | V | ss_rc_low | 2.6174 | 2.8316 | met on the schematic |
-| Release input less the amplifier's headroom need, no mismatch | at least 0 | 0.055449 | V | ff_rc_high | 0.055449 | 0.098201 | met on the schematic |
+| Settling to 1% after a 10 us input ramp, from the ramp's end | at most 50 | 40.668 | us | ff_rc_high iload=0.005 | 23.332 | 40.668 | met on the schematic |
+| Stabilizer current change, input 3.05 to 3.6 V DC | at most 1 | 0.16488 | % | ff_cold_3v6 | 0.10869 | 0.16488 | met |
+| Bandgap core loop phase margin | at least 45 | 71.975 | deg | ss_rc_low | 71.975 | 75.623 | met |
+| Rejection of 200 mV pp at 1 MHz, 5 mA, transient | at least 20 | 23.568 | dB | ff_hot_3v15 | 23.568 | 28.333 | met on the schematic |
+| Rejection at 1 MHz, stretch goal | at least 30 | 23.568 | dB | ff_hot_3v15 | 23.568 | 28.333 | missed on the schematic (stretch) |
+| Regulator loop phase margin, 0 to 5 mA | at least 45 | 69.314 | deg | ff_rc_high iload=0.005 | 69.314 | 88.138 | met on the schematic |
+| Highest output from the start of the input ramp, 10 us to 10 ms ramps, 0 and 5 mA | at most 1.89 | 1.8413 | V | ss_rc_low iload=0.005 tramp=0.001 | 1.831 | 1.8413 | met on the schematic |
+| Lowest output after a 0 to 5 mA step, 1 us edge | at least 1.71 | 1.5173 | V | ff_hot_3v15 edge=1e-06 ripple_pp=0 | 1.5173 | 1.6592 | missed on the schematic |
+| Highest output after a 5 to 0 mA release, 1 us edge | at most 1.89 | 1.8659 | V | ss_rc_low edge=1e-06 ripple_pp=0 | 1.8482 | 1.8659 | met on the schematic |
+| Lowest output after a 5 to 0 mA release, 1 us edge | at least 1.71 | 1.7475 | V | ff_hot_3v15 edge=1e-06 ripple_pp=0 | 1.7475 | 1.7991 | met on the schematic |
+| Highest output after a 5 to 0 mA release, 100 ns edge | at most 1.98 | 1.8901 | V | ss_hot_3v15 edge=1e-07 ripple_pp=0 | 1.857 | 1.8901 | met on the schematic |
+| Highest output after a 5 to 0 mA release, 100 ns edge, stretch goal | at most 1.89 | 1.8901 | V | ss_hot_3v15 edge=1e-07 ripple_pp=0 | 1.857 | 1.8901 | missed on the schematic (stretch) |
+| Stabilizer current after power-up, fast and slow ramps, no mismatch | at least 0.5 | 1.5267 | uA | ff_cold_3v6 tramp=1e-05 | 1.5267 | 2.6013 | met |
+| Reference after power-up, fast and slow ramps, no mismatch | at least 1.1, at most 1.3 | 1.227 | V | ss_rc_low tramp=1e-05 | 1.22 | 1.227 | met |
+| Input at which the amplifier's start-up hold lets go, 1 ms ramp, no mismatch | at most 2.95 | 2.8346 | V | ss_rc_low | 2.6456 | 2.8346 | met on the schematic |
+| Release input less the amplifier's headroom need, no mismatch | at least 0 | 0.077769 | V | ff_cold_3v6 | 0.077769 | 0.096161 | met on the schematic |
 
 ## Every figure
 
 | Row | Parameters | Unit | ff_cold_3v6 | ff_hot_3v15 | ff_rc_high | ss_cold_3v6 | ss_hot_3v15 | ss_rc_low |
 |---|---|---|---|---|---|---|---|---|
-| bgr_pm | - | deg | 76.133 | 75.8497 | 77.5216 | 76.0326 | 75.7948 | 73.9817 |
-| bgr_startup_crossing | tramp=0.001 | V | 1.2225 | 1.22005 | 1.22525 | 1.22445 | 1.22236 | 1.22697 |
-| bgr_startup_crossing | tramp=1e-05 | V | 1.2225 | 1.22005 | 1.22525 | 1.22445 | 1.22236 | 1.22697 |
-| hold_margin_crossing | - | V | 0.0811759 | 0.0921304 | 0.0554493 | 0.0782404 | 0.098201 | 0.0901754 |
-| hold_release_crossing | - | V | 2.69079 | 2.66262 | 2.61744 | 2.78173 | 2.77151 | 2.83159 |
-| ldo_pm | iload=0 | deg | 79.7864 | 73.1609 | 76.036 | 79.2384 | 72.0766 | 76.2156 |
-| ldo_pm | iload=0.0001 | deg | 88.1418 | 86.6454 | 87.0854 | 88.1028 | 86.3292 | 86.9408 |
-| ldo_pm | iload=0.001 | deg | 81.024 | 79.2592 | 78.5294 | 82.456 | 80.4239 | 81.8267 |
-| ldo_pm | iload=0.005 | deg | 71.9863 | 71.8574 | 69.3046 | 74.2706 | 73.3726 | 74.6477 |
+| bgr_pm | - | deg | 74.2532 | 73.8087 | 75.6225 | 74.2546 | 73.79 | 71.9755 |
+| bgr_startup_crossing | tramp=0.001 | V | 1.2225 | 1.22004 | 1.22525 | 1.22445 | 1.22236 | 1.22697 |
+| bgr_startup_crossing | tramp=1e-05 | V | 1.2225 | 1.22004 | 1.22525 | 1.22445 | 1.22236 | 1.22697 |
+| hold_margin_crossing | - | V | 0.077769 | 0.0953829 | 0.0836041 | 0.0807907 | 0.0961615 | 0.0931588 |
+| hold_release_crossing | - | V | 2.68738 | 2.66587 | 2.64559 | 2.78427 | 2.76947 | 2.83457 |
+| ldo_pm | iload=0 | deg | 79.785 | 73.1593 | 76.0325 | 79.235 | 72.0753 | 76.2125 |
+| ldo_pm | iload=0.0001 | deg | 88.1377 | 86.6469 | 87.0729 | 88.0951 | 86.3349 | 86.9366 |
+| ldo_pm | iload=0.001 | deg | 81.0416 | 79.2624 | 78.5338 | 82.4693 | 80.4168 | 81.8283 |
+| ldo_pm | iload=0.005 | deg | 71.9929 | 71.8668 | 69.314 | 74.287 | 73.3698 | 74.6684 |
 | load_step_fast_high | edge=1e-07 ripple_pp=0 | V | 1.86211 | 1.88458 | 1.87966 | 1.86784 | 1.89006 | 1.87987 |
-| load_step_fast_high | edge=1e-07 ripple_pp=0.2 | V | 1.85791 | 1.87928 | 1.8765 | 1.86451 | 1.88376 | 1.87913 |
+| load_step_fast_high | edge=1e-07 ripple_pp=0.2 | V | 1.85695 | 1.87857 | 1.87564 | 1.86364 | 1.88314 | 1.87849 |
 | load_step_fast_high_stretch | edge=1e-07 ripple_pp=0 | V | 1.86211 | 1.88458 | 1.87966 | 1.86784 | 1.89006 | 1.87987 |
-| load_step_fast_high_stretch | edge=1e-07 ripple_pp=0.2 | V | 1.85791 | 1.87928 | 1.8765 | 1.86451 | 1.88376 | 1.87913 |
-| load_step_high | edge=1e-06 ripple_pp=0 | V | 1.84824 | 1.86103 | 1.85993 | 1.8518 | 1.86441 | 1.86587 |
-| load_step_high | edge=1e-06 ripple_pp=0.2 | V | 1.84653 | 1.85788 | 1.85584 | 1.84963 | 1.86143 | 1.87832 |
-| load_step_low | edge=1e-06 ripple_pp=0 | V | 1.61967 | 1.51746 | 1.59784 | 1.66122 | 1.55696 | 1.5639 |
-| load_step_low | edge=1e-06 ripple_pp=0.2 | V | 1.6178 | 1.51987 | 1.60014 | 1.66297 | 1.55867 | 1.56535 |
-| load_step_release_low | edge=1e-06 ripple_pp=0 | V | 1.74909 | 1.74745 | 1.75956 | 1.77182 | 1.76812 | 1.79814 |
-| load_step_release_low | edge=1e-06 ripple_pp=0.2 | V | 1.76413 | 1.75491 | 1.76 | 1.76119 | 1.76572 | 1.80158 |
-| psrr_1m | - | dB | 28.523 | 23.806 | 25.367 | 28.886 | 24.109 | 25.076 |
-| psrr_1m_stretch | - | dB | 28.523 | 23.806 | 25.367 | 28.886 | 24.109 | 25.076 |
-| regulate | iload=0 | V | 1.83407 | 1.83137 | 1.83817 | 1.83696 | 1.8346 | 1.84093 |
-| regulate | iload=0.005 | V | 1.83402 | 1.83103 | 1.83808 | 1.83691 | 1.83437 | 1.84089 |
-| regulate_tt | iload=0 | V | 1.83407 | 1.83137 | 1.83817 | 1.83696 | 1.8346 | 1.84093 |
-| regulate_tt | iload=0.005 | V | 1.83402 | 1.83103 | 1.83808 | 1.83691 | 1.83437 | 1.84089 |
-| settle | iload=0 | us | 31.1869 | 29.8694 | 38.8356 | 32.3142 | 30.1047 | 22.4069 |
-| settle | iload=0.005 | us | 31.6586 | 31.1383 | 39.8558 | 32.8503 | 31.45 | 23.3068 |
-| stab_line | - | % | 0.0842834 | 0.0544403 | 0.0825782 | 0.0898455 | 0.0517882 | 0.0538414 |
-| stab_startup_crossing | tramp=0.001 | uA | 1.52671 | 2.46612 | 1.66191 | 1.59022 | 2.58276 | 2.60129 |
-| stab_startup_crossing | tramp=1e-05 | uA | 1.5267 | 2.46611 | 1.6619 | 1.59022 | 2.58276 | 2.60129 |
-| startup_peak | iload=0 tramp=0.0002 | V | 1.83647 | 1.83138 | 1.83832 | 1.83887 | 1.83461 | 1.84093 |
-| startup_peak | iload=0 tramp=0.001 | V | 1.83455 | 1.83185 | 1.83887 | 1.83746 | 1.83502 | 1.84122 |
-| startup_peak | iload=0 tramp=0.01 | V | 1.83412 | 1.83143 | 1.83844 | 1.83701 | 1.83461 | 1.84096 |
-| startup_peak | iload=0 tramp=1e-05 | V | 1.83407 | 1.83137 | 1.83817 | 1.83696 | 1.8346 | 1.84093 |
+| load_step_fast_high_stretch | edge=1e-07 ripple_pp=0.2 | V | 1.85695 | 1.87857 | 1.87564 | 1.86364 | 1.88314 | 1.87849 |
+| load_step_high | edge=1e-06 ripple_pp=0 | V | 1.84824 | 1.86102 | 1.85993 | 1.85181 | 1.86441 | 1.86587 |
+| load_step_high | edge=1e-06 ripple_pp=0.2 | V | 1.84823 | 1.85727 | 1.85504 | 1.84876 | 1.86086 | 1.86159 |
+| load_step_low | edge=1e-06 ripple_pp=0 | V | 1.61955 | 1.51726 | 1.59768 | 1.65919 | 1.55673 | 1.5644 |
+| load_step_low | edge=1e-06 ripple_pp=0.2 | V | 1.61727 | 1.51818 | 1.59784 | 1.65536 | 1.55817 | 1.56445 |
+| load_step_release_low | edge=1e-06 ripple_pp=0 | V | 1.74911 | 1.74752 | 1.7596 | 1.77182 | 1.76812 | 1.79816 |
+| load_step_release_low | edge=1e-06 ripple_pp=0.2 | V | 1.76331 | 1.7545 | 1.75716 | 1.77041 | 1.76509 | 1.79908 |
+| psrr_1m | - | dB | 28.024 | 23.568 | 25.121 | 28.333 | 23.852 | 24.69 |
+| psrr_1m_stretch | - | dB | 28.024 | 23.568 | 25.121 | 28.333 | 23.852 | 24.69 |
+| regulate | iload=0 | V | 1.83407 | 1.83137 | 1.83815 | 1.83696 | 1.83461 | 1.84093 |
+| regulate | iload=0.005 | V | 1.83402 | 1.83102 | 1.83806 | 1.83691 | 1.83437 | 1.84089 |
+| regulate_tt | iload=0 | V | 1.83407 | 1.83137 | 1.83815 | 1.83696 | 1.83461 | 1.84093 |
+| regulate_tt | iload=0.005 | V | 1.83402 | 1.83102 | 1.83806 | 1.83691 | 1.83437 | 1.84089 |
+| settle | iload=0 | us | 32.1827 | 30.5096 | 39.6138 | 33.6156 | 27.0403 | 23.3319 |
+| settle | iload=0.005 | us | 32.7088 | 31.8091 | 40.6683 | 34.1078 | 32.2612 | 24.2297 |
+| stab_line | - | % | 0.164882 | 0.11157 | 0.160631 | 0.161505 | 0.110053 | 0.108695 |
+| stab_startup_crossing | tramp=0.001 | uA | 1.52665 | 2.46612 | 1.66189 | 1.59018 | 2.58277 | 2.60129 |
+| stab_startup_crossing | tramp=1e-05 | uA | 1.52665 | 2.46611 | 1.66189 | 1.59018 | 2.58277 | 2.60129 |
+| startup_peak | iload=0 tramp=0.0002 | V | 1.83552 | 1.83138 | 1.83832 | 1.83795 | 1.83461 | 1.84093 |
+| startup_peak | iload=0 tramp=0.001 | V | 1.83435 | 1.83169 | 1.83869 | 1.83728 | 1.83487 | 1.8411 |
+| startup_peak | iload=0 tramp=0.01 | V | 1.8341 | 1.83141 | 1.83835 | 1.83711 | 1.83461 | 1.84093 |
+| startup_peak | iload=0 tramp=1e-05 | V | 1.83407 | 1.83137 | 1.83815 | 1.83696 | 1.83461 | 1.84093 |
 | startup_peak | iload=0 tramp=5e-05 | V | 1.83408 | 1.83138 | 1.8383 | 1.83697 | 1.83461 | 1.84093 |
-| startup_peak | iload=0.005 tramp=0.0002 | V | 1.83657 | 1.83104 | 1.83827 | 1.83907 | 1.83438 | 1.84089 |
-| startup_peak | iload=0.005 tramp=0.001 | V | 1.83471 | 1.83194 | 1.83931 | 1.83854 | 1.83529 | 1.84143 |
-| startup_peak | iload=0.005 tramp=0.01 | V | 1.83412 | 1.83112 | 1.83844 | 1.83697 | 1.83446 | 1.84089 |
-| startup_peak | iload=0.005 tramp=1e-05 | V | 1.83402 | 1.83103 | 1.83808 | 1.83691 | 1.83437 | 1.84089 |
+| startup_peak | iload=0.005 tramp=0.0002 | V | 1.83575 | 1.83104 | 1.83827 | 1.83829 | 1.83438 | 1.84089 |
+| startup_peak | iload=0.005 tramp=0.001 | V | 1.83455 | 1.83168 | 1.8387 | 1.83733 | 1.83515 | 1.84125 |
+| startup_peak | iload=0.005 tramp=0.01 | V | 1.83408 | 1.83104 | 1.83835 | 1.83696 | 1.8346 | 1.84118 |
+| startup_peak | iload=0.005 tramp=1e-05 | V | 1.83402 | 1.83102 | 1.83806 | 1.83691 | 1.83437 | 1.84089 |
 | startup_peak | iload=0.005 tramp=5e-05 | V | 1.83403 | 1.83104 | 1.83824 | 1.83692 | 1.83438 | 1.84089 |

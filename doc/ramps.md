@@ -2,7 +2,7 @@
 
 # Start-up over every ramp with mismatch
 
-The start-up bench at ramps of 10 us to 10 ms, 0 and 5 mA, with 10 mismatch samples at each of the three corners of CI, on the schematic. The run was
+The start-up bench at ramps of 10 us to 10 ms, 0 and 5 mA, with 10 mismatch samples at each of the three corners of CI. The core is the drawn one (extracted, capacitance only), and the error amplifier and pass stage come from their schematics, which signoff sim reports as on the schematic. The run was
 
     signoff sim crossings/wakrel_ramps.toml startup --corner tt,ss_cold,ff_hot
 
@@ -12,228 +12,228 @@ The verdicts below are the ones that `signoff sim` printed for each row, worst o
 |---|---|---|---|---|---|---|---|
 | Output after power-up, 0 and 5 mA, typical | at least 1.71, at most 1.89 | 1.8394 | V | tt iload=0 | 1.8315 | 1.8394 | met on the schematic |
 | Output after power-up, 0 and 5 mA | at least 1.71, at most 1.89 | 1.8394 | V | tt iload=0 | 1.8315 | 1.8394 | met on the schematic |
-| Settling to 1% after a 10 us input ramp, from the ramp's end | at most 50 | 42.403 | us | ss_cold iload=0.005 | 20.125 | 42.403 | met on the schematic |
+| Settling to 1% after a 10 us input ramp, from the ramp's end | at most 50 | 43.856 | us | ss_cold iload=0.005 | 21.854 | 43.856 | met on the schematic |
 | Highest output from the start of the input ramp, 10 us to 10 ms ramps, 0 and 5 mA | at most 1.89 | 1.84 | V | tt iload=0.005 tramp=0.001 | 1.8315 | 1.84 | met on the schematic |
-| Highest output from the start of the input ramp, 10 us to 10 ms ramps, 0 and 5 mA, mismatch | at most 1.89 | 1.846 | V | ss_cold iload=0.005 tramp=0.001 sample 2 | 1.8149 | 1.846 | met on the schematic |
-| Output after power-up, 10 us to 10 ms ramps, 0 and 5 mA, mismatch | at least 1.71, at most 1.89 | 1.8453 | V | ss_cold iload=0 tramp=0.0002 sample 2 | 1.8149 | 1.8453 | met on the schematic |
+| Highest output from the start of the input ramp, 10 us to 10 ms ramps, 0 and 5 mA, mismatch | at most 1.89 | 1.8567 | V | ss_cold iload=0.005 tramp=0.001 sample 2 | 1.8166 | 1.8567 | met on the schematic |
+| Output after power-up, 10 us to 10 ms ramps, 0 and 5 mA, mismatch | at least 1.71, at most 1.89 | 1.8562 | V | ss_cold iload=0 tramp=0.0002 sample 2 | 1.8166 | 1.8562 | met on the schematic |
 
 ## Every figure
 
 | Row | Parameters | Unit | ff_hot | ss_cold | tt |
 |---|---|---|---|---|---|
-| regulate | iload=0 | V | 1.83234 | 1.83727 | 1.83943 |
-| regulate | iload=0.005 | V | 1.83151 | 1.83718 | 1.83938 |
-| regulate_sampled | iload=0 tramp=0.0002 sample 1 | V | 1.83919 | 1.83836 | 1.84296 |
-| regulate_sampled | iload=0 tramp=0.0002 sample 10 | V | 1.82755 | 1.83515 | 1.83593 |
-| regulate_sampled | iload=0 tramp=0.0002 sample 2 | V | 1.83507 | 1.8453 | 1.84458 |
-| regulate_sampled | iload=0 tramp=0.0002 sample 3 | V | 1.81558 | 1.8246 | 1.82459 |
-| regulate_sampled | iload=0 tramp=0.0002 sample 4 | V | 1.83719 | 1.83911 | 1.84251 |
-| regulate_sampled | iload=0 tramp=0.0002 sample 5 | V | 1.83388 | 1.84085 | 1.84244 |
-| regulate_sampled | iload=0 tramp=0.0002 sample 6 | V | 1.81981 | 1.82593 | 1.82758 |
-| regulate_sampled | iload=0 tramp=0.0002 sample 7 | V | 1.83582 | 1.83969 | 1.84243 |
-| regulate_sampled | iload=0 tramp=0.0002 sample 8 | V | 1.82867 | 1.83508 | 1.83644 |
-| regulate_sampled | iload=0 tramp=0.0002 sample 9 | V | 1.83284 | 1.83598 | 1.83892 |
-| regulate_sampled | iload=0 tramp=0.001 sample 1 | V | 1.83919 | 1.83836 | 1.84296 |
-| regulate_sampled | iload=0 tramp=0.001 sample 10 | V | 1.82755 | 1.83515 | 1.83593 |
-| regulate_sampled | iload=0 tramp=0.001 sample 2 | V | 1.83507 | 1.8453 | 1.84458 |
-| regulate_sampled | iload=0 tramp=0.001 sample 3 | V | 1.81558 | 1.8246 | 1.82459 |
-| regulate_sampled | iload=0 tramp=0.001 sample 4 | V | 1.83719 | 1.83911 | 1.84251 |
-| regulate_sampled | iload=0 tramp=0.001 sample 5 | V | 1.83388 | 1.84085 | 1.84244 |
-| regulate_sampled | iload=0 tramp=0.001 sample 6 | V | 1.81981 | 1.82593 | 1.82758 |
-| regulate_sampled | iload=0 tramp=0.001 sample 7 | V | 1.83582 | 1.83969 | 1.84243 |
-| regulate_sampled | iload=0 tramp=0.001 sample 8 | V | 1.82867 | 1.83508 | 1.83644 |
-| regulate_sampled | iload=0 tramp=0.001 sample 9 | V | 1.83284 | 1.83598 | 1.83892 |
-| regulate_sampled | iload=0 tramp=0.01 sample 1 | V | 1.83919 | 1.83836 | 1.84296 |
-| regulate_sampled | iload=0 tramp=0.01 sample 10 | V | 1.82755 | 1.83515 | 1.83593 |
-| regulate_sampled | iload=0 tramp=0.01 sample 2 | V | 1.83507 | 1.8453 | 1.84458 |
-| regulate_sampled | iload=0 tramp=0.01 sample 3 | V | 1.81558 | 1.8246 | 1.82459 |
-| regulate_sampled | iload=0 tramp=0.01 sample 4 | V | 1.83719 | 1.83911 | 1.84251 |
-| regulate_sampled | iload=0 tramp=0.01 sample 5 | V | 1.83388 | 1.84085 | 1.84244 |
-| regulate_sampled | iload=0 tramp=0.01 sample 6 | V | 1.81981 | 1.82593 | 1.82758 |
-| regulate_sampled | iload=0 tramp=0.01 sample 7 | V | 1.83582 | 1.83969 | 1.84243 |
-| regulate_sampled | iload=0 tramp=0.01 sample 8 | V | 1.82867 | 1.83508 | 1.83644 |
-| regulate_sampled | iload=0 tramp=0.01 sample 9 | V | 1.83284 | 1.83598 | 1.83892 |
-| regulate_sampled | iload=0 tramp=1e-05 sample 1 | V | 1.83919 | 1.83819 | 1.84295 |
-| regulate_sampled | iload=0 tramp=1e-05 sample 10 | V | 1.82755 | 1.83497 | 1.83592 |
-| regulate_sampled | iload=0 tramp=1e-05 sample 2 | V | 1.83507 | 1.84508 | 1.84458 |
-| regulate_sampled | iload=0 tramp=1e-05 sample 3 | V | 1.81558 | 1.82443 | 1.82458 |
-| regulate_sampled | iload=0 tramp=1e-05 sample 4 | V | 1.83719 | 1.83891 | 1.8425 |
-| regulate_sampled | iload=0 tramp=1e-05 sample 5 | V | 1.83388 | 1.84067 | 1.84243 |
-| regulate_sampled | iload=0 tramp=1e-05 sample 6 | V | 1.81981 | 1.82577 | 1.82757 |
-| regulate_sampled | iload=0 tramp=1e-05 sample 7 | V | 1.83582 | 1.83952 | 1.84242 |
-| regulate_sampled | iload=0 tramp=1e-05 sample 8 | V | 1.82867 | 1.83486 | 1.83643 |
-| regulate_sampled | iload=0 tramp=1e-05 sample 9 | V | 1.83284 | 1.8358 | 1.83891 |
-| regulate_sampled | iload=0 tramp=5e-05 sample 1 | V | 1.83919 | 1.83835 | 1.84296 |
-| regulate_sampled | iload=0 tramp=5e-05 sample 10 | V | 1.82755 | 1.83513 | 1.83593 |
-| regulate_sampled | iload=0 tramp=5e-05 sample 2 | V | 1.83507 | 1.84529 | 1.84458 |
-| regulate_sampled | iload=0 tramp=5e-05 sample 3 | V | 1.81558 | 1.82459 | 1.82459 |
-| regulate_sampled | iload=0 tramp=5e-05 sample 4 | V | 1.83719 | 1.83909 | 1.8425 |
-| regulate_sampled | iload=0 tramp=5e-05 sample 5 | V | 1.83388 | 1.84083 | 1.84244 |
-| regulate_sampled | iload=0 tramp=5e-05 sample 6 | V | 1.81981 | 1.82592 | 1.82758 |
-| regulate_sampled | iload=0 tramp=5e-05 sample 7 | V | 1.83582 | 1.83967 | 1.84243 |
-| regulate_sampled | iload=0 tramp=5e-05 sample 8 | V | 1.82867 | 1.83506 | 1.83644 |
-| regulate_sampled | iload=0 tramp=5e-05 sample 9 | V | 1.83284 | 1.83597 | 1.83892 |
-| regulate_sampled | iload=0.005 tramp=0.0002 sample 1 | V | 1.83834 | 1.83831 | 1.84292 |
-| regulate_sampled | iload=0.005 tramp=0.0002 sample 10 | V | 1.82671 | 1.83511 | 1.83589 |
-| regulate_sampled | iload=0.005 tramp=0.0002 sample 2 | V | 1.83445 | 1.8452 | 1.84452 |
-| regulate_sampled | iload=0.005 tramp=0.0002 sample 3 | V | 1.81494 | 1.82454 | 1.82454 |
-| regulate_sampled | iload=0.005 tramp=0.0002 sample 4 | V | 1.83629 | 1.83906 | 1.84246 |
-| regulate_sampled | iload=0.005 tramp=0.0002 sample 5 | V | 1.83309 | 1.84081 | 1.8424 |
-| regulate_sampled | iload=0.005 tramp=0.0002 sample 6 | V | 1.81922 | 1.82586 | 1.82753 |
-| regulate_sampled | iload=0.005 tramp=0.0002 sample 7 | V | 1.83502 | 1.83963 | 1.84238 |
-| regulate_sampled | iload=0.005 tramp=0.0002 sample 8 | V | 1.82788 | 1.83501 | 1.83639 |
-| regulate_sampled | iload=0.005 tramp=0.0002 sample 9 | V | 1.83198 | 1.83594 | 1.83888 |
-| regulate_sampled | iload=0.005 tramp=0.001 sample 1 | V | 1.83834 | 1.83831 | 1.84292 |
-| regulate_sampled | iload=0.005 tramp=0.001 sample 10 | V | 1.82671 | 1.83511 | 1.83589 |
-| regulate_sampled | iload=0.005 tramp=0.001 sample 2 | V | 1.83445 | 1.8452 | 1.84452 |
-| regulate_sampled | iload=0.005 tramp=0.001 sample 3 | V | 1.81494 | 1.82454 | 1.82454 |
-| regulate_sampled | iload=0.005 tramp=0.001 sample 4 | V | 1.83629 | 1.83906 | 1.84246 |
-| regulate_sampled | iload=0.005 tramp=0.001 sample 5 | V | 1.83309 | 1.84081 | 1.8424 |
-| regulate_sampled | iload=0.005 tramp=0.001 sample 6 | V | 1.81922 | 1.82586 | 1.82753 |
-| regulate_sampled | iload=0.005 tramp=0.001 sample 7 | V | 1.83502 | 1.83963 | 1.84238 |
-| regulate_sampled | iload=0.005 tramp=0.001 sample 8 | V | 1.82788 | 1.83501 | 1.83639 |
-| regulate_sampled | iload=0.005 tramp=0.001 sample 9 | V | 1.83198 | 1.83595 | 1.83888 |
-| regulate_sampled | iload=0.005 tramp=0.01 sample 1 | V | 1.83834 | 1.83831 | 1.84292 |
-| regulate_sampled | iload=0.005 tramp=0.01 sample 10 | V | 1.82671 | 1.83511 | 1.83589 |
-| regulate_sampled | iload=0.005 tramp=0.01 sample 2 | V | 1.83445 | 1.8452 | 1.84452 |
-| regulate_sampled | iload=0.005 tramp=0.01 sample 3 | V | 1.81494 | 1.82454 | 1.82454 |
-| regulate_sampled | iload=0.005 tramp=0.01 sample 4 | V | 1.83629 | 1.83906 | 1.84246 |
-| regulate_sampled | iload=0.005 tramp=0.01 sample 5 | V | 1.83309 | 1.84081 | 1.8424 |
-| regulate_sampled | iload=0.005 tramp=0.01 sample 6 | V | 1.81922 | 1.82586 | 1.82753 |
-| regulate_sampled | iload=0.005 tramp=0.01 sample 7 | V | 1.83502 | 1.83963 | 1.84238 |
-| regulate_sampled | iload=0.005 tramp=0.01 sample 8 | V | 1.82788 | 1.83501 | 1.83639 |
-| regulate_sampled | iload=0.005 tramp=0.01 sample 9 | V | 1.83198 | 1.83595 | 1.83888 |
-| regulate_sampled | iload=0.005 tramp=1e-05 sample 1 | V | 1.83834 | 1.83809 | 1.84291 |
-| regulate_sampled | iload=0.005 tramp=1e-05 sample 10 | V | 1.82671 | 1.8349 | 1.83588 |
-| regulate_sampled | iload=0.005 tramp=1e-05 sample 2 | V | 1.83445 | 1.8449 | 1.84451 |
-| regulate_sampled | iload=0.005 tramp=1e-05 sample 3 | V | 1.81494 | 1.82431 | 1.82453 |
-| regulate_sampled | iload=0.005 tramp=1e-05 sample 4 | V | 1.83629 | 1.83882 | 1.84245 |
-| regulate_sampled | iload=0.005 tramp=1e-05 sample 5 | V | 1.83309 | 1.84058 | 1.84239 |
-| regulate_sampled | iload=0.005 tramp=1e-05 sample 6 | V | 1.81922 | 1.82565 | 1.82752 |
-| regulate_sampled | iload=0.005 tramp=1e-05 sample 7 | V | 1.83502 | 1.83941 | 1.84237 |
-| regulate_sampled | iload=0.005 tramp=1e-05 sample 8 | V | 1.82788 | 1.83474 | 1.83638 |
-| regulate_sampled | iload=0.005 tramp=1e-05 sample 9 | V | 1.83198 | 1.83572 | 1.83887 |
-| regulate_sampled | iload=0.005 tramp=5e-05 sample 1 | V | 1.83834 | 1.83829 | 1.84291 |
-| regulate_sampled | iload=0.005 tramp=5e-05 sample 10 | V | 1.82671 | 1.83509 | 1.83589 |
-| regulate_sampled | iload=0.005 tramp=5e-05 sample 2 | V | 1.83445 | 1.84518 | 1.84451 |
-| regulate_sampled | iload=0.005 tramp=5e-05 sample 3 | V | 1.81494 | 1.82453 | 1.82454 |
-| regulate_sampled | iload=0.005 tramp=5e-05 sample 4 | V | 1.83629 | 1.83904 | 1.84246 |
-| regulate_sampled | iload=0.005 tramp=5e-05 sample 5 | V | 1.83309 | 1.84079 | 1.8424 |
-| regulate_sampled | iload=0.005 tramp=5e-05 sample 6 | V | 1.81922 | 1.82584 | 1.82753 |
-| regulate_sampled | iload=0.005 tramp=5e-05 sample 7 | V | 1.83502 | 1.83961 | 1.84238 |
-| regulate_sampled | iload=0.005 tramp=5e-05 sample 8 | V | 1.82788 | 1.83499 | 1.83639 |
-| regulate_sampled | iload=0.005 tramp=5e-05 sample 9 | V | 1.83198 | 1.83592 | 1.83888 |
-| regulate_tt | iload=0 | V | 1.83234 | 1.83727 | 1.83943 |
-| regulate_tt | iload=0.005 | V | 1.83151 | 1.83718 | 1.83938 |
-| settle | iload=0 | us | 21.0855 | 41.8 | 30.0945 |
-| settle | iload=0.005 | us | 20.125 | 42.4032 | 31.0262 |
-| startup_peak | iload=0 tramp=0.0002 | V | 1.83437 | 1.83747 | 1.83961 |
-| startup_peak | iload=0 tramp=0.001 | V | 1.83273 | 1.83779 | 1.83986 |
-| startup_peak | iload=0 tramp=0.01 | V | 1.83237 | 1.83751 | 1.83946 |
-| startup_peak | iload=0 tramp=1e-05 | V | 1.83234 | 1.83727 | 1.83943 |
-| startup_peak | iload=0 tramp=5e-05 | V | 1.83234 | 1.83745 | 1.83943 |
-| startup_peak | iload=0.005 tramp=0.0002 | V | 1.83417 | 1.83741 | 1.83939 |
-| startup_peak | iload=0.005 tramp=0.001 | V | 1.83213 | 1.83835 | 1.84005 |
-| startup_peak | iload=0.005 tramp=0.01 | V | 1.83154 | 1.83741 | 1.83952 |
-| startup_peak | iload=0.005 tramp=1e-05 | V | 1.83151 | 1.83718 | 1.83938 |
-| startup_peak | iload=0.005 tramp=5e-05 | V | 1.83151 | 1.83739 | 1.83939 |
-| startup_peak_sampled | iload=0 tramp=0.0002 sample 1 | V | 1.84107 | 1.83836 | 1.84296 |
-| startup_peak_sampled | iload=0 tramp=0.0002 sample 10 | V | 1.82949 | 1.83515 | 1.83595 |
-| startup_peak_sampled | iload=0 tramp=0.0002 sample 2 | V | 1.83705 | 1.8453 | 1.84528 |
-| startup_peak_sampled | iload=0 tramp=0.0002 sample 3 | V | 1.81773 | 1.8246 | 1.82543 |
-| startup_peak_sampled | iload=0 tramp=0.0002 sample 4 | V | 1.83928 | 1.83911 | 1.84272 |
-| startup_peak_sampled | iload=0 tramp=0.0002 sample 5 | V | 1.83591 | 1.84085 | 1.84269 |
-| startup_peak_sampled | iload=0 tramp=0.0002 sample 6 | V | 1.822 | 1.82593 | 1.82868 |
-| startup_peak_sampled | iload=0 tramp=0.0002 sample 7 | V | 1.83772 | 1.83969 | 1.84275 |
-| startup_peak_sampled | iload=0 tramp=0.0002 sample 8 | V | 1.8306 | 1.83508 | 1.83672 |
-| startup_peak_sampled | iload=0 tramp=0.0002 sample 9 | V | 1.83495 | 1.83598 | 1.83894 |
-| startup_peak_sampled | iload=0 tramp=0.001 sample 1 | V | 1.83956 | 1.83884 | 1.84337 |
-| startup_peak_sampled | iload=0 tramp=0.001 sample 10 | V | 1.82793 | 1.8356 | 1.83633 |
-| startup_peak_sampled | iload=0 tramp=0.001 sample 2 | V | 1.83546 | 1.84579 | 1.845 |
-| startup_peak_sampled | iload=0 tramp=0.001 sample 3 | V | 1.81617 | 1.825 | 1.82499 |
-| startup_peak_sampled | iload=0 tramp=0.001 sample 4 | V | 1.8376 | 1.83956 | 1.84354 |
-| startup_peak_sampled | iload=0 tramp=0.001 sample 5 | V | 1.83461 | 1.84111 | 1.84325 |
-| startup_peak_sampled | iload=0 tramp=0.001 sample 6 | V | 1.82024 | 1.8265 | 1.82813 |
-| startup_peak_sampled | iload=0 tramp=0.001 sample 7 | V | 1.8362 | 1.84014 | 1.84283 |
-| startup_peak_sampled | iload=0 tramp=0.001 sample 8 | V | 1.82905 | 1.83564 | 1.83701 |
-| startup_peak_sampled | iload=0 tramp=0.001 sample 9 | V | 1.83357 | 1.83654 | 1.83942 |
-| startup_peak_sampled | iload=0 tramp=0.01 sample 1 | V | 1.83919 | 1.83841 | 1.84296 |
-| startup_peak_sampled | iload=0 tramp=0.01 sample 10 | V | 1.82758 | 1.83519 | 1.83595 |
-| startup_peak_sampled | iload=0 tramp=0.01 sample 2 | V | 1.83511 | 1.84535 | 1.84459 |
-| startup_peak_sampled | iload=0 tramp=0.01 sample 3 | V | 1.81562 | 1.82488 | 1.82477 |
-| startup_peak_sampled | iload=0 tramp=0.01 sample 4 | V | 1.83722 | 1.83911 | 1.84253 |
-| startup_peak_sampled | iload=0 tramp=0.01 sample 5 | V | 1.834 | 1.84105 | 1.84288 |
-| startup_peak_sampled | iload=0 tramp=0.01 sample 6 | V | 1.81984 | 1.826 | 1.82766 |
-| startup_peak_sampled | iload=0 tramp=0.01 sample 7 | V | 1.83585 | 1.83973 | 1.84247 |
-| startup_peak_sampled | iload=0 tramp=0.01 sample 8 | V | 1.82871 | 1.83532 | 1.83652 |
-| startup_peak_sampled | iload=0 tramp=0.01 sample 9 | V | 1.83308 | 1.83642 | 1.83892 |
-| startup_peak_sampled | iload=0 tramp=1e-05 sample 1 | V | 1.83919 | 1.83819 | 1.84295 |
-| startup_peak_sampled | iload=0 tramp=1e-05 sample 10 | V | 1.82755 | 1.83497 | 1.83592 |
-| startup_peak_sampled | iload=0 tramp=1e-05 sample 2 | V | 1.83507 | 1.84508 | 1.84458 |
-| startup_peak_sampled | iload=0 tramp=1e-05 sample 3 | V | 1.81558 | 1.82443 | 1.82458 |
-| startup_peak_sampled | iload=0 tramp=1e-05 sample 4 | V | 1.83719 | 1.83891 | 1.8425 |
-| startup_peak_sampled | iload=0 tramp=1e-05 sample 5 | V | 1.83388 | 1.84067 | 1.84243 |
-| startup_peak_sampled | iload=0 tramp=1e-05 sample 6 | V | 1.81981 | 1.82577 | 1.82757 |
-| startup_peak_sampled | iload=0 tramp=1e-05 sample 7 | V | 1.83582 | 1.83952 | 1.84242 |
-| startup_peak_sampled | iload=0 tramp=1e-05 sample 8 | V | 1.82867 | 1.83486 | 1.83643 |
-| startup_peak_sampled | iload=0 tramp=1e-05 sample 9 | V | 1.83284 | 1.8358 | 1.83891 |
-| startup_peak_sampled | iload=0 tramp=5e-05 sample 1 | V | 1.83919 | 1.83835 | 1.84296 |
-| startup_peak_sampled | iload=0 tramp=5e-05 sample 10 | V | 1.82755 | 1.83513 | 1.83593 |
-| startup_peak_sampled | iload=0 tramp=5e-05 sample 2 | V | 1.83507 | 1.84529 | 1.84458 |
-| startup_peak_sampled | iload=0 tramp=5e-05 sample 3 | V | 1.81558 | 1.82459 | 1.82459 |
-| startup_peak_sampled | iload=0 tramp=5e-05 sample 4 | V | 1.83719 | 1.83909 | 1.8425 |
-| startup_peak_sampled | iload=0 tramp=5e-05 sample 5 | V | 1.83388 | 1.84083 | 1.84244 |
-| startup_peak_sampled | iload=0 tramp=5e-05 sample 6 | V | 1.81981 | 1.82592 | 1.82758 |
-| startup_peak_sampled | iload=0 tramp=5e-05 sample 7 | V | 1.83582 | 1.83967 | 1.84243 |
-| startup_peak_sampled | iload=0 tramp=5e-05 sample 8 | V | 1.82867 | 1.83506 | 1.83644 |
-| startup_peak_sampled | iload=0 tramp=5e-05 sample 9 | V | 1.83284 | 1.83597 | 1.83892 |
-| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 1 | V | 1.84098 | 1.83831 | 1.84292 |
-| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 10 | V | 1.82929 | 1.83511 | 1.83589 |
-| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 2 | V | 1.8373 | 1.8452 | 1.84469 |
-| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 3 | V | 1.81776 | 1.82454 | 1.82454 |
-| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 4 | V | 1.83891 | 1.83906 | 1.84246 |
-| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 5 | V | 1.83582 | 1.84081 | 1.8424 |
-| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 6 | V | 1.82205 | 1.82586 | 1.82795 |
-| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 7 | V | 1.83779 | 1.83963 | 1.84238 |
-| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 8 | V | 1.83061 | 1.83501 | 1.83639 |
-| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 9 | V | 1.8347 | 1.83594 | 1.83888 |
-| startup_peak_sampled | iload=0.005 tramp=0.001 sample 1 | V | 1.83897 | 1.83895 | 1.84353 |
-| startup_peak_sampled | iload=0.005 tramp=0.001 sample 10 | V | 1.82749 | 1.83574 | 1.83648 |
-| startup_peak_sampled | iload=0.005 tramp=0.001 sample 2 | V | 1.83502 | 1.84596 | 1.84517 |
-| startup_peak_sampled | iload=0.005 tramp=0.001 sample 3 | V | 1.81584 | 1.8255 | 1.82561 |
-| startup_peak_sampled | iload=0.005 tramp=0.001 sample 4 | V | 1.83694 | 1.83974 | 1.84306 |
-| startup_peak_sampled | iload=0.005 tramp=0.001 sample 5 | V | 1.83411 | 1.84178 | 1.84285 |
-| startup_peak_sampled | iload=0.005 tramp=0.001 sample 6 | V | 1.82032 | 1.82674 | 1.82846 |
-| startup_peak_sampled | iload=0.005 tramp=0.001 sample 7 | V | 1.8361 | 1.84037 | 1.84321 |
-| startup_peak_sampled | iload=0.005 tramp=0.001 sample 8 | V | 1.82885 | 1.83589 | 1.83813 |
-| startup_peak_sampled | iload=0.005 tramp=0.001 sample 9 | V | 1.83306 | 1.83678 | 1.83998 |
-| startup_peak_sampled | iload=0.005 tramp=0.01 sample 1 | V | 1.83838 | 1.83838 | 1.84301 |
-| startup_peak_sampled | iload=0.005 tramp=0.01 sample 10 | V | 1.82679 | 1.83522 | 1.83595 |
-| startup_peak_sampled | iload=0.005 tramp=0.01 sample 2 | V | 1.8345 | 1.84528 | 1.84458 |
-| startup_peak_sampled | iload=0.005 tramp=0.01 sample 3 | V | 1.81523 | 1.82508 | 1.82487 |
-| startup_peak_sampled | iload=0.005 tramp=0.01 sample 4 | V | 1.83633 | 1.83913 | 1.84246 |
-| startup_peak_sampled | iload=0.005 tramp=0.01 sample 5 | V | 1.83346 | 1.84149 | 1.84303 |
-| startup_peak_sampled | iload=0.005 tramp=0.01 sample 6 | V | 1.81935 | 1.82632 | 1.82782 |
-| startup_peak_sampled | iload=0.005 tramp=0.01 sample 7 | V | 1.83506 | 1.83993 | 1.84244 |
-| startup_peak_sampled | iload=0.005 tramp=0.01 sample 8 | V | 1.82793 | 1.83542 | 1.83657 |
-| startup_peak_sampled | iload=0.005 tramp=0.01 sample 9 | V | 1.83244 | 1.83649 | 1.83937 |
-| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 1 | V | 1.83834 | 1.83809 | 1.84291 |
-| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 10 | V | 1.82671 | 1.8349 | 1.83588 |
-| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 2 | V | 1.83445 | 1.8449 | 1.84451 |
-| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 3 | V | 1.81494 | 1.82431 | 1.82453 |
-| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 4 | V | 1.83629 | 1.83882 | 1.84245 |
-| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 5 | V | 1.83309 | 1.84058 | 1.84239 |
-| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 6 | V | 1.81922 | 1.82565 | 1.82752 |
-| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 7 | V | 1.83502 | 1.83941 | 1.84237 |
-| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 8 | V | 1.82788 | 1.83474 | 1.83638 |
-| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 9 | V | 1.83198 | 1.83572 | 1.83887 |
-| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 1 | V | 1.83834 | 1.83829 | 1.84291 |
-| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 10 | V | 1.82671 | 1.83509 | 1.83589 |
-| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 2 | V | 1.83445 | 1.84518 | 1.84451 |
-| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 3 | V | 1.81494 | 1.82453 | 1.82454 |
-| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 4 | V | 1.83629 | 1.83904 | 1.84246 |
-| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 5 | V | 1.83309 | 1.84079 | 1.8424 |
-| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 6 | V | 1.81922 | 1.82584 | 1.82753 |
-| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 7 | V | 1.83502 | 1.83961 | 1.84238 |
-| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 8 | V | 1.82788 | 1.83499 | 1.83639 |
-| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 9 | V | 1.83198 | 1.83592 | 1.83888 |
+| regulate | iload=0 | V | 1.83233 | 1.83723 | 1.83943 |
+| regulate | iload=0.005 | V | 1.8315 | 1.83713 | 1.83938 |
+| regulate_sampled | iload=0 tramp=0.0002 sample 1 | V | 1.83843 | 1.84472 | 1.84622 |
+| regulate_sampled | iload=0 tramp=0.0002 sample 10 | V | 1.82544 | 1.83345 | 1.83456 |
+| regulate_sampled | iload=0 tramp=0.0002 sample 2 | V | 1.84697 | 1.85617 | 1.85596 |
+| regulate_sampled | iload=0 tramp=0.0002 sample 3 | V | 1.84467 | 1.85073 | 1.85217 |
+| regulate_sampled | iload=0 tramp=0.0002 sample 4 | V | 1.81898 | 1.82114 | 1.82444 |
+| regulate_sampled | iload=0 tramp=0.0002 sample 5 | V | 1.84041 | 1.83941 | 1.84436 |
+| regulate_sampled | iload=0 tramp=0.0002 sample 6 | V | 1.83639 | 1.84044 | 1.84263 |
+| regulate_sampled | iload=0 tramp=0.0002 sample 7 | V | 1.83661 | 1.83538 | 1.83982 |
+| regulate_sampled | iload=0 tramp=0.0002 sample 8 | V | 1.81742 | 1.82385 | 1.82538 |
+| regulate_sampled | iload=0 tramp=0.0002 sample 9 | V | 1.83134 | 1.83506 | 1.83779 |
+| regulate_sampled | iload=0 tramp=0.001 sample 1 | V | 1.83843 | 1.84472 | 1.84622 |
+| regulate_sampled | iload=0 tramp=0.001 sample 10 | V | 1.82544 | 1.83345 | 1.83456 |
+| regulate_sampled | iload=0 tramp=0.001 sample 2 | V | 1.84697 | 1.85617 | 1.85596 |
+| regulate_sampled | iload=0 tramp=0.001 sample 3 | V | 1.84467 | 1.85073 | 1.85217 |
+| regulate_sampled | iload=0 tramp=0.001 sample 4 | V | 1.81898 | 1.82114 | 1.82444 |
+| regulate_sampled | iload=0 tramp=0.001 sample 5 | V | 1.84041 | 1.83941 | 1.84436 |
+| regulate_sampled | iload=0 tramp=0.001 sample 6 | V | 1.83639 | 1.84044 | 1.84263 |
+| regulate_sampled | iload=0 tramp=0.001 sample 7 | V | 1.83661 | 1.83538 | 1.83982 |
+| regulate_sampled | iload=0 tramp=0.001 sample 8 | V | 1.81742 | 1.82385 | 1.82538 |
+| regulate_sampled | iload=0 tramp=0.001 sample 9 | V | 1.83134 | 1.83506 | 1.83779 |
+| regulate_sampled | iload=0 tramp=0.01 sample 1 | V | 1.83843 | 1.84472 | 1.84622 |
+| regulate_sampled | iload=0 tramp=0.01 sample 10 | V | 1.82544 | 1.83345 | 1.83456 |
+| regulate_sampled | iload=0 tramp=0.01 sample 2 | V | 1.84697 | 1.85617 | 1.85596 |
+| regulate_sampled | iload=0 tramp=0.01 sample 3 | V | 1.84467 | 1.85073 | 1.85217 |
+| regulate_sampled | iload=0 tramp=0.01 sample 4 | V | 1.81898 | 1.82114 | 1.82444 |
+| regulate_sampled | iload=0 tramp=0.01 sample 5 | V | 1.84041 | 1.83941 | 1.84436 |
+| regulate_sampled | iload=0 tramp=0.01 sample 6 | V | 1.83639 | 1.84044 | 1.84263 |
+| regulate_sampled | iload=0 tramp=0.01 sample 7 | V | 1.83661 | 1.83538 | 1.83982 |
+| regulate_sampled | iload=0 tramp=0.01 sample 8 | V | 1.81742 | 1.82385 | 1.82538 |
+| regulate_sampled | iload=0 tramp=0.01 sample 9 | V | 1.83134 | 1.83506 | 1.83779 |
+| regulate_sampled | iload=0 tramp=1e-05 sample 1 | V | 1.83843 | 1.84453 | 1.84621 |
+| regulate_sampled | iload=0 tramp=1e-05 sample 10 | V | 1.82544 | 1.83317 | 1.83455 |
+| regulate_sampled | iload=0 tramp=1e-05 sample 2 | V | 1.84697 | 1.85597 | 1.85595 |
+| regulate_sampled | iload=0 tramp=1e-05 sample 3 | V | 1.84467 | 1.85046 | 1.85216 |
+| regulate_sampled | iload=0 tramp=1e-05 sample 4 | V | 1.81898 | 1.82087 | 1.82443 |
+| regulate_sampled | iload=0 tramp=1e-05 sample 5 | V | 1.84041 | 1.83919 | 1.84436 |
+| regulate_sampled | iload=0 tramp=1e-05 sample 6 | V | 1.83639 | 1.84022 | 1.84262 |
+| regulate_sampled | iload=0 tramp=1e-05 sample 7 | V | 1.83661 | 1.8351 | 1.83981 |
+| regulate_sampled | iload=0 tramp=1e-05 sample 8 | V | 1.81742 | 1.82363 | 1.82537 |
+| regulate_sampled | iload=0 tramp=1e-05 sample 9 | V | 1.83134 | 1.83482 | 1.83778 |
+| regulate_sampled | iload=0 tramp=5e-05 sample 1 | V | 1.83843 | 1.84471 | 1.84622 |
+| regulate_sampled | iload=0 tramp=5e-05 sample 10 | V | 1.82544 | 1.83343 | 1.83456 |
+| regulate_sampled | iload=0 tramp=5e-05 sample 2 | V | 1.84697 | 1.85615 | 1.85596 |
+| regulate_sampled | iload=0 tramp=5e-05 sample 3 | V | 1.84467 | 1.85071 | 1.85217 |
+| regulate_sampled | iload=0 tramp=5e-05 sample 4 | V | 1.81898 | 1.82112 | 1.82444 |
+| regulate_sampled | iload=0 tramp=5e-05 sample 5 | V | 1.84041 | 1.83939 | 1.84436 |
+| regulate_sampled | iload=0 tramp=5e-05 sample 6 | V | 1.83639 | 1.84042 | 1.84263 |
+| regulate_sampled | iload=0 tramp=5e-05 sample 7 | V | 1.83661 | 1.83535 | 1.83982 |
+| regulate_sampled | iload=0 tramp=5e-05 sample 8 | V | 1.81742 | 1.82383 | 1.82538 |
+| regulate_sampled | iload=0 tramp=5e-05 sample 9 | V | 1.83134 | 1.83505 | 1.83779 |
+| regulate_sampled | iload=0.005 tramp=0.0002 sample 1 | V | 1.83755 | 1.84468 | 1.84618 |
+| regulate_sampled | iload=0.005 tramp=0.0002 sample 10 | V | 1.82495 | 1.8334 | 1.83451 |
+| regulate_sampled | iload=0.005 tramp=0.0002 sample 2 | V | 1.84586 | 1.85612 | 1.85591 |
+| regulate_sampled | iload=0.005 tramp=0.0002 sample 3 | V | 1.84375 | 1.85069 | 1.85213 |
+| regulate_sampled | iload=0.005 tramp=0.0002 sample 4 | V | 1.81821 | 1.82106 | 1.82439 |
+| regulate_sampled | iload=0.005 tramp=0.0002 sample 5 | V | 1.83962 | 1.83935 | 1.84432 |
+| regulate_sampled | iload=0.005 tramp=0.0002 sample 6 | V | 1.8353 | 1.8404 | 1.84259 |
+| regulate_sampled | iload=0.005 tramp=0.0002 sample 7 | V | 1.83553 | 1.83533 | 1.83978 |
+| regulate_sampled | iload=0.005 tramp=0.0002 sample 8 | V | 1.81661 | 1.82379 | 1.82533 |
+| regulate_sampled | iload=0.005 tramp=0.0002 sample 9 | V | 1.83062 | 1.83501 | 1.83774 |
+| regulate_sampled | iload=0.005 tramp=0.001 sample 1 | V | 1.83755 | 1.84468 | 1.84618 |
+| regulate_sampled | iload=0.005 tramp=0.001 sample 10 | V | 1.82495 | 1.8334 | 1.83451 |
+| regulate_sampled | iload=0.005 tramp=0.001 sample 2 | V | 1.84586 | 1.85612 | 1.85591 |
+| regulate_sampled | iload=0.005 tramp=0.001 sample 3 | V | 1.84375 | 1.85069 | 1.85213 |
+| regulate_sampled | iload=0.005 tramp=0.001 sample 4 | V | 1.81821 | 1.82106 | 1.82439 |
+| regulate_sampled | iload=0.005 tramp=0.001 sample 5 | V | 1.83962 | 1.83935 | 1.84432 |
+| regulate_sampled | iload=0.005 tramp=0.001 sample 6 | V | 1.8353 | 1.8404 | 1.84259 |
+| regulate_sampled | iload=0.005 tramp=0.001 sample 7 | V | 1.83553 | 1.83533 | 1.83978 |
+| regulate_sampled | iload=0.005 tramp=0.001 sample 8 | V | 1.81661 | 1.82379 | 1.82533 |
+| regulate_sampled | iload=0.005 tramp=0.001 sample 9 | V | 1.83062 | 1.83501 | 1.83774 |
+| regulate_sampled | iload=0.005 tramp=0.01 sample 1 | V | 1.83755 | 1.84468 | 1.84618 |
+| regulate_sampled | iload=0.005 tramp=0.01 sample 10 | V | 1.82495 | 1.8334 | 1.83451 |
+| regulate_sampled | iload=0.005 tramp=0.01 sample 2 | V | 1.84586 | 1.85612 | 1.85591 |
+| regulate_sampled | iload=0.005 tramp=0.01 sample 3 | V | 1.84375 | 1.85069 | 1.85213 |
+| regulate_sampled | iload=0.005 tramp=0.01 sample 4 | V | 1.81821 | 1.82106 | 1.82439 |
+| regulate_sampled | iload=0.005 tramp=0.01 sample 5 | V | 1.83962 | 1.83935 | 1.84432 |
+| regulate_sampled | iload=0.005 tramp=0.01 sample 6 | V | 1.8353 | 1.8404 | 1.84259 |
+| regulate_sampled | iload=0.005 tramp=0.01 sample 7 | V | 1.83553 | 1.83533 | 1.83978 |
+| regulate_sampled | iload=0.005 tramp=0.01 sample 8 | V | 1.81661 | 1.82379 | 1.82533 |
+| regulate_sampled | iload=0.005 tramp=0.01 sample 9 | V | 1.83062 | 1.83501 | 1.83774 |
+| regulate_sampled | iload=0.005 tramp=1e-05 sample 1 | V | 1.83755 | 1.84445 | 1.84617 |
+| regulate_sampled | iload=0.005 tramp=1e-05 sample 10 | V | 1.82495 | 1.83301 | 1.8345 |
+| regulate_sampled | iload=0.005 tramp=1e-05 sample 2 | V | 1.84586 | 1.85588 | 1.8559 |
+| regulate_sampled | iload=0.005 tramp=1e-05 sample 3 | V | 1.84375 | 1.85036 | 1.85212 |
+| regulate_sampled | iload=0.005 tramp=1e-05 sample 4 | V | 1.81821 | 1.82074 | 1.82438 |
+| regulate_sampled | iload=0.005 tramp=1e-05 sample 5 | V | 1.83962 | 1.83909 | 1.84431 |
+| regulate_sampled | iload=0.005 tramp=1e-05 sample 6 | V | 1.8353 | 1.84014 | 1.84258 |
+| regulate_sampled | iload=0.005 tramp=1e-05 sample 7 | V | 1.83553 | 1.83501 | 1.83977 |
+| regulate_sampled | iload=0.005 tramp=1e-05 sample 8 | V | 1.81661 | 1.82353 | 1.82533 |
+| regulate_sampled | iload=0.005 tramp=1e-05 sample 9 | V | 1.83062 | 1.8347 | 1.83773 |
+| regulate_sampled | iload=0.005 tramp=5e-05 sample 1 | V | 1.83755 | 1.84466 | 1.84618 |
+| regulate_sampled | iload=0.005 tramp=5e-05 sample 10 | V | 1.82495 | 1.83337 | 1.83451 |
+| regulate_sampled | iload=0.005 tramp=5e-05 sample 2 | V | 1.84586 | 1.85609 | 1.85591 |
+| regulate_sampled | iload=0.005 tramp=5e-05 sample 3 | V | 1.84375 | 1.85066 | 1.85213 |
+| regulate_sampled | iload=0.005 tramp=5e-05 sample 4 | V | 1.81821 | 1.82104 | 1.82439 |
+| regulate_sampled | iload=0.005 tramp=5e-05 sample 5 | V | 1.83962 | 1.83933 | 1.84432 |
+| regulate_sampled | iload=0.005 tramp=5e-05 sample 6 | V | 1.8353 | 1.84038 | 1.84259 |
+| regulate_sampled | iload=0.005 tramp=5e-05 sample 7 | V | 1.83553 | 1.83531 | 1.83978 |
+| regulate_sampled | iload=0.005 tramp=5e-05 sample 8 | V | 1.81661 | 1.82377 | 1.82533 |
+| regulate_sampled | iload=0.005 tramp=5e-05 sample 9 | V | 1.83062 | 1.83499 | 1.83774 |
+| regulate_tt | iload=0 | V | 1.83233 | 1.83723 | 1.83943 |
+| regulate_tt | iload=0.005 | V | 1.8315 | 1.83713 | 1.83938 |
+| settle | iload=0 | us | 21.854 | 43.2144 | 30.9528 |
+| settle | iload=0.005 | us | 22.8921 | 43.8562 | 31.9035 |
+| startup_peak | iload=0 tramp=0.0002 | V | 1.83366 | 1.83747 | 1.83944 |
+| startup_peak | iload=0 tramp=0.001 | V | 1.83259 | 1.83775 | 1.83978 |
+| startup_peak | iload=0 tramp=0.01 | V | 1.83233 | 1.83747 | 1.83946 |
+| startup_peak | iload=0 tramp=1e-05 | V | 1.83233 | 1.83723 | 1.83943 |
+| startup_peak | iload=0 tramp=5e-05 | V | 1.83233 | 1.83745 | 1.83943 |
+| startup_peak | iload=0.005 tramp=0.0002 | V | 1.83356 | 1.83741 | 1.83939 |
+| startup_peak | iload=0.005 tramp=0.001 | V | 1.83201 | 1.83748 | 1.83996 |
+| startup_peak | iload=0.005 tramp=0.01 | V | 1.83162 | 1.83742 | 1.83962 |
+| startup_peak | iload=0.005 tramp=1e-05 | V | 1.8315 | 1.83713 | 1.83938 |
+| startup_peak | iload=0.005 tramp=5e-05 | V | 1.8315 | 1.83739 | 1.83939 |
+| startup_peak_sampled | iload=0 tramp=0.0002 sample 1 | V | 1.83985 | 1.84472 | 1.84622 |
+| startup_peak_sampled | iload=0 tramp=0.0002 sample 10 | V | 1.82673 | 1.83345 | 1.83456 |
+| startup_peak_sampled | iload=0 tramp=0.0002 sample 2 | V | 1.84841 | 1.85617 | 1.85596 |
+| startup_peak_sampled | iload=0 tramp=0.0002 sample 3 | V | 1.84609 | 1.85073 | 1.85217 |
+| startup_peak_sampled | iload=0 tramp=0.0002 sample 4 | V | 1.82028 | 1.82114 | 1.82444 |
+| startup_peak_sampled | iload=0 tramp=0.0002 sample 5 | V | 1.84184 | 1.83941 | 1.84436 |
+| startup_peak_sampled | iload=0 tramp=0.0002 sample 6 | V | 1.83769 | 1.84044 | 1.84263 |
+| startup_peak_sampled | iload=0 tramp=0.0002 sample 7 | V | 1.83775 | 1.83538 | 1.83982 |
+| startup_peak_sampled | iload=0 tramp=0.0002 sample 8 | V | 1.81867 | 1.82385 | 1.82538 |
+| startup_peak_sampled | iload=0 tramp=0.0002 sample 9 | V | 1.83264 | 1.83506 | 1.83779 |
+| startup_peak_sampled | iload=0 tramp=0.001 sample 1 | V | 1.83871 | 1.84508 | 1.84649 |
+| startup_peak_sampled | iload=0 tramp=0.001 sample 10 | V | 1.82569 | 1.83381 | 1.83484 |
+| startup_peak_sampled | iload=0 tramp=0.001 sample 2 | V | 1.84725 | 1.85617 | 1.85623 |
+| startup_peak_sampled | iload=0 tramp=0.001 sample 3 | V | 1.84495 | 1.85112 | 1.85352 |
+| startup_peak_sampled | iload=0 tramp=0.001 sample 4 | V | 1.8202 | 1.82122 | 1.82474 |
+| startup_peak_sampled | iload=0 tramp=0.001 sample 5 | V | 1.84068 | 1.83965 | 1.8447 |
+| startup_peak_sampled | iload=0 tramp=0.001 sample 6 | V | 1.83685 | 1.84079 | 1.84294 |
+| startup_peak_sampled | iload=0 tramp=0.001 sample 7 | V | 1.83684 | 1.83568 | 1.84006 |
+| startup_peak_sampled | iload=0 tramp=0.001 sample 8 | V | 1.81769 | 1.82415 | 1.82572 |
+| startup_peak_sampled | iload=0 tramp=0.001 sample 9 | V | 1.8316 | 1.83542 | 1.83812 |
+| startup_peak_sampled | iload=0 tramp=0.01 sample 1 | V | 1.83846 | 1.84472 | 1.84626 |
+| startup_peak_sampled | iload=0 tramp=0.01 sample 10 | V | 1.82547 | 1.83351 | 1.83456 |
+| startup_peak_sampled | iload=0 tramp=0.01 sample 2 | V | 1.847 | 1.85617 | 1.85597 |
+| startup_peak_sampled | iload=0 tramp=0.01 sample 3 | V | 1.84469 | 1.85077 | 1.8524 |
+| startup_peak_sampled | iload=0 tramp=0.01 sample 4 | V | 1.81898 | 1.82114 | 1.82451 |
+| startup_peak_sampled | iload=0 tramp=0.01 sample 5 | V | 1.84043 | 1.83977 | 1.84456 |
+| startup_peak_sampled | iload=0 tramp=0.01 sample 6 | V | 1.83641 | 1.84044 | 1.84275 |
+| startup_peak_sampled | iload=0 tramp=0.01 sample 7 | V | 1.83663 | 1.83538 | 1.83982 |
+| startup_peak_sampled | iload=0 tramp=0.01 sample 8 | V | 1.81746 | 1.82385 | 1.8254 |
+| startup_peak_sampled | iload=0 tramp=0.01 sample 9 | V | 1.83137 | 1.83559 | 1.83803 |
+| startup_peak_sampled | iload=0 tramp=1e-05 sample 1 | V | 1.83843 | 1.84453 | 1.84621 |
+| startup_peak_sampled | iload=0 tramp=1e-05 sample 10 | V | 1.82544 | 1.83317 | 1.83455 |
+| startup_peak_sampled | iload=0 tramp=1e-05 sample 2 | V | 1.84697 | 1.85597 | 1.85595 |
+| startup_peak_sampled | iload=0 tramp=1e-05 sample 3 | V | 1.84467 | 1.85046 | 1.85216 |
+| startup_peak_sampled | iload=0 tramp=1e-05 sample 4 | V | 1.81898 | 1.82087 | 1.82443 |
+| startup_peak_sampled | iload=0 tramp=1e-05 sample 5 | V | 1.84041 | 1.83919 | 1.84436 |
+| startup_peak_sampled | iload=0 tramp=1e-05 sample 6 | V | 1.83639 | 1.84022 | 1.84262 |
+| startup_peak_sampled | iload=0 tramp=1e-05 sample 7 | V | 1.83661 | 1.8351 | 1.83981 |
+| startup_peak_sampled | iload=0 tramp=1e-05 sample 8 | V | 1.81742 | 1.82363 | 1.82537 |
+| startup_peak_sampled | iload=0 tramp=1e-05 sample 9 | V | 1.83134 | 1.83482 | 1.83778 |
+| startup_peak_sampled | iload=0 tramp=5e-05 sample 1 | V | 1.83843 | 1.84471 | 1.84622 |
+| startup_peak_sampled | iload=0 tramp=5e-05 sample 10 | V | 1.82544 | 1.83343 | 1.83456 |
+| startup_peak_sampled | iload=0 tramp=5e-05 sample 2 | V | 1.84697 | 1.85615 | 1.85596 |
+| startup_peak_sampled | iload=0 tramp=5e-05 sample 3 | V | 1.84467 | 1.85071 | 1.85217 |
+| startup_peak_sampled | iload=0 tramp=5e-05 sample 4 | V | 1.81898 | 1.82112 | 1.82444 |
+| startup_peak_sampled | iload=0 tramp=5e-05 sample 5 | V | 1.84041 | 1.83939 | 1.84436 |
+| startup_peak_sampled | iload=0 tramp=5e-05 sample 6 | V | 1.83639 | 1.84042 | 1.84263 |
+| startup_peak_sampled | iload=0 tramp=5e-05 sample 7 | V | 1.83661 | 1.83535 | 1.83982 |
+| startup_peak_sampled | iload=0 tramp=5e-05 sample 8 | V | 1.81742 | 1.82383 | 1.82538 |
+| startup_peak_sampled | iload=0 tramp=5e-05 sample 9 | V | 1.83134 | 1.83505 | 1.83779 |
+| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 1 | V | 1.83959 | 1.84468 | 1.84618 |
+| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 10 | V | 1.82718 | 1.8334 | 1.83451 |
+| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 2 | V | 1.84778 | 1.85612 | 1.85591 |
+| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 3 | V | 1.84587 | 1.85069 | 1.85213 |
+| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 4 | V | 1.82025 | 1.82106 | 1.82439 |
+| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 5 | V | 1.84168 | 1.83935 | 1.84432 |
+| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 6 | V | 1.83732 | 1.8404 | 1.84259 |
+| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 7 | V | 1.83748 | 1.83533 | 1.83978 |
+| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 8 | V | 1.81858 | 1.82379 | 1.82533 |
+| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 9 | V | 1.83274 | 1.83501 | 1.83774 |
+| startup_peak_sampled | iload=0.005 tramp=0.001 sample 1 | V | 1.83813 | 1.84479 | 1.84674 |
+| startup_peak_sampled | iload=0.005 tramp=0.001 sample 10 | V | 1.8255 | 1.83418 | 1.83516 |
+| startup_peak_sampled | iload=0.005 tramp=0.001 sample 2 | V | 1.84625 | 1.8567 | 1.85641 |
+| startup_peak_sampled | iload=0.005 tramp=0.001 sample 3 | V | 1.84482 | 1.85139 | 1.85279 |
+| startup_peak_sampled | iload=0.005 tramp=0.001 sample 4 | V | 1.81865 | 1.82155 | 1.82497 |
+| startup_peak_sampled | iload=0.005 tramp=0.001 sample 5 | V | 1.8403 | 1.83993 | 1.84499 |
+| startup_peak_sampled | iload=0.005 tramp=0.001 sample 6 | V | 1.83698 | 1.84092 | 1.84327 |
+| startup_peak_sampled | iload=0.005 tramp=0.001 sample 7 | V | 1.83601 | 1.83588 | 1.84037 |
+| startup_peak_sampled | iload=0.005 tramp=0.001 sample 8 | V | 1.81724 | 1.82433 | 1.82593 |
+| startup_peak_sampled | iload=0.005 tramp=0.001 sample 9 | V | 1.83115 | 1.83557 | 1.83828 |
+| startup_peak_sampled | iload=0.005 tramp=0.01 sample 1 | V | 1.83764 | 1.84485 | 1.84627 |
+| startup_peak_sampled | iload=0.005 tramp=0.01 sample 10 | V | 1.82518 | 1.83358 | 1.83451 |
+| startup_peak_sampled | iload=0.005 tramp=0.01 sample 2 | V | 1.8459 | 1.85617 | 1.85596 |
+| startup_peak_sampled | iload=0.005 tramp=0.01 sample 3 | V | 1.84398 | 1.85109 | 1.85234 |
+| startup_peak_sampled | iload=0.005 tramp=0.01 sample 4 | V | 1.81825 | 1.82107 | 1.82443 |
+| startup_peak_sampled | iload=0.005 tramp=0.01 sample 5 | V | 1.83983 | 1.83969 | 1.84462 |
+| startup_peak_sampled | iload=0.005 tramp=0.01 sample 6 | V | 1.83537 | 1.8408 | 1.84298 |
+| startup_peak_sampled | iload=0.005 tramp=0.01 sample 7 | V | 1.83564 | 1.83545 | 1.8398 |
+| startup_peak_sampled | iload=0.005 tramp=0.01 sample 8 | V | 1.81664 | 1.82399 | 1.82545 |
+| startup_peak_sampled | iload=0.005 tramp=0.01 sample 9 | V | 1.83066 | 1.83509 | 1.83779 |
+| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 1 | V | 1.83755 | 1.84445 | 1.84617 |
+| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 10 | V | 1.82495 | 1.83301 | 1.8345 |
+| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 2 | V | 1.84586 | 1.85588 | 1.8559 |
+| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 3 | V | 1.84375 | 1.85036 | 1.85212 |
+| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 4 | V | 1.81821 | 1.82074 | 1.82438 |
+| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 5 | V | 1.83962 | 1.83909 | 1.84431 |
+| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 6 | V | 1.8353 | 1.84014 | 1.84258 |
+| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 7 | V | 1.83553 | 1.83501 | 1.83977 |
+| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 8 | V | 1.81661 | 1.82353 | 1.82533 |
+| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 9 | V | 1.83062 | 1.8347 | 1.83773 |
+| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 1 | V | 1.83755 | 1.84466 | 1.84618 |
+| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 10 | V | 1.82495 | 1.83337 | 1.83451 |
+| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 2 | V | 1.84586 | 1.85609 | 1.85591 |
+| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 3 | V | 1.84375 | 1.85066 | 1.85213 |
+| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 4 | V | 1.81821 | 1.82104 | 1.82439 |
+| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 5 | V | 1.83962 | 1.83933 | 1.84432 |
+| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 6 | V | 1.8353 | 1.84038 | 1.84259 |
+| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 7 | V | 1.83553 | 1.83531 | 1.83978 |
+| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 8 | V | 1.81661 | 1.82377 | 1.82533 |
+| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 9 | V | 1.83062 | 1.83499 | 1.83774 |
