@@ -13,7 +13,7 @@ test: setup
 	$(PYTHON) -m pytest -q tests $(PYTEST_ARGS)
 
 # every main bench at the typical corner, then one table of their rows
-table: setup
+table: layout
 	@mkdir -p build
 	@rm -rf $(addprefix build/signoff/wakrel.sim.,$(MAIN_BENCHES))
 	@# signoff sim exits non-zero on a missed row, which the table shows, so only a missing table stops us
@@ -40,6 +40,8 @@ signoff: layout
 	signoff run $(CONFIG)
 	signoff run signoff/wakrel_core.toml
 
+DRAWN := The core is the drawn one (extracted, capacitance only), and the error amplifier and pass stage come from their schematics, which signoff sim reports as on the schematic.
+
 # each block's shortest bench at the corner crossings, outside CI; missed rows are recorded, not fatal
 CROSSING_CONFIG := crossings/wakrel_crossings.toml
 CROSSINGS := ss_cold_3v6,ff_hot_3v15,ss_hot_3v15,ff_cold_3v6,ss_rc_low,ff_rc_high
@@ -48,7 +50,7 @@ crossings: layout
 	@mkdir -p build
 	-signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings -j $(JOBS) > build/crossings.log 2>&1
 	$(PYTHON) scripts/run_report.py build/crossings/spec "Corner crossings" \
-	  "Each block's shortest bench, run once at the crossings of process, supply, temperature and passives that the specification's ranges allow, without mismatch samples. The core is the drawn one (extracted, capacitance only), and the error amplifier and pass stage come from their schematics, which signoff sim reports as on the schematic." \
+	  "Each block's shortest bench, run once at the crossings of process, supply, temperature and passives that the specification's ranges allow, without mismatch samples. $(DRAWN)" \
 	  "signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0" crossings > doc/crossings.md
 
 # every start-up ramp and load with mismatch samples at the three corners, outside CI
@@ -57,7 +59,7 @@ ramps: layout
 	@mkdir -p build
 	-signoff sim $(RAMP_CONFIG) startup --corner tt,ss_cold,ff_hot --out build/ramps -j $(JOBS) > build/ramps.log 2>&1
 	$(PYTHON) scripts/run_report.py build/ramps/spec "Start-up over every ramp with mismatch" \
-	  "The start-up bench at ramps of 10 us to 10 ms, 0 and 5 mA, with 10 mismatch samples at each of the three corners of CI. The core is the drawn one (extracted, capacitance only), and the error amplifier and pass stage come from their schematics, which signoff sim reports as on the schematic." \
+	  "The start-up bench at ramps of 10 us to 10 ms, 0 and 5 mA, with 10 mismatch samples at each of the three corners of CI. $(DRAWN)" \
 	  "signoff sim $(RAMP_CONFIG) startup --corner tt,ss_cold,ff_hot" ramps > doc/ramps.md
 
 clean:

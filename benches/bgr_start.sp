@@ -9,11 +9,7 @@ Lsupply supply_mid vin 1n
 
 Xcore vin 0 vref nbias ncas shunt shunt ready wakrel_core
 
-* copy of the shunt, driven through ideal followers so that it loads nothing, since the
-* extracted core keeps no device names to probe
-Eshunt_gate shunt_copy_gate 0 shunt 0 1
-Eshunt_drain shunt_copy_drain 0 vref 0 1
-XMshunt_copy shunt_copy_drain shunt_copy_gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=5 L=4 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+.include benches/shunt_copy.spice
 
 * error amplifier input filter
 XRfilter vref filter 0 sky130_fd_pr__res_high_po W=1 L=303

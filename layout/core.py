@@ -56,7 +56,6 @@ def device_cell(kind, w, l, fingers=1):
     name = name.replace(".", "p")
     if name not in cache:
         cache[name] = mosfet(lib, name, kind, w, l, fingers)
-        cache[name].diff_top = snap((fingers + 1) * 0.30 + fingers * l)
     return cache[name]
 
 

@@ -72,8 +72,9 @@ def via_stack(cell, x, y, low, high, size=0.5):
 class Device:
     """A drawn device: a cell, its size, and its pins as (terminal, x) at the top edge."""
 
-    def __init__(self, name, cell, width, height, pins):
+    def __init__(self, name, cell, width, height, pins, diff_top=None):
         self.name, self.cell, self.width, self.height, self.pins = name, cell, width, height, pins
+        self.diff_top = diff_top
 
 
 def mosfet(lib, name, kind, w, l, fingers=1):
@@ -122,7 +123,8 @@ def mosfet(lib, name, kind, w, l, fingers=1):
     if kind == "n":
         rect(cell, "hvntm", x0 - 0.185, -0.185, x1 + 0.185, top + 0.185)
     width = snap(xs + STUB)
-    return Device(name, cell, width, pin_top, [("d", STUB / 2), ("g", 1.0), ("s", snap(xs + STUB / 2))])
+    return Device(name, cell, width, pin_top, [("d", STUB / 2), ("g", 1.0), ("s", snap(xs + STUB / 2))],
+                  diff_top=snap(top))
 
 
 def tap_strip(cell, kind, x0, x1, y0):
