@@ -82,3 +82,4 @@ Each failure met while building Wakrel, with its cause and the fix that the desi
 - The drawn wiring added 176 fF to `preset` and 147 fF to `ready_n`, the two delay nodes, so `ready` came 6.1 us after a 10 us ramp at tt instead of 3.0 us, and the regulator settled in 47.3 us at ss_cold and 5 mA against 42.4 us on the schematic. The delay MIMs now sit beside the bandgap's logic, which sits at the trunk end of its row (101 and 83 fF of wiring), and they are cut from 15 and 12 um to 13 and 10.5 um. In single runs of `signoff sim` on the extracted core, `ready` then came 3.97 us after the ramp at tt and settling took 43.9 us at ss_cold and 5 mA.
 - The planted fault `stab_startup_open` patched the stabilizer's schematic only, and once the drawn core was signed off the extracted netlist still had its injector, so no row failed. The patch now cuts the drawn injector's drain too, and the fault rebuilds the GDS.
 - The layout script's cut placement rounded a negative count of cuts up to one, so a contact row with no room would have been drawn anyway. Its test of a row too short for a cut found this, and the count now rounds down.
+- Once the sign-off simulated the drawn core, `make table` needed `build/gds/wakrel_core.gds` but did not build it, so on a fresh clone its benches would have found no layout. It now draws the core first.
