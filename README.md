@@ -248,7 +248,7 @@ port labelled on metal3.
 `.ci/run` installs what it uses (`make` and `patch` from Debian, the Python packages of
 `requirements.txt` from PyPI), runs `make test`, draws the core, prints `signoff/pending`, and then runs
 `signoff run` on every configuration in `signoff/`. In a fresh clone with an empty HOME on this
-8-core machine it took 693 s, of which the regulator's rows took 594 s and its planted faults 77 s,
+8-core machine it took 638 s, of which the regulator's rows took 558 s and its planted faults 62 s,
 and an earlier clean-clone run of 634 s used about 74 CPU minutes. That is more than before the
 core was drawn, because every bench now simulates the extracted core with its 1,290 wiring
 capacitors. On a 2-core machine we expect
