@@ -1,0 +1,138 @@
+"""Block simulations: the regulator's operating point, then each block alone at that point."""
+
+import numpy as np
+
+from .spice import ROOT, ModelError, printed, read_complex
+
+LDO = ROOT / "blocks" / "wakrel_ldo.spice"
+LOAD = ROOT / "benches" / "load.spice"
+
+# nodes of the closed loop that the blocks share, as the top level names them
+NODES = ["vin", "vout", "gate", "comp", "fb", "pull", "vref", "nbias", "ncas", "ready"]
+VOUT_LOW, VOUT_HIGH = 1.71, 1.89
+UNIT_MIN_UA = 0.5
+AC_SWEEP = "ac dec 20 10 100meg"
+
+# The start-up hold's latch defeats Newton, so every operating point comes from a transient op.
+# 200 us lets the soft start finish.
+SETTLE = "optran 1 1 1 100n 200u 0"
+
+SUPPLY = """Vsource source 0 {vdd}
+Rsource source source_l 1
+Lsource source_l vin 1n
+"""
+
+
+def operating_point(setup, iload, tag):
+    """Closed-loop node voltages at one load, from a settled transient op of the whole regulator."""
+    probes = "\n".join(f"let op_{node} = v({'xldo.' if node not in ('vin', 'vout') else ''}{node})"
+                       for node in NODES)
+    body = f""".include {LDO}
+.include {LOAD}
+{SUPPLY}Xldo vin vout 0 wakrel_ldo
+Xload vout 0 wakrel_bench_load iload={iload}
+Xprobe xldo.nbias xldo.ncas 0 wakrel_bench_unit_probe
+.control
+{SETTLE}
+op
+{probes}
+let op_unit_ua = -1e6 * i(v.xprobe.vprobe)
+let op_supply_ua = -1e6 * i(vsource)
+print {' '.join('op_' + node for node in NODES)} op_unit_ua op_supply_ua
+.endc"""
+    log = setup.run(f"op_{tag}", setup.deck(f"Wakrel operating point at {iload} A", body))
+    values = printed(log, [f"op_{node}" for node in NODES] + ["op_unit_ua", "op_supply_ua"])
+    point = {node: values[f"op_{node}"] for node in NODES}
+    point["unit_ua"] = values["op_unit_ua"]
+    point["supply_ua"] = values["op_supply_ua"]
+
+    # a dead regulator gives no parameters
+    if point["unit_ua"] < UNIT_MIN_UA:
+        raise ModelError(f"dead: stabilizer unit current {point['unit_ua']:.3f} uA at {iload} A")
+    if not VOUT_LOW <= point["vout"] <= VOUT_HIGH:
+        raise ModelError(f"dead: vout {point['vout']:.4f} V at {iload} A, outside {VOUT_LOW} to {VOUT_HIGH} V")
+    return point
+
+
+def admittance(setup, tag, title, instance, ports, point, extra=""):
+    """Port admittances of one block held at the operating point by a source on every port.
+
+    Y[k, i, j] is the current into the block at port i per volt at port j, at frequency k.
+    """
+    sources = "\n".join(f"V{port} {port} 0 dc {point[port]:.12g} ac 0" for port in ports)
+    runs = []
+    for port in ports:
+        currents = " ".join(f"i(v{other})" for other in ports)
+        runs.append(f"alter v{port} ac = 1\n{AC_SWEEP}\nwrdata {tag}_{port}.dat {currents}\nalter v{port} ac = 0")
+    dc = " ".join(f"i(v{port})" for port in ports)
+    body = f"""{sources}
+{instance}
+{extra}
+.control
+{SETTLE}
+op
+print {dc}
+{chr(10).join(runs)}
+.endc"""
+    setup.run(tag, setup.deck(title, body))
+
+    frequency = None
+    matrix = []
+    for port in ports:
+        found, currents = read_complex(setup.folder / f"{tag}_{port}.dat", len(ports))
+        if frequency is None:
+            frequency = found
+        elif not np.array_equal(found, frequency):
+            raise ModelError(f"{tag}: the sweeps differ in frequency")
+        matrix.append([-current for current in currents])
+    # matrix[j][i] holds port i's current for a drive at port j
+    return frequency, np.transpose(np.array(matrix), (2, 1, 0))
+
+
+def amplifier(setup, point, tag):
+    ports = ["vin", "nbias", "ncas", "vref", "ready", "fb", "gate", "comp", "pull"]
+    instance = "Xea vin 0 nbias ncas vref ready fb gate comp pull wakrel_ea"
+    return ports, *admittance(setup, f"ea_{tag}", "Wakrel error amplifier alone", instance, ports, point)
+
+
+def output_stage(setup, point, iload, tag):
+    ports = ["vin", "gate", "vout", "fb", "comp", "pull"]
+    instance = f".include {LOAD}\nXpass vin 0 gate vout fb comp pull wakrel_pass\nXload vout 0 wakrel_bench_load iload={iload}"
+    return ports, *admittance(setup, f"pass_{tag}", "Wakrel pass stage and load alone", instance, ports, point)
+
+
+def core(setup, tag):
+    """The core's outputs per volt of input ripple, with their own loads only."""
+    outputs = ["vref", "nbias", "ncas", "ready"]
+    body = f"""Vsource source 0 dc {{vdd}} ac 1
+Rsource source vin 1
+Xcore vin 0 vref nbias ncas ota ota ready wakrel_core
+.control
+{SETTLE}
+op
+print v(vref) v(nbias) v(ncas) v(ready)
+{AC_SWEEP}
+wrdata core_{tag}.dat {' '.join(f'v({node})/v(vin)' for node in outputs)}
+.endc"""
+    setup.run(f"core_{tag}", setup.deck("Wakrel core alone", body))
+    frequency, transfers = read_complex(setup.folder / f"core_{tag}.dat", len(outputs))
+    return frequency, dict(zip(outputs, transfers))
+
+
+def ripple(setup, iload, amplitude, tag):
+    """The transistors' own figure: a 1 MHz sine on the input after power-up, written for the sine fit."""
+    body = f""".include {LDO}
+.include {LOAD}
+Vsource source 0 PWL(0 0 10u {{vdd}})
+Vripple source_r source SIN(0 {amplitude / 2} 1e6 60u)
+Rsource source_r source_l 1
+Lsource source_l vin 1n
+Xldo vin vout 0 wakrel_ldo
+Xload vout 0 wakrel_bench_load iload={iload}
+.control
+save v(vin) v(vout)
+tran 2n 80u 70u 5n
+wrdata {tag}.dat v(vin) v(vout)
+.endc"""
+    setup.run(tag, setup.deck("Wakrel rejection of a 1 MHz input ripple", body))
+    return setup.folder / f"{tag}.dat"
