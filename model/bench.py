@@ -2,17 +2,20 @@
 
 import csv
 import importlib.util
+import os
 import sys
 
 import numpy as np
 
-from . import blocks
+from . import blocks, error
 from .ldo import Amplifier, OutputStage, Regulator, phase_margin, pick
 from .spice import ROOT, ModelError, Setup
 
 LOADS = {"5ma": 0.005, "0ma": 0.0}
 RIPPLE_HZ = 1e6
 RIPPLE_PP = 0.2
+NOISE_BAND = (10.0, 1e5)
+BOLTZMANN = 1.380649e-23
 
 
 def sinefit():
@@ -28,11 +31,53 @@ def db(ratio):
 
 def regulator(setup, core, tag, iload):
     point = blocks.operating_point(setup, iload, tag)
-    ports, frequency, y = blocks.amplifier(setup, point, tag)
+    ports, frequency, y, gm = blocks.amplifier(setup, point, tag)
     amplifier = Amplifier.from_admittance(ports, frequency, y, core)
     ports, frequency, y = blocks.output_stage(setup, point, iload, tag)
     stage = OutputStage.from_admittance(ports, frequency, y)
-    return point, Regulator(stage, amplifier, core["vref"])
+    return point, gm, Regulator(stage, amplifier, core["vref"])
+
+
+def rms(frequency, density, band=NOISE_BAND):
+    """Integrated noise over the band, from a density in V/sqrt(Hz), trapezoids on a log grid."""
+    inside = (frequency >= band[0] * (1 - 1e-9)) & (frequency <= band[1] * (1 + 1e-9))
+    if inside.sum() < 2:
+        raise ModelError("the noise sweep does not cover the band")
+    return float(np.sqrt(np.trapezoid(density[inside] ** 2, frequency[inside])))
+
+
+def output_error(setup, point, gm, temperature):
+    """Drift and mismatch of the output, as fractions, and the devices that the budget reads."""
+    vref = error.drift(setup, "core")
+    if temperature not in error.TEMPERATURES:
+        raise ModelError(f"{temperature} C is not among the drift run's temperatures")
+    nominal = vref[error.TEMPERATURES.index(temperature)]
+    mismatch = error.Mismatch.from_kit(setup.header)
+    gm_ota = error.ota_gm(setup, 0.5e-6 * point["unit_ua"], "core")
+    sources = error.budget(mismatch, gm, gm_ota, temperature, point["vref"], point["vout"])
+    spread = [value / nominal for value in vref]
+    return spread, sources
+
+
+def output_noise(setup, point, model, tag):
+    """The model's output noise from the blocks' own .noise, and the transistors' from the whole regulator's."""
+    frequency, reference, flagged_core = blocks.core_noise(setup, tag)
+    _, amplifier, flagged_amplifier = blocks.amplifier_noise(setup, point, tag)
+    if not (np.allclose(frequency, model.frequency)):
+        raise ModelError("the noise sweeps differ in frequency from the AC sweeps")
+
+    # divider resistors' thermal noise, seen at fb
+    stage = model.stage
+    divider = 4 * BOLTZMANN * (273.15 + float(point.get("temp", 27))) / (stage.g_top + stage.g_bottom)
+    gain_reference, gain_input = model.noise_gains()
+    density = np.sqrt(np.abs(gain_reference) ** 2 * reference ** 2
+                      + np.abs(gain_input) ** 2 * (amplifier ** 2 + divider))
+
+    whole_frequency, whole, flagged_whole = blocks.regulator_noise(setup, LOADS[tag], tag)
+    if not np.allclose(whole_frequency, frequency):
+        raise ModelError("the regulator's noise sweep differs in frequency")
+    flagged = sorted(set(flagged_core + flagged_amplifier + flagged_whole))
+    return frequency, density, whole, flagged
 
 
 def write_curves(path, frequency, columns):
@@ -50,13 +95,17 @@ def main():
     # block runs and the model at each load
     core_frequency, core = blocks.core(setup, "core")
     curves = {}
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
     for tag, iload in LOADS.items():
-        point, model = regulator(setup, core, tag, iload)
+        point, gm, model = regulator(setup, core, tag, iload)
+        point["temp"] = temperature
         if not np.allclose(core_frequency, model.frequency):
             raise ModelError("the core was swept at other frequencies than the blocks")
         rejection = db(model.rejection())
         loop = model.loop_gain()
-        crossover, margin, _ = phase_margin(model.frequency, loop)
+        crossover, margin, start = phase_margin(model.frequency, loop)
+        if not -95 <= start <= 10:
+            raise ModelError(f"the model's loop gain is not inverting at low frequency ({start:.0f} deg)")
         figures[f"model_rej_1m_{tag}_db"] = float(pick(model.frequency, rejection, RIPPLE_HZ).real)
         figures[f"model_rej_dc_{tag}_db"] = float(rejection[0])
         figures[f"model_pm_{tag}_deg"] = margin
@@ -74,6 +123,33 @@ def main():
             figures["c_gate_out_pf"] = 1e12 * stage.c_gate_out[k]
             figures["gm1_us"] = 1e6 * amplifier.gm1[0].real
             figures["gm_c_ms"] = 1e3 * amplifier.gm_c[0].real
+
+            # untrimmed output error
+            spread, sources = output_error(setup, point, gm, temperature)
+            three_sigma = error.three_sigma(sources)
+            figures["model_vout_v"] = point["vout"]
+            figures["model_drift_pct"] = 50 * (max(spread) - min(spread))
+            figures["model_mismatch_3sigma_pct"] = 100 * three_sigma
+            figures["model_vout_low_v"] = point["vout"] * (min(spread) - three_sigma)
+            figures["model_vout_high_v"] = point["vout"] * (max(spread) + three_sigma)
+            with open(setup.folder / "model_error.csv", "w", newline="") as handle:
+                writer = csv.writer(handle)
+                writer.writerow(["source", "sigma_pct"])
+                for name, value in sources.items():
+                    writer.writerow([name, f"{100 * value:.4g}"])
+                for temperature_c, value in zip(error.TEMPERATURES, spread):
+                    writer.writerow([f"vref at {temperature_c} C per its value at the corner", f"{value:.6g}"])
+
+            # output noise
+            frequency, density, whole, flagged = output_noise(setup, point, model, tag)
+            figures["model_noise_uv"] = 1e6 * rms(frequency, density)
+            figures["noise_uv"] = 1e6 * rms(frequency, whole)
+            figures["noise_1k_nv"] = 1e9 * float(pick(frequency, whole.astype(complex), 1e3).real)
+            figures["noise_flagged_devices"] = len(flagged)
+            for name in flagged:
+                print(f"note: .noise gives {name} a negative noise (a fully-on switch), summed as ngspice gives it")
+            curves["noise_model_5ma_v"] = density
+            curves["noise_5ma_v"] = whole
     write_curves(setup.folder / "model_curves.csv", model.frequency, curves)
 
     # the transistors' figure, from their own transient
@@ -81,8 +157,8 @@ def main():
     fit = sinefit()
     try:
         transistors = fit.measure_file(str(data), RIPPLE_PP / 2)
-    except fit.MeasureError as error:
-        raise ModelError(str(error))
+    except fit.MeasureError as problem:
+        raise ModelError(str(problem))
     figures["model_pm_min_deg"] = min(figures[f"model_pm_{tag}_deg"] for tag in LOADS)
     figures["rej_1m_db"] = transistors
     figures["model_rej_1m_db"] = figures["model_rej_1m_5ma_db"]

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from .spice import ROOT, ModelError, printed, read_complex
+from .spice import ROOT, ModelError, printed, read_columns, read_complex
 
 LDO = ROOT / "blocks" / "wakrel_ldo.spice"
 LOAD = ROOT / "benches" / "load.spice"
@@ -54,7 +54,7 @@ print {' '.join('op_' + node for node in NODES)} op_unit_ua op_supply_ua
     return point
 
 
-def admittance(setup, tag, title, instance, ports, point, extra=""):
+def admittance(setup, tag, title, instance, ports, point, extra="", probes=()):
     """Port admittances of one block held at the operating point by a source on every port.
 
     Y[k, i, j] is the current into the block at port i per volt at port j, at frequency k.
@@ -72,6 +72,7 @@ def admittance(setup, tag, title, instance, ports, point, extra=""):
 {SETTLE}
 op
 print {dc}
+{chr(10).join(f"print {probe}" for probe in probes)}
 {chr(10).join(runs)}
 .endc"""
     setup.run(tag, setup.deck(title, body))
@@ -89,10 +90,23 @@ print {dc}
     return frequency, np.transpose(np.array(matrix), (2, 1, 0))
 
 
+# the amplifier's matched devices whose gm refers their mismatch to its input
+AMPLIFIER_GM = {"XM1": "pfet", "XMsink_m": "nfet", "XMpm": "pfet", "XMab_diode": "nfet"}
+
+
+def device_gm(name, kind, instance="xea"):
+    return f"@m.{instance}.{name.lower()}.msky130_fd_pr__{kind}_g5v0d10v5[gm]"
+
+
 def amplifier(setup, point, tag):
     ports = ["vin", "nbias", "ncas", "vref", "ready", "fb", "gate", "comp", "pull"]
     instance = "Xea vin 0 nbias ncas vref ready fb gate comp pull wakrel_ea"
-    return ports, *admittance(setup, f"ea_{tag}", "Wakrel error amplifier alone", instance, ports, point)
+    frequency, y = admittance(setup, f"ea_{tag}", "Wakrel error amplifier alone", instance, ports, point,
+                              probes=[device_gm(name, kind) for name, kind in AMPLIFIER_GM.items()])
+    log = (setup.folder / f"ea_{tag}.log").read_text()
+    values = printed(log, [device_gm(name, kind) for name, kind in AMPLIFIER_GM.items()])
+    gm = {name: values[device_gm(name, kind)] for name, kind in AMPLIFIER_GM.items()}
+    return ports, frequency, y, gm
 
 
 def output_stage(setup, point, iload, tag):
@@ -136,3 +150,74 @@ wrdata {tag}.dat v(vin) v(vout)
 .endc"""
     setup.run(tag, setup.deck("Wakrel rejection of a 1 MHz input ripple", body))
     return setup.folder / f"{tag}.dat"
+
+
+# Noise
+# ngspice's devices are silent in transient, so every noise figure here comes from .noise. The kit
+# gives a fully-on nfet_g5v0d10v5 a negative thermal noise, whose integral ngspice reports as nan.
+# Such devices are listed with the result. The spectra hold their share as ngspice sums it, which
+# is small here because they sit in the start-up hold's latch, static in regulation.
+NOISE_SWEEP = "dec 20 10 100meg 1"
+
+
+def _noise_run(setup, tag, title, body, output, source):
+    text = f"""{body}
+.control
+{SETTLE}
+op
+noise {output} {source} {NOISE_SWEEP}
+setplot noise1
+wrdata {tag}.dat onoise_spectrum inoise_spectrum
+setplot noise2
+print all
+.endc"""
+    log = setup.run(tag, setup.deck(title, text))
+    data = read_columns(setup.folder / f"{tag}.dat", 4)
+    if not np.array_equal(data[:, 0], data[:, 2]):
+        raise ModelError(f"{tag}: the two frequency columns differ")
+    flagged = []
+    for line in log.splitlines():
+        words = line.split("=")
+        if len(words) == 2 and words[0].strip().startswith("onoise_total.") and words[0].strip().endswith(".id"):
+            text_value = words[1].strip().lower()
+            if "nan" in text_value or float(text_value) < 0:
+                flagged.append(words[0].strip()[len("onoise_total."):])
+    return data[:, 0], data[:, 1], data[:, 3], flagged
+
+
+def amplifier_noise(setup, point, tag):
+    """Input-referred noise of the amplifier alone, with a noiseless 1 kOhm on gate and comp left free."""
+    ports = ["vin", "nbias", "ncas", "vref", "ready", "pull"]
+    sources = "\n".join(f"V{port} {port} 0 dc {point[port]:.12g}" for port in ports)
+    body = f"""{sources}
+Vfb fb 0 dc {point['fb']:.12g} ac 1
+Vgate gate_dc 0 dc {point['gate']:.12g}
+Rgate gate_dc gate 1k noisy=0
+Xea vin 0 nbias ncas vref ready fb gate comp pull wakrel_ea"""
+    frequency, _, density, flagged = _noise_run(setup, f"ea_noise_{tag}", "Wakrel error amplifier noise", body,
+                                                "v(gate)", "vfb")
+    return frequency, density, flagged
+
+
+def core_noise(setup, tag):
+    """Noise at vref of the core alone."""
+    body = """Vsource source 0 dc {vdd} ac 1
+Rsource source vin 1 noisy=0
+Xcore vin 0 vref nbias ncas ota ota ready wakrel_core"""
+    frequency, density, _, flagged = _noise_run(setup, f"core_noise_{tag}", "Wakrel core noise", body,
+                                                "v(vref)", "vsource")
+    return frequency, density, flagged
+
+
+def regulator_noise(setup, iload, tag):
+    """Output noise of the whole regulator on its bench load; the source's 1 Ohm is noiseless."""
+    body = f""".include {LDO}
+.include {LOAD}
+Vsource source 0 dc {{vdd}} ac 1
+Rsource source source_l 1 noisy=0
+Lsource source_l vin 1n
+Xldo vin vout 0 wakrel_ldo
+Xload vout 0 wakrel_bench_load iload={iload}"""
+    frequency, density, _, flagged = _noise_run(setup, f"noise_{tag}", "Wakrel output noise", body,
+                                                "v(vout)", "vsource")
+    return frequency, density, flagged

@@ -31,7 +31,7 @@ class OutputStage:
     c_out_in: np.ndarray      # vout to vin: the pass drain's junction in the vin well
     cc: np.ndarray            # Cc, comp to vout
     c_comp: np.ndarray        # comp to ground
-    g_load: np.ndarray        # vout to ground: load sink, output sink and divider string
+    g_load: np.ndarray        # vout to ground: load sink and the output sink's drain
     c_load: np.ndarray        # vout to ground: 500 pF and the drains
     g_top: np.ndarray         # divider, vout to fb
     g_bottom: np.ndarray      # divider, fb to ground
@@ -64,8 +64,9 @@ class OutputStage:
             c_out_in=-(entry("vout", "vin") + gm + gds).imag / s.imag,
             cc=-entry("comp", "vout").imag / s.imag,
             c_comp=to_ground("comp").imag / s.imag,
-            g_load=to_ground("vout").real,
-            c_load=(to_ground("vout") - entry("vout", "gate") - entry("vout", "vin") - gm - gds).imag / s.imag,
+            # the row sum holds every element from vout to ground, and the sink's gm, which is stamped apart
+            g_load=(to_ground("vout") - entry("vout", "pull")).real,
+            c_load=to_ground("vout").imag / s.imag,
             g_top=g_top,
             g_bottom=to_ground("fb").real,
             c_fb=to_ground("fb").imag / s.imag,
@@ -224,7 +225,7 @@ class Regulator:
         net.admittance("comp", 0, s * p.c_comp[k])
 
         # load, divider and output sink
-        net.admittance("vout", 0, p.g_load[k] - p.g_top[k] + s * p.c_load[k])
+        net.admittance("vout", 0, p.g_load[k] + s * p.c_load[k])
         net.admittance("vout", "fb", p.g_top[k])
         net.admittance("fb", 0, p.g_bottom[k] + s * p.c_fb[k])
         net.draw("vout", "pull", p.gm_sink[k])
@@ -266,6 +267,26 @@ class Regulator:
             result.append(net.solve()["vout"])
         return np.array(result)
 
+    def noise_gains(self):
+        """vout per volt on vref at the amplifier's input, and per volt in series with its fb input.
+
+        The input pin is held still; these carry the reference's and the amplifier's own noise.
+        """
+        reference, amplifier_input = [], []
+        for k in range(len(self.frequency)):
+            a = self.amplifier
+            gains = []
+            for gate_current, comp_current in ((-a.gm1[k] * a.lowpass[k], -a.y_comp_ref[k]),
+                                               (a.gm1[k], -a.y_comp_fb[k])):
+                net = self.network(k, sources=["input"])
+                net.voltage("input", "vin", 0, 0.0)
+                net.inject("gate", gate_current)
+                net.inject("comp", comp_current)
+                gains.append(net.solve()["vout"])
+            reference.append(gains[0])
+            amplifier_input.append(gains[1])
+        return np.array(reference), np.array(amplifier_input)
+
     def loop_gain(self):
         """Loop gain by Tian's method, with the probe between the amplifier's gate and the pass gate.
 
@@ -295,6 +316,8 @@ class Regulator:
 
 def phase_margin(frequency, loop):
     """Crossover and phase margin as the loop bench reads them: 180 degrees plus the phase at |T| = 1."""
+    if not np.all(np.isfinite(loop)):
+        raise ValueError("the loop gain has samples that are not finite")
     magnitude = 20 * np.log10(np.abs(loop))
     phase = np.degrees(np.unwrap(np.angle(loop)))
     crossings = np.nonzero((magnitude[:-1] > 0) & (magnitude[1:] <= 0))[0]

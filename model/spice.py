@@ -21,7 +21,7 @@ set ngbehavior=hsa
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
                    r"no such command|is not a valid .* line, ignored|undefined parameter|unable to open input file|"
                    r"too (few|many) parameters for subcircuit|no such (device|vector)", re.I)
-VALUE = re.compile(r"^\s*([A-Za-z_][\w.()#]*)\s*=\s*(\S+)\s*$")
+VALUE = re.compile(r"^\s*([@A-Za-z_][\w.()#@\[\]]*)\s*=\s*(\S+)\s*$")
 RUN_MINUTES = 20
 
 
