@@ -4,7 +4,7 @@ CONFIG := signoff/wakrel.toml
 JOBS ?= 4
 MAIN_BENCHES := startup ripple line loop ldo_dc iq load_step brownout hold stab_line stab_start bgr_tc bgr_start bgr_loop
 
-.PHONY: setup test table gmid layout layout-png signoff crossings ramps clean
+.PHONY: setup test table gmid layout layout-png signoff sweep datasheet crossings ramps clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -39,6 +39,20 @@ layout-png: layout
 signoff: layout
 	signoff run $(CONFIG)
 	signoff run signoff/wakrel_core.toml
+
+# the model's curves at every corner and at 0, 0.1, 1 and 5 mA (rejection, loop gain, noise), outside CI
+SWEEP_CORNERS := tt,ss_cold,ff_hot
+sweep: layout
+	@mkdir -p build
+	@rm -rf build/sweep
+	-signoff sim $(CONFIG) model --corner $(SWEEP_CORNERS) --at sweep=1 --out build/sweep -j 3 > build/sweep.log 2>&1
+	@test -s build/sweep/spec/values.csv || { tail -n 20 build/sweep.log; exit 1; }
+
+# the datasheet and its plots, from the last make signoff and make sweep
+datasheet:
+	$(PYTHON) scripts/plots.py build/signoff/wakrel build/sweep/spec doc
+	$(PYTHON) scripts/datasheet.py build/signoff build/sweep/spec > doc/datasheet.md.new
+	mv doc/datasheet.md.new doc/datasheet.md
 
 DRAWN := The core is the drawn one (extracted, capacitance only), and the error amplifier and pass stage come from their schematics, which signoff sim reports as on the schematic.
 

@@ -15,7 +15,7 @@ Xprobe xldo.nbias xldo.ncas 0 wakrel_bench_unit_probe
 
 .control
 * The step follows the ramp, so a 10 ms ramp costs about as many points as a 10 us one.
-save v(vout) i(v.xprobe.vprobe)
+save v(vin) v(vout) v(xldo.vref) i(v.xprobe.vprobe)
 let ramp_end = tramp
 let stop = ramp_end + 70e-6
 let step = tramp / 2000
@@ -23,6 +23,7 @@ if step < 50n
   let step = 50n
 end
 tran $&step $&stop 0 $&step
+wrdata startup.dat v(vin) v(vout) v(xldo.vref)
 
 * working state at the end of the run
 let last = length(time) - 1

@@ -12,6 +12,9 @@ from .ldo import Amplifier, OutputStage, Regulator, phase_margin, pick
 from .spice import ROOT, ModelError, Setup
 
 LOADS = {"5ma": 0.005, "0ma": 0.0}
+
+# make sweep adds the loads between, for the datasheet's curves
+SWEEP_LOADS = {"1ma": 0.001, "100ua": 0.0001}
 RIPPLE_HZ = 1e6
 RIPPLE_PP = 0.2
 NOISE_BAND = (10.0, 1e5)
@@ -55,11 +58,16 @@ def output_error(setup, point, gm, temperature):
     mismatch = error.Mismatch.from_kit(setup.header)
     gm_ota = error.ota_gm(setup, 0.5e-6 * point["unit_ua"], "core")
     sources = error.budget(mismatch, gm, gm_ota, temperature, point["vref"], point["vout"])
+    with open(setup.folder / "model_drift.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["temperature_c", "vref_v"])
+        for temperature_c, value in zip(error.TEMPERATURES, vref):
+            writer.writerow([temperature_c, f"{value:.7g}"])
     spread = [value / nominal for value in vref]
     return spread, sources
 
 
-def output_noise(setup, point, model, tag):
+def output_noise(setup, point, model, tag, iload):
     """The model's output noise from the blocks' own .noise, and the transistors' from the whole regulator's."""
     frequency, reference, flagged_core = blocks.core_noise(setup, tag)
     _, amplifier, flagged_amplifier = blocks.amplifier_noise(setup, point, tag)
@@ -73,7 +81,7 @@ def output_noise(setup, point, model, tag):
     density = np.sqrt(np.abs(gain_reference) ** 2 * reference ** 2
                       + np.abs(gain_input) ** 2 * (amplifier ** 2 + divider))
 
-    whole_frequency, whole, flagged_whole = blocks.regulator_noise(setup, LOADS[tag], tag)
+    whole_frequency, whole, flagged_whole = blocks.regulator_noise(setup, iload, tag)
     if not np.allclose(whole_frequency, frequency):
         raise ModelError("the regulator's noise sweep differs in frequency")
     flagged = sorted(set(flagged_core + flagged_amplifier + flagged_whole))
@@ -88,68 +96,81 @@ def write_curves(path, frequency, columns):
             writer.writerow([f"{value:.6g}", *(f"{columns[name][k]:.6g}" for name in columns)])
 
 
+def loop_figures(model, tag, figures, curves):
+    rejection = db(model.rejection())
+    loop = model.loop_gain()
+    crossover, margin, start = phase_margin(model.frequency, loop)
+    if not -95 <= start <= 10:
+        raise ModelError(f"the model's loop gain is not inverting at low frequency ({start:.0f} deg)")
+    figures[f"model_rej_1m_{tag}_db"] = float(pick(model.frequency, rejection, RIPPLE_HZ).real)
+    figures[f"model_rej_dc_{tag}_db"] = float(rejection[0])
+    figures[f"model_pm_{tag}_deg"] = margin
+    figures[f"model_ugf_{tag}_hz"] = crossover
+    curves[f"rejection_{tag}_db"] = rejection
+    curves[f"loop_{tag}_db"] = 20 * np.log10(np.abs(loop))
+    curves[f"loop_{tag}_deg"] = np.degrees(np.unwrap(np.angle(loop)))
+
+
+def element_figures(model, figures):
+    stage, amplifier = model.stage, model.amplifier
+    k = np.argmin(np.abs(np.log10(model.frequency / RIPPLE_HZ)))
+    figures["gm_pass_ms"] = 1e3 * stage.gm[0]
+    figures["gds_pass_ms"] = 1e3 * stage.gds[0]
+    figures["cc_pf"] = 1e12 * stage.cc[k]
+    figures["c_gate_in_pf"] = 1e12 * stage.c_gate_in[k]
+    figures["c_gate_out_pf"] = 1e12 * stage.c_gate_out[k]
+    figures["gm1_us"] = 1e6 * amplifier.gm1[0].real
+    figures["gm_c_ms"] = 1e3 * amplifier.gm_c[0].real
+
+
+def error_figures(setup, point, gm, temperature, figures):
+    spread, sources = output_error(setup, point, gm, temperature)
+    three_sigma = error.three_sigma(sources)
+    figures["model_vout_v"] = point["vout"]
+    figures["model_drift_pct"] = 50 * (max(spread) - min(spread))
+    figures["model_mismatch_3sigma_pct"] = 100 * three_sigma
+    figures["model_vout_low_v"] = point["vout"] * (min(spread) - three_sigma)
+    figures["model_vout_high_v"] = point["vout"] * (max(spread) + three_sigma)
+    with open(setup.folder / "model_error.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["source", "sigma_pct"])
+        for name, value in sources.items():
+            writer.writerow([name, f"{100 * value:.4g}"])
+
+
+def noise_figures(setup, point, model, tag, iload, figures, curves):
+    frequency, density, whole, flagged = output_noise(setup, point, model, tag, iload)
+    figures[f"model_noise_{tag}_uv"] = 1e6 * rms(frequency, density)
+    figures[f"noise_{tag}_uv"] = 1e6 * rms(frequency, whole)
+    figures[f"noise_1k_{tag}_nv"] = 1e9 * float(pick(frequency, whole.astype(complex), 1e3).real)
+    figures[f"noise_flagged_{tag}"] = len(flagged)
+    for name in flagged:
+        print(f"note: .noise gives {name} a negative noise (a fully-on switch), summed as ngspice gives it")
+    curves[f"noise_model_{tag}_v"] = density
+    curves[f"noise_{tag}_v"] = whole
+
+
 def main():
     setup = Setup.from_environment()
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    sweep = bool(float(os.environ.get("SIGNOFF_SWEEP", "0")))
+    loads = {**LOADS, **(SWEEP_LOADS if sweep else {})}
     figures = {}
+    curves = {}
 
     # block runs and the model at each load
     core_frequency, core = blocks.core(setup, "core")
-    curves = {}
-    temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
-    for tag, iload in LOADS.items():
+    for tag, iload in loads.items():
         point, gm, model = regulator(setup, core, tag, iload)
         point["temp"] = temperature
         if not np.allclose(core_frequency, model.frequency):
             raise ModelError("the core was swept at other frequencies than the blocks")
-        rejection = db(model.rejection())
-        loop = model.loop_gain()
-        crossover, margin, start = phase_margin(model.frequency, loop)
-        if not -95 <= start <= 10:
-            raise ModelError(f"the model's loop gain is not inverting at low frequency ({start:.0f} deg)")
-        figures[f"model_rej_1m_{tag}_db"] = float(pick(model.frequency, rejection, RIPPLE_HZ).real)
-        figures[f"model_rej_dc_{tag}_db"] = float(rejection[0])
-        figures[f"model_pm_{tag}_deg"] = margin
-        figures[f"model_ugf_{tag}_hz"] = crossover
-        curves[f"rejection_{tag}_db"] = rejection
-        curves[f"loop_{tag}_db"] = 20 * np.log10(np.abs(loop))
-        curves[f"loop_{tag}_deg"] = np.degrees(np.unwrap(np.angle(loop)))
+        loop_figures(model, tag, figures, curves)
         if tag == "5ma":
-            stage, amplifier = model.stage, model.amplifier
-            k = np.argmin(np.abs(np.log10(model.frequency / RIPPLE_HZ)))
-            figures["gm_pass_ms"] = 1e3 * stage.gm[0]
-            figures["gds_pass_ms"] = 1e3 * stage.gds[0]
-            figures["cc_pf"] = 1e12 * stage.cc[k]
-            figures["c_gate_in_pf"] = 1e12 * stage.c_gate_in[k]
-            figures["c_gate_out_pf"] = 1e12 * stage.c_gate_out[k]
-            figures["gm1_us"] = 1e6 * amplifier.gm1[0].real
-            figures["gm_c_ms"] = 1e3 * amplifier.gm_c[0].real
-
-            # untrimmed output error
-            spread, sources = output_error(setup, point, gm, temperature)
-            three_sigma = error.three_sigma(sources)
-            figures["model_vout_v"] = point["vout"]
-            figures["model_drift_pct"] = 50 * (max(spread) - min(spread))
-            figures["model_mismatch_3sigma_pct"] = 100 * three_sigma
-            figures["model_vout_low_v"] = point["vout"] * (min(spread) - three_sigma)
-            figures["model_vout_high_v"] = point["vout"] * (max(spread) + three_sigma)
-            with open(setup.folder / "model_error.csv", "w", newline="") as handle:
-                writer = csv.writer(handle)
-                writer.writerow(["source", "sigma_pct"])
-                for name, value in sources.items():
-                    writer.writerow([name, f"{100 * value:.4g}"])
-                for temperature_c, value in zip(error.TEMPERATURES, spread):
-                    writer.writerow([f"vref at {temperature_c} C per its value at the corner", f"{value:.6g}"])
-
-            # output noise
-            frequency, density, whole, flagged = output_noise(setup, point, model, tag)
-            figures["model_noise_uv"] = 1e6 * rms(frequency, density)
-            figures["noise_uv"] = 1e6 * rms(frequency, whole)
-            figures["noise_1k_nv"] = 1e9 * float(pick(frequency, whole.astype(complex), 1e3).real)
-            figures["noise_flagged_devices"] = len(flagged)
-            for name in flagged:
-                print(f"note: .noise gives {name} a negative noise (a fully-on switch), summed as ngspice gives it")
-            curves["noise_model_5ma_v"] = density
-            curves["noise_5ma_v"] = whole
+            element_figures(model, figures)
+            error_figures(setup, point, gm, temperature, figures)
+        if tag == "5ma" or sweep:
+            noise_figures(setup, point, model, tag, iload, figures, curves)
     write_curves(setup.folder / "model_curves.csv", model.frequency, curves)
 
     # the transistors' figure, from their own transient

@@ -8,7 +8,7 @@ from pathlib import Path
 from .spice import ROOT, ModelError, printed
 
 BLOCKS = ROOT / "blocks"
-TEMPERATURES = [-40, -15, 10, 27, 45, 65, 85, 105]
+TEMPERATURES = [-40, -30, -20, -10, 0, 10, 20, 27, 35, 45, 55, 65, 75, 85, 95, 105]
 THERMAL_VOLTAGE_PER_K = 8.617e-5
 
 DEVICE = re.compile(r"^(X\S+)\s+(.*?)\s+(sky130_fd_pr__\w+)\s*(.*)$", re.I)
