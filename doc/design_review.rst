@@ -36,8 +36,9 @@ test or run that covers it. A row whose covering run is not built yet says so an
      - The same pole pair resonates near 1 MHz and cancels the output capacitance, leaving 17.5 dB of
        rejection, and a model with an ideal ``comp`` is 12 to 17 dB off.
      - breaks ``psrr_1m``, ``model_agree``
-     - Rejection comes from the inner loop through Cc with a strong buffer, and the model carries gm_c.
-     - ``ripple`` (row ``psrr_1m``); the model's agreement is not built yet and is pending.
+     - Rejection comes from the inner loop through Cc with a strong buffer, and the model carries gm_c
+       as the amplifier's measured input admittance at ``comp``.
+     - ``ripple`` (row ``psrr_1m``), and the ``model`` bench's row ``model_agree`` at every corner.
    * - R4
      - A 100 pF Cgv puts the light-load second pole at 69 to 78 kHz, under a 100 to 150 kHz loop.
      - breaks ``ldo_pm``
@@ -54,7 +55,8 @@ test or run that covers it. A row whose covering run is not built yet says so an
        its share of the rejection budget.
      - erodes ``psrr_1m``
      - ``vref`` enters the error amplifier through a ``res_high_po`` and MIM low-pass near 30 kHz.
-     - ``ripple`` (row ``psrr_1m``).
+     - ``ripple`` (row ``psrr_1m``), and the model, which carries the core's ``vref`` ripple through the
+       amplifier's measured ``vref`` path (row ``model_agree``).
    * - R7
      - A PMOS-input five-transistor OTA swings only 0.2 to 1.7 V, so it cannot drive a PMOS source
        whose gate sits near VIN - 1.2 V.

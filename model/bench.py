@@ -5,7 +5,9 @@ import importlib.util
 import os
 import sys
 
+import control
 import numpy as np
+from scipy.integrate import trapezoid
 
 from . import blocks, error
 from .ldo import Amplifier, OutputStage, Regulator, phase_margin, pick
@@ -43,10 +45,14 @@ def regulator(setup, core, tag, iload):
 
 def rms(frequency, density, band=NOISE_BAND):
     """Integrated noise over the band, from a density in V/sqrt(Hz), trapezoids on a log grid."""
+    if not np.all(np.isfinite(density)):
+        raise ModelError("the noise density has samples that are not finite")
+    if frequency[0] > band[0] * (1 + 1e-9) or frequency[-1] < band[1] * (1 - 1e-9):
+        raise ModelError("the noise sweep does not cover the band")
     inside = (frequency >= band[0] * (1 - 1e-9)) & (frequency <= band[1] * (1 + 1e-9))
     if inside.sum() < 2:
         raise ModelError("the noise sweep does not cover the band")
-    return float(np.sqrt(np.trapezoid(density[inside] ** 2, frequency[inside])))
+    return float(np.sqrt(trapezoid(density[inside] ** 2, frequency[inside])))
 
 
 def output_error(setup, point, gm, temperature):
@@ -106,6 +112,12 @@ def loop_figures(model, tag, figures, curves):
     figures[f"model_rej_dc_{tag}_db"] = float(rejection[0])
     figures[f"model_pm_{tag}_deg"] = margin
     figures[f"model_ugf_{tag}_hz"] = crossover
+
+    # gain margin where the phase crosses -180 degrees, if it does within the sweep
+    response = control.frd(loop, 2 * np.pi * model.frequency)
+    gain_margin = control.stability_margins(response)[0]
+    if np.isfinite(gain_margin) and gain_margin > 0:
+        figures[f"model_gm_{tag}_db"] = 20 * np.log10(gain_margin)
     curves[f"rejection_{tag}_db"] = rejection
     curves[f"loop_{tag}_db"] = 20 * np.log10(np.abs(loop))
     curves[f"loop_{tag}_deg"] = np.degrees(np.unwrap(np.angle(loop)))

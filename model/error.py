@@ -88,13 +88,22 @@ class Device:
 
 def devices(path):
     """Every kit device of a schematic by instance name, with its W and L."""
-    found = {}
+    statements = []
     for line in Path(path).read_text().splitlines():
-        match = DEVICE.match(line.strip())
+        if line.startswith("+") and statements:
+            statements[-1] += " " + line[1:]
+        else:
+            statements.append(line)
+    found = {}
+    for statement in statements:
+        match = DEVICE.match(statement.strip())
         if not match:
             continue
         sizes = {key.upper(): float(value) for key, value in SIZE.findall(match.group(4))}
-        found[match.group(1)] = Device(match.group(1), match.group(3), sizes.get("W", 0.0), sizes.get("L", 0.0))
+        model = match.group(3)
+        if "pnp" not in model and not {"W", "L"} <= sizes.keys():
+            raise ModelError(f"{path}: {match.group(1)} has no W or no L")
+        found[match.group(1)] = Device(match.group(1), model, sizes.get("W", 0.0), sizes.get("L", 0.0))
     if not found:
         raise ModelError(f"{path}: no kit devices")
     return found
@@ -109,6 +118,9 @@ def named(table, pattern, count=None):
 
 def series_area(devices_in_stack):
     # devices in series with tied gates match as one device of the summed length
+    widths = {device.width for device in devices_in_stack}
+    if len(widths) != 1:
+        raise ModelError("a series stack of unequal widths has no single area")
     return devices_in_stack[0].width * sum(device.length for device in devices_in_stack)
 
 

@@ -41,7 +41,7 @@ extracted by Magic (capacitance only) in each of them. The rows of the core's ow
 the Netlist column says so. The regulator's rows run the extracted core with the error amplifier
 and the pass stage from their schematics, which are not drawn and keep their estimated wire loads.
 Both columns of figures come from `signoff run signoff/wakrel.toml` on the drawn core, in the
-clean-clone CI run that Tests and CI records. The typical column is its tt items, and the worst column is the worst over tt,
+`make signoff` run that the datasheet records. The typical column is its tt items, and the worst column is the worst over tt,
 ss_cold (ss, 3.15 V, -40 C) and ff_hot (ff, 3.6 V, 105 C), with the mismatch samples that each row
 names.
 
@@ -69,7 +69,11 @@ names.
 | load_step_high (own) | `load_step.release_max_v`, 1 us edge, ripple off and on | extracted core, schematic amplifier | at most 1.89 V | 1.862 V | 1.872 V (ff_hot) | met |
 | load_step_release_low (own) | `load_step.release_min_v`, 1 us edge, ripple off and on | extracted core, schematic amplifier | at least 1.71 V | 1.769 V | 1.742 V (ss_cold) | met |
 | load_step_fast_high (own) | `load_step.release_max_v`, 100 ns edge, ripple off and on | extracted core, schematic amplifier | at most 1.98 V (stretch 1.89) | 1.879 V | 1.883 V (ff_hot) | met, stretch met |
-| model_agree | `model.rej_err_db` | | at most 3 dB | | | not built, pending |
+| load_regulation (own) | `regulation.load_mv_per_ma`, 0 to 5 mA at 3.3 V | extracted core, schematic amplifier | at most 0.72 mV/mA | 0.009 mV/mA | 0.158 mV/mA (ff_hot) | met |
+| dropout_vin (own) | `regulation.vin_min_v`, 5 mA, input falling | extracted core, schematic amplifier | at most 3.05 V | 2.701 V | 2.723 V (ss_cold) | met |
+| model_agree | `model.rej_err_db`, model against the transistors' transient at 1 MHz, 5 mA | model and extracted core, schematic amplifier | at most 3 dB | 0.146 dB | 0.159 dB (ff_hot) | met |
+| model_psrr_1m (own) | `model.model_rej_1m_db`, 5 mA | model | at least 20 dB | 25.66 dB | 25.12 dB (ff_hot) | met |
+| model_pm (own) | `model.model_pm_min_deg`, worst of 0 and 5 mA | model | at least 45 deg | 72.87 deg | 69.80 deg (ss_cold) | met |
 | wakrel_core stab_line | `stab_line.i_change_pct`, in `signoff/wakrel_core.toml` | extracted core | at most 1% | 0.129% | 0.187% (ss_cold) | met |
 
 Rows marked (own) are the project's, in `signoff/wakrel.toml`. The others are the specification's,
@@ -80,6 +84,66 @@ Against the last sign-off on the schematic, extraction moved the stabilizer's li
 0.090% to 0.187% at ss_cold, the bandgap's margin from 73.9 to 71.7 degrees at ff_hot, the 1 MHz
 rejection from 25.7 to 25.3 dB at ff_hot, and settling from 42.4 to 43.9 us at ss_cold. The drift
 stayed at 26.9 ppm/C.
+
+The datasheet, [`doc/datasheet.md`](doc/datasheet.md), gives every row with its minimum, typical
+and maximum over the corners and names the source of each figure. It adds dropout, line regulation,
+output noise and the core's area, and shows the main curves. `scripts/datasheet.py` writes it, and
+`scripts/plots.py` its plots, from the last `make signoff` and `make sweep` runs (`make datasheet`).
+
+## Model
+
+The model (`model/`) predicts the regulator's small-signal behaviour from simulations of its blocks
+alone, and the `model` bench (a command bench in `signoff/wakrel.toml`) runs it at every corner. It
+works in four steps.
+
+1. The whole regulator's operating point at 0 and 5 mA, from a settled transient op, gives every node
+   that the blocks share (`gate`, `comp`, `fb`, `pull`, `vref`, `nbias`, `ncas`, `ready`).
+2. The error amplifier alone, and the pass stage alone with its 500 pF load, are each held at that
+   point by a source on every port, and an AC sweep from 10 Hz to 100 MHz at each port in turn gives
+   their port admittances. The core alone gives the ripple of `vref`, `nbias`, `ncas` and `ready` per
+   volt of input.
+3. `model/ldo.py` reads named elements off those admittances: the pass device's gm and gds and its
+   capacitances to `vin` (Cgs with Cgv), `vout` (Cgd) and ground, Cc, the divider, the output sink and
+   the load from the pass stage, and gm1, the `vref` low-pass, the gate's output admittance, the
+   current buffer's input admittance gm_c at `comp` and its current gain into `gate` from the
+   amplifier. The amplifier's entries keep their frequency dependence, since the folded cascode and the
+   regulated cascode at `comp` have poles near 1 MHz. The node equations at `gate`, `comp`, `vout`,
+   `fb` and `pull` then give the rejection from 10 Hz to 100 MHz, and the loop gain by Tian's method
+   at the gate, as the `loop` bench takes it.
+4. The bench runs the transistors' own 1 MHz, 200 mV pp transient at 5 mA and measures it with
+   `scripts/sinefit.py`, and prints `rej_err_db`, the difference, for row `model_agree`.
+
+In the `make signoff` run the model gave 25.66, 26.59 and 25.12 dB at 1 MHz at tt, ss_cold and ff_hot
+against the transistors' 25.81, 26.74 and 25.28 dB, and a phase margin of 72.9 degrees at tt and
+5 mA against the `loop` bench's 72.8 degrees, both with their crossover at 4.6 MHz. The bench also
+prints the model's gain margin (python-control's margins of the swept loop gain), which in a
+development run at tt and 5 mA was 14.3 dB, as the `loop` bench's.
+
+The same bench estimates the untrimmed output error. The drift is the box range of VREF from 16
+ramped runs of the core between -40 and 105 C. The mismatch takes the kit's own coefficients (the
+Vth coefficients of the 5 V MOSFETs, the sheet coefficient of `res_high_po`, the IS coefficient of
+the PNP) and the drawn sizes from the block files, and sums, as 3 sigma at the output, the bandgap
+OTA's offset (pair and load, the load referred by gm from single-device runs) times 1 + Ra/Rb, the
+Ra/Rb ratio, the match of the two Ra branches and of the PNPs, the amplifier's pair, fold sinks,
+PMOS mirror and class-AB copy (each referred by gm from the amplifier's operating point), and the
+divider. It predicts 1.80 to 1.87 V with 1.6 to 1.7% of 3-sigma mismatch, against the 1.800 to
+1.874 V of the `ldo_dc` bench's 20 mismatch samples.
+
+The noise estimate comes from `.noise`, since ngspice's devices are silent in transient. The core's
+noise at `vref` and the amplifier's input-referred noise (gate held through a noiseless 1 kOhm, `comp`
+left free) pass through the model's gains from `vref` and from the amplifier's input to `vout`, with
+the divider's thermal noise. The bench also runs `.noise` on the whole regulator with its named
+input source at `ac 1`, as the kit notes advise. From 10 Hz to 100 kHz at 5 mA the model gave 234 uV
+rms at tt against 247 uV from the regulator's own `.noise`. The reference sets most of it. The kit
+gives a fully-on `nfet_g5v0d10v5` a negative thermal noise, and every such device in the start-up
+logic is listed in the bench's log.
+
+`make sweep` runs the model bench at the three corners with `sweep=1`, which adds 0.1 and 1 mA and
+the noise at every load, and the datasheet's curves come from that run.
+
+A planted circuit fault moves a figure of the model. `tests/faults/cc_fifth.patch` draws Cc at a
+fifth of its value (4 pF), and the project's row `model_psrr_1m` on the model's 1 MHz rejection must
+then fail. In a development run at tt the model gave 18.1 dB, and the transistors 18.2 dB.
 
 ## Drawn core
 
@@ -110,23 +174,26 @@ of a first drawn core, not a target.
 ## Sign-off
 
 `signoff run signoff/wakrel.toml` ends in SIGNOFF OPEN and `signoff run signoff/wakrel_core.toml` in
-SIGNOFF PASS. Every row that is not met, and every part of the specification that is not built yet,
-stands in `signoff/pending` with its figure and reason, and CI prints that list. Only SIGNOFF PASS is
-signed off. Three planted faults come with the parts that they test.
+SIGNOFF PASS. Every row that is not met stands in `signoff/pending` with its figure and reason, and
+CI prints that list. Only SIGNOFF PASS is signed off. Four planted faults come with the parts that
+they test.
 `tests/faults/stab_startup_open.patch` cuts the stabilizer's start-up injector in the schematic and
 in the drawn core, and sign-off checks that row `regulate_tt` then fails.
 `tests/faults/hold_replica_ground.patch` puts the gate of the hold's headroom replica on `vss`, so
 the hold lets go at about 1.7 V, and row `hold_margin` must then fail.
 `tests/faults/pnp_missing_via.patch` leaves out the via between one outer PNP's emitter and the
 metal3 that joins the outer eight, and the core's LVS must then fail.
+`tests/faults/cc_fifth.patch` draws Cc at a fifth of its value, and row `model_psrr_1m` must then
+fail.
 
 What is still open:
 
 - Row `load_step_low`. A 0 to 5 mA step in 1 us needs the gate to fall about 0.65 V, and Cc carries
   that charge, so the output droops to 1.48 V at ff_hot. Three attempts are recorded in
-  `signoff/pending` and `doc/failures.md`, and the row stays pending until the rest of the
-  specification is built.
-- The model and its agreement row, and the fault that must move a model figure.
+  `signoff/pending` and `doc/failures.md`. Every other part of the specification is built, so the row
+  stays printed as unmet with its best figure.
+- The output noise is about 250 uV rms from 10 Hz to 100 kHz, most of it the reference's. No row
+  limits it, and nothing was done to lower it.
 - The output sink's release is a burst of 3 to 10 MHz pulses of the sink and its share path rather
   than a smooth response. The release rows hold with 15 to 30 mV to spare, but the peak moves by tens
   of millivolts with small changes of the circuit or of the simulator's steps.
@@ -212,7 +279,7 @@ trim.
 | ngspice | Every bench |
 | Magic, netgen, KLayout | DRC, LVS and extraction of the drawn core, run by `signoff` |
 | KLayout's Python module (`$PYTHON_EXE`) | The PNG of the drawn core (`make layout-png`) |
-| Python 3 with numpy, scipy, control, gdstk, matplotlib, pytest | The layout script, the sine fit, the gm/ID tables, the tests |
+| Python 3 with numpy, scipy, control, gdstk, matplotlib, pytest | The model, the layout script, the sine fit, the gm/ID tables, the plots, the tests |
 
 ## Commands
 
@@ -233,6 +300,8 @@ runs stay outside CI and write their results, failures too, with `scripts/run_re
 (`crossings/wakrel_crossings.toml`, into `doc/crossings.md`), and `make ramps` runs the start-up
 bench over every ramp and load with 10 mismatch samples at the three corners
 (`crossings/wakrel_ramps.toml`, into `doc/ramps.md`). `JOBS` sets their cores (default 4).
+`make sweep` runs the model bench at every corner and load into `build/sweep`, and `make datasheet`
+then writes `doc/datasheet.md` and its plots from that run and the last `make signoff`.
 
 ## Tests and CI
 
@@ -244,6 +313,13 @@ garbled or missing files, which must fail. Its inputs are in `tests/cases/`, wri
 room must fail), that a resistor strip's marker is exactly the schematic's length (the length that
 extraction reads), the pin order of a MOSFET, and that the drawn core is one flat cell with every
 port labelled on metal3.
+The model's tests (`tests/test_model.py`, `tests/test_model_error.py`) check its readers of ngspice's
+output (known values, and empty, cut-short, garbled, non-finite and missing inputs, which must fail),
+the log-frequency interpolation, the phase margin on a two-pole loop with a known answer (a factor of
+2 in gain moves it out of tolerance), the node equations on a divider and an RC low-pass, the read-back
+of a synthetic pass stage's elements, the kit's mismatch coefficients, the error budget against hand
+calculations, the noise integral on a flat density, and the flagging of negative `.noise` entries.
+Their inputs are in `tests/cases/` (`make_model_cases.py`) or made in the test.
 
 `.ci/run` installs what it uses (`make` and `patch` from Debian, the Python packages of
 `requirements.txt` from PyPI), runs `make test`, draws the core, prints `signoff/pending`, and then runs
@@ -264,8 +340,10 @@ about 37 minutes, an estimate from that CPU time that was not run.
 | `benches/` | One ngspice deck a bench, and `load.spice` with the regulator load and the stabilizer probe |
 | `gmid/`, `scripts/gmid.py` | gm/ID sweeps of the 5 V devices and the script that prints their tables |
 | `scripts/sinefit.py` | The `ripple` bench's sine fit |
+| `model/` | The model and its command bench |
+| `scripts/plots.py`, `scripts/datasheet.py` | The datasheet's plots and tables |
 | `signoff/` | The sign-off configurations of the regulator and of the drawn core, the locked limits and `pending` |
 | `crossings/` | The configurations of the runs outside CI: the corner crossings and the start-up sweep |
 | `scripts/run_report.py` | Writes such a run's table and figures as a document |
 | `tests/` | pytest tests, their cases and the planted faults |
-| `doc/` | The review table, the design failures, the gm/ID tables and the records of the runs outside CI |
+| `doc/` | The datasheet and its plots, the review table, the design failures, the gm/ID tables and the records of the runs outside CI |

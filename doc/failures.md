@@ -83,3 +83,10 @@ Each failure met while building Wakrel, with its cause and the fix that the desi
 - The planted fault `stab_startup_open` patched the stabilizer's schematic only, and once the drawn core was signed off the extracted netlist still had its injector, so no row failed. The patch now cuts the drawn injector's drain too, and the fault rebuilds the GDS.
 - The layout script's cut placement rounded a negative count of cuts up to one, so a contact row with no room would have been drawn anyway. Its test of a row too short for a cut found this, and the count now rounds down.
 - Once the sign-off simulated the drawn core, `make table` needed `build/gds/wakrel_core.gds` but did not build it, so on a fresh clone its benches would have found no layout. It now draws the core first.
+
+## Model
+
+- The first output stage read back from its port admittances put the row sum of `vout` to ground and then stamped the output sink's transconductance a second time, and it took the divider's top conductance off a sum that never held it. The vout diagonal was off by the sink's gm less the divider's conductance, and the load capacitance also held Cgd and the drain junction. At 5 mA the error was under 0.05 dB at 1 MHz, so agreement alone did not show it. A test that stamps a synthetic stage back found it, and the load now excludes the sink's gm and takes the row sum's capacitance as it stands.
+- The reference drift deck measured each temperature into a vector of the transient's plot and then destroyed that plot, so nothing was left to print. Each temperature now prints its figures before its plot is destroyed.
+- The first noise deck of the amplifier held `comp` with a source, which would have shunted the noise currents of the devices at `comp` away from the gate. `comp` is left free, and the gate is held through a noiseless 1 kOhm.
+- The integral of noise, the device parser and the series area of the error budget each returned a number from input that they should have refused (a sweep short of the band, a device without W or L, a stack of unequal widths). Their tests found this, and each now fails.
