@@ -1,7 +1,6 @@
 """Model bench: block simulations, the model fitted to them, and the transistors' 1 MHz rejection."""
 
 import csv
-import importlib.util
 import os
 import sys
 
@@ -11,7 +10,7 @@ from scipy.integrate import trapezoid
 
 from . import blocks, error
 from .ldo import Amplifier, OutputStage, Regulator, phase_margin, pick
-from .spice import ROOT, ModelError, Setup
+from .spice import ModelError, Setup, sinefit
 
 LOADS = {"5ma": 0.005, "0ma": 0.0}
 
@@ -21,13 +20,6 @@ RIPPLE_HZ = 1e6
 RIPPLE_PP = 0.2
 NOISE_BAND = (10.0, 1e5)
 BOLTZMANN = 1.380649e-23
-
-
-def sinefit():
-    spec = importlib.util.spec_from_file_location("sinefit", ROOT / "scripts" / "sinefit.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def db(ratio):

@@ -1,5 +1,6 @@
 """ngspice runs for the model bench, and the readers for what they print and write."""
 
+import importlib.util
 import math
 import os
 import re
@@ -97,31 +98,25 @@ def printed(log, names):
     return values
 
 
+def sinefit():
+    """The ripple bench's measurement script, whose wrdata reader and sine fit the model shares."""
+    spec = importlib.util.spec_from_file_location("sinefit", ROOT / "scripts" / "sinefit.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
 def read_columns(path, columns):
     """A wrdata file as an array; every row must hold exactly `columns` finite numbers."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path}: no such file")
-    text = path.read_text()
-    if not text.strip():
-        raise ModelError(f"{path}: empty file")
-    if not text.endswith("\n"):
-        raise ModelError(f"{path}: last line is cut short")
-    rows = []
-    for number, line in enumerate(text.splitlines(), start=1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != columns:
-            raise ModelError(f"{path}:{number}: {len(fields)} columns, expected {columns}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise ModelError(f"{path}:{number}: not a number: {line.strip()[:60]}")
-        if not all(math.isfinite(value) for value in row):
-            raise ModelError(f"{path}:{number}: value is not finite")
-        rows.append(row)
-    return np.array(rows)
+    reader = sinefit()
+    try:
+        rows = reader.read_rows(str(path))
+    except reader.MeasureError as problem:
+        raise ModelError(str(problem))
+    for number, values in rows:
+        if len(values) != columns:
+            raise ModelError(f"{path}:{number}: {len(values)} columns, expected {columns}")
+    return np.array([values for _, values in rows])
 
 
 def read_complex(path, count):

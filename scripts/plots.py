@@ -50,6 +50,14 @@ def row_values(run, row):
         return {record["where"]: float(record["value"]) for record in csv.DictReader(handle) if record["row"] == row}
 
 
+def finish(axes, xlabel, ylabel, title, legend_columns=1, which="major"):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=9)
+    axes.grid(True, which=which, linewidth=0.3)
+    axes.legend(fontsize=7, ncol=legend_columns)
+
+
 def save(figure, path):
     figure.tight_layout()
     figure.savefig(path, dpi=DPI)
@@ -68,11 +76,8 @@ def rejection(run, sweep, out):
     for corner in CORNERS:
         axes.plot(1e6, transistors[corner], "o", color=COLOURS[corner], markersize=5)
     axes.axhline(20, color="grey", linewidth=0.8)
-    axes.set_xlabel("Frequency (Hz)")
-    axes.set_ylabel("Rejection (dB)")
-    axes.set_title("Rejection, model at 0, 0.1, 1, 5 mA; points: transistors at 1 MHz, 5 mA", fontsize=9)
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=7, ncol=2)
+    finish(axes, "Frequency (Hz)", "Rejection (dB)",
+           "Rejection, model at 0, 0.1, 1, 5 mA; points: transistors at 1 MHz, 5 mA", 2, "both")
     save(figure, out / "wakrel_rejection.png")
 
 
@@ -106,11 +111,7 @@ def startup(run, out):
         axes.plot(time_us, data[:, 1], ":", color=COLOURS[corner], linewidth=1)
         axes.plot(time_us, data[:, 3], "-", color=COLOURS[corner], linewidth=1, label=f"{corner} vout")
         axes.plot(time_us, data[:, 5], "--", color=COLOURS[corner], linewidth=1)
-    axes.set_xlabel("Time (us)")
-    axes.set_ylabel("Voltage (V)")
-    axes.set_title("Start-up, 10 us input ramp, 5 mA: vin dotted, vref dashed, vout solid", fontsize=9)
-    axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=7)
+    finish(axes, "Time (us)", "Voltage (V)", "Start-up, 10 us input ramp, 5 mA: vin dotted, vref dashed, vout solid")
     save(figure, out / "wakrel_startup.png")
 
 
@@ -120,11 +121,7 @@ def reference(run, out):
         data = table(run / "spec" / "model" / corner / "model_drift.csv")
         axes.plot(data["temperature_c"], data["vref_v"], "o-", color=COLOURS[corner], markersize=3, linewidth=1,
                   label=corner)
-    axes.set_xlabel("Temperature (C)")
-    axes.set_ylabel("VREF (V)")
-    axes.set_title("Reference against temperature, extracted core alone", fontsize=9)
-    axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=7)
+    finish(axes, "Temperature (C)", "VREF (V)", "Reference against temperature, extracted core alone")
     save(figure, out / "wakrel_vref_temperature.png")
 
 
@@ -136,11 +133,7 @@ def noise(sweep, out):
                     label=f"{corner}, regulator .noise")
         axes.loglog(curves["frequency_hz"], 1e9 * curves["noise_model_5ma_v"], "--", color=COLOURS[corner],
                     linewidth=1, label=f"{corner}, model")
-    axes.set_xlabel("Frequency (Hz)")
-    axes.set_ylabel("Output noise (nV/sqrt(Hz))")
-    axes.set_title("Output noise density at 5 mA, from .noise", fontsize=9)
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=7, ncol=2)
+    finish(axes, "Frequency (Hz)", "Output noise (nV/sqrt(Hz))", "Output noise density at 5 mA, from .noise", 2, "both")
     save(figure, out / "wakrel_noise.png")
 
 

@@ -29,7 +29,8 @@ class MeasureError(Exception):
     pass
 
 
-def read_wrdata(path):
+def read_rows(path):
+    """Every non-empty row of a wrdata file as (line number, values), all finite numbers."""
     try:
         with open(path, encoding="ascii") as handle:
             text = handle.read()
@@ -57,6 +58,11 @@ def read_wrdata(path):
         if not all(math.isfinite(value) for value in values):
             raise MeasureError(f"{path}:{number}: value is not finite")
         rows.append((number, values))
+    return rows
+
+
+def read_wrdata(path):
+    rows = read_rows(path)
 
     # Column layout
     width = len(rows[0][1])
