@@ -59,7 +59,7 @@ DRAWN := The core is the drawn one (extracted, capacitance only), and the error 
 # each block's shortest bench at the corner crossings, outside CI; missed rows are recorded, not fatal
 CROSSING_CONFIG := crossings/wakrel_crossings.toml
 CROSSINGS := ss_cold_3v6,ff_hot_3v15,ss_hot_3v15,ff_cold_3v6,ss_rc_low,ff_rc_high
-CROSSING_BENCHES := stab_line stab_start bgr_start bgr_loop hold loop startup ripple load_step
+CROSSING_BENCHES := stab_line stab_start bgr_start bgr_loop hold loop startup ripple load_step regulation model
 crossings: layout
 	@mkdir -p build
 	-signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings -j $(JOBS) > build/crossings.log 2>&1

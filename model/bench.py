@@ -48,12 +48,13 @@ def rms(frequency, density, band=NOISE_BAND):
 
 
 def output_error(setup, point, gm, temperature):
-    """Drift and mismatch of the output, as fractions, and the devices that the budget reads."""
+    """VREF at each temperature per its value at the corner, and each mismatch source as a fraction of vout."""
     vref = error.drift(setup, "core")
     if temperature not in error.TEMPERATURES:
         raise ModelError(f"{temperature} C is not among the drift run's temperatures")
     nominal = vref[error.TEMPERATURES.index(temperature)]
     mismatch = error.Mismatch.from_kit(setup.header)
+    # the OTA's tail is one unit of the stabilizer, so each side carries half a unit
     gm_ota = error.ota_gm(setup, 0.5e-6 * point["unit_ua"], "core")
     sources = error.budget(mismatch, gm, gm_ota, temperature, point["vref"], point["vout"])
     with open(setup.folder / "model_drift.csv", "w", newline="") as handle:

@@ -11,6 +11,8 @@ LOAD = ROOT / "benches" / "load.spice"
 NODES = ["vin", "vout", "gate", "comp", "fb", "pull", "vref", "nbias", "ncas", "ready"]
 VOUT_LOW, VOUT_HIGH = 1.71, 1.89
 UNIT_MIN_UA = 0.5
+BALANCE_A = 0.2e-6
+VREF_LOW, VREF_HIGH = 1.1, 1.3
 AC_SWEEP = "ac dec 20 10 100meg"
 
 # The start-up hold's latch defeats Newton, so every operating point comes from a transient op.
@@ -54,10 +56,12 @@ print {' '.join('op_' + node for node in NODES)} op_unit_ua op_supply_ua
     return point
 
 
-def admittance(setup, tag, title, instance, ports, point, extra="", probes=()):
+def admittance(setup, tag, title, instance, ports, point, extra="", probes=(), balanced=()):
     """Port admittances of one block held at the operating point by a source on every port.
 
-    Y[k, i, j] is the current into the block at port i per volt at port j, at frequency k.
+    Y[k, i, j] is the current into the block at port i per volt at port j, at frequency k. Each port in
+    `balanced` carries no DC current in the closed loop, so a block that draws more than
+    BALANCE_A there is not in the loop's state.
     """
     sources = "\n".join(f"V{port} {port} 0 dc {point[port]:.12g} ac 0" for port in ports)
     runs = []
@@ -75,7 +79,12 @@ print {dc}
 {chr(10).join(f"print {probe}" for probe in probes)}
 {chr(10).join(runs)}
 .endc"""
-    setup.run(tag, setup.deck(title, body))
+    log = setup.run(tag, setup.deck(title, body))
+    currents = printed(log, [f"i(v{port})" for port in balanced])
+    for port in balanced:
+        if abs(currents[f"i(v{port})"]) > BALANCE_A:
+            raise ModelError(f"dead: {tag} draws {currents[f'i(v{port})'] * 1e9:.0f} nA at {port}, "
+                             "so it is not at the closed loop's operating point")
 
     frequency = None
     matrix = []
@@ -102,7 +111,8 @@ def amplifier(setup, point, tag):
     ports = ["vin", "nbias", "ncas", "vref", "ready", "fb", "gate", "comp", "pull"]
     instance = "Xea vin 0 nbias ncas vref ready fb gate comp pull wakrel_ea"
     frequency, y = admittance(setup, f"ea_{tag}", "Wakrel error amplifier alone", instance, ports, point,
-                              probes=[device_gm(name, kind) for name, kind in AMPLIFIER_GM.items()])
+                              probes=[device_gm(name, kind) for name, kind in AMPLIFIER_GM.items()],
+                              balanced=["gate", "comp"])
     log = (setup.folder / f"ea_{tag}.log").read_text()
     values = printed(log, [device_gm(name, kind) for name, kind in AMPLIFIER_GM.items()])
     gm = {name: values[device_gm(name, kind)] for name, kind in AMPLIFIER_GM.items()}
@@ -128,7 +138,10 @@ print v(vref) v(nbias) v(ncas) v(ready)
 {AC_SWEEP}
 wrdata core_{tag}.dat {' '.join(f'v({node})/v(vin)' for node in outputs)}
 .endc"""
-    setup.run(f"core_{tag}", setup.deck("Wakrel core alone", body))
+    log = setup.run(f"core_{tag}", setup.deck("Wakrel core alone", body))
+    vref = printed(log, ["v(vref)"])["v(vref)"]
+    if not VREF_LOW <= vref <= VREF_HIGH:
+        raise ModelError(f"dead: the core alone settles at vref = {vref:.3f} V")
     frequency, transfers = read_complex(setup.folder / f"core_{tag}.dat", len(outputs))
     return frequency, dict(zip(outputs, transfers))
 

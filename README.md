@@ -212,7 +212,9 @@ The corner crossings (`make crossings`, `doc/crossings.md`) and the start-up swe
 made them, failures too. Both were last run on the drawn core. At the crossings every row held but
 `load_step_low` (1.517 V at ff, 105 C, 3.15 V) and the stretch goal of the 100 ns release (1.890 V at
 ss, 105 C, 3.15 V), and over the sweep the highest output was 1.857 V (ss_cold, 5 mA, 1 ms ramp, one
-of the 10 samples).
+of the 10 samples). The crossings now include the `regulation` and `model` benches, and there the
+model stayed within 0.43 dB of the transistors (ff, -40 C, 3.6 V) and the dropout input reached
+2.81 V (ff, 3.15 V, 27 C, high resistance and capacitance).
 
 ## How it works
 

@@ -4,7 +4,7 @@
 
 Each block's shortest bench, run once at the crossings of process, supply, temperature and passives that the specification's ranges allow, without mismatch samples. The core is the drawn one (extracted, capacitance only), and the error amplifier and pass stage come from their schematics, which signoff sim reports as on the schematic. The run was
 
-    signoff sim crossings/wakrel_crossings.toml stab_line stab_start bgr_start bgr_loop hold loop startup ripple load_step --corner ss_cold_3v6,ff_hot_3v15,ss_hot_3v15,ff_cold_3v6,ss_rc_low,ff_rc_high --samples 0
+    signoff sim crossings/wakrel_crossings.toml stab_line stab_start bgr_start bgr_loop hold loop startup ripple load_step regulation model --corner ss_cold_3v6,ff_hot_3v15,ss_hot_3v15,ff_cold_3v6,ss_rc_low,ff_rc_high --samples 0
 
 The verdicts below are the ones that `signoff sim` printed for each row, worst over the run.
 
@@ -18,12 +18,17 @@ The verdicts below are the ones that `signoff sim` printed for each row, worst o
 | Rejection of 200 mV pp at 1 MHz, 5 mA, transient | at least 20 | 23.568 | dB | ff_hot_3v15 | 23.568 | 28.333 | met on the schematic |
 | Rejection at 1 MHz, stretch goal | at least 30 | 23.568 | dB | ff_hot_3v15 | 23.568 | 28.333 | missed on the schematic (stretch) |
 | Regulator loop phase margin, 0 to 5 mA | at least 45 | 69.314 | deg | ff_rc_high iload=0.005 | 69.314 | 88.138 | met on the schematic |
+| Model against transistors, rejection at 1 MHz | at most 3 | 0.43165 | dB | ff_cold_3v6 | 0.058259 | 0.43165 | met on the schematic |
 | Highest output from the start of the input ramp, 10 us to 10 ms ramps, 0 and 5 mA | at most 1.89 | 1.8413 | V | ss_rc_low iload=0.005 tramp=0.001 | 1.831 | 1.8413 | met on the schematic |
 | Lowest output after a 0 to 5 mA step, 1 us edge | at least 1.71 | 1.5173 | V | ff_hot_3v15 edge=1e-06 ripple_pp=0 | 1.5173 | 1.6592 | missed on the schematic |
 | Highest output after a 5 to 0 mA release, 1 us edge | at most 1.89 | 1.8659 | V | ss_rc_low edge=1e-06 ripple_pp=0 | 1.8482 | 1.8659 | met on the schematic |
 | Lowest output after a 5 to 0 mA release, 1 us edge | at least 1.71 | 1.7475 | V | ff_hot_3v15 edge=1e-06 ripple_pp=0 | 1.7475 | 1.7991 | met on the schematic |
 | Highest output after a 5 to 0 mA release, 100 ns edge | at most 1.98 | 1.8901 | V | ss_hot_3v15 edge=1e-07 ripple_pp=0 | 1.857 | 1.8901 | met on the schematic |
 | Highest output after a 5 to 0 mA release, 100 ns edge, stretch goal | at most 1.89 | 1.8901 | V | ss_hot_3v15 edge=1e-07 ripple_pp=0 | 1.857 | 1.8901 | missed on the schematic (stretch) |
+| Output change from 0 to 5 mA at 3.3 V, settled | at most 0.72 | 0.0698 | mV/mA | ff_hot_3v15 | 0.008 | 0.0698 | met on the schematic |
+| Lowest input at which the output stays within 1% of its regulated value, 5 mA, input falling 2 mV/us | at most 3.05 | 2.8125 | V | ss_rc_low | 2.6116 | 2.8125 | met on the schematic |
+| Rejection at 1 MHz, 5 mA, predicted by the model from block runs | at least 20 | 23.475 | dB | ff_hot_3v15 | 23.475 | 28.1 | met on the schematic |
+| Regulator loop phase margin at 0 and 5 mA, predicted by the model from block runs | at least 45 | 69.417 | deg | ff_rc_high | 69.417 | 74.8 | met on the schematic |
 | Stabilizer current after power-up, fast and slow ramps, no mismatch | at least 0.5 | 1.5267 | uA | ff_cold_3v6 tramp=1e-05 | 1.5267 | 2.6013 | met |
 | Reference after power-up, fast and slow ramps, no mismatch | at least 1.1, at most 1.3 | 1.227 | V | ss_rc_low tramp=1e-05 | 1.22 | 1.227 | met |
 | Input at which the amplifier's start-up hold lets go, 1 ms ramp, no mismatch | at most 2.95 | 2.8346 | V | ss_rc_low | 2.6456 | 2.8346 | met on the schematic |
@@ -36,12 +41,14 @@ The verdicts below are the ones that `signoff sim` printed for each row, worst o
 | bgr_pm | - | deg | 74.2532 | 73.8087 | 75.6225 | 74.2546 | 73.79 | 71.9755 |
 | bgr_startup_crossing | tramp=0.001 | V | 1.2225 | 1.22004 | 1.22525 | 1.22445 | 1.22236 | 1.22697 |
 | bgr_startup_crossing | tramp=1e-05 | V | 1.2225 | 1.22004 | 1.22525 | 1.22445 | 1.22236 | 1.22697 |
+| dropout_vin | - | V | 2.65658 | 2.63495 | 2.61158 | 2.75319 | 2.74378 | 2.81252 |
 | hold_margin_crossing | - | V | 0.077769 | 0.0953829 | 0.0836041 | 0.0807907 | 0.0961615 | 0.0931588 |
 | hold_release_crossing | - | V | 2.68738 | 2.66587 | 2.64559 | 2.78427 | 2.76947 | 2.83457 |
 | ldo_pm | iload=0 | deg | 79.785 | 73.1593 | 76.0325 | 79.235 | 72.0753 | 76.2125 |
 | ldo_pm | iload=0.0001 | deg | 88.1377 | 86.6469 | 87.0729 | 88.0951 | 86.3349 | 86.9366 |
 | ldo_pm | iload=0.001 | deg | 81.0416 | 79.2624 | 78.5338 | 82.4693 | 80.4168 | 81.8283 |
 | ldo_pm | iload=0.005 | deg | 71.9929 | 71.8668 | 69.314 | 74.287 | 73.3698 | 74.6684 |
+| load_regulation | - | mV/mA | 0.009 | 0.0698 | 0.0112 | 0.0084 | 0.047 | 0.008 |
 | load_step_fast_high | edge=1e-07 ripple_pp=0 | V | 1.86211 | 1.88458 | 1.87966 | 1.86784 | 1.89006 | 1.87987 |
 | load_step_fast_high | edge=1e-07 ripple_pp=0.2 | V | 1.85695 | 1.87857 | 1.87564 | 1.86364 | 1.88314 | 1.87849 |
 | load_step_fast_high_stretch | edge=1e-07 ripple_pp=0 | V | 1.86211 | 1.88458 | 1.87966 | 1.86784 | 1.89006 | 1.87987 |
@@ -52,6 +59,9 @@ The verdicts below are the ones that `signoff sim` printed for each row, worst o
 | load_step_low | edge=1e-06 ripple_pp=0.2 | V | 1.61727 | 1.51818 | 1.59784 | 1.65536 | 1.55817 | 1.56445 |
 | load_step_release_low | edge=1e-06 ripple_pp=0 | V | 1.74911 | 1.74752 | 1.7596 | 1.77182 | 1.76812 | 1.79816 |
 | load_step_release_low | edge=1e-06 ripple_pp=0.2 | V | 1.76331 | 1.7545 | 1.75716 | 1.77041 | 1.76509 | 1.79908 |
+| model_agree | - | dB | 0.431649 | 0.0886007 | 0.115468 | 0.229959 | 0.0582591 | 0.158402 |
+| model_pm | - | deg | 72.1108 | 71.926 | 69.4169 | 74.4969 | 72.0758 | 74.8004 |
+| model_psrr_1m | - | dB | 27.5893 | 23.4752 | 25.0034 | 28.1001 | 23.7902 | 24.5259 |
 | psrr_1m | - | dB | 28.024 | 23.568 | 25.121 | 28.333 | 23.852 | 24.69 |
 | psrr_1m_stretch | - | dB | 28.024 | 23.568 | 25.121 | 28.333 | 23.852 | 24.69 |
 | regulate | iload=0 | V | 1.83407 | 1.83137 | 1.83815 | 1.83696 | 1.83461 | 1.84093 |
