@@ -326,11 +326,12 @@ Their inputs are in `tests/cases/` (`make_model_cases.py`) or made in the test.
 `.ci/run` installs what it uses (`make` and `patch` from Debian, the Python packages of
 `requirements.txt` from PyPI), runs `make test`, draws the core, prints `signoff/pending`, and then runs
 `signoff run` on every configuration in `signoff/`. In a fresh clone with an empty HOME on this
-8-core machine it took 638 s, of which the regulator's rows took 558 s and its planted faults 62 s,
-and an earlier clean-clone run of 634 s used about 74 CPU minutes. That is more than before the
-core was drawn, because every bench now simulates the extracted core with its 1,290 wiring
-capacitors. On a 2-core machine we expect
-about 37 minutes, an estimate from that CPU time that was not run.
+8-core machine it took 663 s, of which the regulator's rows took 493 s and its four planted faults
+150 s, with the model bench's figures equal to those of the `make signoff` run in the datasheet.
+An earlier clean-clone run of 634 s, before the model, used about 74 CPU minutes, and the model
+bench adds about a minute of one core at each corner. Every bench simulates the extracted core with
+its 1,290 wiring capacitors. On a 2-core machine we expect about 40 minutes, an estimate from that
+CPU time that was not run.
 
 ## Layout of the repository
 
