@@ -179,10 +179,10 @@ def main():
     write_curves(setup.folder / "model_curves.csv", model.frequency, curves)
 
     # the transistors' figure, from their own transient
-    data = blocks.ripple(setup, LOADS["5ma"], RIPPLE_PP, "ripple_200mv")
+    folder = blocks.ripple(setup)
     fit = sinefit()
     try:
-        transistors = fit.measure_file(str(data), RIPPLE_PP / 2)
+        transistors = fit.measure_file(str(folder / "ripple_200mv.dat"), RIPPLE_PP / 2)
     except fit.MeasureError as problem:
         raise ModelError(str(problem))
     figures["model_pm_min_deg"] = min(figures[f"model_pm_{tag}_deg"] for tag in LOADS)

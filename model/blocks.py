@@ -6,6 +6,7 @@ from .spice import ROOT, ModelError, printed, read_columns, read_complex
 
 LDO = ROOT / "blocks" / "wakrel_ldo.spice"
 LOAD = ROOT / "benches" / "load.spice"
+RIPPLE = ROOT / "benches" / "ripple.sp"
 
 # nodes of the closed loop that the blocks share, as the top level names them
 NODES = ["vin", "vout", "gate", "comp", "fb", "pull", "vref", "nbias", "ncas", "ready"]
@@ -39,14 +40,12 @@ Xprobe xldo.nbias xldo.ncas 0 wakrel_bench_unit_probe
 op
 {probes}
 let op_unit_ua = -1e6 * i(v.xprobe.vprobe)
-let op_supply_ua = -1e6 * i(vsource)
-print {' '.join('op_' + node for node in NODES)} op_unit_ua op_supply_ua
+print {' '.join('op_' + node for node in NODES)} op_unit_ua
 .endc"""
     log = setup.run(f"op_{tag}", setup.deck(f"Wakrel operating point at {iload} A", body))
-    values = printed(log, [f"op_{node}" for node in NODES] + ["op_unit_ua", "op_supply_ua"])
+    values = printed(log, [f"op_{node}" for node in NODES] + ["op_unit_ua"])
     point = {node: values[f"op_{node}"] for node in NODES}
     point["unit_ua"] = values["op_unit_ua"]
-    point["supply_ua"] = values["op_supply_ua"]
 
     # a dead regulator gives no parameters
     if point["unit_ua"] < UNIT_MIN_UA:
@@ -56,7 +55,7 @@ print {' '.join('op_' + node for node in NODES)} op_unit_ua op_supply_ua
     return point
 
 
-def admittance(setup, tag, title, instance, ports, point, extra="", probes=(), balanced=()):
+def admittance(setup, tag, title, instance, ports, point, probes=(), balanced=()):
     """Port admittances of one block held at the operating point by a source on every port.
 
     Y[k, i, j] is the current into the block at port i per volt at port j, at frequency k. Each port in
@@ -71,7 +70,6 @@ def admittance(setup, tag, title, instance, ports, point, extra="", probes=(), b
     dc = " ".join(f"i(v{port})" for port in ports)
     body = f"""{sources}
 {instance}
-{extra}
 .control
 {SETTLE}
 op
@@ -96,7 +94,7 @@ print {dc}
             raise ModelError(f"{tag}: the sweeps differ in frequency")
         matrix.append([-current for current in currents])
     # matrix[j][i] holds port i's current for a drive at port j
-    return frequency, np.transpose(np.array(matrix), (2, 1, 0))
+    return frequency, np.transpose(np.array(matrix), (2, 1, 0)), log
 
 
 # the amplifier's matched devices whose gm refers their mismatch to its input
@@ -110,10 +108,9 @@ def device_gm(name, kind, instance="xea"):
 def amplifier(setup, point, tag):
     ports = ["vin", "nbias", "ncas", "vref", "ready", "fb", "gate", "comp", "pull"]
     instance = "Xea vin 0 nbias ncas vref ready fb gate comp pull wakrel_ea"
-    frequency, y = admittance(setup, f"ea_{tag}", "Wakrel error amplifier alone", instance, ports, point,
-                              probes=[device_gm(name, kind) for name, kind in AMPLIFIER_GM.items()],
-                              balanced=["gate", "comp"])
-    log = (setup.folder / f"ea_{tag}.log").read_text()
+    frequency, y, log = admittance(setup, f"ea_{tag}", "Wakrel error amplifier alone", instance, ports, point,
+                                   probes=[device_gm(name, kind) for name, kind in AMPLIFIER_GM.items()],
+                                   balanced=["gate", "comp"])
     values = printed(log, [device_gm(name, kind) for name, kind in AMPLIFIER_GM.items()])
     gm = {name: values[device_gm(name, kind)] for name, kind in AMPLIFIER_GM.items()}
     return ports, frequency, y, gm
@@ -122,7 +119,8 @@ def amplifier(setup, point, tag):
 def output_stage(setup, point, iload, tag):
     ports = ["vin", "gate", "vout", "fb", "comp", "pull"]
     instance = f".include {LOAD}\nXpass vin 0 gate vout fb comp pull wakrel_pass\nXload vout 0 wakrel_bench_load iload={iload}"
-    return ports, *admittance(setup, f"pass_{tag}", "Wakrel pass stage and load alone", instance, ports, point)
+    frequency, y, _ = admittance(setup, f"pass_{tag}", "Wakrel pass stage and load alone", instance, ports, point)
+    return ports, frequency, y
 
 
 def core(setup, tag):
@@ -146,23 +144,21 @@ wrdata core_{tag}.dat {' '.join(f'v({node})/v(vin)' for node in outputs)}
     return frequency, dict(zip(outputs, transfers))
 
 
-def ripple(setup, iload, amplitude, tag):
-    """The transistors' own figure: a 1 MHz sine on the input after power-up, written for the sine fit."""
-    body = f""".include {LDO}
-.include {LOAD}
-Vsource source 0 PWL(0 0 10u {{vdd}})
-Vripple source_r source SIN(0 {amplitude / 2} 1e6 60u)
-Rsource source_r source_l 1
-Lsource source_l vin 1n
-Xldo vin vout 0 wakrel_ldo
-Xload vout 0 wakrel_bench_load iload={iload}
-.control
-save v(vin) v(vout)
-tran 2n 80u 70u 5n
-wrdata {tag}.dat v(vin) v(vout)
-.endc"""
-    setup.run(tag, setup.deck("Wakrel rejection of a 1 MHz input ripple", body))
-    return setup.folder / f"{tag}.dat"
+def ripple(setup):
+    """The transistors' own figure: the ripple bench's deck itself, run here since benches share no results.
+
+    It writes ripple_50mv.dat and ripple_200mv.dat for the sine fit, and neither when the stabilizer is dead.
+    """
+    lines = RIPPLE.read_text().splitlines()
+    body = []
+    for line in lines[1:]:
+        words = line.split()
+        if words[:1] == [".include"] and not words[1].startswith("/"):
+            line = f".include {ROOT / words[1]}"
+        if words[:1] != [".end"]:
+            body.append(line)
+    setup.run("ripple", setup.deck(lines[0], "\n".join(body)))
+    return setup.folder
 
 
 # Noise

@@ -61,7 +61,7 @@ class OutputStage:
             c_gate_in=-entry("gate", "vin").imag / s.imag,
             c_gate_out=-entry("gate", "vout").imag / s.imag,
             c_gate=to_ground("gate").imag / s.imag,
-            c_out_in=-(entry("vout", "vin") + gm + gds).imag / s.imag,
+            c_out_in=-entry("vout", "vin").imag / s.imag,
             cc=-entry("comp", "vout").imag / s.imag,
             c_comp=to_ground("comp").imag / s.imag,
             # the row sum holds every element from vout to ground, and the sink's gm, which is stamped apart
@@ -272,9 +272,9 @@ class Regulator:
 
         The input pin is held still; these carry the reference's and the amplifier's own noise.
         """
+        a = self.amplifier
         reference, amplifier_input = [], []
         for k in range(len(self.frequency)):
-            a = self.amplifier
             gains = []
             for gate_current, comp_current in ((-a.gm1[k] * a.lowpass[k], -a.y_comp_ref[k]),
                                                (a.gm1[k], -a.y_comp_fb[k])):

@@ -110,8 +110,9 @@ works in four steps.
    regulated cascode at `comp` have poles near 1 MHz. The node equations at `gate`, `comp`, `vout`,
    `fb` and `pull` then give the rejection from 10 Hz to 100 MHz, and the loop gain by Tian's method
    at the gate, as the `loop` bench takes it.
-4. The bench runs the transistors' own 1 MHz, 200 mV pp transient at 5 mA and measures it with
-   `scripts/sinefit.py`, and prints `rej_err_db`, the difference, for row `model_agree`.
+4. The bench runs the `ripple` bench's own deck (50 and 200 mV pp at 1 MHz, 5 mA) on the transistors,
+   since benches share no results, measures the 200 mV run with `scripts/sinefit.py`, and prints
+   `rej_err_db`, the difference, for row `model_agree`.
 
 In the `make signoff` run the model gave 25.66, 26.59 and 25.12 dB at 1 MHz at tt, ss_cold and ff_hot
 against the transistors' 25.81, 26.74 and 25.28 dB, and a phase margin of 72.9 degrees at tt and
