@@ -41,7 +41,7 @@ extracted by Magic (capacitance only) in each of them. The rows of the core's ow
 the Netlist column says so. The regulator's rows run the extracted core with the error amplifier
 and the pass stage from their schematics, which are not drawn and keep their estimated wire loads.
 Both columns of figures come from `signoff run signoff/wakrel.toml` on the drawn core, in the
-`make signoff` run that the datasheet records. The typical column is its tt items, and the worst column is the worst over tt,
+clean-clone CI run that the datasheet records. The typical column is its tt items, and the worst column is the worst over tt,
 ss_cold (ss, 3.15 V, -40 C) and ff_hot (ff, 3.6 V, 105 C), with the mismatch samples that each row
 names.
 
@@ -71,7 +71,7 @@ names.
 | load_step_fast_high (own) | `load_step.release_max_v`, 100 ns edge, ripple off and on | extracted core, schematic amplifier | at most 1.98 V (stretch 1.89) | 1.879 V | 1.883 V (ff_hot) | met, stretch met |
 | load_regulation (own) | `regulation.load_mv_per_ma`, 0 to 5 mA at 3.3 V | extracted core, schematic amplifier | at most 0.72 mV/mA | 0.009 mV/mA | 0.158 mV/mA (ff_hot) | met |
 | dropout_vin (own) | `regulation.vin_min_v`, 5 mA, input falling | extracted core, schematic amplifier | at most 3.05 V | 2.701 V | 2.723 V (ss_cold) | met |
-| model_agree | `model.rej_err_db`, model against the transistors' transient at 1 MHz, 5 mA | model and extracted core, schematic amplifier | at most 3 dB | 0.146 dB | 0.159 dB (ff_hot) | met |
+| model_agree | `model.rej_err_db`, model against the transistors' transient at 1 MHz, 5 mA | model and extracted core, schematic amplifier | at most 3 dB | 0.150 dB | 0.167 dB (ff_hot) | met |
 | model_psrr_1m (own) | `model.model_rej_1m_db`, 5 mA | model | at least 20 dB | 25.66 dB | 25.12 dB (ff_hot) | met |
 | model_pm (own) | `model.model_pm_min_deg`, worst of 0 and 5 mA | model | at least 45 deg | 72.87 deg | 69.80 deg (ss_cold) | met |
 | wakrel_core stab_line | `stab_line.i_change_pct`, in `signoff/wakrel_core.toml` | extracted core | at most 1% | 0.129% | 0.187% (ss_cold) | met |
@@ -89,6 +89,8 @@ The datasheet, [`doc/datasheet.md`](doc/datasheet.md), gives every row with its 
 and maximum over the corners and names the source of each figure. It adds dropout, line regulation,
 output noise and the core's area, and shows the main curves. `scripts/datasheet.py` writes it, and
 `scripts/plots.py` its plots, from the last `make signoff` and `make sweep` runs (`make datasheet`).
+The committed datasheet was written from the sign-off folder of the last clean-clone CI run
+(`build/signoff` of that clone) and from `make sweep`.
 
 ## Model
 
@@ -114,7 +116,7 @@ works in four steps.
    since benches share no results, measures the 200 mV run with `scripts/sinefit.py`, and prints
    `rej_err_db`, the difference, for row `model_agree`.
 
-In the `make signoff` run the model gave 25.66, 26.59 and 25.12 dB at 1 MHz at tt, ss_cold and ff_hot
+In the clean-clone CI run the model gave 25.66, 26.59 and 25.12 dB at 1 MHz at tt, ss_cold and ff_hot
 against the transistors' 25.81, 26.74 and 25.28 dB, and a phase margin of 72.9 degrees at tt and
 5 mA against the `loop` bench's 72.8 degrees, both with their crossover at 4.6 MHz. The bench also
 prints the model's gain margin (python-control's margins of the swept loop gain), which in a
@@ -327,8 +329,8 @@ Their inputs are in `tests/cases/` (`make_model_cases.py`) or made in the test.
 `.ci/run` installs what it uses (`make` and `patch` from Debian, the Python packages of
 `requirements.txt` from PyPI), runs `make test`, draws the core, prints `signoff/pending`, and then runs
 `signoff run` on every configuration in `signoff/`. In a fresh clone with an empty HOME on this
-8-core machine it took 663 s, of which the regulator's rows took 493 s and its four planted faults
-150 s, with the model bench's figures equal to those of the `make signoff` run in the datasheet.
+8-core machine it took 648 s, of which the regulator's rows took 466 s and its four planted faults
+165 s. The datasheet's figures come from that run, with the curves of `make sweep`.
 An earlier clean-clone run of 634 s, before the model, used about 74 CPU minutes, and the model
 bench adds about a minute of one core at each corner. Every bench simulates the extracted core with
 its 1,290 wiring capacitors. On a 2-core machine we expect about 40 minutes, an estimate from that
