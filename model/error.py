@@ -44,6 +44,8 @@ class Mismatch:
     pfet_vth: float       # V um
     poly_resistor: float  # relative, um
     pnp_saturation: float  # relative, for one pnp_05v5_W3p40L3p40
+    pnp_xti: float = 0.0   # the part of XTI that the same IS draw scales
+    pnp_tref: float = 27.0  # C, where IS is given
 
     @classmethod
     def from_kit(cls, header):
@@ -59,12 +61,22 @@ class Mismatch:
         if not scale:
             raise ModelError("cannot read the IS mismatch of pnp_05v5_W3p40L3p40")
 
+        # the kit scales XTI by the same (1 + mm_is) as IS, so the mismatch grows away from tref
+        xti = re.search(r"\bxti\s*=\s*'?\s*([0-9.eE+-]+)\s*\*\s*\(\s*1\s*\+\s*mm_is\s*\)", block.group(1), re.I)
+        tref = re.search(r"\btref\s*=\s*([0-9.eE+-]+)", block.group(1), re.I)
+
         return cls(
             nfet_vth=kit_parameter(common, "sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5"),
             pfet_vth=kit_parameter(common, "sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5"),
             poly_resistor=kit_parameter(common, "sw_mm_sky130_fd_pr__res_high_po"),
             pnp_saturation=float(scale.group(1)) * kit_parameter(common, "sw_mm_sky130_fd_pr__pnp_05v5_W0p68L0p68_is"),
+            pnp_xti=float(xti.group(1)) if xti else 0.0,
+            pnp_tref=float(tref.group(1)) if tref else 27.0,
         )
+
+    def pnp(self, temperature):
+        """Relative IS mismatch at a temperature: IS(T) goes as (1 + m) (T/Tref)^(XTI (1 + m))."""
+        return self.pnp_saturation * abs(1 + self.pnp_xti * math.log((273.15 + temperature) / (273.15 + self.pnp_tref)))
 
     def vth(self, device):
         coefficient = self.nfet_vth if "nfet" in device.model else self.pfet_vth
@@ -214,7 +226,7 @@ def budget(mismatch, gm_amplifier, gm_ota, temperature, vref, vout):
     sigma_unit = mismatch.resistor(unit)
     ratio = sigma_unit * math.sqrt(1 / ra_units + 1 / rb_units)
     branches = sigma_unit * math.sqrt(2 / ra_units)
-    pnp = mismatch.pnp_saturation * math.sqrt(1 + 1 / q2_count)
+    pnp = mismatch.pnp(temperature) * math.sqrt(1 + 1 / q2_count)
 
     sources = {
         "bandgap OTA offset times (1 + Ra/Rb)": gain * ota_offset / vref,

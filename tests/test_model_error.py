@@ -58,17 +58,24 @@ LARGE_PNP_HEAD = """.subckt  sky130_fd_pr__pnp_05v5_W3p40L3p40 c b e mult=1
 """
 LARGE_PNP_IS = ("+ mm_is = {0.25*sw_mm_sky130_fd_pr__pnp_05v5_W0p68L0p68_is*mismatch_factor*MC_MM_SWITCH"
                 "*AGAUSS(0,1.0,1)/sqrt(mult)}\n")
-LARGE_PNP_TAIL = """Qsky130_fd_pr__pnp_05v5_W3p40L3p40 c b e c sky130_fd_pr__pnp_05v5_W0p68L0p68par5x_model
+LARGE_PNP_MODEL = """Qsky130_fd_pr__pnp_05v5_W3p40L3p40 c b e c sky130_fd_pr__pnp_05v5_W0p68L0p68par5x_model
+.model sky130_fd_pr__pnp_05v5_W0p68L0p68par5x_model pnp level = 1
++ tref = 30 subs = 1
++ is = '7.1190e-018*dkispp5x / sw_func_rdp*(1+mm_is)'
+"""
+LARGE_PNP_XTI = "+ xti = '5.0*( 1+mm_is)'\n"
+LARGE_PNP_TAIL = LARGE_PNP_MODEL + LARGE_PNP_XTI + """+ xtb = 1.692
 .ends sky130_fd_pr__pnp_05v5_W3p40L3p40
 """
 
 
-def fake_kit(folder, global_lines=GLOBAL_LINES, large_pnp_is=LARGE_PNP_IS, include=("global", "bjt")):
+def fake_kit(folder, global_lines=GLOBAL_LINES, large_pnp_is=LARGE_PNP_IS, include=("global", "bjt"),
+             large_pnp_tail=LARGE_PNP_TAIL):
     """A corner header and the two model files it includes, cut down to what the mismatch reader needs."""
     common = folder / "models_global.spice"
     bipolar = folder / "models_bjt.spice"
     common.write_text(GLOBAL_DECOYS + "\n".join(global_lines.values()) + "\n")
-    bipolar.write_text(SMALL_PNP + "\n" + LARGE_PNP_HEAD + large_pnp_is + "\n" + LARGE_PNP_TAIL)
+    bipolar.write_text(SMALL_PNP + "\n" + LARGE_PNP_HEAD + large_pnp_is + "\n" + large_pnp_tail)
 
     lines = ["* tt", ".param mismatch_factor=1", f".include {folder / 'parameters_fet_tt.spice'}"]
     if "global" in include:
@@ -86,6 +93,24 @@ def test_kit_coefficients_read_back(tmp_path):
     assert mismatch.pfet_vth == 11e-3
     assert mismatch.poly_resistor == 30e-3
     assert mismatch.pnp_saturation == pytest.approx(0.25 * 20e-3, rel=1e-12)
+    assert (mismatch.pnp_xti, mismatch.pnp_tref) == (5.0, 30.0)
+
+
+def test_plain_xti_takes_no_mismatch(tmp_path):
+    tail = LARGE_PNP_TAIL.replace(LARGE_PNP_XTI, "+ xti = 5.0\n")
+    mismatch = Mismatch.from_kit(fake_kit(tmp_path, large_pnp_tail=tail))
+    assert mismatch.pnp_xti == 0.0
+    assert mismatch.pnp(105.0) == pytest.approx(mismatch.pnp_saturation, rel=1e-12)
+
+
+@pytest.mark.parametrize("temperature, factor", [
+    (30.0, 1.0),
+    (105.0, 1 + 5.0 * math.log(378.15 / 303.15)),
+    (-40.0, abs(1 + 5.0 * math.log(233.15 / 303.15))),
+])
+def test_pnp_mismatch_over_temperature(tmp_path, temperature, factor):
+    mismatch = Mismatch.from_kit(fake_kit(tmp_path))
+    assert mismatch.pnp(temperature) == pytest.approx(0.25 * 20e-3 * factor, rel=1e-12)
 
 
 @pytest.mark.parametrize("name", ["models_global.spice", "models_bjt.spice"])
@@ -291,6 +316,12 @@ def test_bandgap_terms():
     q2_count = len(named(core, r"XQ2\d+"))
     pnp = gain * thermal * 2e-3 * math.sqrt(1 + 1 / q2_count) / VREF
     assert sources["PNP saturation current"] == pytest.approx(pnp, rel=1e-4)
+
+    # the same draw moves XTI, which doubles the term at 105 C
+    hot = budget(replace(KIT, pnp_xti=5.0, pnp_tref=30.0), GM_AMPLIFIER, GM_OTA, 105.0, VREF, VOUT)
+    thermal_hot = thermal * (273.15 + 105.0) / (273.15 + TEMPERATURE)
+    factor = 1 + 5.0 * math.log(378.15 / 303.15)
+    assert hot["PNP saturation current"] == pytest.approx(pnp * thermal_hot / thermal * factor, rel=1e-4)
 
 
 # Every term that depends on one coefficient alone must scale by exactly 2 when it doubles, and the
