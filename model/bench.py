@@ -1,4 +1,4 @@
-"""Model bench: block simulations, the model fitted to them, and the transistors' 1 MHz rejection."""
+"""Model bench: block simulations, the model built from their named elements, and the transistors' 1 MHz rejection."""
 
 import csv
 import os
@@ -10,6 +10,7 @@ from scipy.integrate import trapezoid
 
 from . import blocks, error
 from .ldo import Amplifier, OutputStage, Regulator, phase_margin, pick
+from .stitch import AmplifierPorts, OutputPorts, Stitched
 from .spice import ModelError, Setup, sinefit
 
 LOADS = {"5ma": 0.005, "0ma": 0.0}
@@ -27,12 +28,17 @@ def db(ratio):
 
 
 def regulator(setup, core, tag, iload):
+    """The model in named elements, and the blocks' admittances stitched together as its cross-check."""
     point = blocks.operating_point(setup, iload, tag)
-    ports, frequency, y, gm = blocks.amplifier(setup, point, tag)
-    amplifier = Amplifier.from_admittance(ports, frequency, y, core)
-    ports, frequency, y = blocks.output_stage(setup, point, iload, tag)
-    stage = OutputStage.from_admittance(ports, frequency, y)
-    return point, gm, Regulator(stage, amplifier, core["vref"])
+    amplifier_ports, frequency, amplifier_y, gm = blocks.amplifier(setup, point, tag)
+    stage_ports, stage_frequency, stage_y = blocks.output_stage(setup, point, iload, tag)
+    if not np.array_equal(frequency, stage_frequency):
+        raise ModelError("the blocks were swept at different frequencies")
+    amplifier = Amplifier.from_admittance(amplifier_ports, frequency, amplifier_y, core)
+    stage = OutputStage.from_admittance(stage_ports, frequency, stage_y)
+    stitched = Stitched(OutputPorts.from_admittance(stage_ports, frequency, stage_y),
+                        AmplifierPorts.from_admittance(amplifier_ports, frequency, amplifier_y, core), core["vref"])
+    return point, gm, Regulator(stage, amplifier, core, frequency), stitched
 
 
 def rms(frequency, density, band=NOISE_BAND):
@@ -75,7 +81,7 @@ def output_noise(setup, point, model, tag, iload):
 
     # divider resistors' thermal noise, seen at fb
     stage = model.stage
-    divider = 4 * BOLTZMANN * (273.15 + float(point.get("temp", 27))) / (stage.g_top + stage.g_bottom)
+    divider = 4 * BOLTZMANN * (273.15 + float(point.get("temp", 27))) * stage.tap_resistance(model.amplifier.feedback)
     gain_reference, gain_input = model.noise_gains()
     density = np.sqrt(np.abs(gain_reference) ** 2 * reference ** 2
                       + np.abs(gain_input) ** 2 * (amplifier ** 2 + divider))
@@ -116,16 +122,25 @@ def loop_figures(model, tag, figures, curves):
     curves[f"loop_{tag}_deg"] = np.degrees(np.unwrap(np.angle(loop)))
 
 
-def element_figures(model, figures):
-    stage, amplifier = model.stage, model.amplifier
-    k = np.argmin(np.abs(np.log10(model.frequency / RIPPLE_HZ)))
-    figures["gm_pass_ms"] = 1e3 * stage.gm[0]
-    figures["gds_pass_ms"] = 1e3 * stage.gds[0]
-    figures["cc_pf"] = 1e12 * stage.cc[k]
-    figures["c_gate_in_pf"] = 1e12 * stage.c_gate_in[k]
-    figures["c_gate_out_pf"] = 1e12 * stage.c_gate_out[k]
-    figures["gm1_us"] = 1e6 * amplifier.gm1[0].real
-    figures["gm_c_ms"] = 1e3 * amplifier.gm_c[0].real
+def element_figures(model, tag, figures):
+    """The named elements: scalars as figures, each fitted response as a line of the log."""
+    values, responses = model.amplifier.elements()
+    for name, value in {**model.stage.elements(), **values}.items():
+        figures[f"{name}_{tag}" if tag != "5ma" else name] = value
+    for name, text in responses.items():
+        print(f"element {name} at {tag}: {text}")
+    for line in ("vref", *model.amplifier.lines[1:]):
+        values = model.ripple[line]
+        print(f"element core {line} ripple at {tag}, per volt of vin at 1 MHz: "
+              f"{abs(pick(model.frequency, values, RIPPLE_HZ)):.4g}")
+
+
+def stitch_figures(stitched, tag, figures):
+    """The cross-check: the blocks' measured admittances joined without naming anything."""
+    rejection = db(stitched.rejection())
+    _, margin, _ = phase_margin(stitched.frequency, stitched.loop_gain())
+    figures[f"stitch_rej_1m_{tag}_db"] = float(pick(stitched.frequency, rejection, RIPPLE_HZ).real)
+    figures[f"stitch_pm_{tag}_deg"] = margin
 
 
 def error_figures(setup, point, gm, temperature, figures):
@@ -166,13 +181,15 @@ def main():
     # block runs and the model at each load
     core_frequency, core = blocks.core(setup, "core")
     for tag, iload in loads.items():
-        point, gm, model = regulator(setup, core, tag, iload)
+        point, gm, model, stitched = regulator(setup, core, tag, iload)
         point["temp"] = temperature
         if not np.allclose(core_frequency, model.frequency):
             raise ModelError("the core was swept at other frequencies than the blocks")
         loop_figures(model, tag, figures, curves)
+        stitch_figures(stitched, tag, figures)
+        if tag in LOADS:
+            element_figures(model, tag, figures)
         if tag == "5ma":
-            element_figures(model, figures)
             error_figures(setup, point, gm, temperature, figures)
         if tag == "5ma" or sweep:
             noise_figures(setup, point, model, tag, iload, figures, curves)
@@ -188,6 +205,7 @@ def main():
     figures["model_pm_min_deg"] = min(figures[f"model_pm_{tag}_deg"] for tag in LOADS)
     figures["rej_1m_db"] = transistors
     figures["model_rej_1m_db"] = figures["model_rej_1m_5ma_db"]
+    figures["stitch_rej_1m_db"] = figures["stitch_rej_1m_5ma_db"]
     figures["rej_err_db"] = abs(figures["model_rej_1m_db"] - transistors)
 
     for name, value in figures.items():

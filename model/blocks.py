@@ -4,12 +4,31 @@ import numpy as np
 
 from .spice import ROOT, ModelError, printed, read_columns, read_complex
 
-LDO = ROOT / "blocks" / "wakrel_ldo.spice"
+BLOCKS = ROOT / "blocks"
+LDO = BLOCKS / "wakrel_ldo.spice"
 LOAD = ROOT / "benches" / "load.spice"
 RIPPLE = ROOT / "benches" / "ripple.sp"
 
+
+
+def ports(cell):
+    """A block's ports in order, from its .subckt line."""
+    path = BLOCKS / f"{cell}.spice"
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", cell]:
+            return [word for word in words[2:] if "=" not in word]
+    raise ModelError(f"{path}: no .subckt {cell}")
+
+
+def instance(name, cell):
+    """An instance of a block on nodes named as its ports, with vss on ground."""
+    return f"{name} {' '.join('0' if port == 'vss' else port for port in ports(cell))} {cell}"
+
+
 # nodes of the closed loop that the blocks share, as the top level names them
-NODES = ["vin", "vout", "gate", "comp", "fb", "pull", "vref", "nbias", "ncas", "ready"]
+NODES = list(dict.fromkeys(["vin", "vout", *[port for cell in ("wakrel_ea", "wakrel_pass") for port in ports(cell)
+                                             if port != "vss"], "vref", "nbias", "ncas", "ready"]))
 VOUT_LOW, VOUT_HIGH = 1.71, 1.89
 UNIT_MIN_UA = 0.5
 BALANCE_A = 0.2e-6
@@ -55,21 +74,21 @@ print {' '.join('op_' + node for node in NODES)} op_unit_ua
     return point
 
 
-def admittance(setup, tag, title, instance, ports, point, probes=(), balanced=()):
+def admittance(setup, tag, title, block, held, point, probes=(), balanced=()):
     """Port admittances of one block held at the operating point by a source on every port.
 
     Y[k, i, j] is the current into the block at port i per volt at port j, at frequency k. Each port in
     `balanced` carries no DC current in the closed loop, so a block that draws more than
     BALANCE_A there is not in the loop's state.
     """
-    sources = "\n".join(f"V{port} {port} 0 dc {point[port]:.12g} ac 0" for port in ports)
+    sources = "\n".join(f"V{port} {port} 0 dc {point[port]:.12g} ac 0" for port in held)
     runs = []
-    for port in ports:
-        currents = " ".join(f"i(v{other})" for other in ports)
+    for port in held:
+        currents = " ".join(f"i(v{other})" for other in held)
         runs.append(f"alter v{port} ac = 1\n{AC_SWEEP}\nwrdata {tag}_{port}.dat {currents}\nalter v{port} ac = 0")
-    dc = " ".join(f"i(v{port})" for port in ports)
+    dc = " ".join(f"i(v{port})" for port in held)
     body = f"""{sources}
-{instance}
+{block}
 .control
 {SETTLE}
 op
@@ -86,8 +105,8 @@ print {dc}
 
     frequency = None
     matrix = []
-    for port in ports:
-        found, currents = read_complex(setup.folder / f"{tag}_{port}.dat", len(ports))
+    for port in held:
+        found, currents = read_complex(setup.folder / f"{tag}_{port}.dat", len(held))
         if frequency is None:
             frequency = found
         elif not np.array_equal(found, frequency):
@@ -106,21 +125,20 @@ def device_gm(name, kind, instance="xea"):
 
 
 def amplifier(setup, point, tag):
-    ports = ["vin", "nbias", "ncas", "vref", "ready", "fb", "gate", "comp", "pull"]
-    instance = "Xea vin 0 nbias ncas vref ready fb gate comp pull wakrel_ea"
-    frequency, y, log = admittance(setup, f"ea_{tag}", "Wakrel error amplifier alone", instance, ports, point,
-                                   probes=[device_gm(name, kind) for name, kind in AMPLIFIER_GM.items()],
+    held = [port for port in ports("wakrel_ea") if port != "vss"]
+    frequency, y, log = admittance(setup, f"ea_{tag}", "Wakrel error amplifier alone", instance("Xea", "wakrel_ea"),
+                                   held, point, probes=[device_gm(name, kind) for name, kind in AMPLIFIER_GM.items()],
                                    balanced=["gate", "comp"])
     values = printed(log, [device_gm(name, kind) for name, kind in AMPLIFIER_GM.items()])
     gm = {name: values[device_gm(name, kind)] for name, kind in AMPLIFIER_GM.items()}
-    return ports, frequency, y, gm
+    return held, frequency, y, gm
 
 
 def output_stage(setup, point, iload, tag):
-    ports = ["vin", "gate", "vout", "fb", "comp", "pull"]
-    instance = f".include {LOAD}\nXpass vin 0 gate vout fb comp pull wakrel_pass\nXload vout 0 wakrel_bench_load iload={iload}"
-    frequency, y, _ = admittance(setup, f"pass_{tag}", "Wakrel pass stage and load alone", instance, ports, point)
-    return ports, frequency, y
+    held = [port for port in ports("wakrel_pass") if port != "vss"]
+    body = f".include {LOAD}\n{instance('Xpass', 'wakrel_pass')}\nXload vout 0 wakrel_bench_load iload={iload}"
+    frequency, y, _ = admittance(setup, f"pass_{tag}", "Wakrel pass stage and load alone", body, held, point)
+    return held, frequency, y
 
 
 def core(setup, tag):
@@ -196,13 +214,13 @@ print all
 
 def amplifier_noise(setup, point, tag):
     """Input-referred noise of the amplifier alone, with a noiseless 1 kOhm on gate and comp left free."""
-    ports = ["vin", "nbias", "ncas", "vref", "ready", "pull"]
-    sources = "\n".join(f"V{port} {port} 0 dc {point[port]:.12g}" for port in ports)
+    held = [port for port in ports("wakrel_ea") if port not in ("vss", "fb", "gate", "comp")]
+    sources = "\n".join(f"V{port} {port} 0 dc {point[port]:.12g}" for port in held)
     body = f"""{sources}
 Vfb fb 0 dc {point['fb']:.12g} ac 1
 Vgate gate_dc 0 dc {point['gate']:.12g}
 Rgate gate_dc gate 1k noisy=0
-Xea vin 0 nbias ncas vref ready fb gate comp pull wakrel_ea"""
+{instance("Xea", "wakrel_ea")}"""
     frequency, _, density, flagged = _noise_run(setup, f"ea_noise_{tag}", "Wakrel error amplifier noise", body,
                                                 "v(gate)", "vfb")
     return frequency, density, flagged

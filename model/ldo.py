@@ -1,12 +1,34 @@
-"""Small-signal model of the regulator, in the elements that set its loop and its rejection."""
+"""Small-signal model of the regulator in named elements, and its node equations."""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
+
+from .elements import Admittance, Response, fit, fit_admittance
 
 # source impedance that every bench puts in front of the input pin
 SOURCE_R = 1.0
 SOURCE_L = 1e-9
+
+# where each element is read: conductances at the low end of the sweep, capacitances here
+CAPACITANCE_HZ = 1e6
+
+# Fits of the amplifier's frequency dependence: zeros, poles, a zero at the origin, and the band.
+# The bands stop where a path has no more say in the rejection or the loop.
+FITS = {
+    "fold": (1, 2, 0, (10.0, 10e6)),
+    "tail": (0, 1, 0, (10.0, 10e6)),
+    "reference": (0, 1, 0, (10.0, 3e5)),
+    "gm_c": (1, 1, 0, (10.0, 30e6)),
+    "alpha": (0, 1, 0, (10.0, 30e6)),
+    "feedthrough": (2, 3, 0, (10.0, 10e6)),
+    "sense": (1, 1, 1, (10.0, 10e6)),
+    "sink_drive": (1, 2, 1, (10.0, 10e6)),
+}
+ADMITTANCE_BAND = (10.0, 10e6)
+
+# core outputs whose ripple reaches the amplifier, besides vin itself
+BIAS_LINES = ("nbias", "ncas")
 
 
 def pick(frequency, values, at):
@@ -18,133 +40,315 @@ def pick(frequency, values, at):
     return np.interp(point, axis, values.real) + 1j * np.interp(point, axis, values.imag)
 
 
+class Roles:
+    """Which port of each block plays which part, so that a port added or renamed is one edit here."""
+
+    def __init__(self, feedback="fb", taps=("fb",), sink_drive="pull"):
+        self.feedback = feedback
+        self.taps = tuple(taps)
+        self.sink_drive = sink_drive
+
+
+class Ports:
+    """Entries of a port-admittance matrix by port name: y[k, i, j] is the current drawn from port i per volt at j."""
+
+    def __init__(self, ports, frequency, y):
+        self.ports = list(ports)
+        self.frequency = np.asarray(frequency, dtype=float)
+        self.y = y
+        self.low = 0
+        self.at = int(np.argmin(np.abs(np.log10(self.frequency / CAPACITANCE_HZ))))
+        self.omega = 2 * np.pi * self.frequency[self.at]
+
+    def __contains__(self, port):
+        return port in self.ports
+
+    def entry(self, row, column):
+        if row not in self.ports or column not in self.ports:
+            return np.zeros(len(self.frequency), dtype=complex)
+        return self.y[:, self.ports.index(row), self.ports.index(column)]
+
+    def to_ground(self, row):
+        return self.y[:, self.ports.index(row), :].sum(axis=1)
+
+    def conductance(self, row, column):
+        """Conductance from row to column as the row sees it (a positive value for a resistor)."""
+        return float(-self.entry(row, column)[self.low].real)
+
+    def capacitance(self, row, column):
+        return float(-self.entry(row, column)[self.at].imag / self.omega)
+
+    def ground_capacitance(self, row):
+        return float(self.to_ground(row)[self.at].imag / self.omega)
+
+
 @dataclass
 class OutputStage:
-    """Pass device, divider, Cc, Cgv, output sink and the 500 pF load, from the pass stage alone."""
+    """Pass device, Cc, Cgv, Cff, divider, output sink and the 500 pF load, from the pass stage alone.
 
-    frequency: np.ndarray
-    gm: np.ndarray        # pass transconductance
-    gds: np.ndarray       # pass output conductance
-    c_gate_in: np.ndarray     # gate to vin: Cgv and the pass device's Cgs
-    c_gate_out: np.ndarray    # gate to vout: the pass device's Cgd
-    c_gate: np.ndarray        # gate to ground: wiring
-    c_out_in: np.ndarray      # vout to vin: the pass drain's junction in the vin well
-    cc: np.ndarray            # Cc, comp to vout
-    c_comp: np.ndarray        # comp to ground
-    g_load: np.ndarray        # vout to ground: load sink and the output sink's drain
-    c_load: np.ndarray        # vout to ground: 500 pF and the drains
-    g_top: np.ndarray         # divider, vout to fb
-    g_bottom: np.ndarray      # divider, fb to ground
-    c_fb: np.ndarray          # fb to ground
-    gm_sink: np.ndarray       # output sink, pull to vout
-    c_out_pull: np.ndarray    # output sink's Cgd
-    y_pull: np.ndarray        # sink diode and gate capacitance at pull
+    A MOSFET's capacitances are not reciprocal, so each is kept as the row in which it was read.
+    """
+
+    gm: float              # pass transconductance
+    gds: float             # pass output conductance
+    c_gate_in: float       # gate to vin: Cgv and the pass device's Cgs
+    c_gate_out: float      # gate to vout: Cgd as the gate sees it
+    c_gate: float          # gate to ground: wiring
+    c_out_gate: float      # vout to gate: Cdg as the drain sees it
+    c_out_in: float        # vout to vin: the drain's junction in the vin well, less the channel's share
+    cc: float              # comp to vout
+    c_ff: float            # comp to vin
+    c_comp: float          # comp to ground
+    g_load: float          # vout to ground: the bench load and the sink's drain
+    c_load: float          # vout to ground: 500 pF, drains and the divider's own
+    divider: list          # (upper node, lower node, conductance) from vout down to ground
+    c_taps: dict           # each tap to ground
+    gm_sink: float = 0.0   # output sink, from its drive node into vout
+    c_out_sink: float = 0.0    # vout to the sink drive: the sink's Cgd
+    c_sink_out: float = 0.0    # the same as the drive node sees it
+    sink: Admittance = None    # the sink's diode and gate at its drive node
+    sink_node: str = None
 
     @classmethod
-    def from_admittance(cls, ports, frequency, y):
-        """Reads the elements off the port admittances: y[k, i, j] is the current drawn from port i per volt at j."""
+    def from_admittance(cls, ports, frequency, y, roles=None):
+        roles = roles or Roles()
+        p = Ports(ports, frequency, y)
+        chain = ["vout", *roles.taps]
+        divider = [(upper, lower, p.conductance(upper, lower)) for upper, lower in zip(chain, chain[1:])]
+        divider.append((chain[-1], 0, float(p.to_ground(chain[-1])[p.low].real)))
+        c_taps = {tap: p.ground_capacitance(tap) for tap in roles.taps}
+        sink = roles.sink_drive if roles.sink_drive in p else None
+
+        # the vout row sums every element to ground, and the sink's gm, which is stamped apart
+        gm_sink = float(p.entry("vout", sink)[p.low].real) if sink else 0.0
+        g_load = float(p.to_ground("vout")[p.low].real) - gm_sink
+        stage = cls(
+            gm=float(p.entry("vout", "gate")[p.low].real),
+            gds=float(-(p.entry("vout", "vin") + p.entry("vout", "gate"))[p.low].real),
+            c_gate_in=p.capacitance("gate", "vin"),
+            c_gate_out=p.capacitance("gate", "vout"),
+            c_gate=p.ground_capacitance("gate"),
+            c_out_gate=p.capacitance("vout", "gate"),
+            c_out_in=p.capacitance("vout", "vin"),
+            cc=p.capacitance("comp", "vout"),
+            c_ff=p.capacitance("comp", "vin"),
+            c_comp=p.ground_capacitance("comp"),
+            g_load=g_load,
+            c_load=p.ground_capacitance("vout"),
+            divider=divider,
+            c_taps=c_taps,
+        )
+        if sink:
+            stage.gm_sink = gm_sink
+            stage.c_out_sink = p.capacitance("vout", sink)
+            stage.c_sink_out = p.capacitance(sink, "vout")
+            stage.sink = Admittance(float(p.to_ground(sink)[p.low].real), p.ground_capacitance(sink))
+            stage.sink_node = sink
+        return stage
+
+    def stamp(self, net, frequency):
         s = 2j * np.pi * frequency
 
-        def entry(row, column):
-            return y[:, ports.index(row), ports.index(column)]
+        def row_capacitance(node, other, value):
+            net.draw(node, node, s * value)
+            net.draw(node, other, -s * value)
 
-        def to_ground(row):
-            return y[:, ports.index(row), :].sum(axis=1)
+        # pass device: drain current gm (vin - gate) + gds (vin - vout) from vin into vout
+        for node, sign in (("vout", 1), ("vin", -1)):
+            net.draw(node, "gate", sign * self.gm)
+            net.draw(node, "vin", -sign * (self.gm + self.gds))
+            net.draw(node, "vout", sign * self.gds)
 
-        gm = entry("vout", "gate").real
-        gds = -(entry("vout", "vin") + entry("vout", "gate")).real
-        g_top = -entry("vout", "fb").real
-        return cls(
-            frequency=frequency,
-            gm=gm,
-            gds=gds,
-            c_gate_in=-entry("gate", "vin").imag / s.imag,
-            c_gate_out=-entry("gate", "vout").imag / s.imag,
-            c_gate=to_ground("gate").imag / s.imag,
-            c_out_in=-entry("vout", "vin").imag / s.imag,
-            cc=-entry("comp", "vout").imag / s.imag,
-            c_comp=to_ground("comp").imag / s.imag,
-            # the row sum holds every element from vout to ground, and the sink's gm, which is stamped apart
-            g_load=(to_ground("vout") - entry("vout", "pull")).real,
-            c_load=to_ground("vout").imag / s.imag,
-            g_top=g_top,
-            g_bottom=to_ground("fb").real,
-            c_fb=to_ground("fb").imag / s.imag,
-            gm_sink=entry("vout", "pull").real,
-            c_out_pull=-entry("pull", "vout").imag / s.imag,
-            y_pull=to_ground("pull"),
-        )
+        row_capacitance("gate", "vin", self.c_gate_in)
+        row_capacitance("gate", "vout", self.c_gate_out)
+        row_capacitance("vout", "gate", self.c_out_gate)
+        row_capacitance("vout", "vin", self.c_out_in)
+        net.draw("vin", "vin", s * (self.c_gate_in + self.c_out_in + self.c_ff))
+        net.draw("vin", "gate", -s * self.c_gate_in)
+        net.draw("vin", "vout", -s * self.c_out_in)
+        net.draw("vin", "comp", -s * self.c_ff)
+        net.admittance("gate", 0, s * self.c_gate)
+        net.admittance("comp", "vout", s * self.cc)
+        row_capacitance("comp", "vin", self.c_ff)
+        net.admittance("comp", 0, s * self.c_comp)
+
+        # load and divider
+        net.admittance("vout", 0, self.g_load + s * self.c_load)
+        for upper, lower, conductance in self.divider:
+            net.admittance(upper, lower, conductance)
+        for tap, capacitance in self.c_taps.items():
+            net.admittance(tap, 0, s * capacitance)
+
+        # output sink, driven from its own node
+        if self.sink_node:
+            net.draw("vout", self.sink_node, self.gm_sink)
+            row_capacitance("vout", self.sink_node, self.c_out_sink)
+            row_capacitance(self.sink_node, "vout", self.c_sink_out)
+            net.draw(self.sink_node, self.sink_node, self.sink(frequency))
+
+    def tap_resistance(self, tap):
+        """The divider's resistance seen at one tap: the string above it in parallel with the string below."""
+        resistances = [1 / conductance for _, _, conductance in self.divider]
+        split = [upper for upper, _, _ in self.divider].index(tap)
+        above, below = sum(resistances[:split]), sum(resistances[split:])
+        return above * below / (above + below)
+
+    def elements(self):
+        values = {
+            "gm_pass_ms": 1e3 * self.gm,
+            "gds_pass_ms": 1e3 * self.gds,
+            "c_gate_in_pf": 1e12 * self.c_gate_in,
+            "c_gate_out_pf": 1e12 * self.c_gate_out,
+            "c_out_gate_pf": 1e12 * self.c_out_gate,
+            "c_gate_ff": 1e15 * self.c_gate,
+            "cc_pf": 1e12 * self.cc,
+            "cff_pf": 1e12 * self.c_ff,
+            "c_load_pf": 1e12 * self.c_load,
+            "g_load_us": 1e6 * self.g_load,
+        }
+        for upper, lower, conductance in self.divider:
+            values[f"r_{upper}_{lower or 'vss'}_kohm"] = 1e-3 / conductance
+        if self.sink_node:
+            values["gm_sink_ms"] = 1e3 * self.gm_sink
+        return values
 
 
 @dataclass
 class Amplifier:
-    """Error amplifier at gate and comp, from the amplifier alone, with the core's ripple on its inputs.
+    """Error amplifier in named elements, each frequency dependence a fitted pole or zero.
 
-    Each entry is a complex admittance at every frequency of the sweep, since the folded cascode
-    and the regulated cascode at comp have poles of their own near the band of interest.
+    The pair's side at fb reaches gate through the fold and the PMOS mirror, its other side enters
+    comp, and the current buffer carries comp's current into gate. Whatever vin does to the buffer's
+    current (through its boost loads and the bias lines) shows up at comp and, times alpha, at gate.
     """
 
-    frequency: np.ndarray
-    gm1: np.ndarray           # fb to gate, through the input pair and folded cascode
-    lowpass: np.ndarray       # vref to gate, per gm1: the RC low-pass and the pair's other side
-    y_out: np.ndarray         # gate output admittance with comp held
-    gm_c: np.ndarray          # current buffer input admittance at comp
-    alpha: np.ndarray         # current gain from comp into gate
-    y_gate_in: np.ndarray     # vin into gate, directly and through the bias lines and ready
-    y_comp_in: np.ndarray     # vin into comp, likewise
-    y_comp_fb: np.ndarray     # fb into comp
-    y_comp_ref: np.ndarray    # vref into comp
-    y_comp_gate: np.ndarray   # gate back into comp
-    y_fb: np.ndarray          # load on fb: the pair's gates, Csense and the droop pair
-    y_fb_gate: np.ndarray     # gate back into fb
-    y_fb_in: np.ndarray       # vin into fb
-    y_gate_pull: np.ndarray
-    y_comp_pull: np.ndarray
-    y_pull_comp: np.ndarray   # sink drive, comp to pull through boost_c and Chigh
-    y_pull_gate: np.ndarray
-    y_pull_fb: np.ndarray
-    y_pull: np.ndarray        # pull source's own admittance
-    y_pull_in: np.ndarray
+    gm1: float                 # pair, fb to gate through the fold
+    fold: Response             # the fold and mirror poles, per gm1
+    gm1_comp: float            # pair, fb into comp on its other side
+    tail: Response             # per gm1_comp
+    reference: Response        # vref's RC low-pass into the pair
+    g_out: Admittance          # gate to ground
+    g_return: Admittance       # gate back into comp, through the cascode's drain
+    gm_c: Response             # current buffer's input admittance at comp
+    alpha: Response            # its current gain into gate
+    feedthrough: dict          # current into the buffer per volt of vin and of each bias line
+    direct: dict               # the rest of each line's current at gate
+    sense: Response = None     # load on fb
+    sink_drive: Response = None    # comp to the sink drive node
+    sink_source: Admittance = None  # the sink drive node's own admittance
+    sink_node: str = None
+    feedback: str = "fb"
+    lines: tuple = field(default=("vin", *BIAS_LINES))
 
     @classmethod
-    def from_admittance(cls, ports, frequency, y, core):
-        """`core` holds each core output per volt of vin (vref, nbias, ncas, ready)."""
+    def from_admittance(cls, ports, frequency, y, core, roles=None):
+        """`core` holds each core output per volt of vin; only vref's enters here, as the reference's drive."""
+        roles = roles or Roles()
+        p = Ports(ports, frequency, y)
+        fb = roles.feedback
 
-        def entry(row, column):
-            return y[:, ports.index(row), ports.index(column)]
+        def fitted(name, values):
+            zeros, poles, origin, band = FITS[name]
+            return fit(frequency, values, zeros, poles, origin, band)
 
-        def from_input(row):
-            # vin reaches a node directly, and through every line that the core drives
-            total = entry(row, "vin").astype(complex)
-            for line in ("nbias", "ncas", "ready"):
-                total = total + entry(row, line) * core[line]
-            return total
+        # pair, fold and reference
+        fold = fitted("fold", -p.entry("gate", fb))
+        tail = fitted("tail", -p.entry("comp", fb))
+        reference = fitted("reference", p.entry("comp", "vref") / -p.entry("comp", fb))
+        gm1, gm1_comp = fold.gain, tail.gain
+        fold.gain, tail.gain = 1.0, 1.0
 
-        gm1 = -entry("gate", "fb")
-        gm_c = entry("comp", "comp")
-        return cls(
-            frequency=frequency,
-            gm1=gm1,
-            lowpass=entry("gate", "vref") / gm1,
-            y_out=entry("gate", "gate"),
-            gm_c=gm_c,
-            alpha=-entry("gate", "comp") / gm_c,
-            y_gate_in=from_input("gate"),
-            y_comp_in=from_input("comp"),
-            y_comp_fb=entry("comp", "fb"),
-            y_comp_ref=entry("comp", "vref"),
-            y_comp_gate=entry("comp", "gate"),
-            y_fb=entry("fb", "fb"),
-            y_fb_gate=entry("fb", "gate"),
-            y_fb_in=from_input("fb") + entry("fb", "vref") * core["vref"],
-            y_gate_pull=entry("gate", "pull"),
-            y_comp_pull=entry("comp", "pull"),
-            y_pull_comp=entry("pull", "comp"),
-            y_pull_gate=entry("pull", "gate"),
-            y_pull_fb=entry("pull", "fb"),
-            y_pull=entry("pull", "pull"),
-            y_pull_in=from_input("pull") + entry("pull", "vref") * core["vref"],
+        # current buffer
+        gm_c = fitted("gm_c", p.entry("comp", "comp"))
+        alpha_measured = -p.entry("gate", "comp") / p.entry("comp", "comp")
+        alpha = fitted("alpha", alpha_measured)
+
+        # feed-throughs, each line's comp current taken as the buffer's
+        lines = ("vin", *[line for line in BIAS_LINES if line in p])
+        feedthrough = {line: fitted("feedthrough", -p.entry("comp", line)) for line in lines}
+        direct = {line: fit_admittance(frequency, p.entry("gate", line) + alpha_measured * p.entry("comp", line),
+                                       ADMITTANCE_BAND, reference=p.entry("gate", line)) for line in lines}
+
+        amplifier = cls(
+            gm1=gm1, fold=fold, gm1_comp=gm1_comp, tail=tail, reference=reference,
+            g_out=fit_admittance(frequency, p.entry("gate", "gate"), ADMITTANCE_BAND),
+            g_return=fit_admittance(frequency, p.entry("comp", "gate"), ADMITTANCE_BAND),
+            gm_c=gm_c, alpha=alpha, feedthrough=feedthrough, direct=direct,
+            sense=fitted("sense", p.entry(fb, fb)), feedback=fb, lines=lines,
         )
+        sink = roles.sink_drive if roles.sink_drive in p else None
+        if sink:
+            amplifier.sink_node = sink
+            amplifier.sink_drive = fitted("sink_drive", p.entry(sink, "comp"))
+            amplifier.sink_source = fit_admittance(frequency, p.entry(sink, sink), ADMITTANCE_BAND)
+        return amplifier
+
+    def stamp(self, net, frequency, ripple, gate="gate"):
+        """Stamps the amplifier with its drive at `gate`; `ripple` holds each core line per volt of vin."""
+        fold = self.gm1 * self.fold(frequency)
+        tail = self.gm1_comp * self.tail(frequency)
+        reference = self.reference(frequency) * ripple["vref"]
+        gm_c = self.gm_c(frequency)
+        alpha = self.alpha(frequency)
+        fb = self.feedback
+
+        # pair: fb against the filtered vref
+        net.draw(gate, fb, -fold)
+        net.draw("comp", fb, -tail)
+
+        # vin, through the reference, the buffer's feed-through and directly at gate
+        from_input_gate = fold * reference
+        from_input_comp = tail * reference
+        for line in self.lines:
+            level = 1.0 if line == "vin" else ripple[line]
+            feedthrough = self.feedthrough[line](frequency) * level
+            from_input_gate += alpha * feedthrough + self.direct[line](frequency) * level
+            from_input_comp -= feedthrough
+        net.draw(gate, "vin", from_input_gate)
+        net.draw("comp", "vin", from_input_comp)
+
+        # current buffer and the gate's own output
+        net.draw("comp", "comp", gm_c)
+        net.draw(gate, "comp", -alpha * gm_c)
+        net.draw(gate, gate, self.g_out(frequency))
+        net.draw("comp", gate, self.g_return(frequency))
+
+        # loads on fb and the sink drive
+        if self.sense is not None:
+            net.draw(fb, fb, self.sense(frequency))
+        if self.sink_node:
+            net.draw(self.sink_node, "comp", self.sink_drive(frequency))
+            net.draw(self.sink_node, self.sink_node, self.sink_source(frequency))
+
+    def elements(self, frequency=CAPACITANCE_HZ):
+        """Named elements for the log: scalars, then each fitted response."""
+        values = {
+            "gm1_us": 1e6 * self.gm1,
+            "gm1_comp_us": 1e6 * self.gm1_comp,
+            "gm_c_ms": 1e3 * self.gm_c.gain,
+            "alpha": self.alpha.gain,
+            "r_out_mohm": 1e-6 / self.g_out.g,
+            "c_out_ff": 1e15 * self.g_out.c,
+        }
+        for line in self.lines:
+            values[f"feedthrough_{line}_us"] = 1e6 * self.feedthrough[line].gain
+        lines = {
+            "fold": self.fold.describe("", 1),
+            "tail": self.tail.describe("", 1),
+            "reference": self.reference.describe("", 1),
+            "gm_c": self.gm_c.describe("mS", 1e3),
+            "alpha": self.alpha.describe("", 1),
+            "g_out": self.g_out.describe("uS", 1e6),
+            "g_return": self.g_return.describe("uS", 1e6),
+            **{f"feedthrough_{line}": self.feedthrough[line].describe("uS", 1e6) for line in self.lines},
+            **{f"direct_{line}": self.direct[line].describe("uS", 1e6) for line in self.lines},
+        }
+        if self.sense is not None:
+            lines["sense"] = self.sense.describe("fF", 1e15)
+        if self.sink_node:
+            lines["sink_drive"] = self.sink_drive.describe("fF", 1e15)
+            lines["sink_source"] = self.sink_source.describe("uS", 1e6)
+        return values, lines
 
 
 class Network:
@@ -189,73 +393,51 @@ class Network:
         return values
 
 
+def tian(build, node, driver):
+    """Loop gain by Tian's method, with a probe source named "probe" from `node` to `driver`.
+
+    `build()` returns a fresh network that holds the probe's branch. T is the return ratio: a volt
+    forced across the probe comes back as -T volts at the driver.
+    """
+    # voltage injection
+    net = build()
+    net.voltage("probe", node, driver, 1.0)
+    voltages = net.solve()
+    tv = -voltages[driver] / voltages[node]
+
+    # current injection into the driver's side
+    net = build()
+    net.voltage("probe", node, driver, 0.0)
+    net.inject(driver, 1.0)
+    iy = -net.solve()["i(probe)"]
+    ti = (1 - iy) / iy
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
 class Regulator:
-    """The output stage and the amplifier joined at gate, comp, vout, fb and pull."""
+    """The output stage and the amplifier joined at their shared nodes."""
 
-    NODES = ["vin", "gate", "comp", "vout", "fb", "pull"]
-
-    def __init__(self, stage, amplifier, vref_ripple):
-        if not np.allclose(stage.frequency, amplifier.frequency):
-            raise ValueError("the blocks were swept at different frequencies")
+    def __init__(self, stage, amplifier, ripple, frequency):
         self.stage = stage
         self.amplifier = amplifier
-        self.vref_ripple = vref_ripple
-        self.frequency = stage.frequency
+        self.ripple = ripple
+        self.frequency = np.asarray(frequency, dtype=float)
+        for name, values in ripple.items():
+            if len(values) != len(self.frequency):
+                raise ValueError(f"the core's {name} ripple was swept at other frequencies")
+        self.nodes = ["vin", "gate", "comp", "vout", *[tap for tap in stage.c_taps]]
+        sink = stage.sink_node or amplifier.sink_node
+        if sink:
+            self.nodes.append(sink)
 
     def network(self, k, gate_amplifier="gate", sources=()):
         """Node equations at frequency index k; the amplifier drives `gate_amplifier`."""
-        p = self.stage
-        a = self.amplifier
-        s = 2j * np.pi * self.frequency[k]
-        nodes = self.NODES + ([gate_amplifier] if gate_amplifier != "gate" else [])
+        nodes = self.nodes + ([gate_amplifier] if gate_amplifier != "gate" else [])
         net = Network(nodes, sources)
-
-        # pass device: drain current gm (vin - gate) + gds (vin - vout) from vin into vout
-        for node, sign in (("vout", 1), ("vin", -1)):
-            net.draw(node, "gate", sign * p.gm[k])
-            net.draw(node, "vin", -sign * (p.gm[k] + p.gds[k]))
-            net.draw(node, "vout", sign * p.gds[k])
-
-        # capacitances of the output stage
-        net.admittance("gate", "vin", s * p.c_gate_in[k])
-        net.admittance("gate", "vout", s * p.c_gate_out[k])
-        net.admittance("gate", 0, s * p.c_gate[k])
-        net.admittance("vout", "vin", s * p.c_out_in[k])
-        net.admittance("comp", "vout", s * p.cc[k])
-        net.admittance("comp", 0, s * p.c_comp[k])
-
-        # load, divider and output sink
-        net.admittance("vout", 0, p.g_load[k] + s * p.c_load[k])
-        net.admittance("vout", "fb", p.g_top[k])
-        net.admittance("fb", 0, p.g_bottom[k] + s * p.c_fb[k])
-        net.draw("vout", "pull", p.gm_sink[k])
-        net.admittance("vout", "pull", s * p.c_out_pull[k])
-        net.draw("pull", "pull", p.y_pull[k])
-
-        # amplifier at gate: gm1 on fb less vref through its low-pass, the current buffer, its own output
-        vref = self.vref_ripple[k]
-        net.draw(gate_amplifier, "fb", -a.gm1[k])
-        net.draw(gate_amplifier, "vin", a.gm1[k] * a.lowpass[k] * vref + a.y_gate_in[k])
-        net.draw(gate_amplifier, gate_amplifier, a.y_out[k])
-        net.draw(gate_amplifier, "comp", -a.alpha[k] * a.gm_c[k])
-        net.draw(gate_amplifier, "pull", a.y_gate_pull[k])
-
-        # amplifier at comp
-        net.draw("comp", "comp", a.gm_c[k])
-        net.draw("comp", "fb", a.y_comp_fb[k])
-        net.draw("comp", gate_amplifier, a.y_comp_gate[k])
-        net.draw("comp", "pull", a.y_comp_pull[k])
-        net.draw("comp", "vin", a.y_comp_in[k] + a.y_comp_ref[k] * vref)
-
-        # amplifier at fb and pull
-        net.draw("fb", "fb", a.y_fb[k])
-        net.draw("fb", gate_amplifier, a.y_fb_gate[k])
-        net.draw("fb", "vin", a.y_fb_in[k])
-        net.draw("pull", "comp", a.y_pull_comp[k])
-        net.draw("pull", gate_amplifier, a.y_pull_gate[k])
-        net.draw("pull", "fb", a.y_pull_fb[k])
-        net.draw("pull", "pull", a.y_pull[k])
-        net.draw("pull", "vin", a.y_pull_in[k])
+        frequency = self.frequency[k]
+        self.stage.stamp(net, frequency)
+        self.amplifier.stamp(net, frequency, {name: values[k] for name, values in self.ripple.items()},
+                             gate_amplifier)
         return net
 
     def rejection(self):
@@ -274,10 +456,12 @@ class Regulator:
         """
         a = self.amplifier
         reference, amplifier_input = [], []
-        for k in range(len(self.frequency)):
+        for k, frequency in enumerate(self.frequency):
+            fold = a.gm1 * a.fold(frequency)
+            tail = a.gm1_comp * a.tail(frequency)
+            low_pass = a.reference(frequency)
             gains = []
-            for gate_current, comp_current in ((-a.gm1[k] * a.lowpass[k], -a.y_comp_ref[k]),
-                                               (a.gm1[k], -a.y_comp_fb[k])):
+            for gate_current, comp_current in ((-fold * low_pass, -tail * low_pass), (fold, tail)):
                 net = self.network(k, sources=["input"])
                 net.voltage("input", "vin", 0, 0.0)
                 net.inject("gate", gate_current)
@@ -292,26 +476,16 @@ class Regulator:
 
         The input pin sits behind the source's 1 Ohm and 1 nH, as in the loop bench.
         """
-        loop = []
+        result = []
         for k, frequency in enumerate(self.frequency):
             source = 1 / (SOURCE_R + 2j * np.pi * frequency * SOURCE_L)
 
-            # voltage injection
-            net = self.network(k, "gate_amplifier", ["probe"])
-            net.admittance("vin", 0, source)
-            net.voltage("probe", "gate", "gate_amplifier", 1.0)
-            voltages = net.solve()
-            tv = -voltages["gate_amplifier"] / voltages["gate"]
-
-            # current injection into the amplifier's side
-            net = self.network(k, "gate_amplifier", ["probe"])
-            net.admittance("vin", 0, source)
-            net.voltage("probe", "gate", "gate_amplifier", 0.0)
-            net.inject("gate_amplifier", 1.0)
-            iy = -net.solve()["i(probe)"]
-            ti = (1 - iy) / iy
-            loop.append((tv * ti - 1) / (tv + ti + 2))
-        return np.array(loop)
+            def build():
+                net = self.network(k, "gate_amplifier", ["probe"])
+                net.admittance("vin", 0, source)
+                return net
+            result.append(tian(build, "gate", "gate_amplifier"))
+        return np.array(result)
 
 
 def phase_margin(frequency, loop):

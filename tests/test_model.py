@@ -1,6 +1,5 @@
 import math
 import sys
-from dataclasses import fields
 from pathlib import Path
 
 import numpy as np
@@ -10,7 +9,9 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
 sys.path.insert(0, str(ROOT))
-from model.ldo import Amplifier, Network, OutputStage, Regulator, phase_margin, pick  # noqa: E402
+from model.elements import Admittance, Response, constant, fit, fit_admittance  # noqa: E402
+from model.ldo import Amplifier, Network, OutputStage, Regulator, phase_margin, pick, tian  # noqa: E402
+from model.stitch import OutputPorts  # noqa: E402
 from model.spice import ModelError, printed, read_columns, read_complex  # noqa: E402
 
 
@@ -237,28 +238,98 @@ def test_injected_and_drawn_currents():
     assert result["out"] == pytest.approx(-10.0)
 
 
+# Fits
+
+FIT_GRID = np.logspace(1, 8, 141)
+
+
+def response(gain, zeros_hz=(), poles_hz=(), origin=0):
+    # a positive frequency is a left-half-plane root
+    return Response(gain=gain, zeros=tuple(-2 * math.pi * f for f in zeros_hz),
+                    poles=tuple(-2 * math.pi * f for f in poles_hz), origin=origin)
+
+
+@pytest.mark.parametrize(
+    "known, zeros, poles",
+    [
+        (response(4.9e-6, poles_hz=[2.7e6]), 0, 1),
+        (response(-0.975e-3, poles_hz=[1e6]), 0, 1),
+        (response(33e-6, zeros_hz=[8e5], poles_hz=[9e5, 40e6]), 1, 2),
+        (response(1.9e-3, zeros_hz=[-1.2e8], poles_hz=[2e7]), 1, 1),
+    ],
+)
+def test_fit_recovers_poles_and_zeros(known, zeros, poles):
+    found = fit(FIT_GRID, known(FIT_GRID), zeros, poles, band=(10.0, 1e8))
+    assert found.gain == pytest.approx(known.gain, rel=1e-9)
+    np.testing.assert_allclose(sorted(np.abs(found.poles)), sorted(np.abs(known.poles)), rtol=1e-6)
+    np.testing.assert_allclose(sorted(found.zeros, key=abs), sorted(known.zeros, key=abs), rtol=1e-6)
+    assert found.error < 1e-6
+
+
+def test_fit_with_a_zero_at_the_origin():
+    known = response(8e-12, zeros_hz=[5e7], poles_hz=[9e5], origin=1)
+    found = fit(FIT_GRID, known(FIT_GRID), 1, 1, origin=1, band=(10.0, 1e8))
+    assert found.gain == pytest.approx(8e-12, rel=1e-9)
+    assert found.poles[0] == pytest.approx(-2 * math.pi * 9e5, rel=1e-6)
+
+
+def test_fit_pins_the_low_end():
+    # a pole at 10 MHz fitted as a constant: the gain is the low end, the misfit shows in the error
+    known = response(2.0, poles_hz=[1e7])
+    found = fit(FIT_GRID, known(FIT_GRID), 0, 0, band=(10.0, 1e8))
+    assert found.gain == pytest.approx(2.0, rel=1e-6)
+    assert found.error > 0.5
+
+
+def test_fit_keeps_its_poles_stable():
+    # a right-half-plane pole cannot be fitted, so it comes back reflected and the error says so
+    s = 2j * np.pi * FIT_GRID
+    unstable = 1 / (1 - s / (2 * np.pi * 1e6))
+    found = fit(FIT_GRID, unstable, 0, 1, band=(10.0, 1e8))
+    assert all(pole.real < 0 for pole in found.poles)
+    assert found.error > 0.5
+
+
+@pytest.mark.parametrize("values", [np.zeros(141), np.full(141, np.nan)])
+def test_fit_of_nothing_fails(values):
+    with pytest.raises(ValueError):
+        fit(FIT_GRID, values, 0, 1)
+
+
+def test_fit_admittance():
+    found = fit_admittance(FIT_GRID, Admittance(0.17e-6, 47e-15)(FIT_GRID), band=(10.0, 1e8))
+    assert found.g == pytest.approx(0.17e-6, rel=1e-9)
+    assert found.c == pytest.approx(47e-15, rel=1e-9)
+
+
+def test_described_in_hertz():
+    text = response(1.9e-3, zeros_hz=[-1.2e8], poles_hz=[2e7]).describe("mS", 1e3)
+    assert text.startswith("1.9 mS, pole 2e+07 Hz, zero -1.2e+08 Hz")
+
+
 # Output stage
 
 PORTS = ["vin", "gate", "vout", "fb", "comp", "pull"]
-STAGE_FREQUENCY = np.logspace(1, 8, 8)
+STAGE_FREQUENCY = np.logspace(1, 8, 15)
 STAGE = {
     "gm": 16e-3,
     "gds": 0.5e-3,
     "c_gate_in": 17e-12 + 8e-12,
-    "c_gate_out": 2e-12,
+    "c_gate_out": 0.13e-12,
+    "c_out_gate": 0.5e-12,
     "c_gate": 20e-15,
     "c_out_in": 1e-12,
     "cc": 20e-12,
+    "c_ff": 1e-12,
     "c_comp": 10e-15,
     "c_load": 500e-12,
-    "g_top": 1 / 30e3,
-    "g_bottom": 1 / 60e3,
-    "c_fb": 5e-15,
+    "g_load": 1 / 360,
     "gm_sink": 3e-3,
-    "c_out_pull": 0.2e-12,
-    "y_pull": 0.4e-3,
+    "c_out_sink": 0.2e-12,
+    "c_sink_out": 0.3e-12,
 }
-LOAD_CONDUCTANCE = 1 / 360
+G_TOP, G_BOTTOM, C_FB = 1 / 30e3, 1 / 60e3, 5e-15
+SINK = Admittance(0.4e-3, 0.8e-12)
 
 
 def stage_admittance():
@@ -270,10 +341,13 @@ def stage_admittance():
     def draw(node, control, value):
         y[:, PORTS.index(node), PORTS.index(control)] += value
 
+    def row(node, other, value):
+        draw(node, node, value)
+        draw(node, other, -value)
+
     def between(first, second, value):
-        for node, other in ((first, second), (second, first)):
-            draw(node, node, value)
-            draw(node, other, -value)
+        row(first, second, value)
+        row(second, first, value)
 
     # pass device: gm (vin - gate) + gds (vin - vout) leaves vin and enters vout
     for node, sign in (("vin", 1), ("vout", -1)):
@@ -281,42 +355,146 @@ def stage_admittance():
         draw(node, "gate", -sign * element["gm"])
         draw(node, "vout", -sign * element["gds"])
 
-    between("gate", "vin", s * element["c_gate_in"])
-    between("gate", "vout", s * element["c_gate_out"])
-    between("vout", "vin", s * element["c_out_in"])
+    # the MOSFETs' capacitances differ by the row that sees them
+    row("gate", "vin", s * element["c_gate_in"])
+    row("vin", "gate", s * element["c_gate_in"])
+    row("gate", "vout", s * element["c_gate_out"])
+    row("vout", "gate", s * element["c_out_gate"])
+    row("vout", "vin", s * element["c_out_in"])
+    row("vin", "vout", s * element["c_out_in"])
+    between("comp", "vin", s * element["c_ff"])
     between("comp", "vout", s * element["cc"])
-    between("vout", "fb", element["g_top"])
-    between("vout", "pull", s * element["c_out_pull"])
+    between("vout", "fb", G_TOP)
+    row("vout", "pull", s * element["c_out_sink"])
+    row("pull", "vout", s * element["c_sink_out"])
     draw("gate", "gate", s * element["c_gate"])
     draw("comp", "comp", s * element["c_comp"])
-    draw("vout", "vout", LOAD_CONDUCTANCE + s * element["c_load"])
-    draw("fb", "fb", element["g_bottom"] + s * element["c_fb"])
-    draw("pull", "pull", element["y_pull"])
+    draw("vout", "vout", element["g_load"] + s * element["c_load"])
+    draw("fb", "fb", G_BOTTOM + s * C_FB)
+    draw("pull", "pull", SINK(STAGE_FREQUENCY))
 
     # output sink: drain on vout, gate on pull, source on ground
     draw("vout", "pull", element["gm_sink"])
     return y
 
 
-@pytest.mark.parametrize("name", [name for name in STAGE if name != "c_load"])
+@pytest.mark.parametrize("name", list(STAGE))
 def test_stage_elements_read_back(name):
     stage = OutputStage.from_admittance(PORTS, STAGE_FREQUENCY, stage_admittance())
-    np.testing.assert_allclose(getattr(stage, name), STAGE[name], rtol=1e-9)
+    assert getattr(stage, name) == pytest.approx(STAGE[name], rel=1e-9)
 
 
-def test_stage_load_capacitance_reads_back():
+def test_stage_divider_and_sink_read_back():
     stage = OutputStage.from_admittance(PORTS, STAGE_FREQUENCY, stage_admittance())
-    np.testing.assert_allclose(stage.c_load, STAGE["c_load"], rtol=1e-9)
+    assert [(upper, lower) for upper, lower, _ in stage.divider] == [("vout", "fb"), ("fb", 0)]
+    assert [conductance for _, _, conductance in stage.divider] == pytest.approx([G_TOP, G_BOTTOM], rel=1e-9)
+    assert stage.c_taps == {"fb": pytest.approx(C_FB, rel=1e-9)}
+    assert stage.tap_resistance("fb") == pytest.approx(20e3, rel=1e-9)
+    assert (stage.sink.g, stage.sink.c) == (pytest.approx(SINK.g, rel=1e-9), pytest.approx(SINK.c, rel=1e-9))
 
 
 def test_stage_stamps_back_into_its_own_admittance():
     y = stage_admittance()
     stage = OutputStage.from_admittance(PORTS, STAGE_FREQUENCY, y)
-    quiet = {field.name: np.zeros(len(STAGE_FREQUENCY), dtype=complex) for field in fields(Amplifier)}
-    quiet["frequency"] = STAGE_FREQUENCY
-    regulator = Regulator(stage, Amplifier(**quiet), np.zeros(len(STAGE_FREQUENCY)))
+    for k, frequency in enumerate(STAGE_FREQUENCY):
+        net = Network(PORTS)
+        stage.stamp(net, frequency)
+        np.testing.assert_allclose(net.a, y[k], rtol=1e-9, atol=1e-15)
 
-    order = [Regulator.NODES.index(port) for port in PORTS]
-    for k in range(len(STAGE_FREQUENCY)):
-        stamped = regulator.network(k).a[np.ix_(order, order)]
-        np.testing.assert_allclose(stamped, y[k], rtol=1e-9, atol=1e-15)
+
+def test_stage_without_sink_port():
+    keep = [PORTS.index(port) for port in PORTS if port != "pull"]
+    y = stage_admittance()[:, keep][:, :, keep]
+    stage = OutputStage.from_admittance([port for port in PORTS if port != "pull"], STAGE_FREQUENCY, y)
+    assert stage.sink_node is None
+    assert stage.g_load == pytest.approx(STAGE["g_load"], rel=1e-9)
+    net = Network([port for port in PORTS if port != "pull"])
+    stage.stamp(net, 1e6)
+    np.testing.assert_allclose(net.a, y[list(STAGE_FREQUENCY).index(1e6)], rtol=1e-9, atol=1e-15)
+
+
+def test_stitched_stage_reads_the_same_elements():
+    ports = OutputPorts.from_admittance(PORTS, STAGE_FREQUENCY, stage_admittance())
+    for name in ("gm", "gds", "c_gate_in", "cc", "c_load", "gm_sink"):
+        np.testing.assert_allclose(getattr(ports, name), STAGE[name], rtol=1e-9)
+
+
+# Known networks
+
+def quiet_amplifier(**elements):
+    """An amplifier with every element zero but those given."""
+    nothing = Admittance(0.0, 0.0)
+    values = dict(
+        gm1=0.0, fold=constant(1.0), gm1_comp=0.0, tail=constant(1.0), reference=constant(1.0),
+        g_out=nothing, g_return=nothing, gm_c=constant(0.0), alpha=constant(0.0),
+        feedthrough={"vin": constant(0.0)}, direct={"vin": nothing}, lines=("vin",),
+    )
+    values.update(elements)
+    return Amplifier(**values)
+
+
+def plain_stage(**elements):
+    values = dict(gm=14e-3, gds=0.36e-3, c_gate_in=18e-12, c_gate_out=0.0, c_gate=0.0, c_out_gate=0.0,
+                  c_out_in=0.0, cc=20e-12, c_ff=0.0, c_comp=0.0, g_load=1 / 360, c_load=500e-12,
+                  divider=[("vout", "fb", G_TOP), ("fb", 0, G_BOTTOM)], c_taps={"fb": 0.0})
+    values.update(elements)
+    return OutputStage(**values)
+
+
+QUIET_CORE = {"vref": np.zeros(3), "nbias": np.zeros(3), "ncas": np.zeros(3)}
+KNOWN_FREQUENCY = np.array([1e3, 1e6, 1e7])
+
+
+@pytest.mark.parametrize("alpha", [1.0, -1.0])
+@pytest.mark.parametrize("feedthrough", [33e-6, -33e-6])
+def test_rejection_of_a_known_network(alpha, feedthrough):
+    # pass device, Cg to vin, Cc into a current buffer of gain alpha, a buffer fed from vin, and the load
+    gm, gds, cg, cc, c_load = 14e-3, 0.36e-3, 18e-12, 20e-12, 500e-12
+    g_load = 1 / 360 + G_TOP * G_BOTTOM / (G_TOP + G_BOTTOM)
+    g_out, gm_c = 0.17e-6, 1.9e-3
+    amplifier = quiet_amplifier(g_out=Admittance(g_out, 0.0), gm_c=constant(gm_c), alpha=constant(alpha),
+                                feedthrough={"vin": constant(feedthrough)})
+    found = Regulator(plain_stage(), amplifier, QUIET_CORE, KNOWN_FREQUENCY).rejection()
+
+    s = 2j * np.pi * KNOWN_FREQUENCY
+    gate = s * cg + g_out
+    share = s * cc / (gm_c + s * cc)
+    through_buffer = 1 + gm * alpha / gate
+    expected = ((gds + gm * g_out / gate + share * feedthrough * through_buffer)
+                / (gds + g_load + s * c_load + share * gm_c * through_buffer))
+    np.testing.assert_allclose(found, expected, rtol=1e-9)
+
+
+@pytest.mark.parametrize("gm", [1e-3, -1e-3])
+def test_tian_loop_gain_of_one_transconductor(gm):
+    # gm draws from the driver's node per volt at the controlled node; each side has its own load
+    g_node, c_node, g_driver, c_driver = 1e-5, 2e-12, 3e-5, 5e-12
+    for frequency in (1e3, 1e6, 1e8):
+        s = 2j * np.pi * frequency
+
+        def build():
+            net = Network(["node", "driver"], ["probe"])
+            net.admittance("node", 0, g_node + s * c_node)
+            net.admittance("driver", 0, g_driver + s * c_driver)
+            net.draw("driver", "node", gm)
+            return net
+
+        expected = gm / (g_node + g_driver + s * (c_node + c_driver))
+        assert tian(build, "node", "driver") == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_regulator_loop_gain_of_a_known_network(sign):
+    # the loop through gm1 alone, with vin behind the source's 1 Ohm and 1 nH, which the pass device loads
+    gm, gds, gm1, g_out, cg = 14e-3, 0.36e-3, sign * 5e-6, 0.17e-6, 18e-12
+    stage = plain_stage(cc=0.0, c_gate_in=0.0, c_gate=cg)
+    amplifier = quiet_amplifier(gm1=gm1, g_out=Admittance(g_out, 0.0), gm_c=constant(1e-3))
+    found = Regulator(stage, amplifier, QUIET_CORE, KNOWN_FREQUENCY).loop_gain()
+
+    s = 2j * np.pi * KNOWN_FREQUENCY
+    beta = G_TOP / (G_TOP + G_BOTTOM)
+    load = 1 / 360 + G_TOP * G_BOTTOM / (G_TOP + G_BOTTOM) + s * 500e-12
+    source = 1 / (1.0 + s * 1e-9)
+    output = gm / (gds + load + (gm + gds) * load / source)
+    expected = gm1 * beta * output / (g_out + s * cg)
+    np.testing.assert_allclose(found, expected, rtol=1e-9)

@@ -91,18 +91,6 @@ def test_inverted_output_moves_phase():
     assert abs(abs(phase_gap(inverted.phase_deg, upright.phase_deg)) - 180.0) < 1.0
 
 
-def test_swapped_columns_flip_rejection_sign():
-    times = uneven_times()
-    fit_in = sinefit.fit_sine(times, sine(times, 0.1, 0.0, 3.3), FREQ)
-    fit_out = sinefit.fit_sine(times, sine(times, 3e-3, -35.0, 1.8), FREQ)
-
-    forward = sinefit.rejection_db(fit_in.amplitude, fit_out.amplitude)
-    swapped = sinefit.rejection_db(fit_out.amplitude, fit_in.amplitude)
-
-    assert forward > 0
-    assert swapped == pytest.approx(-forward, abs=1e-9)
-
-
 @pytest.mark.parametrize(
     "input_amplitude, output_amplitude, expected_db",
     [(0.1, 0.01, 20.0), (0.01, 0.1, -20.0), (0.1, 0.1, 0.0)],
