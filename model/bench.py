@@ -3,12 +3,14 @@
 import csv
 import os
 import sys
+from dataclasses import replace
 
 import control
 import numpy as np
 from scipy.integrate import trapezoid
 
 from . import blocks, error
+from .elements import Admittance, constant
 from .ldo import Amplifier, OutputStage, Regulator, phase_margin, pick
 from .stitch import AmplifierPorts, OutputPorts, Stitched
 from .spice import ModelError, Setup, sinefit
@@ -32,10 +34,11 @@ def regulator(setup, core, tag, iload):
     point = blocks.operating_point(setup, iload, tag)
     amplifier_ports, frequency, amplifier_y, gm = blocks.amplifier(setup, point, tag)
     stage_ports, stage_frequency, stage_y = blocks.output_stage(setup, point, iload, tag)
-    if not np.array_equal(frequency, stage_frequency):
+    device_ports, device_frequency, device_y = blocks.pass_device(setup, point, tag)
+    if not (np.array_equal(frequency, stage_frequency) and np.array_equal(frequency, device_frequency)):
         raise ModelError("the blocks were swept at different frequencies")
     amplifier = Amplifier.from_admittance(amplifier_ports, frequency, amplifier_y, core)
-    stage = OutputStage.from_admittance(stage_ports, frequency, stage_y)
+    stage = OutputStage.from_admittance(stage_ports, frequency, stage_y, device=(device_ports, device_y))
     stitched = Stitched(OutputPorts.from_admittance(stage_ports, frequency, stage_y),
                         AmplifierPorts.from_admittance(amplifier_ports, frequency, amplifier_y, core), core["vref"])
     return point, gm, Regulator(stage, amplifier, core, frequency), stitched
@@ -129,10 +132,42 @@ def element_figures(model, tag, figures):
         figures[f"{name}_{tag}" if tag != "5ma" else name] = value
     for name, text in responses.items():
         print(f"element {name} at {tag}: {text}")
+    if tag == "5ma":
+        for label, value in element_shares(model).items():
+            print(f"share at 1 MHz and {tag}, without {label}: {value:.2f} dB" if "ratio" not in label
+                  else f"share at 1 MHz and {tag}, {label}: {value:.2f} dB")
     for line in ("vref", *model.amplifier.lines[1:]):
         values = model.ripple[line]
         print(f"element core {line} ripple at {tag}, per volt of vin at 1 MHz: "
               f"{abs(pick(model.frequency, values, RIPPLE_HZ)):.4g}")
+
+
+def element_shares(model):
+    """The 1 MHz rejection with one element or path taken out at a time, to show which ones set it."""
+    stage, amplifier, ripple = model.stage, model.amplifier, model.ripple
+    nothing = Admittance(0.0, 0.0)
+    cases = {
+        "buffer feed-through from vin": (stage, replace(amplifier, feedthrough={
+            **amplifier.feedthrough, "vin": constant(0.0)}), ripple),
+        "direct feed-through at gate": (stage, replace(amplifier, direct={
+            line: nothing for line in amplifier.lines}), ripple),
+        "vref ripple": (stage, amplifier, {**ripple, "vref": np.zeros(len(model.frequency))}),
+        "Cff": (replace(stage, c_ff=0.0), amplifier, ripple),
+        "sink path": (replace(stage, gm_sink=0.0), amplifier, ripple),
+        "load on fb": (stage, replace(amplifier, sense=None), ripple),
+    }
+    for line in amplifier.lines[1:]:
+        cases[f"{line} ripple"] = (stage, amplifier, {**ripple, line: np.zeros(len(model.frequency))})
+    shares = {}
+    for label, (changed_stage, changed_amplifier, changed_ripple) in cases.items():
+        changed = Regulator(changed_stage, changed_amplifier, changed_ripple, model.frequency)
+        shares[label] = float(pick(model.frequency, db(changed.rejection()), RIPPLE_HZ).real)
+
+    # the plan's mid-band ratio, from the same elements
+    gate = stage.c_gate_in + stage.c_gate_out + stage.c_gate
+    shares["mid-band ratio (Cgd + Cg,gnd + gds Cg/gm) / (Cc + Cgd)"] = float(db(
+        (stage.c_gate_out + stage.c_gate + stage.gds * gate / stage.gm) / (stage.cc + stage.c_gate_out)))
+    return shares
 
 
 def stitch_figures(stitched, tag, figures):

@@ -141,6 +141,26 @@ def output_stage(setup, point, iload, tag):
     return held, frequency, y
 
 
+# the pass device by its instance name in the pass stage, run alone to split Cgs from Cgv
+PASS_DEVICE = "XMpass"
+
+
+def pass_device(setup, point, tag):
+    """Port admittances of the pass device alone, on the pass stage's own nodes at the operating point."""
+    for line in (BLOCKS / "wakrel_pass.spice").read_text().splitlines():
+        words = line.split()
+        if words[:1] == [PASS_DEVICE]:
+            nodes = list(dict.fromkeys(words[1:5]))
+            break
+    else:
+        raise ModelError(f"wakrel_pass.spice has no {PASS_DEVICE}")
+    missing = [node for node in nodes if node not in point]
+    if missing:
+        raise ModelError(f"{PASS_DEVICE} sits on {', '.join(missing)}, which are not ports of the pass stage")
+    frequency, y, _ = admittance(setup, f"pass_device_{tag}", "Wakrel pass device alone", line, nodes, point)
+    return nodes, frequency, y
+
+
 def core(setup, tag):
     """The core's outputs per volt of input ripple, with their own loads only."""
     outputs = ["vref", "nbias", "ncas", "ready"]

@@ -108,9 +108,11 @@ class OutputStage:
     c_sink_out: float = 0.0    # the same as the drive node sees it
     sink: Admittance = None    # the sink's diode and gate at its drive node
     sink_node: str = None
+    c_gate_source: float = None    # the pass device's own share of c_gate_in, when it was run alone
 
     @classmethod
-    def from_admittance(cls, ports, frequency, y, roles=None):
+    def from_admittance(cls, ports, frequency, y, roles=None, device=None):
+        """`device` holds the pass device's own ports and admittances, which split Cgs from Cgv."""
         roles = roles or Roles()
         p = Ports(ports, frequency, y)
         chain = ["vout", *roles.taps]
@@ -144,6 +146,8 @@ class OutputStage:
             stage.c_sink_out = p.capacitance(sink, "vout")
             stage.sink = Admittance(float(p.to_ground(sink)[p.low].real), p.ground_capacitance(sink))
             stage.sink_node = sink
+        if device:
+            stage.c_gate_source = Ports(device[0], frequency, device[1]).capacitance("gate", "vin")
         return stage
 
     def stamp(self, net, frequency):
@@ -198,6 +202,8 @@ class OutputStage:
             "gm_pass_ms": 1e3 * self.gm,
             "gds_pass_ms": 1e3 * self.gds,
             "c_gate_in_pf": 1e12 * self.c_gate_in,
+            **({"cgs_pass_pf": 1e12 * self.c_gate_source, "cgv_pf": 1e12 * (self.c_gate_in - self.c_gate_source)}
+               if self.c_gate_source is not None else {}),
             "c_gate_out_pf": 1e12 * self.c_gate_out,
             "c_out_gate_pf": 1e12 * self.c_out_gate,
             "c_gate_ff": 1e15 * self.c_gate,

@@ -393,6 +393,17 @@ def test_stage_divider_and_sink_read_back():
     assert (stage.sink.g, stage.sink.c) == (pytest.approx(SINK.g, rel=1e-9), pytest.approx(SINK.c, rel=1e-9))
 
 
+def test_pass_device_run_alone_splits_cgs_from_cgv():
+    y = np.zeros((len(STAGE_FREQUENCY), 3, 3), dtype=complex)
+    s = 2j * np.pi * STAGE_FREQUENCY
+    y[:, 1, 1] = s * 8e-12
+    y[:, 1, 0] = -s * 8e-12
+    stage = OutputStage.from_admittance(PORTS, STAGE_FREQUENCY, stage_admittance(), device=(["vin", "gate", "vout"], y))
+    elements = stage.elements()
+    assert elements["cgs_pass_pf"] == pytest.approx(8.0, rel=1e-9)
+    assert elements["cgv_pf"] == pytest.approx(17.0, rel=1e-9)
+
+
 def test_stage_stamps_back_into_its_own_admittance():
     y = stage_admittance()
     stage = OutputStage.from_admittance(PORTS, STAGE_FREQUENCY, y)
@@ -498,3 +509,101 @@ def test_regulator_loop_gain_of_a_known_network(sign):
     output = gm / (gds + load + (gm + gds) * load / source)
     expected = gm1 * beta * output / (g_out + s * cg)
     np.testing.assert_allclose(found, expected, rtol=1e-9)
+
+
+# Amplifier
+
+AMPLIFIER_PORTS = ["vin", "nbias", "ncas", "vref", "ready", "fb", "gate", "comp", "pull"]
+KNOWN = {
+    "fold": response(4.9e-6, poles_hz=[2.7e6]),
+    "tail": response(4.8e-6, poles_hz=[1.4e7]),
+    "reference": response(1.0, poles_hz=[3e4]),
+    "gm_c": response(1.9e-3, zeros_hz=[1.2e8], poles_hz=[2e7]),
+    "alpha": response(1.0, poles_hz=[2e8]),
+    "vin": response(33e-6, zeros_hz=[8e5], poles_hz=[9e5, 4e7]),
+    "nbias": response(-0.975e-3, poles_hz=[1e6]),
+    "ncas": response(-8.8e-6, zeros_hz=[4e6], poles_hz=[1e6]),
+    "sense": response(8e-12, poles_hz=[9e5], origin=1),
+    "sink_drive": response(-1.7e-11, poles_hz=[2.8e5], origin=1),
+}
+G_OUT, G_RETURN, DIRECT, SINK_SOURCE = Admittance(0.17e-6, 47e-15), Admittance(-0.17e-6, 0.0), \
+    Admittance(1e-9, -58e-15), Admittance(3.5e-9, 24e-15)
+
+
+def amplifier_admittance():
+    f = FIT_GRID
+    y = np.zeros((len(f), len(AMPLIFIER_PORTS), len(AMPLIFIER_PORTS)), dtype=complex)
+
+    def put(row, column, value):
+        y[:, AMPLIFIER_PORTS.index(row), AMPLIFIER_PORTS.index(column)] = value
+
+    fold, tail, reference, alpha = (KNOWN[name](f) for name in ("fold", "tail", "reference", "alpha"))
+    put("gate", "fb", -fold)
+    put("comp", "fb", -tail)
+    put("gate", "vref", fold * reference)
+    put("comp", "vref", tail * reference)
+    put("comp", "comp", KNOWN["gm_c"](f))
+    put("gate", "comp", -alpha * KNOWN["gm_c"](f))
+    put("gate", "gate", G_OUT(f))
+    put("comp", "gate", G_RETURN(f))
+    for line in ("vin", "nbias", "ncas"):
+        put("comp", line, -KNOWN[line](f))
+        put("gate", line, alpha * KNOWN[line](f) + (DIRECT(f) if line == "vin" else 0))
+    put("fb", "fb", KNOWN["sense"](f))
+    put("pull", "comp", KNOWN["sink_drive"](f))
+    put("pull", "pull", SINK_SOURCE(f))
+    return y
+
+
+def test_amplifier_elements_read_back():
+    amplifier = Amplifier.from_admittance(AMPLIFIER_PORTS, FIT_GRID, amplifier_admittance(), {})
+    assert amplifier.gm1 == pytest.approx(4.9e-6, rel=1e-9)
+    assert amplifier.gm1_comp == pytest.approx(4.8e-6, rel=1e-9)
+    assert amplifier.lines == ("vin", "nbias", "ncas")
+    assert (amplifier.g_out.g, amplifier.g_out.c) == (pytest.approx(0.17e-6), pytest.approx(47e-15))
+    assert (amplifier.direct["vin"].g, amplifier.direct["vin"].c) == (pytest.approx(1e-9), pytest.approx(-58e-15))
+    assert amplifier.feedthrough["nbias"].gain == pytest.approx(-0.975e-3, rel=1e-9)
+
+    # each fitted response agrees with the known one inside its band, up to 10 MHz
+    band = FIT_GRID <= 1e7
+    checks = {
+        "fold": amplifier.fold(FIT_GRID) * amplifier.gm1,
+        "tail": amplifier.tail(FIT_GRID) * amplifier.gm1_comp,
+        "gm_c": amplifier.gm_c(FIT_GRID),
+        "alpha": amplifier.alpha(FIT_GRID),
+        "vin": amplifier.feedthrough["vin"](FIT_GRID),
+        "nbias": amplifier.feedthrough["nbias"](FIT_GRID),
+        "ncas": amplifier.feedthrough["ncas"](FIT_GRID),
+        "sense": amplifier.sense(FIT_GRID),
+        "sink_drive": amplifier.sink_drive(FIT_GRID),
+    }
+    for name, found in checks.items():
+        np.testing.assert_allclose(found[band], KNOWN[name](FIT_GRID)[band], rtol=1e-6, err_msg=name)
+    low = FIT_GRID <= 3e5
+    np.testing.assert_allclose(amplifier.reference(FIT_GRID)[low], KNOWN["reference"](FIT_GRID)[low], rtol=1e-6)
+
+
+def test_amplifier_stamps_back_into_its_own_admittance():
+    # with vin the only input, each line's ripple folds into the vin column
+    y = amplifier_admittance()
+    amplifier = Amplifier.from_admittance(AMPLIFIER_PORTS, FIT_GRID, y, {})
+    ripple = {"vref": 0.3 - 0.1j, "nbias": 0.012 - 0.003j, "ncas": 0.04 + 0.01j}
+    nodes = ["vin", "fb", "gate", "comp", "pull"]
+    for k in (40, 80, 100, 110):
+        net = Network(nodes)
+        amplifier.stamp(net, FIT_GRID[k], ripple)
+        expected = y[k][np.ix_([AMPLIFIER_PORTS.index(node) for node in nodes],
+                               [AMPLIFIER_PORTS.index(node) for node in nodes])]
+        expected[:, 0] += sum(y[k][[AMPLIFIER_PORTS.index(node) for node in nodes], AMPLIFIER_PORTS.index(line)] * value
+                              for line, value in ripple.items())
+        # the stamp leaves the amplifier's own supply current out of the vin row
+        expected[0] = 0
+        np.testing.assert_allclose(net.a, expected, rtol=1e-5, atol=1e-14)
+
+
+def test_amplifier_without_bias_or_sink_ports():
+    keep = [AMPLIFIER_PORTS.index(port) for port in AMPLIFIER_PORTS if port not in ("nbias", "ncas", "pull")]
+    y = amplifier_admittance()[:, keep][:, :, keep]
+    amplifier = Amplifier.from_admittance([AMPLIFIER_PORTS[index] for index in keep], FIT_GRID, y, {})
+    assert amplifier.lines == ("vin",)
+    assert amplifier.sink_node is None
