@@ -17,7 +17,7 @@ VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 SOURCES = {
     "T": "transistors: the extracted core with the amplifier and pass stage from their schematics",
     "C": "the extracted core alone",
-    "M": "the model, fitted to block runs at the same corner",
+    "M": "the model, in named elements read off block runs at the same corner",
     "L": "the drawn core (layout)",
 }
 CORE_BENCHES = {"stab_line", "stab_start", "bgr_tc", "bgr_start", "bgr_loop"}
