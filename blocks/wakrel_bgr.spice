@@ -116,7 +116,7 @@ XQ28 vss vss q2e sky130_fd_pr__pnp_05v5_W3p40L3p40
 * The output rises when vb rises above va, which turns the shunt on.
 * tail: one unit of the bias line
 XMOT tail pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=10 L=4 nf=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-* input pair: 0.5 uA a side at gm/ID 18, two W=80 L=8 devices a side for offset. The bodies sit
+* input pair: 1 uA a side (the tail is one unit), two W=80 L=8 devices a side for offset. The bodies sit
 * on the tail because their drain wells on vin coupled 1 MHz ripple straight into ota.
 XMOB1 mirror vb tail tail sky130_fd_pr__pfet_g5v0d10v5 W=80 L=8 nf=1 as=23.2 ad=23.2 ps=160.58 pd=160.58
 XMOB2 mirror vb tail tail sky130_fd_pr__pfet_g5v0d10v5 W=80 L=8 nf=1 as=23.2 ad=23.2 ps=160.58 pd=160.58
