@@ -1,15 +1,19 @@
 Wakrel brown-out: the input dips after power-up and returns
-.param iload=0.005 vdip=1.0 edge=1e-6
+.param iload=0.005 vdip=1.0 edge=1e-6 dip_len=20u ripple_pp=0
 .csparam edge={edge}
+.csparam ripple_pp={ripple_pp}
 .include blocks/wakrel_ldo.spice
 .include benches/load.spice
 
-* power-up by a 10 us ramp, settle, then a 20 us dip with edges of {edge}
+* power-up by a 10 us ramp, settle, then a dip of {dip_len} with edges of {edge}; the ripple,
+* when there is any, runs from 60 us as in the ripple bench, so the dip's level is its mean
 .param dip_start=80e-6
 .csparam dip_start={dip_start}
+.csparam dip_len={dip_len}
 Vsource source 0 PWL(0 0 10u {vdd} {dip_start} {vdd} {dip_start + edge} {vdip}
-+ {dip_start + edge + 20u} {vdip} {dip_start + 2 * edge + 20u} {vdd})
-Rsource source source_l 1
++ {dip_start + edge + dip_len} {vdip} {dip_start + 2 * edge + dip_len} {vdd})
+Vripple source_r source SIN(0 {ripple_pp / 2} 1e6 60u)
+Rsource source_r source_l 1
 Lsource source_l vin 1n
 
 Xldo vin vout 0 wakrel_ldo
@@ -18,11 +22,14 @@ Xprobe xldo.nbias xldo.ncas 0 wakrel_bench_unit_probe
 
 .control
 save v(vout) i(v.xprobe.vprobe)
-let back = dip_start + 2 * edge + 20u
+let back = dip_start + 2 * edge + dip_len
 let stop = back + 80u
 let step = edge / 50
 if step > 200n
   let step = 200n
+end
+if ripple_pp > 0 and step > 20n
+  let step = 20n
 end
 tran $&step $&stop 0 $&step
 
@@ -33,7 +40,9 @@ let unit_before_ua = -1e6 * mean(i(v.xprobe.vprobe) * before) / mean(before)
 let last = length(time) - 1
 let vout_end_v = v(vout)[last]
 let unit_ua = -1e6 * i(v.xprobe.vprobe)[last]
-let vout_peak_v = vecmax(v(vout) * (time ge dip_start))
+let during = time ge dip_start
+let vout_peak_v = vecmax(v(vout) * during)
+let vout_dip_min_v = vecmin(v(vout) + 10 * (1 - during))
 
 if unit_before_ua < 0.5 or vout_before < 1.71 or vout_before > 1.89
   echo "dead: before the dip, vout $&vout_before V and stabilizer unit current $&unit_before_ua uA"
@@ -42,6 +51,7 @@ else
     echo "dead: stabilizer unit current $&unit_ua uA after the dip"
   else
     echo "vout_peak_v = $&vout_peak_v"
+    echo "vout_dip_min_v = $&vout_dip_min_v"
     echo "vout_end_v = $&vout_end_v"
     echo "unit_ua = $&unit_ua"
   end
