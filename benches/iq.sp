@@ -12,15 +12,19 @@ Xprobe xldo.nbias xldo.ncas 0 wakrel_bench_unit_probe
 
 .control
 * the probe's own 2 uA comes from a bench source, so i(vsource) is the regulator's alone
-tran 20n 150u 0 100n
+tran 50n 400u 0 200n
 
-* a uniform grid, so the mean over the last 10 us is a time average
+* A uniform grid, so a window's mean is a time average. The current still drifts by several
+* microamperes 150 us after the ramp, so the figure comes only from two late windows that agree.
 linearize i(vsource) v(vout) i(v.xprobe.vprobe)
 let unit_ua = -1e6 * i(v.xprobe.vprobe)[length(time) - 1]
-let window = time ge 140e-6
-let iq_ua = -1e6 * mean(i(vsource) * window) / mean(window)
-let vout_low = vecmin(v(vout) + 10 * (1 - window))
-let vout_high = vecmax(v(vout) * window)
+let early = (time ge 300e-6) * (time lt 350e-6)
+let late = time ge 350e-6
+let iq_early_ua = -1e6 * mean(i(vsource) * early) / mean(early)
+let iq_ua = -1e6 * mean(i(vsource) * late) / mean(late)
+let drift_ua = abs(iq_ua - iq_early_ua)
+let vout_low = vecmin(v(vout) + 10 * (1 - late))
+let vout_high = vecmax(v(vout) * late)
 
 if unit_ua < 0.5
   echo "dead: stabilizer unit current $&unit_ua uA"
@@ -28,7 +32,12 @@ else
   if vout_low < 1.71 or vout_high > 1.89
     echo "dead: vout $&vout_low to $&vout_high V, outside 1.71 to 1.89 V"
   else
-    echo "iq_ua = $&iq_ua"
+    if drift_ua > 0.5
+      echo "unsettled: $&iq_early_ua uA from 300 to 350 us and $&iq_ua uA from 350 to 400 us"
+    else
+      echo "iq_ua = $&iq_ua"
+      echo "iq_drift_ua = $&drift_ua"
+    end
   end
 end
 .endc

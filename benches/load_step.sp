@@ -49,6 +49,11 @@ let release_max_v = vecmax(v(vout) * after_release)
 let release_min_v = vecmin(v(vout) + 10 * (1 - after_release))
 let vout_v = v(vout)[length(time) - 1]
 
+* ringing: peak-to-peak from 2 to 10 us after the release edge, where a damped loop has
+* little left and a burst of pulses still swings
+let ring = (time ge t_release + edge + 2e-6) * (time le t_release + edge + 10e-6)
+let release_ring_mv = 1000 * (vecmax(v(vout) * ring) + vecmax(-v(vout) * ring - 10 * (1 - ring)))
+
 if unit_rise_ua < 0.5
   echo "dead: stabilizer unit current $&unit_rise_ua uA before the rise"
 else
@@ -67,6 +72,7 @@ else
   else
     echo "release_max_v = $&release_max_v"
     echo "release_min_v = $&release_min_v"
+    echo "release_ring_mv = $&release_ring_mv"
     echo "vout_v = $&vout_v"
   end
 end
