@@ -48,10 +48,12 @@ sweep: layout
 	-signoff sim $(CONFIG) model --corner $(SWEEP_CORNERS) --at sweep=1 --out build/sweep -j 3 > build/sweep.log 2>&1
 	@test -s build/sweep/spec/values.csv || { tail -n 20 build/sweep.log; exit 1; }
 
-# the datasheet and its plots, from the last make signoff and make sweep
+# the datasheet and its plots, from the last make signoff and make sweep; RUN_COMMIT names the
+# commit that the sign-off run was made on
+RUN_COMMIT ?= $(shell git rev-parse --short HEAD)
 datasheet:
 	$(PYTHON) scripts/plots.py build/signoff/wakrel build/sweep/spec doc
-	$(PYTHON) scripts/datasheet.py build/signoff build/sweep/spec > doc/datasheet.md.new
+	$(PYTHON) scripts/datasheet.py build/signoff build/sweep/spec $(RUN_COMMIT) > doc/datasheet.md.new
 	mv doc/datasheet.md.new doc/datasheet.md
 
 DRAWN := The core is the drawn one (extracted, capacitance only), and the error amplifier and pass stage come from their schematics, which signoff sim reports as on the schematic.

@@ -2,7 +2,6 @@
 """Writes doc/datasheet.md from a sign-off run of both configurations and a make sweep run."""
 
 import csv
-import datetime
 import json
 import re
 import sys
@@ -17,7 +16,7 @@ VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 SOURCES = {
     "T": "transistors: the extracted core with the amplifier and pass stage from their schematics",
     "C": "the extracted core alone",
-    "M": "the model, fitted to block runs at the same corner",
+    "M": "the model, built from named elements that block runs read off at the same corner",
     "L": "the drawn core (layout)",
 }
 CORE_BENCHES = {"stab_line", "stab_start", "bgr_tc", "bgr_start", "bgr_loop"}
@@ -75,6 +74,15 @@ def number(value):
     if abs(value) >= 10:
         return f"{value:.2f}"
     return f"{value:.3g}" if abs(value) < 1 else f"{value:.3f}"
+
+
+def with_prefix(records):
+    """Frequencies in the largest unit that keeps every figure at 1 or more."""
+    smallest = min(abs(value) for _, _, value in records)
+    for scale, unit in ((1e9, "GHz"), (1e6, "MHz"), (1e3, "kHz")):
+        if smallest >= scale:
+            return [(corner, point, value / scale) for corner, point, value in records], unit
+    return records, "Hz"
 
 
 def summary(records):
@@ -141,7 +149,9 @@ def main():
     regulation = read_logs(run, "regulation", "run.log")
     pending = {line.split()[0].split(":")[-1] for line in (ROOT / "signoff" / "pending").read_text().splitlines()
                if line.strip()}
-    when = datetime.date.fromtimestamp((run / "report.json").stat().st_mtime).isoformat()
+    commit = sys.argv[3] if len(sys.argv) > 3 else ""
+    if not re.fullmatch(r"[0-9a-f]{7,40}", commit):
+        fail("give the commit of the sign-off run as the third argument")
 
     lines = []
     out = lines.append
@@ -177,7 +187,7 @@ def main():
     out("")
     out("## Electrical characteristics")
     out("")
-    out(f"Every figure comes from one sign-off run on {when} (`signoff run signoff/wakrel.toml`, verdict "
+    out(f"Every figure comes from one sign-off run at commit {commit} (`signoff run signoff/wakrel.toml`, verdict "
         f"SIGNOFF {reports['wakrel']['verdict']}, and `signoff run signoff/wakrel_core.toml`, verdict SIGNOFF "
         f"{reports['wakrel_core']['verdict']}), at the corners tt (tt, 3.3 V, 27 C), ss_cold (ss, 3.15 V, -40 C, "
         "high resistance and capacitance) and ff_hot (ff, 3.6 V, 105 C, low resistance and capacitance). Typ is "
@@ -227,6 +237,8 @@ def main():
         if not records:
             fail(f"no figure for {label}")
         scaled = [(corner, point, value * scale) for corner, point, value in records]
+        if unit == "Hz":
+            scaled, unit = with_prefix(scaled)
         out(f"| {label} | {condition} | {' | '.join(summary(scaled))} | {unit} | {where} |")
 
     extra("Dropout voltage", "input less output where the output has fallen 1%, 5 mA", regulation.get("dropout_v"),

@@ -1,6 +1,8 @@
 """Renders the drawn core to a PNG with the kit's layer colours (run with $PYTHON_EXE)."""
 import os
+import struct
 import sys
+import zlib
 
 import klayout.lay as lay
 
@@ -15,3 +17,12 @@ view.max_hier()
 view.zoom_fit()
 box = view.active_cellview().cell.dbbox()
 view.save_image(png, int(height * box.width() / box.height()) + 1, height)
+
+# name the generator in a tEXt chunk right after the header
+chunk = b"Software\0scripts/layout_png.py"
+text = struct.pack(">I", len(chunk)) + b"tEXt" + chunk + struct.pack(">I", zlib.crc32(b"tEXt" + chunk))
+with open(png, "rb") as handle:
+    data = handle.read()
+header_end = 8 + 8 + 13 + 4
+with open(png, "wb") as handle:
+    handle.write(data[:header_end] + text + data[header_end:])

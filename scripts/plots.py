@@ -59,8 +59,9 @@ def finish(axes, xlabel, ylabel, title, legend_columns=1, which="major"):
 
 
 def save(figure, path):
-    figure.tight_layout()
-    figure.savefig(path, dpi=DPI)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.text(0.995, 0.005, "made by scripts/plots.py", ha="right", va="bottom", fontsize=6, color="0.4")
+    figure.savefig(path, dpi=DPI, metadata={"Software": "scripts/plots.py"})
     plt.close(figure)
     print(f"wrote {path}")
 
