@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/wakrel.toml
 JOBS ?= 4
-MAIN_BENCHES := startup ripple line loop ldo_dc iq load_step brownout hold stab_line stab_start bgr_tc bgr_start bgr_loop
+MAIN_BENCHES := startup ripple line loop ldo_dc iq load_step line_step brownout hold regulation stab_line stab_start bgr_tc bgr_start bgr_loop
 
 .PHONY: setup test table gmid layout layout-png signoff sweep datasheet crossings ramps clean
 
@@ -61,7 +61,7 @@ DRAWN := The core is the drawn one (extracted, capacitance only), and the error 
 # each block's shortest bench at the corner crossings, outside CI; missed rows are recorded, not fatal
 CROSSING_CONFIG := crossings/wakrel_crossings.toml
 CROSSINGS := ss_cold_3v6,ff_hot_3v15,ss_hot_3v15,ff_cold_3v6,ss_rc_low,ff_rc_high
-CROSSING_BENCHES := stab_line stab_start bgr_start bgr_loop hold loop startup ripple load_step regulation model
+CROSSING_BENCHES := stab_line stab_start bgr_start bgr_loop hold loop startup ripple load_step line_step iq regulation model
 crossings: layout
 	@mkdir -p build
 	-signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings -j $(JOBS) > build/crossings.log 2>&1
