@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/wakrel.toml
 JOBS ?= 4
-MAIN_BENCHES := startup ripple line loop ldo_dc iq load_step brownout hold stab_line stab_start bgr_tc bgr_start bgr_loop
+MAIN_BENCHES := startup ripple line loop ldo_dc iq load_step line_step brownout hold regulation stab_line stab_start bgr_tc bgr_start bgr_loop
 
 .PHONY: setup test table gmid layout layout-png signoff sweep datasheet crossings ramps clean
 
@@ -48,10 +48,12 @@ sweep: layout
 	-signoff sim $(CONFIG) model --corner $(SWEEP_CORNERS) --at sweep=1 --out build/sweep -j 3 > build/sweep.log 2>&1
 	@test -s build/sweep/spec/values.csv || { tail -n 20 build/sweep.log; exit 1; }
 
-# the datasheet and its plots, from the last make signoff and make sweep
+# the datasheet and its plots, from the last make signoff and make sweep; RUN_COMMIT names the
+# commit that the sign-off run was made on
+RUN_COMMIT ?= $(shell git rev-parse --short HEAD)
 datasheet:
 	$(PYTHON) scripts/plots.py build/signoff/wakrel build/sweep/spec doc
-	$(PYTHON) scripts/datasheet.py build/signoff build/sweep/spec > doc/datasheet.md.new
+	$(PYTHON) scripts/datasheet.py build/signoff build/sweep/spec $(RUN_COMMIT) > doc/datasheet.md.new
 	mv doc/datasheet.md.new doc/datasheet.md
 
 DRAWN := The core is the drawn one (extracted, capacitance only), and the error amplifier and pass stage come from their schematics, which signoff sim reports as on the schematic.
@@ -59,7 +61,7 @@ DRAWN := The core is the drawn one (extracted, capacitance only), and the error 
 # each block's shortest bench at the corner crossings, outside CI; missed rows are recorded, not fatal
 CROSSING_CONFIG := crossings/wakrel_crossings.toml
 CROSSINGS := ss_cold_3v6,ff_hot_3v15,ss_hot_3v15,ff_cold_3v6,ss_rc_low,ff_rc_high
-CROSSING_BENCHES := stab_line stab_start bgr_start bgr_loop hold loop startup ripple load_step regulation model
+CROSSING_BENCHES := stab_line stab_start bgr_start bgr_loop hold loop startup ripple load_step line_step iq regulation model
 crossings: layout
 	@mkdir -p build
 	-signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings -j $(JOBS) > build/crossings.log 2>&1
