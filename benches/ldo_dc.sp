@@ -24,7 +24,7 @@ Istep xload.ref_supply xload.ref_top PWL(0u 0 150u 0 151u 1m 230u 1m 231u 2m 310
 .control
 * A DC sweep no longer serves: the start-up hold and the bandgap's preset are latches with no
 * unique operating point, so every DC point fell back on a short transient op and came out dead.
-save v(vout) v(xldo.fb) v(xldo.vref) i(v.xprobe.vprobe) i(v.xload.vref_supply)
+save v(vout) v(xldo.fb) v(xldo.xea.vfilt) i(v.xprobe.vprobe) i(v.xload.vref_supply)
 tran 100n 550u 0 100n
 
 * the last 2 us of each 20 us point
@@ -36,7 +36,7 @@ let vout_min_v = vecmin(v(vout) + 10 * outside)
 let vout_max_v = vecmax(v(vout) * window)
 let unit_ua = 1e6 * vecmin(-i(v.xprobe.vprobe) + outside)
 let load_ma = -1e3 * vecmin(i(v.xload.vref_supply) * window)
-let offset_mv = 1e3 * vecmax(abs(v(xldo.fb) - v(xldo.vref)) * window)
+let offset_mv = 1e3 * vecmax(abs(v(xldo.fb) - v(xldo.xea.vfilt)) * window)
 
 if unit_ua < 0.5 or load_ma < 4.99
   echo "dead: stabilizer unit current $&unit_ua uA, load reached $&load_ma mA"

@@ -2,13 +2,23 @@
 .include wakrel_hold.spice
 .subckt wakrel_ea vin vss nbias ncas vref ready fb gate comp pull
 
-* vref low-pass, 440 kOhm and 12 pF, corner 30 kHz
-* The switch opens while the amplifier is held, so the filter takes nothing from vref then. It
-* sits at the capacitor end, where the string's own charge is small against the 12 pF.
-XRf1 vref rf1 vss sky130_fd_pr__res_high_po W=1 L=450
-XRf2 rf1 rf2 vss sky130_fd_pr__res_high_po W=1 L=450
-XRf3 rf2 rf3 vss sky130_fd_pr__res_high_po W=1 L=450
-XMsoft_in rf3 enabled vfilt vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* vref halved and low-passed, corner 30 kHz
+* Two strings of 860 kOhm give vhalf at VREF/2 behind 430 kOhm, which with the 12 pF sets the
+* corner. The switch opens while the amplifier is held and sits after the tap, so it never
+* carries the string's DC current and its resistance adds no offset.
+XRh1 vref half_1 vss sky130_fd_pr__res_high_po W=1 L=450
+XRh2 half_1 half_2 vss sky130_fd_pr__res_high_po W=1 L=450
+XRh3 half_2 half_3 vss sky130_fd_pr__res_high_po W=1 L=450
+XRh4 half_3 half_4 vss sky130_fd_pr__res_high_po W=1 L=450
+XRh5 half_4 half_5 vss sky130_fd_pr__res_high_po W=1 L=450
+XRh6 half_5 vhalf vss sky130_fd_pr__res_high_po W=1 L=450
+XRl1 vhalf low_1 vss sky130_fd_pr__res_high_po W=1 L=450
+XRl2 low_1 low_2 vss sky130_fd_pr__res_high_po W=1 L=450
+XRl3 low_2 low_3 vss sky130_fd_pr__res_high_po W=1 L=450
+XRl4 low_3 low_4 vss sky130_fd_pr__res_high_po W=1 L=450
+XRl5 low_4 low_5 vss sky130_fd_pr__res_high_po W=1 L=450
+XRl6 low_5 vss vss sky130_fd_pr__res_high_po W=1 L=450
+XMsoft_in vhalf enabled vfilt vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XCf vfilt vss sky130_fd_pr__cap_mim_m3_1 W=77.5 L=77.5
 
 * pbias line, 2 uA at gm/ID 9
@@ -24,9 +34,11 @@ XCpc pcas vin sky130_fd_pr__cap_mim_m3_1 W=32 L=32
 * tail, 2 uA
 XMtail tail pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=8 L=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
-* input pair, 1 uA each at gm/ID 10, L 8 for matching
-XM1 fold_m fb tail tail sky130_fd_pr__pfet_g5v0d10v5 W=12 L=8 as=3.48 ad=3.48 ps=24.58 pd=24.58
-XM2 comp vfilt tail tail sky130_fd_pr__pfet_g5v0d10v5 W=12 L=8 as=3.48 ad=3.48 ps=24.58 pd=24.58
+* input pair, 1 uA each near weak inversion (gm/ID 17 to 22), so that gm1 is twice that of the
+* W=12 L=8 pair at tt and the main loop keeps its crossover with the feedback factor at 1/3.
+* Eight times the area keeps the pair's share of the output offset below the old one.
+XM1 fold_m fb tail tail sky130_fd_pr__pfet_g5v0d10v5 W=192 L=4 as=55.68 ad=55.68 ps=384.58 pd=384.58
+XM2 comp vfilt tail tail sky130_fd_pr__pfet_g5v0d10v5 W=192 L=4 as=55.68 ad=55.68 ps=384.58 pd=384.58
 
 * fold line: a long strong-inversion diode, so the fold sinks match to 0.5%
 XMfl_src nfold pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=8 L=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
