@@ -11,6 +11,10 @@ BLOCKS = ROOT / "blocks"
 TEMPERATURES = [-40, -30, -20, -10, 0, 10, 20, 27, 35, 45, 55, 65, 75, 85, 95, 105]
 THERMAL_VOLTAGE_PER_K = 8.617e-5
 
+# the divider's tap that the amplifier regulates, and the amplifier's tap of vref where it has one
+FEEDBACK_TAP = "fb"
+REFERENCE_TAP = "vhalf"
+
 DEVICE = re.compile(r"^(X\S+)\s+(.*?)\s+(sky130_fd_pr__\w+)\s*(.*)$", re.I)
 SIZE = re.compile(r"\b([WL])\s*=\s*([0-9.eE+-]+)", re.I)
 
@@ -92,6 +96,7 @@ class Device:
     model: str
     width: float
     length: float
+    nodes: tuple = ()
 
     @property
     def area(self):
@@ -115,7 +120,8 @@ def devices(path):
         model = match.group(3)
         if "pnp" not in model and not {"W", "L"} <= sizes.keys():
             raise ModelError(f"{path}: {match.group(1)} has no W or no L")
-        found[match.group(1)] = Device(match.group(1), model, sizes.get("W", 0.0), sizes.get("L", 0.0))
+        found[match.group(1)] = Device(match.group(1), model, sizes.get("W", 0.0), sizes.get("L", 0.0),
+                                       tuple(match.group(2).split()))
     if not found:
         raise ModelError(f"{path}: no kit devices")
     return found
@@ -134,6 +140,41 @@ def series_area(devices_in_stack):
     if len(widths) != 1:
         raise ModelError("a series stack of unequal widths has no single area")
     return devices_in_stack[0].width * sum(device.length for device in devices_in_stack)
+
+
+def string(table, top, bottom):
+    """The resistors in series from node `top` to node `bottom`, each one's first two nodes its ends."""
+    resistors = [device for device in table.values() if "res_" in device.model]
+
+    def walk(node, chain):
+        if node == bottom:
+            return chain
+        for device in resistors:
+            if node in device.nodes[:2] and device not in chain:
+                ends = device.nodes[:2]
+                found = walk(ends[1] if ends[0] == node else ends[0], chain + [device])
+                if found:
+                    return found
+        return None
+
+    chain = walk(top, [])
+    if not chain:
+        raise ModelError(f"no resistor string from {top} to {bottom}")
+    return chain
+
+
+def tap_fraction(above, below):
+    """A tap's voltage per volt across both strings."""
+    upper = sum(device.length / device.width for device in above)
+    lower = sum(device.length / device.width for device in below)
+    return lower / (upper + lower)
+
+
+def string_ratio_sigma(mismatch, above, below):
+    """Relative sigma of a tap's voltage: the share above times the match of the two strings."""
+    sigma_above = mismatch.resistor(above[0]) / math.sqrt(len(above))
+    sigma_below = mismatch.resistor(below[0]) / math.sqrt(len(below))
+    return (1 - tap_fraction(above, below)) * math.hypot(sigma_above, sigma_below)
 
 
 def parallel_area(devices_side):
@@ -235,7 +276,10 @@ def budget(mismatch, gm_amplifier, gm_ota, temperature, vref, vout):
         "PNP saturation current": gain * thermal * pnp / vref,
     }
 
-    # amplifier offset: the pair, the fold sinks, the PMOS mirror and the class AB copy, at its input
+    # amplifier offset: the pair, the fold sinks, the PMOS mirror and the class AB copy, at its input,
+    # which sits at the divider's tap
+    above, below = string(stage, "vout", FEEDBACK_TAP), string(stage, FEEDBACK_TAP, "vss")
+    feedback = vout * tap_fraction(above, below)
     pairs = {
         "amplifier input pair": ("XM1", "XM2"),
         "amplifier fold sinks": ("XMsink_m", "XMsink_c"),
@@ -248,15 +292,13 @@ def budget(mismatch, gm_amplifier, gm_ota, temperature, vref, vout):
         if amplifier[second].area != device.area:
             raise ModelError(f"{first} and {second} differ in size")
         sigma = mismatch.vth(device) * math.sqrt(2) * gm_amplifier[first] / gm1
-        sources[label] = sigma / vref
+        sources[label] = sigma / feedback
 
-    # divider: vout = vref (1 + Rtop/Rbot)
-    top = [stage["XRtop"]]
-    bottom = named(stage, r"XRbot\d", None)
-    sigma_top = mismatch.resistor(top[0]) / math.sqrt(len(top))
-    sigma_bottom = mismatch.resistor(bottom[0]) / math.sqrt(len(bottom))
-    share = 1 - vref / vout
-    sources["divider Rtop/Rbot"] = share * math.hypot(sigma_top, sigma_bottom)
+    # the divider, and the string that taps vref for the pair where there is one
+    sources["divider Rtop/Rbot"] = string_ratio_sigma(mismatch, above, below)
+    if any(REFERENCE_TAP in device.nodes for device in amplifier.values()):
+        sources["reference tap of vref"] = string_ratio_sigma(mismatch, string(amplifier, "vref", REFERENCE_TAP),
+                                                              string(amplifier, REFERENCE_TAP, "vss"))
     return sources
 
 

@@ -22,6 +22,7 @@ from model.error import (  # noqa: E402
     named,
     parallel_area,
     series_area,
+    string,
     three_sigma,
 )
 from model.spice import ModelError  # noqa: E402
@@ -198,8 +199,8 @@ def test_device_sizes_read_back(tmp_path):
     table = devices(path)
 
     assert list(table) == ["XM1", "Xmsink", "XRtop", "XCc", "XQ1"]
-    assert table["XM1"] == Device("XM1", "sky130_fd_pr__pfet_g5v0d10v5", 12.0, 8.0)
-    assert table["Xmsink"] == Device("Xmsink", "sky130_fd_pr__nfet_g5v0d10v5", 4.5, 16.0)
+    assert table["XM1"] == Device("XM1", "sky130_fd_pr__pfet_g5v0d10v5", 12.0, 8.0, ("out", "in", "tail", "tail"))
+    assert table["Xmsink"] == Device("Xmsink", "sky130_fd_pr__nfet_g5v0d10v5", 4.5, 16.0, ("out", "bias", "vss", "vss"))
     assert table["XRtop"].area == pytest.approx(20.5)
     assert (table["XCc"].width, table["XCc"].length) == (30.0, 32.0)
     assert table["XQ1"].model == "sky130_fd_pr__pnp_05v5_W3p40L3p40"
@@ -278,25 +279,49 @@ def run_budget(mismatch=KIT):
     return budget(mismatch, GM_AMPLIFIER, GM_OTA, TEMPERATURE, VREF, VOUT)
 
 
+def string_area(devices_in_string):
+    # a string of n equal units matches as one resistor of n times the area
+    return sum(device.area for device in devices_in_string)
+
+
 def test_divider_term():
-    # a string of n units matches as one resistor of n times the area
+    # fb at the lower joint: two units above, one below, so the upper string's share is 2/3
     stage = devices(BLOCKS / "wakrel_pass.spice")
-    top = stage["XRtop"].area
-    bottom = sum(device.area for name, device in stage.items() if name.startswith("XRbot"))
-    share = 1 - VREF / VOUT
-    expected = share * math.hypot(25e-3 / math.sqrt(top), 25e-3 / math.sqrt(bottom))
+    above = string(stage, "vout", "fb")
+    below = string(stage, "fb", "vss")
+    assert [device.name for device in above] == ["XRtop", "XRmid"]
+    assert [device.name for device in below] == ["XRbot1"]
+    expected = 2 / 3 * math.hypot(25e-3 / math.sqrt(string_area(above)), 25e-3 / math.sqrt(string_area(below)))
     assert run_budget()["divider Rtop/Rbot"] == pytest.approx(expected, rel=1e-9)
+
+
+def test_reference_tap_term():
+    # VREF/2 from two strings of six units
+    amplifier = devices(BLOCKS / "wakrel_ea.spice")
+    above = string(amplifier, "vref", "vhalf")
+    below = string(amplifier, "vhalf", "vss")
+    assert (len(above), len(below)) == (6, 6)
+    expected = 0.5 * math.hypot(25e-3 / math.sqrt(string_area(above)), 25e-3 / math.sqrt(string_area(below)))
+    assert run_budget()["reference tap of vref"] == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("top, bottom", [("vout", "nowhere"), ("gate", "vss")])
+def test_missing_string_fails(top, bottom):
+    with pytest.raises(ModelError, match="no resistor string"):
+        string(devices(BLOCKS / "wakrel_pass.spice"), top, bottom)
 
 
 def test_amplifier_terms():
     amplifier = devices(BLOCKS / "wakrel_ea.spice")
     sources = run_budget()
 
-    pair = math.sqrt(2) * 10e-3 / math.sqrt(amplifier["XM1"].area) / VREF
+    # offsets at the pair's input, which sits at fb, a third of vout
+    feedback = VOUT / 3
+    pair = math.sqrt(2) * 10e-3 / math.sqrt(amplifier["XM1"].area) / feedback
     assert sources["amplifier input pair"] == pytest.approx(pair, rel=1e-9)
 
     # the sinks' offset reaches the input scaled by gm_sink / gm1 = 0.5
-    sinks = math.sqrt(2) * 4e-3 / math.sqrt(amplifier["XMsink_m"].area) * 0.5 / VREF
+    sinks = math.sqrt(2) * 4e-3 / math.sqrt(amplifier["XMsink_m"].area) * 0.5 / feedback
     assert sources["amplifier fold sinks"] == pytest.approx(sinks, rel=1e-9)
 
 
@@ -329,7 +354,7 @@ def test_bandgap_terms():
 DOUBLED = {
     "pfet_vth": {"amplifier input pair", "amplifier PMOS mirror"},
     "nfet_vth": {"amplifier fold sinks", "amplifier class AB copy"},
-    "poly_resistor": {"Ra/Rb ratio", "Ra branch match", "divider Rtop/Rbot"},
+    "poly_resistor": {"Ra/Rb ratio", "Ra branch match", "divider Rtop/Rbot", "reference tap of vref"},
     "pnp_saturation": {"PNP saturation current"},
 }
 MIXED = {"bandgap OTA offset times (1 + Ra/Rb)"}
