@@ -16,9 +16,9 @@ CAPACITANCE_HZ = 1e6
 # Fits of the amplifier's frequency dependence: zeros, poles, a zero at the origin, and the band.
 # The bands stop where a path has no more say in the rejection or the loop.
 FITS = {
-    "fold": (1, 2, 0, (10.0, 10e6)),
-    "tail": (0, 1, 0, (10.0, 10e6)),
-    "reference": (0, 1, 0, (10.0, 3e5)),
+    "fold": (1, 3, 0, (10.0, 10e6)),
+    "tail": (1, 1, 0, (10.0, 10e6)),
+    "reference": (1, 1, 0, (10.0, 3e5)),
     "gm_c": (1, 1, 0, (10.0, 30e6)),
     "alpha": (0, 1, 0, (10.0, 30e6)),
     "feedthrough": (2, 3, 0, (10.0, 10e6)),
