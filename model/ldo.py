@@ -280,12 +280,13 @@ class Amplifier:
             g_out=fit_admittance(frequency, p.entry("gate", "gate"), ADMITTANCE_BAND),
             g_return=fit_admittance(frequency, p.entry("comp", "gate"), ADMITTANCE_BAND),
             gm_c=gm_c, alpha=alpha, feedthrough=feedthrough, direct=direct,
-            sense=fitted("sense", p.entry(fb, fb)), feedback=fb, lines=lines,
+            sense=fitted("sense", p.entry(fb, fb)) if np.any(p.entry(fb, fb)) else None, feedback=fb, lines=lines,
         )
         sink = roles.sink_drive if roles.sink_drive in p else None
         if sink:
             amplifier.sink_node = sink
-            amplifier.sink_drive = fitted("sink_drive", p.entry(sink, "comp"))
+            if np.any(p.entry(sink, "comp")):
+                amplifier.sink_drive = fitted("sink_drive", p.entry(sink, "comp"))
             amplifier.sink_source = fit_admittance(frequency, p.entry(sink, sink), ADMITTANCE_BAND)
         return amplifier
 
@@ -323,7 +324,8 @@ class Amplifier:
         if self.sense is not None:
             net.draw(fb, fb, self.sense(frequency))
         if self.sink_node:
-            net.draw(self.sink_node, "comp", self.sink_drive(frequency))
+            if self.sink_drive is not None:
+                net.draw(self.sink_node, "comp", self.sink_drive(frequency))
             net.draw(self.sink_node, self.sink_node, self.sink_source(frequency))
 
     def elements(self, frequency=CAPACITANCE_HZ):
@@ -350,9 +352,10 @@ class Amplifier:
             **{f"direct_{line}": self.direct[line].describe("uS", 1e6) for line in self.lines},
         }
         if self.sense is not None:
-            lines["sense"] = self.sense.describe("fF", 1e15)
+            lines["sense"] = self.sense.describe("pF", 1e12)
+        if self.sink_drive is not None:
+            lines["sink_drive"] = self.sink_drive.describe("pF", 1e12)
         if self.sink_node:
-            lines["sink_drive"] = self.sink_drive.describe("fF", 1e15)
             lines["sink_source"] = self.sink_source.describe("uS", 1e6)
         return values, lines
 

@@ -607,3 +607,15 @@ def test_amplifier_without_bias_or_sink_ports():
     amplifier = Amplifier.from_admittance([AMPLIFIER_PORTS[index] for index in keep], FIT_GRID, y, {})
     assert amplifier.lines == ("vin",)
     assert amplifier.sink_node is None
+
+
+def test_amplifier_with_nothing_on_fb_or_the_sink_drive():
+    y = amplifier_admittance()
+    for row, column in (("fb", "fb"), ("pull", "comp")):
+        y[:, AMPLIFIER_PORTS.index(row), AMPLIFIER_PORTS.index(column)] = 0
+    amplifier = Amplifier.from_admittance(AMPLIFIER_PORTS, FIT_GRID, y, {})
+    assert amplifier.sense is None
+    assert amplifier.sink_drive is None
+    net = Network(["vin", "fb", "gate", "comp", "pull"])
+    amplifier.stamp(net, 1e6, {"vref": 0.0, "nbias": 0.0, "ncas": 0.0})
+    assert net.a[1, 1] == 0 and net.a[4, 3] == 0
