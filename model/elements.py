@@ -29,7 +29,7 @@ class Response:
 
     def describe(self, unit, scale):
         """One line: the gain in `unit`, then each pole and zero in Hz (a pair as its frequency and Q)."""
-        words = [f"{self.gain * scale:.4g} {unit}"]
+        words = [f"{self.gain * scale:.4g} {unit}".strip()]
         for label, roots in (("pole", self.poles), ("zero", self.zeros)):
             for root in roots:
                 if abs(root.imag) > 1e-9 * abs(root):
@@ -126,7 +126,8 @@ class Admittance:
 def fit_admittance(frequency, values, band=(10.0, 10e6), reference=None):
     """g from the band's low end, and C by least squares on the imaginary part, weighted to relative error.
 
-    The error is stated against `reference` where given: a small remainder is judged against the entry it was taken from.
+    The error is stated against `reference` where given, so that a small remainder is judged against
+    the entry it was taken from.
     """
     frequency = np.asarray(frequency, dtype=float)
     values = np.asarray(values, dtype=complex)
