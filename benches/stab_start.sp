@@ -37,18 +37,30 @@ Vunit unit 0 1.5
 Xunit unit nbias ncas 0 unit_sink
 
 .control
-save v(vin) i(Vunit)
+* The step follows the ramp, so a 100 ms ramp costs as many points as a 10 us one.
+save v(vin) i(Vunit) v(xcore.xstab.start)
 let tstop = tramp + 100u
 let tmax = tstop/4000
 tran $&tmax $&tstop 0 $&tmax
 let iunit = -i(Vunit)
 
-let i_final = 0
-let tsettled = tstop - 10u
-meas tran i_final avg iunit from=$&tsettled to=$&tstop
+* the last 50 us, by vectors, since a slow ramp's long steps can leave meas without points
+let settled = time ge tstop - 50u
+let i_final = mean(iunit * settled) / mean(settled)
 
 * a dead stabilizer prints a small current here, which fails the row
 let i_ua = 1e6*i_final
 echo "i_ua = $&i_ua"
+
+* the start-up leg: its injector's gate during the ramp, and the input at which the unit
+* current first reached 0.5 uA
+let during = time le tramp
+let start_peak_v = vecmax(v(xcore.xstab.start) * during)
+let running = iunit ge 0.5u
+let vin_on_v = vecmin(v(vin) + 10 * (1 - running))
+if i_ua ge 0.5
+  echo "start_peak_v = $&start_peak_v"
+  echo "vin_on_v = $&vin_on_v"
+end
 .endc
 .end

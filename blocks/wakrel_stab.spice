@@ -94,12 +94,16 @@ XRS_6 rs_5 rs_6 vss sky130_fd_pr__res_high_po W=1 L=22
 XRS_7 rs_6 vss vss sky130_fd_pr__res_high_po W=1 L=22
 
 * start-up
-* The MIM lifts start while the input ramps, and the injector pulls pgate down until nbias turns
-* the sense device on and empties start. Nothing recharges start afterwards, so both devices then
-* carry only leakage.
+* A unit copy of the core current on nbias holds start low against a long PMOS stack. With the
+* core dead, ncas sits at vss, the stack lifts start and the injector pulls pgate down, at any
+* input and on any ramp, until the copy takes over near 0.1 uA of core current. Running, the
+* stack's gates sit on ncas, so it carries about 0.1 uA and the injector is off.
+XMSU1 vin ncas su1 vin sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMSU2 su1 ncas su2 vin sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMSU3 su2 ncas su3 vin sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMSU4 su3 ncas start vin sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMSS start nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=4 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
 XMSI pgate start vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMSS start nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=1 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
-XCS start vin sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 
 * bias line decoupling, 1.9 pF each, NMOS lines to vss and PMOS lines to vin
 XCNB nbias vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30

@@ -326,12 +326,12 @@ cache = {}
 
 
 def stab_rows():
-    """The ripple stabilizer: mirror pairs, beta multiplier, start-up, resistors, MIMs."""
+    """The ripple stabilizer: mirror pairs, beta multiplier, start-up leg, resistors, MIMs."""
     n2 = [(5, 4, "n2", "nbias", "s2")] * 4
     n2c = [(5, 1, "pcas", "ncas", "n2")] * 4
     nmos = mos_row("stab_nmos", [
         ("n", "vss", n2 + [(5, 4, "n1", "nbias", "vss")] + n2
-         + [(5, 1, "start", "nbias", "vss"), (1, 2, "pgate", "start", "vss")]),
+         + [(5, 4, "start", "nbias", "vss"), (1, 2, "pgate", "start", "vss")]),
     ])
     cascodes = mos_row("stab_cascodes", [
         ("n", "vss", n2c + [(5, 1, "nbias", "ncas", "n1")] + n2c),
@@ -342,11 +342,13 @@ def stab_rows():
                       (5, 4, "p2", "pgate", "vin"), (5, 4, "p1", "pgate", "vin"),
                       (5, 1, "ncas", "pcas", "p1"), (5, 1, "pgate", "pcas", "p2"),
                       (5, 1, "pgate", "pcas", "p2"), (5, 1, "ncas", "pcas", "p1")]),
+        ("p", "vin", [(0.42, 20, "vin", "ncas", "su1"), (0.42, 20, "su1", "ncas", "su2"),
+                      (0.42, 20, "su2", "ncas", "su3"), (0.42, 20, "su3", "ncas", "start")]),
     ])
     resistors = resistor_row("stab_resistors", 22, "d" + "P" * 23 + "N" * 23 + "S" * 7 + "Z" * 12 + "d", {
         "P": ("top", "pgate", "pcas"), "N": ("top", "ncas", "nbias"),
         "S": ("top", "s2", "vss"), "Z": ("top", "shunt", "zero")})
-    caps = mim_row("stab_mims", [(30, 30, "start", "vin"), (30, 30, "nbias", "vss"), (30, 30, "ncas", "vss"),
+    caps = mim_row("stab_mims", [(30, 30, "nbias", "vss"), (30, 30, "ncas", "vss"),
                                  (30, 30, "pgate", "vin"), (30, 30, "pcas", "vin")])
     return nmos, cascodes, pmos, resistors, caps
 
