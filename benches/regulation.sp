@@ -24,7 +24,7 @@ Iprobe 0 vout dc 0 ac 0
 * resolution, so they cannot give it. The latches need the transient op, as in the loop bench.
 optran 1 1 1 100n 200u 0
 alter iprobe ac = 1
-foreach load 0 1m 2.5m 5m
+foreach load 0 20u 50u 100u 200u 500u 1m 2.5m 5m
   alter ihold dc = $load
   op
   let vout_here = v(vout)
@@ -53,12 +53,13 @@ meas tran t_drop when v(vout)=vout_drop fall=1 from=200u
 meas tran vin_drop find v(vin) at=t_drop
 meas tran vout_at_drop find v(vout) at=t_drop
 
-* trapezoid over 0, 1, 2.5 and 5 mA, in Ohm, which is mV/mA
-let load_mv_per_ma = (0.5 * ($zout_0 + $zout_1m) * 1 + 0.5 * ($zout_1m + $zout_2.5m) * 1.5 + 0.5 * ($zout_2.5m + $zout_5m) * 2.5) / 5
-let op_low = min(min($vout_0, $vout_1m), min($vout_2.5m, $vout_5m))
-let op_high = max(max($vout_0, $vout_1m), max($vout_2.5m, $vout_5m))
-let op_unit = min(min($unit_0, $unit_1m), min($unit_2.5m, $unit_5m))
-echo "output impedance at 10 Hz at 0, 1, 2.5 and 5 mA: $zout_0 $zout_1m $zout_2.5m $zout_5m Ohm"
+* trapezoid over the operating points, in Ohm, which is mV/mA; the points crowd toward 0 mA, where
+* the impedance falls by two to three decades within the first milliampere
+let load_mv_per_ma = (0.5 * ($zout_0 + $zout_20u) * 0.02 + 0.5 * ($zout_20u + $zout_50u) * 0.03 + 0.5 * ($zout_50u + $zout_100u) * 0.05 + 0.5 * ($zout_100u + $zout_200u) * 0.1 + 0.5 * ($zout_200u + $zout_500u) * 0.3 + 0.5 * ($zout_500u + $zout_1m) * 0.5 + 0.5 * ($zout_1m + $zout_2.5m) * 1.5 + 0.5 * ($zout_2.5m + $zout_5m) * 2.5) / 5
+let op_low = min(min(min($vout_0, $vout_20u), min($vout_50u, $vout_100u)), min(min($vout_200u, $vout_500u), min(min($vout_1m, $vout_2.5m), $vout_5m)))
+let op_high = max(max(max($vout_0, $vout_20u), max($vout_50u, $vout_100u)), max(max($vout_200u, $vout_500u), max(max($vout_1m, $vout_2.5m), $vout_5m)))
+let op_unit = min(min(min($unit_0, $unit_20u), min($unit_50u, $unit_100u)), min(min($unit_200u, $unit_500u), min(min($unit_1m, $unit_2.5m), $unit_5m)))
+echo "output impedance at 10 Hz at 0, 0.02, 0.05, 0.1, 0.2, 0.5, 1, 2.5 and 5 mA: $zout_0 $zout_20u $zout_50u $zout_100u $zout_200u $zout_500u $zout_1m $zout_2.5m $zout_5m Ohm"
 if unit_ua < 0.5 or op_unit < 0.5
   echo "dead: stabilizer unit current $&unit_ua uA in the transient, $&op_unit uA at the operating points"
 else

@@ -119,11 +119,12 @@ XMdroop_pull comp droop vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=20 as=0.29 ad
 * droop sense
 * A falling fb draws current through Csense out of the common-gate source, which a unit bias
 * holds low-impedance. The copy stands against a floor 1 uA above its own 2 uA, so the
-* pull-down carries nothing until fb falls faster than about 125 mV/us (six times the slope
-* of the 1 MHz ripple). Past that it draws 20 times the excess from comp. A 0.5 uA band was
+* pull-down carries nothing until vout falls faster than about 190 mV/us. Past that it draws 20
+* times the excess from comp. Csense is 16 pF because fb is a third of vout; at 8 pF the sense
+* halved when fb moved down from two thirds, and the 1 us droop grew from 1.48 to 1.33 V at ff_hot. A 0.5 uA band was
 * overcome by the copy's channel-length modulation and mismatch in a quarter of the samples at
 * ss_cold, where the pull then held the loop open.
-XCsense sense fb sky130_fd_pr__cap_mim_m3_1 W=63 L=63
+XCsense sense fb sky130_fd_pr__cap_mim_m3_1 W=89 L=89
 XMsense_cas sense_drain ncas sense vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
 XMsense_bias sense nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
 XMsense_diode sense_drain sense_drain vin vin sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58

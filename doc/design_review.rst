@@ -4,7 +4,8 @@ Design review
 The plan of Wakrel was reviewed before design work by reviewers who took no part in it, and a second
 review of the plan followed. Rows R1 to R12 come from the first review and S1 and S2 from the second.
 Rows C1 to C5 come from the review of the first cut in large signal, and D1 to D5 from the review of
-the plan change that answered it.
+the plan change that answered it. Rows E1 to E13 come from the review of the drawn core, the model and
+the datasheet, and F1 to F5 from the review of the plan change for the output stage and the modes.
 Each row below is a failing case that a review showed, with the fix that the design carries and the
 test or run that covers it. A row whose covering run is not built yet says so and stands in
 ``signoff/pending``.
@@ -163,3 +164,93 @@ test or run that covers it. A row whose covering run is not built yet says so an
      - breaks the CI time
      - The step follows the ramp and only the needed nodes are saved. The 10 ms ramp runs without samples in CI, the hold's threshold runs with 10 samples on a 1 ms ramp in ``hold``, and the full sweep with samples is ``make ramps``.
      - CI time in the README, and ``doc/ramps.md``.
+   * - E1
+     - A 0 to 5 mA step with a 1 us edge droops to 1.465 V at ff_hot, 1.572 V at tt and 1.655 V at ss_cold, and to 1.36 V with a 100 ns edge, because only about 10 uA act on the 19 pF gate in the first microsecond.
+     - breaks a project row at every corner
+     - Open. A class-AB gate driver was built and missed (1.54 to 1.63 V, and it broke the release rows and settling), so the helpers stay; the attempts are in ``doc/failures.md``.
+     - Row ``load_step_low`` at every corner, ripple off and on, in ``signoff/pending``; the 100 ns rise as the stretch row ``load_step_fast_low_stretch``.
+   * - E2
+     - An input step of 3.15 to 3.6 V in 1 us at no load pulls the output to 1.673 V at tt (1.618 V with ripple), because the sink drive and the share path answer the lagging ``high`` node.
+     - harms 1.8 V loads
+     - Open, with E1: the sink's drive from the driver, referenced to ``vss``, went with the driver.
+     - ``line_step`` rows ``line_step_low`` and ``line_step_high`` at 0 and 5 mA, 1 us and 100 ns edges, ripple off and on, every corner; ``line_step_low`` is in ``signoff/pending``.
+   * - E3
+     - The sink drive rectifies the 1 MHz ripple (7.1 to 13.1 uA of sink current on average at tt), and its pull current reaches half the share threshold.
+     - erodes ``psrr_1m``, ``iq``
+     - Open, with E2.
+     - ``ripple`` and ``iq``; the fix is listed under the output stage in ``signoff/pending``.
+   * - E4
+     - A release is a burst of 3 to 10 MHz pulses of the kick, sink and share paths, and one ff_hot peak moved by 35 mV with the stop time.
+     - a row that passes by chance
+     - Open, with E1. The release's ringing is now printed.
+     - Row ``load_step_ring`` (peak-to-peak from 2 to 10 us after a 1 us release, at most 10 mV), which the burst fails; in ``signoff/pending``.
+   * - E5
+     - An input at a mean of 2.68 to 2.75 V with the ripple on re-engages the hold on every trough, and the output stays at 0 V.
+     - harms 1.8 V loads
+     - Open. A hold with 0.3 V of hysteresis was built and engaged and released without chatter, but with the present output stage it lets the loop wind up in 5 mA dips (``doc/failures.md``), so it waits for the driver.
+     - ``brownout`` slow dips to means of 2.4 to 3.0 V with ripple, rows ``brownout_ripple_peak``, ``brownout_ripple_recover`` and ``brownout_ripple_hold``; the hold's hysteresis is in ``signoff/pending``.
+   * - E6
+     - Three boost loads of W = 4, L = 0.5 carry 14 to 36 uA each, set by roll-off, and the input current at no load spreads from 95 to 212 uA.
+     - erodes ``iq``
+     - Open. Ten-unit copies of ``pbias`` as loads raised the boost gain and made the 5 mA loop unstable at ss_cold (``doc/failures.md``).
+     - Row ``iq_corners`` (at most 180 uA at every corner), in ``signoff/pending``, and the stretch row ``iq_stretch``.
+   * - E7
+     - The rejection sits on a floor of 24.5 to 27 dB from 60 kHz to 3 MHz, 23.2 dB at ff, 105 C, 3.15 V.
+     - margin
+     - Open. 1 pF of Cff gave 40.4 to 53.0 dB on the present stage but lowered the droop by 150 mV at tt, so it waits for the driver.
+     - Row ``psrr_1m_design`` (at least 35 dB at every corner), in ``signoff/pending``; the model's ``share`` lines show what sets the floor.
+   * - E8
+     - The stabilizer's start-up fires once on the ramp's edge, and on a 100 ms ramp at ff_hot the core starts from leakage.
+     - breaks start-up where leakage is small
+     - A leg that senses the core current and injects whenever it is low, fully off when the core runs. The drawn core carries it.
+     - Row ``stab_startup_slow`` (100 ms ramp, every corner) with the printed ``start_peak_v`` and ``vin_on_v``, ``stab_startup``, the planted fault ``stab_startup_open``, and the core's own sign-off.
+   * - E9
+     - The model's 1 MHz figure is the circuit's own AC result (25.659 against an AC run's 25.665 dB), and no named element carries the answer.
+     - a check that tests little
+     - The model is built from named elements read off block runs by port, each frequency dependence a fitted pole or zero, and the rejection and the loop gain are node equations in those names. The stitched admittances are printed as a cross-check.
+     - The ``model`` bench, rows ``model_agree``, ``model_psrr_1m`` and ``model_pm`` at every corner.
+   * - E10
+     - Nothing checks the drawn matching, and a layout without interdigitation passed every test.
+     - a check that cannot fail
+     - Not built yet. It belongs with the layout of the whole regulator.
+     - In ``signoff/pending`` (``layout_matching``).
+   * - E11
+     - The bandgap OTA's load stack is drawn with its two drain-side devices together and without end dummies.
+     - erodes ``vout_low``, ``vout_high``
+     - Not built yet, as E10.
+     - In ``signoff/pending`` (``layout_matching``).
+   * - E12
+     - ``load_regulation`` is 45 uV between two transient averages, at the simulator's resolution.
+     - a figure that is noise
+     - The figure is the closed loop's output impedance at 10 Hz, integrated over 0, 1, 2.5 and 5 mA, from transient-op operating points.
+     - Row ``load_regulation`` (``regulation`` bench).
+   * - E13
+     - No test checks the model's rejection or Tian's loop gain against a known network, and one test only restates a sign change.
+     - a check that cannot fail
+     - Known-network tests in both signs: a transconductor loaded on both sides of the probe, a loop through gm1 alone, and a pass device with Cg, Cc and a current buffer of gain +1 or -1 fed from ``vin``. The restating test is gone.
+     - ``tests/test_model.py``.
+   * - F1
+     - The amplifier needs 2.56 to 2.74 V of input, so a hold with 0.3 V of hysteresis below a 2.75 V release leaves a band where the gate goes to a starved amplifier.
+     - harms 1.8 V loads
+     - The amplifier compares the divider's lower joint with VREF/2, so it needs 1.72 to 1.88 V. The hold that uses the room is open with E5.
+     - ``hold`` (rows ``hold_release`` and ``hold_margin``, whose margin grew by the lowered need), ``brownout`` with ripple.
+   * - F2
+     - At the hot crossings the unit current is 1.22 to 1.28 times its tt value, so a 150 uA design at tt draws 182 to 189 uA there.
+     - breaks the every-corner current row
+     - Open, with E6.
+     - Row ``iq_corners``, in ``signoff/pending``.
+   * - F3
+     - A sink driven linearly at a gain near 33 stands at 67 to 100 uA, and ``loop`` leaves the sink's path closed.
+     - breaks ``iq``, erodes ``ldo_pm``; a check that cannot fail
+     - Open, with E1. The driver's first cut probed the sink's path and kept it 14.8 dB or more below unity.
+     - ``loop``; the driver is in ``signoff/pending``.
+   * - F4
+     - A trim of VREF through Ra/Rb leaves 0.26 times the correction at 105 C, and half of a +-4% range is never used.
+     - breaks the trimmed 1% target
+     - Not built yet. It comes with the modes.
+     - In ``signoff/pending`` (``modes``).
+   * - F5
+     - A power-good comparator built like the amplifier dies near 2.7 V, and a ``vout``-powered output can go high from a dead comparator.
+     - ``pgood`` high on a failed rail
+     - Not built yet. It comes with the modes.
+     - In ``signoff/pending`` (``modes``).

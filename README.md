@@ -94,33 +94,105 @@ The committed datasheet was written from the sign-off folder of the last clean-c
 
 ## Model
 
-The model (`model/`) predicts the regulator's small-signal behaviour from simulations of its blocks
-alone, and the `model` bench (a command bench in `signoff/wakrel.toml`) runs it at every corner. It
-works in four steps.
+The model (`model/`) describes the regulator's small signal in named elements, which the `model`
+bench (a command bench in `signoff/wakrel.toml`) reads off simulations of the blocks alone at the same
+corner and operating point as the closed loop. The rejection and the loop gain are node equations in
+those names, so each figure can be traced to the elements that set it. The bench runs at every corner.
+
+### Block runs
 
 1. The whole regulator's operating point at 0 and 5 mA, from a settled transient op, gives every node
-   that the blocks share (`gate`, `comp`, `fb`, `pull`, `vref`, `nbias`, `ncas`, `ready`).
-2. The error amplifier alone, and the pass stage alone with its 500 pF load, are each held at that
-   point by a source on every port, and an AC sweep from 10 Hz to 100 MHz at each port in turn gives
-   their port admittances. The core alone gives the ripple of `vref`, `nbias`, `ncas` and `ready` per
-   volt of input.
-3. `model/ldo.py` reads named elements off those admittances: the pass device's gm and gds and its
-   capacitances to `vin` (Cgs with Cgv), `vout` (Cgd) and ground, Cc, the divider, the output sink and
-   the load from the pass stage, and gm1, the `vref` low-pass, the gate's output admittance, the
-   current buffer's input admittance gm_c at `comp` and its current gain into `gate` from the
-   amplifier. The amplifier's entries keep their frequency dependence, since the folded cascode and the
-   regulated cascode at `comp` have poles near 1 MHz. The node equations at `gate`, `comp`, `vout`,
-   `fb` and `pull` then give the rejection from 10 Hz to 100 MHz, and the loop gain by Tian's method
-   at the gate, as the `loop` bench takes it.
-4. The bench runs the `ripple` bench's own deck (50 and 200 mV pp at 1 MHz, 5 mA) on the transistors,
-   since benches share no results, measures the 200 mV run with `scripts/sinefit.py`, and prints
-   `rej_err_db`, the difference, for row `model_agree`.
+   that the blocks share. The shared nodes are the ports of `wakrel_ea` and `wakrel_pass`, read from
+   their `.subckt` lines, so a port that appears or goes away needs no change to the runs.
+2. The amplifier alone, the pass stage alone with its bench load, and the pass device alone are each
+   held at that point by a source on every port. An AC sweep from 10 Hz to 100 MHz at each port in
+   turn gives their port admittances. The core alone gives the ripple of `vref`, `nbias` and `ncas`
+   per volt of input.
+3. `model/ldo.py` reads each element off one entry of those admittances by port name (the port that
+   plays each part is set in `Roles`). Conductances are read at 10 Hz and capacitances at 1 MHz. Each
+   frequency dependence of the amplifier is a rational fit with named poles and zeros
+   (`model/elements.py`): a Sanathanan-Koerner least-squares fit weighted to relative error, over a
+   band stated for each path in `FITS`, with its gain held at the 10 Hz value because the loop's DC
+   balance rests on it. A pole that lands in the right half plane is reflected and the numerator
+   refitted. The log states each fit's worst error over its band.
 
-In the clean-clone CI run the model gave 25.66, 26.59 and 25.12 dB at 1 MHz at tt, ss_cold and ff_hot
-against the transistors' 25.81, 26.74 and 25.28 dB, and a phase margin of 72.9 degrees at tt and
-5 mA against the `loop` bench's 72.8 degrees, both with their crossover at 4.6 MHz. The bench also
-prints the model's gain margin (python-control's margins of the swept loop gain), which in a
-development run at tt and 5 mA was 14.3 dB, as the `loop` bench's.
+### Elements
+
+The values are from the development run at tt and 5 mA (`signoff sim signoff/wakrel.toml model
+--corner tt`, commit 9d2db5f). The bench prints them all at every corner and at 0 and 5 mA, the
+scalars as figures and the fitted responses as `element` lines of its log.
+
+| Element | Read from | tt, 5 mA |
+|---|---|---|
+| Pass device gm, gds | pass stage, `vout` row | 13.86 mS, 0.362 mS |
+| Cgs with Cgv, gate to `vin` | pass stage, `gate` row; the pass device alone gives Cgs | 1.28 and 16.98 pF |
+| Cgd, as the gate and as the drain see it | `gate` and `vout` rows | 0.13 and 0.50 pF |
+| Cc, Cff | `comp` row at `vout` and at `vin` | 20.06 pF, 0 |
+| Divider | `vout` to `fb` to `vss` | 60.5 and 30.3 kOhm |
+| Load | `vout` row sum | 501 pF, 62.8 uS |
+| Output sink | `vout` row at `pull` | 0.130 mS |
+| gm1 through the fold and mirror | amplifier, `gate` row at `fb` | 9.75 uS, fold pole 2.6 MHz |
+| The pair's other side into `comp` | `comp` row at `fb` | 9.73 uS |
+| `vref` low-pass with the VREF/2 tap | `comp` row at `vref` over that at `fb` | 0.50, pole 29 kHz |
+| Current buffer gm_c and current gain alpha | `comp` row at `comp`, `gate` row at `comp` | 1.90 mS with a pole at 19 MHz, 1.00 with a pole at 195 MHz |
+| Output at `gate` | `gate` row at `gate` | 5.9 MOhm with 47 fF |
+| Feed-through into the buffer from `vin` | `comp` row at `vin` | 33.4 uS, pole-zero pair near 0.8 MHz |
+| Feed-through into the buffer from `nbias`, `ncas` | `comp` row at each | 974 and 8.8 uS per volt of the line, pole 1.0 MHz (the `pbias` line) |
+| Direct feed-through at `gate` | `gate` row less alpha times the `comp` row | -5.6 fF from `vin` |
+| Load on `fb` (droop sense) | `fb` row | 8.5 pF with a pole at 0.88 MHz |
+| Sink drive from `comp`, and its node | `pull` row at `comp` and at `pull` | poles at 0.28 and 22 MHz |
+
+The core's ripple enters as it was measured, per volt of input at each frequency (at 1 MHz and tt:
+0.245 on `vref`, 0.0125 on `nbias`, 0.070 on `ncas`).
+
+### Node equations
+
+With `i_b` the current that the buffer takes from `comp` and delivers, times alpha, out of `gate`,
+and `b` the feed-through of each line into it:
+
+    i_b    = gm_c(s) comp - sum of b_line(s) line
+    gate:  s(Cgs+Cgv)(gate - vin) + s Cgd (gate - vout) + s Cg,gnd gate + y_out gate
+             + alpha(s) i_b + y_direct vin = gm1 F(s) (fb - R(s) vref)
+    comp:  s Cc (comp - vout) + s Cff (comp - vin) + i_b + sum of b_line line = gm1' T(s) (fb - R(s) vref)
+    vout:  gm (vin - gate) + gds (vin - vout) = (G_L + s C_L) vout + s Cc (vout - comp) + s Cdg (vout - gate)
+             + G_top (vout - fb) + gm_sink pull
+    fb:    G_top (fb - vout) + G_bottom fb + y_sense fb = 0
+
+F, T and R are the fold, tail and reference responses, each per its gain. The rejection is `vout`
+with `vin` driven at the pin. The loop gain is Tian's method with the probe between the amplifier's
+drive and the pass gate, and `vin` behind the source's 1 Ohm and 1 nH, as the `loop` bench takes it.
+The noise gains come from the same network.
+
+### What sets the 1 MHz rejection
+
+The bench prints the 1 MHz rejection at 5 mA with one element taken out at a time (`share` lines). At
+tt the model gives 25.64 dB, and the plan's mid-band ratio (Cgd + Cg,gnd + gds Cg/gm)/(Cc + Cgd) from
+the same elements gives 30.1 dB. Without the buffer's feed-through from `vin` the model gives 29.2 dB,
+without the ripple on `nbias` 26.0 dB, and every other path moves it by less than 0.1 dB. The
+feed-through is the boost amplifier at `comp` seeing `vin` through its PMOS loads. It shifts `comp`,
+and the part of that shift which Cc passes (about sCc/gm_c, in quadrature) reaches the gate as the
+gate's quadrature error. Cff from `vin` into `comp` adds a quadrature current of the opposite sign,
+which is the cancellation that the plan describes, and its `share` line will show what it buys.
+
+### Cross-check and agreement
+
+Stitching the blocks' measured admittances together, one complex value per frequency and nothing
+named, is kept as a cross-check (`model/stitch.py`), and the bench prints its figures as
+`stitch_rej_1m_db` and `stitch_pm_*`. The bench then runs the `ripple` bench's own deck on the
+transistors (50 and 200 mV pp at 1 MHz, 5 mA), measures the 200 mV run with `scripts/sinefit.py`, and
+prints `rej_err_db` for row `model_agree`.
+
+| Corner | Model, 1 MHz | Stitched | Transistors | Model PM at 5 / 0 mA | `loop` bench PM at 5 / 0 mA |
+|---|---|---|---|---|---|
+| tt | 25.64 dB | 25.60 dB | 25.75 dB | 73.2 / 76.0 deg | 72.7 / 76.6 deg |
+| ss_cold | 26.61 dB | 26.52 dB | 26.65 dB | 69.8 / 79.6 deg | 69.5 / 80.0 deg |
+| ff_hot | 25.04 dB | 25.09 dB | 25.27 dB | 75.4 / 72.4 deg | 74.9 / 73.1 deg |
+
+The model's figures are from `signoff sim signoff/wakrel.toml model --corner C` at commit 9d2db5f, the
+`loop` bench's from `signoff sim signoff/wakrel.toml loop --corner C --at iload=0,0.005` at commit
+bc2b953 (same circuit). These are development runs, not CI.
+
+### Output error and noise
 
 The same bench estimates the untrimmed output error. The drift is the box range of VREF from 16
 ramped runs of the core between -40 and 105 C. The mismatch takes the kit's own coefficients (the
@@ -128,25 +200,28 @@ Vth coefficients of the 5 V MOSFETs, the sheet coefficient of `res_high_po`, the
 the PNP) and the drawn sizes from the block files, and sums, as 3 sigma at the output, the bandgap
 OTA's offset (pair and load, the load referred by gm from single-device runs) times 1 + Ra/Rb, the
 Ra/Rb ratio, the match of the two Ra branches and of the PNPs, the amplifier's pair, fold sinks,
-PMOS mirror and class-AB copy (each referred by gm from the amplifier's operating point), and the
-divider. It predicts 1.80 to 1.87 V with 1.6 to 1.7% of 3-sigma mismatch, against the 1.800 to
-1.874 V of the `ldo_dc` bench's 20 mismatch samples.
+PMOS mirror and class-AB copy (each referred by gm to the pair's input, which sits at the divider's
+tap), the divider, and the string that taps VREF/2 for the pair. The divider and that string are
+found by following their resistors from node to node. The kit draws one number for a PNP's IS and
+its XTI (XTI = 5(1 + mm_is), IS given at 30 C), so the PNP term grows away from 30 C, to 2.1 times
+its 30 C value at 105 C. At tt the model predicts 1.800 to 1.869 V (1.838 V nominal) with 1.68% of 3-sigma mismatch.
 
 The noise estimate comes from `.noise`, since ngspice's devices are silent in transient. The core's
 noise at `vref` and the amplifier's input-referred noise (gate held through a noiseless 1 kOhm, `comp`
 left free) pass through the model's gains from `vref` and from the amplifier's input to `vout`, with
-the divider's thermal noise. The bench also runs `.noise` on the whole regulator with its named
-input source at `ac 1`, as the kit notes advise. From 10 Hz to 100 kHz at 5 mA the model gave 234 uV
-rms at tt against 247 uV from the regulator's own `.noise`. The reference sets most of it. The kit
-gives a fully-on `nfet_g5v0d10v5` a negative thermal noise, and every such device in the start-up
-logic is listed in the bench's log.
+the divider's thermal noise at its tap. The bench also runs `.noise` on the whole regulator with its
+named input source at `ac 1`, as the kit notes advise. From 10 Hz to 100 kHz at 5 mA the model gave
+238 uV rms at tt against 243 uV from the regulator's own `.noise`. The kit gives a fully-on
+`nfet_g5v0d10v5` a negative thermal noise, and every such device in the start-up logic is listed in
+the bench's log.
 
 `make sweep` runs the model bench at the three corners with `sweep=1`, which adds 0.1 and 1 mA and
 the noise at every load, and the datasheet's curves come from that run.
 
 A planted circuit fault moves a figure of the model. `tests/faults/cc_fifth.patch` draws Cc at a
 fifth of its value (4 pF), and the project's row `model_psrr_1m` on the model's 1 MHz rejection must
-then fail. In a development run at tt the model gave 18.1 dB, and the transistors 18.2 dB.
+then fail. In a development run at tt on a patched copy of commit ef14f8e the model gave 17.74 dB,
+the stitched blocks 17.84 dB, and `rej_err_db` was 0.37 dB.
 
 ## Drawn core
 
@@ -191,22 +266,27 @@ fail.
 
 What is still open:
 
-- Row `load_step_low`. A 0 to 5 mA step in 1 us needs the gate to fall about 0.65 V, and Cc carries
-  that charge, so the output droops to 1.48 V at ff_hot. Three attempts are recorded in
-  `signoff/pending` and `doc/failures.md`. Every other part of the specification is built, so the row
-  stays printed as unmet with its best figure.
-- The output noise is about 250 uV rms from 10 Hz to 100 kHz, most of it the reference's. No row
+- The output stage. The gate is still pulled by the 2 uA of the cascode at `comp` and a stack of
+  non-linear helpers (the release kick, the sink drive through 0.13 pF, the class-B share into `gate`,
+  the droop pull-down and the capacitive droop sense with its dead band and hold-off). The 0 to 5 mA
+  step droops to 1.48 V at ff_hot (row `load_step_low`), a 3.15 to 3.6 V input step pulls the output
+  below 1.71 V (row `line_step_low`), the release is a burst of pulses (row `load_step_ring`), and the
+  boost loads set by roll-off draw 211 uA at ff_hot (row `iq_corners`). A first class-AB gate driver
+  was built and missed the load-step, release and settling rows, and Cff and the ratio bias each hurt
+  the present stage. `doc/failures.md` records each attempt with its figures, and `signoff/pending`
+  lists each row with its reason.
+- The rejection at 1 MHz sits on the 25 dB floor of the gate's quadrature error, above the
+  specification's 20 dB but below the design's 35 dB (row `psrr_1m_design`). Cff cancels it, and it
+  comes with the driver.
+- The hold still releases at about 2.7 V and has no hysteresis, so an input whose ripple troughs
+  cross that point switches the rail off (the slow dips below a mean of 3.0 V in `brownout`). A hold
+  with 0.3 V of hysteresis waits for the driver.
+- The modes (`en`, `pgood`, `trim[4:0]`), the layout of the amplifier, the pass stage and the top
+  level, and the tests of the drawn matching are not built.
+- The output noise is about 240 uV rms from 10 Hz to 100 kHz, most of it the reference's. No row
   limits it, and nothing was done to lower it.
-- The output sink's release is a burst of 3 to 10 MHz pulses of the sink and its share path rather
-  than a smooth response. The release rows hold with 15 to 30 mV to spare, but the peak moves by tens
-  of millivolts with small changes of the circuit or of the simulator's steps.
-- The sink and its extra boost current raise the no-load input current to 140 uA at tt (the
-  specification's limit is 180 uA and the design budget 150 uA) and to 211 uA at ff_hot, where no row
-  applies. That ff_hot figure comes from `signoff sim signoff/wakrel.toml iq --corner ff_hot` on the
-  schematic, before the core was drawn.
 - The `loop` bench's operating point comes from ngspice's transient op, run for 200 us, because the
-  start-up latches have no unique DC solution. Sign-off notes this on every `loop` run. The margins
-  agree with the first cut's, which converged by Newton's method.
+  start-up latches have no unique DC solution. Sign-off notes this on every `loop` run.
 - The core is extracted with capacitance only, as the kit notes advise, so wire resistance is not
   in any figure.
 
@@ -229,6 +309,14 @@ L = 4 um on `nbias` under a W = 5 um, L = 1 um cascode on `ncas`, and it carries
 their PMOS lines from local diodes fed by such sinks, decoupled to `vin`, so a PMOS gate moves with
 the input and its current does not.
 
+The stabilizer starts from a leg that senses its own current. A unit copy of the core current on
+`nbias` holds the injector's gate (`start`) low against a stack of four long PMOS whose gates sit on
+`ncas`. With the core dead, `ncas` sits at `vss`, the stack lifts `start` and the injector pulls the
+PMOS mirror's gate down, at any input and on any ramp. Once the core runs, the stack carries about
+0.1 uA into the copy and the injector's gate sits at a few millivolts. On 100 ms ramps the leg fires
+at tt and ss_cold (`start` peaks at 0.74 and 1.00 V in `stab_start`), while at ff_hot the core starts
+by itself from leakage at about 1.05 V of input before the stack conducts.
+
 The bandgap core is closed-loop. A 1:8 `pnp_05v5` pair (nine separate devices) with Ra in each branch
 and Rb under the eight-unit side gives VREF = (1 + Ra/Rb) dVBE + VEB. A PMOS source feeds the top
 node, and a PMOS-input five-transistor OTA drives an NMOS shunt on that node until the two branch
@@ -247,8 +335,12 @@ value after `ready` was 1.210 to 1.240 V. In the whole regulator the amplifier's
 go, and in a development run of the start-up bench at ss_cold on a 10 us ramp VREF rang up to about
 1.25 V for a few microseconds, which the filter keeps from the output.
 
-The error amplifier is a PMOS-input folded cascode with `fb` as its non-inverting input. `vref`
-reaches it through a `res_high_po` and MIM low-pass. Cc runs from `vout` into the low-impedance node
+The error amplifier is a PMOS-input folded cascode with `fb` as its non-inverting input. `fb` is the
+divider's lower joint, a third of the output (0.6 V), and the other input is VREF/2 from a string of
+twelve 143 kOhm units on `vref`, behind 430 kOhm that form the 30 kHz low-pass with a 12 pF MIM. The
+soft start's switch sits after the tap, so it carries none of the string's 0.7 uA. With the pair at
+0.6 V the amplifier needs only 1.72 to 1.88 V of input, and the pair (W = 192 um, L = 4 um, 1 uA a
+side) has twice its former gm, which keeps the main loop's crossover with the feedback factor of 1/3. Cc runs from `vout` into the low-impedance node
 `comp` of the amplifier, so a rise of `vout` turns the pass device down through the inner loop. That
 inner loop, not the main loop, sets the rejection at 1 MHz. The pass device is a long-channel
 `pfet_g5v0d10v5` with its body on `vin`, and the divider of gain 1.5 draws the 20 uA minimum load.

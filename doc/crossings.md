@@ -4,82 +4,115 @@
 
 Each block's shortest bench, run once at the crossings of process, supply, temperature and passives that the specification's ranges allow, without mismatch samples. The core is the drawn one (extracted, capacitance only), and the error amplifier and pass stage come from their schematics, which signoff sim reports as on the schematic. The run was
 
-    signoff sim crossings/wakrel_crossings.toml stab_line stab_start bgr_start bgr_loop hold loop startup ripple load_step regulation model --corner ss_cold_3v6,ff_hot_3v15,ss_hot_3v15,ff_cold_3v6,ss_rc_low,ff_rc_high --samples 0
+    signoff sim crossings/wakrel_crossings.toml stab_line stab_start bgr_start bgr_loop hold loop startup ripple load_step line_step iq regulation model --corner ss_cold_3v6,ff_hot_3v15,ss_hot_3v15,ff_cold_3v6,ss_rc_low,ff_rc_high --samples 0
 
 The verdicts below are the ones that `signoff sim` printed for each row, worst over the run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output after power-up, 0 and 5 mA, typical | at least 1.71, at most 1.89 | 1.8409 | V | ss_rc_low iload=0 | 1.831 | 1.8409 | met on the schematic |
-| Output after power-up, 0 and 5 mA | at least 1.71, at most 1.89 | 1.8409 | V | ss_rc_low iload=0 | 1.831 | 1.8409 | met on the schematic |
-| Settling to 1% after a 10 us input ramp, from the ramp's end | at most 50 | 40.668 | us | ff_rc_high iload=0.005 | 23.332 | 40.668 | met on the schematic |
-| Stabilizer current change, input 3.05 to 3.6 V DC | at most 1 | 0.16488 | % | ff_cold_3v6 | 0.10869 | 0.16488 | met |
-| Bandgap core loop phase margin | at least 45 | 71.975 | deg | ss_rc_low | 71.975 | 75.623 | met |
-| Rejection of 200 mV pp at 1 MHz, 5 mA, transient | at least 20 | 23.568 | dB | ff_hot_3v15 | 23.568 | 28.333 | met on the schematic |
-| Rejection at 1 MHz, stretch goal | at least 30 | 23.568 | dB | ff_hot_3v15 | 23.568 | 28.333 | missed on the schematic (stretch) |
-| Regulator loop phase margin, 0 to 5 mA | at least 45 | 69.314 | deg | ff_rc_high iload=0.005 | 69.314 | 88.138 | met on the schematic |
-| Model against transistors, rejection at 1 MHz | at most 3 | 0.43165 | dB | ff_cold_3v6 | 0.058259 | 0.43165 | met on the schematic |
-| Highest output from the start of the input ramp, 10 us to 10 ms ramps, 0 and 5 mA | at most 1.89 | 1.8413 | V | ss_rc_low iload=0.005 tramp=0.001 | 1.831 | 1.8413 | met on the schematic |
-| Lowest output after a 0 to 5 mA step, 1 us edge | at least 1.71 | 1.5173 | V | ff_hot_3v15 edge=1e-06 ripple_pp=0 | 1.5173 | 1.6592 | missed on the schematic |
-| Highest output after a 5 to 0 mA release, 1 us edge | at most 1.89 | 1.8659 | V | ss_rc_low edge=1e-06 ripple_pp=0 | 1.8482 | 1.8659 | met on the schematic |
-| Lowest output after a 5 to 0 mA release, 1 us edge | at least 1.71 | 1.7475 | V | ff_hot_3v15 edge=1e-06 ripple_pp=0 | 1.7475 | 1.7991 | met on the schematic |
-| Highest output after a 5 to 0 mA release, 100 ns edge | at most 1.98 | 1.8901 | V | ss_hot_3v15 edge=1e-07 ripple_pp=0 | 1.857 | 1.8901 | met on the schematic |
-| Highest output after a 5 to 0 mA release, 100 ns edge, stretch goal | at most 1.89 | 1.8901 | V | ss_hot_3v15 edge=1e-07 ripple_pp=0 | 1.857 | 1.8901 | missed on the schematic (stretch) |
-| Output change from 0 to 5 mA at 3.3 V, settled | at most 0.72 | 0.0698 | mV/mA | ff_hot_3v15 | 0.008 | 0.0698 | met on the schematic |
-| Lowest input at which the output stays within 1% of its regulated value, 5 mA, input falling 2 mV/us | at most 3.05 | 2.8125 | V | ss_rc_low | 2.6116 | 2.8125 | met on the schematic |
-| Rejection at 1 MHz, 5 mA, predicted by the model from block runs | at least 20 | 23.475 | dB | ff_hot_3v15 | 23.475 | 28.1 | met on the schematic |
-| Regulator loop phase margin at 0 and 5 mA, predicted by the model from block runs | at least 45 | 69.417 | deg | ff_rc_high | 69.417 | 74.8 | met on the schematic |
+| Output after power-up, 0 and 5 mA, typical | at least 1.71, at most 1.89 | 1.8396 | V | ss_rc_low iload=0 | 1.8297 | 1.8396 | met on the schematic |
+| Output after power-up, 0 and 5 mA | at least 1.71, at most 1.89 | 1.8396 | V | ss_rc_low iload=0 | 1.8297 | 1.8396 | met on the schematic |
+| Settling to 1% after a 10 us input ramp, from the ramp's end | at most 50 | 44.41 | us | ff_rc_high iload=0.005 | 23.003 | 44.41 | met on the schematic |
+| Stabilizer current change, input 3.05 to 3.6 V DC | at most 1 | 0.22192 | % | ff_cold_3v6 | 0.13567 | 0.22192 | met |
+| Bandgap core loop phase margin | at least 45 | 71.848 | deg | ss_rc_low | 71.848 | 75.498 | met |
+| Rejection of 200 mV pp at 1 MHz, 5 mA, transient | at least 20 | 23.441 | dB | ff_hot_3v15 | 23.441 | 28.005 | met on the schematic |
+| Rejection at 1 MHz, stretch goal | at least 30 | 23.441 | dB | ff_hot_3v15 | 23.441 | 28.005 | missed on the schematic (stretch) |
+| Regulator loop phase margin, 0 to 5 mA | at least 45 | 69.225 | deg | ff_rc_high iload=0.005 | 69.225 | 88.139 | met on the schematic |
+| Quiescent current, 3.3 V, no load | at most 180 | 169.91 | uA | ff_hot_3v15 | 115.28 | 169.91 | met on the schematic |
+| Model against transistors, rejection at 1 MHz | at most 3 | 0.55942 | dB | ff_cold_3v6 | 0.047197 | 0.55942 | met on the schematic |
+| Highest output from the start of the input ramp, 10 us to 10 ms ramps, 0 and 5 mA | at most 1.89 | 1.8434 | V | ss_rc_low iload=0 tramp=0.01 | 1.8297 | 1.8434 | met on the schematic |
+| Stabilizer current after a 100 ms input ramp | at least 0.5 | 1.5267 | uA | ff_cold_3v6 tramp=0.1 | 1.5267 | 2.6013 | met |
+| Lowest output after a 0 to 5 mA step, 1 us edge | at least 1.71 | 1.339 | V | ff_hot_3v15 edge=1e-06 ripple_pp=0.2 | 1.339 | 1.5434 | missed on the schematic |
+| Lowest output after a 0 to 5 mA step, 100 ns edge, stretch goal | at least 1.71 | 1.2476 | V | ff_hot_3v15 edge=1e-07 ripple_pp=0 | 1.2476 | 1.4275 | missed on the schematic (stretch) |
+| Highest output after a 5 to 0 mA release, 1 us edge | at most 1.89 | 1.8645 | V | ss_rc_low edge=1e-06 ripple_pp=0 | 1.844 | 1.8645 | met on the schematic |
+| Lowest output after a 5 to 0 mA release, 1 us edge | at least 1.71 | 1.7446 | V | ff_cold_3v6 edge=1e-06 ripple_pp=0 | 1.7446 | 1.7971 | met on the schematic |
+| Peak-to-peak output from 2 to 10 us after a 5 to 0 mA release, 1 us edge, ripple off | at most 10 | 20.718 | mV | ff_hot_3v15 edge=1e-06 ripple_pp=0 | 4.884 | 20.718 | missed on the schematic |
+| Highest output after a 5 to 0 mA release, 100 ns edge | at most 1.98 | 1.889 | V | ss_hot_3v15 edge=1e-07 ripple_pp=0 | 1.8553 | 1.889 | met on the schematic |
+| Highest output after a 5 to 0 mA release, 100 ns edge, stretch goal | at most 1.89 | 1.889 | V | ss_hot_3v15 edge=1e-07 ripple_pp=0 | 1.8553 | 1.889 | met on the schematic (stretch) |
+| Lowest output through an input step and back, 3.15 to 3.6 V in 1 us and 200 mV in 100 ns | at least 1.71 | 1.3581 | V | ff_cold_3v6 fast=0 iload=0 ripple_pp=0.2 | 1.3581 | 1.8286 | missed on the schematic |
+| Highest output through an input step and back, 3.15 to 3.6 V in 1 us and 200 mV in 100 ns | at most 1.89 | 1.8525 | V | ss_rc_low fast=0 iload=0.005 ripple_pp=0 | 1.8318 | 1.8525 | met on the schematic |
+| Quiescent current, no load, at every corner | at most 180 | 169.91 | uA | ff_hot_3v15 | 115.28 | 169.91 | met on the schematic |
+| Quiescent current, 3.3 V, no load, typical, stretch goal | at most 150 | 169.91 | uA | ff_hot_3v15 | 115.28 | 169.91 | missed on the schematic (stretch) |
+| Rejection of 200 mV pp at 1 MHz, 5 mA, transient, design target | at least 35 | 23.441 | dB | ff_hot_3v15 | 23.441 | 28.005 | missed on the schematic |
+| Output change from 0 to 5 mA at 3.3 V, settled | at most 0.72 | 0.9577 | mV/mA | ff_hot_3v15 | 0.019469 | 0.9577 | missed on the schematic |
+| Lowest input at which the output stays within 1% of its regulated value, 5 mA, input falling 2 mV/us | at most 3.05 | 2.8114 | V | ss_rc_low | 2.6106 | 2.8114 | met on the schematic |
+| Rejection at 1 MHz, 5 mA, predicted by the model from block runs | at least 20 | 23.36 | dB | ff_hot_3v15 | 23.36 | 27.607 | met on the schematic |
+| Regulator loop phase margin at 0 and 5 mA, predicted by the model from block runs | at least 45 | 69.51 | deg | ff_rc_high | 69.51 | 74.659 | met on the schematic |
 | Stabilizer current after power-up, fast and slow ramps, no mismatch | at least 0.5 | 1.5267 | uA | ff_cold_3v6 tramp=1e-05 | 1.5267 | 2.6013 | met |
 | Reference after power-up, fast and slow ramps, no mismatch | at least 1.1, at most 1.3 | 1.227 | V | ss_rc_low tramp=1e-05 | 1.22 | 1.227 | met |
-| Input at which the amplifier's start-up hold lets go, 1 ms ramp, no mismatch | at most 2.95 | 2.8346 | V | ss_rc_low | 2.6456 | 2.8346 | met on the schematic |
-| Release input less the amplifier's headroom need, no mismatch | at least 0 | 0.077769 | V | ff_cold_3v6 | 0.077769 | 0.096161 | met on the schematic |
+| Input at which the amplifier's start-up hold lets go, 1 ms ramp, no mismatch | at most 2.95 | 2.8171 | V | ss_rc_low | 2.6167 | 2.8171 | met on the schematic |
+| Release input less the amplifier's headroom need, no mismatch | at least 0 | 0.85408 | V | ff_cold_3v6 | 0.85408 | 0.97262 | met on the schematic |
 
 ## Every figure
 
 | Row | Parameters | Unit | ff_cold_3v6 | ff_hot_3v15 | ff_rc_high | ss_cold_3v6 | ss_hot_3v15 | ss_rc_low |
 |---|---|---|---|---|---|---|---|---|
-| bgr_pm | - | deg | 74.2532 | 73.8087 | 75.6225 | 74.2546 | 73.79 | 71.9755 |
+| bgr_pm | - | deg | 74.1302 | 73.6727 | 75.4982 | 74.1359 | 73.6476 | 71.8478 |
 | bgr_startup_crossing | tramp=0.001 | V | 1.2225 | 1.22004 | 1.22525 | 1.22445 | 1.22236 | 1.22697 |
 | bgr_startup_crossing | tramp=1e-05 | V | 1.2225 | 1.22004 | 1.22525 | 1.22445 | 1.22236 | 1.22697 |
-| dropout_vin | - | V | 2.65658 | 2.63495 | 2.61158 | 2.75319 | 2.74378 | 2.81252 |
-| hold_margin_crossing | - | V | 0.077769 | 0.0953829 | 0.0836041 | 0.0807907 | 0.0961615 | 0.0931588 |
-| hold_release_crossing | - | V | 2.68738 | 2.66587 | 2.64559 | 2.78427 | 2.76947 | 2.83457 |
-| ldo_pm | iload=0 | deg | 79.785 | 73.1593 | 76.0325 | 79.235 | 72.0753 | 76.2125 |
-| ldo_pm | iload=0.0001 | deg | 88.1377 | 86.6469 | 87.0729 | 88.0951 | 86.3349 | 86.9366 |
-| ldo_pm | iload=0.001 | deg | 81.0416 | 79.2624 | 78.5338 | 82.4693 | 80.4168 | 81.8283 |
-| ldo_pm | iload=0.005 | deg | 71.9929 | 71.8668 | 69.314 | 74.287 | 73.3698 | 74.6684 |
-| load_regulation | - | mV/mA | 0.009 | 0.0698 | 0.0112 | 0.0084 | 0.047 | 0.008 |
-| load_step_fast_high | edge=1e-07 ripple_pp=0 | V | 1.86211 | 1.88458 | 1.87966 | 1.86784 | 1.89006 | 1.87987 |
-| load_step_fast_high | edge=1e-07 ripple_pp=0.2 | V | 1.85695 | 1.87857 | 1.87564 | 1.86364 | 1.88314 | 1.87849 |
-| load_step_fast_high_stretch | edge=1e-07 ripple_pp=0 | V | 1.86211 | 1.88458 | 1.87966 | 1.86784 | 1.89006 | 1.87987 |
-| load_step_fast_high_stretch | edge=1e-07 ripple_pp=0.2 | V | 1.85695 | 1.87857 | 1.87564 | 1.86364 | 1.88314 | 1.87849 |
-| load_step_high | edge=1e-06 ripple_pp=0 | V | 1.84824 | 1.86102 | 1.85993 | 1.85181 | 1.86441 | 1.86587 |
-| load_step_high | edge=1e-06 ripple_pp=0.2 | V | 1.84823 | 1.85727 | 1.85504 | 1.84876 | 1.86086 | 1.86159 |
-| load_step_low | edge=1e-06 ripple_pp=0 | V | 1.61955 | 1.51726 | 1.59768 | 1.65919 | 1.55673 | 1.5644 |
-| load_step_low | edge=1e-06 ripple_pp=0.2 | V | 1.61727 | 1.51818 | 1.59784 | 1.65536 | 1.55817 | 1.56445 |
-| load_step_release_low | edge=1e-06 ripple_pp=0 | V | 1.74911 | 1.74752 | 1.7596 | 1.77182 | 1.76812 | 1.79816 |
-| load_step_release_low | edge=1e-06 ripple_pp=0.2 | V | 1.76331 | 1.7545 | 1.75716 | 1.77041 | 1.76509 | 1.79908 |
-| model_agree | - | dB | 0.431649 | 0.0886007 | 0.115468 | 0.229959 | 0.0582591 | 0.158402 |
-| model_pm | - | deg | 72.1108 | 71.926 | 69.4169 | 74.4969 | 72.0758 | 74.8004 |
-| model_psrr_1m | - | dB | 27.5893 | 23.4752 | 25.0034 | 28.1001 | 23.7902 | 24.5259 |
-| psrr_1m | - | dB | 28.024 | 23.568 | 25.121 | 28.333 | 23.852 | 24.69 |
-| psrr_1m_stretch | - | dB | 28.024 | 23.568 | 25.121 | 28.333 | 23.852 | 24.69 |
-| regulate | iload=0 | V | 1.83407 | 1.83137 | 1.83815 | 1.83696 | 1.83461 | 1.84093 |
-| regulate | iload=0.005 | V | 1.83402 | 1.83102 | 1.83806 | 1.83691 | 1.83437 | 1.84089 |
-| regulate_tt | iload=0 | V | 1.83407 | 1.83137 | 1.83815 | 1.83696 | 1.83461 | 1.84093 |
-| regulate_tt | iload=0.005 | V | 1.83402 | 1.83102 | 1.83806 | 1.83691 | 1.83437 | 1.84089 |
-| settle | iload=0 | us | 32.1827 | 30.5096 | 39.6138 | 33.6156 | 27.0403 | 23.3319 |
-| settle | iload=0.005 | us | 32.7088 | 31.8091 | 40.6683 | 34.1078 | 32.2612 | 24.2297 |
-| stab_line | - | % | 0.164882 | 0.11157 | 0.160631 | 0.161505 | 0.110053 | 0.108695 |
-| stab_startup_crossing | tramp=0.001 | uA | 1.52665 | 2.46612 | 1.66189 | 1.59018 | 2.58277 | 2.60129 |
-| stab_startup_crossing | tramp=1e-05 | uA | 1.52665 | 2.46611 | 1.66189 | 1.59018 | 2.58277 | 2.60129 |
-| startup_peak | iload=0 tramp=0.0002 | V | 1.83552 | 1.83138 | 1.83832 | 1.83795 | 1.83461 | 1.84093 |
-| startup_peak | iload=0 tramp=0.001 | V | 1.83435 | 1.83169 | 1.83869 | 1.83728 | 1.83487 | 1.8411 |
-| startup_peak | iload=0 tramp=0.01 | V | 1.8341 | 1.83141 | 1.83835 | 1.83711 | 1.83461 | 1.84093 |
-| startup_peak | iload=0 tramp=1e-05 | V | 1.83407 | 1.83137 | 1.83815 | 1.83696 | 1.83461 | 1.84093 |
-| startup_peak | iload=0 tramp=5e-05 | V | 1.83408 | 1.83138 | 1.8383 | 1.83697 | 1.83461 | 1.84093 |
-| startup_peak | iload=0.005 tramp=0.0002 | V | 1.83575 | 1.83104 | 1.83827 | 1.83829 | 1.83438 | 1.84089 |
-| startup_peak | iload=0.005 tramp=0.001 | V | 1.83455 | 1.83168 | 1.8387 | 1.83733 | 1.83515 | 1.84125 |
-| startup_peak | iload=0.005 tramp=0.01 | V | 1.83408 | 1.83104 | 1.83835 | 1.83696 | 1.8346 | 1.84118 |
-| startup_peak | iload=0.005 tramp=1e-05 | V | 1.83402 | 1.83102 | 1.83806 | 1.83691 | 1.83437 | 1.84089 |
-| startup_peak | iload=0.005 tramp=5e-05 | V | 1.83403 | 1.83104 | 1.83824 | 1.83692 | 1.83438 | 1.84089 |
+| dropout_vin | - | V | 2.65542 | 2.63371 | 2.61058 | 2.75199 | 2.74274 | 2.81138 |
+| hold_margin_crossing | - | V | 0.854075 | 0.96193 | 0.891575 | 0.857589 | 0.972623 | 0.936417 |
+| hold_release_crossing | - | V | 2.66191 | 2.64035 | 2.61666 | 2.75687 | 2.7493 | 2.81707 |
+| iq | - | uA | 131.761 | 169.907 | 128.14 | 115.28 | 155.115 | 157.079 |
+| iq_corners | - | uA | 131.761 | 169.907 | 128.14 | 115.28 | 155.115 | 157.079 |
+| iq_stretch | - | uA | 131.761 | 169.907 | 128.14 | 115.28 | 155.115 | 157.079 |
+| ldo_pm | iload=0 | deg | 80.4263 | 74.0709 | 77.6557 | 79.573 | 72.4307 | 74.9904 |
+| ldo_pm | iload=0.0001 | deg | 88.1392 | 86.7789 | 87.2193 | 88.0066 | 86.346 | 86.611 |
+| ldo_pm | iload=0.001 | deg | 81.0841 | 79.2716 | 78.5303 | 82.5549 | 80.4281 | 81.8038 |
+| ldo_pm | iload=0.005 | deg | 71.8879 | 71.7999 | 69.225 | 74.2176 | 73.3131 | 74.6102 |
+| line_step_high | fast=0 iload=0 ripple_pp=0 | V | 1.83533 | 1.83282 | 1.83933 | 1.83828 | 1.83899 | 1.84292 |
+| line_step_high | fast=0 iload=0 ripple_pp=0.2 | V | 1.83607 | 1.83302 | 1.83927 | 1.83862 | 1.83623 | 1.84352 |
+| line_step_high | fast=0 iload=0.005 ripple_pp=0 | V | 1.84 | 1.84476 | 1.84733 | 1.84319 | 1.8491 | 1.85254 |
+| line_step_high | fast=0 iload=0.005 ripple_pp=0.2 | V | 1.83862 | 1.84155 | 1.8455 | 1.84154 | 1.85155 | 1.8486 |
+| line_step_high | fast=1 iload=0 ripple_pp=0 | V | 1.83382 | 1.84097 | 1.84152 | 1.83674 | 1.84296 | 1.84979 |
+| line_step_high | fast=1 iload=0 ripple_pp=0.2 | V | 1.83605 | 1.83183 | 1.83904 | 1.83764 | 1.83728 | 1.84179 |
+| line_step_high | fast=1 iload=0.005 ripple_pp=0 | V | 1.83954 | 1.84164 | 1.84686 | 1.84233 | 1.84449 | 1.84944 |
+| line_step_high | fast=1 iload=0.005 ripple_pp=0.2 | V | 1.83793 | 1.84256 | 1.84625 | 1.8409 | 1.84568 | 1.84933 |
+| line_step_low | fast=0 iload=0 ripple_pp=0 | V | 1.49126 | 1.70274 | 1.55267 | 1.60701 | 1.76414 | 1.77295 |
+| line_step_low | fast=0 iload=0 ripple_pp=0.2 | V | 1.35815 | 1.64014 | 1.43962 | 1.55488 | 1.7198 | 1.72772 |
+| line_step_low | fast=0 iload=0.005 ripple_pp=0 | V | 1.53351 | 1.7294 | 1.56949 | 1.64994 | 1.79425 | 1.79931 |
+| line_step_low | fast=0 iload=0.005 ripple_pp=0.2 | V | 1.47422 | 1.66537 | 1.52329 | 1.60757 | 1.74822 | 1.73911 |
+| line_step_low | fast=1 iload=0 ripple_pp=0 | V | 1.76352 | 1.81547 | 1.80659 | 1.79763 | 1.82182 | 1.82589 |
+| line_step_low | fast=1 iload=0 ripple_pp=0.2 | V | 1.58517 | 1.75376 | 1.70351 | 1.66507 | 1.7899 | 1.7598 |
+| line_step_low | fast=1 iload=0.005 ripple_pp=0 | V | 1.76504 | 1.81724 | 1.80946 | 1.80326 | 1.82107 | 1.82862 |
+| line_step_low | fast=1 iload=0.005 ripple_pp=0.2 | V | 1.64998 | 1.74941 | 1.70926 | 1.72021 | 1.78557 | 1.76172 |
+| load_regulation | - | mV/mA | 0.0218568 | 0.9577 | 0.0378362 | 0.0199042 | 0.6701 | 0.0194689 |
+| load_step_fast_high | edge=1e-07 ripple_pp=0 | V | 1.86086 | 1.88357 | 1.87841 | 1.86655 | 1.88901 | 1.87858 |
+| load_step_fast_high | edge=1e-07 ripple_pp=0.2 | V | 1.85533 | 1.87724 | 1.87429 | 1.8622 | 1.88357 | 1.87722 |
+| load_step_fast_high_stretch | edge=1e-07 ripple_pp=0 | V | 1.86086 | 1.88357 | 1.87841 | 1.86655 | 1.88901 | 1.87858 |
+| load_step_fast_high_stretch | edge=1e-07 ripple_pp=0.2 | V | 1.85533 | 1.87724 | 1.87429 | 1.8622 | 1.88357 | 1.87722 |
+| load_step_fast_low_stretch | edge=1e-07 ripple_pp=0 | V | 1.40527 | 1.2476 | 1.33282 | 1.41321 | 1.2554 | 1.34116 |
+| load_step_fast_low_stretch | edge=1e-07 ripple_pp=0.2 | V | 1.41963 | 1.26967 | 1.34651 | 1.42751 | 1.272 | 1.35741 |
+| load_step_high | edge=1e-06 ripple_pp=0 | V | 1.84683 | 1.85978 | 1.85863 | 1.8504 | 1.86314 | 1.86455 |
+| load_step_high | edge=1e-06 ripple_pp=0.2 | V | 1.84403 | 1.85597 | 1.85357 | 1.84716 | 1.85953 | 1.86042 |
+| load_step_low | edge=1e-06 ripple_pp=0 | V | 1.49021 | 1.34112 | 1.44602 | 1.54338 | 1.37851 | 1.42759 |
+| load_step_low | edge=1e-06 ripple_pp=0.2 | V | 1.49006 | 1.33897 | 1.43922 | 1.53514 | 1.37697 | 1.43622 |
+| load_step_release_low | edge=1e-06 ripple_pp=0 | V | 1.74464 | 1.74571 | 1.75801 | 1.7679 | 1.76639 | 1.79586 |
+| load_step_release_low | edge=1e-06 ripple_pp=0.2 | V | 1.7617 | 1.75231 | 1.75392 | 1.75086 | 1.76077 | 1.79713 |
+| load_step_ring | edge=1e-06 ripple_pp=0 | mV | 4.88398 | 20.7183 | 9.83813 | 5.34141 | 14.2391 | 12.8712 |
+| model_agree | - | dB | 0.559422 | 0.0804553 | 0.0661995 | 0.397747 | 0.0471973 | 0.407904 |
+| model_pm | - | deg | 72.4155 | 72.184 | 69.5101 | 74.6589 | 71.7484 | 74.2754 |
+| model_psrr_1m | - | dB | 27.1739 | 23.3602 | 24.9208 | 27.6071 | 23.6718 | 24.1558 |
+| psrr_1m | - | dB | 27.733 | 23.441 | 24.987 | 28.005 | 23.719 | 24.564 |
+| psrr_1m_design | - | dB | 27.733 | 23.441 | 24.987 | 28.005 | 23.719 | 24.564 |
+| psrr_1m_stretch | - | dB | 27.733 | 23.441 | 24.987 | 28.005 | 23.719 | 24.564 |
+| regulate | iload=0 | V | 1.83265 | 1.83007 | 1.83688 | 1.83554 | 1.83328 | 1.83959 |
+| regulate | iload=0.005 | V | 1.83261 | 1.82974 | 1.8371 | 1.83551 | 1.83307 | 1.83956 |
+| regulate_tt | iload=0 | V | 1.83265 | 1.83007 | 1.83688 | 1.83554 | 1.83328 | 1.83959 |
+| regulate_tt | iload=0.005 | V | 1.83261 | 1.82974 | 1.8371 | 1.83551 | 1.83307 | 1.83956 |
+| settle | iload=0 | us | 32.2585 | 29.1592 | 39.8212 | 33.4413 | 29.3105 | 23.0035 |
+| settle | iload=0.005 | us | 34.7558 | 33.0871 | 44.4098 | 36.0467 | 33.4446 | 25.6689 |
+| stab_line | - | % | 0.221921 | 0.136898 | 0.184127 | 0.206724 | 0.136598 | 0.135666 |
+| stab_startup_crossing | tramp=0.001 | uA | 1.52666 | 2.46612 | 1.66189 | 1.59018 | 2.58277 | 2.60129 |
+| stab_startup_crossing | tramp=1e-05 | uA | 1.52665 | 2.46612 | 1.66189 | 1.59018 | 2.58277 | 2.60129 |
+| stab_startup_slow | tramp=0.1 | uA | 1.52666 | 2.46612 | 1.66189 | 1.59018 | 2.58277 | 2.60129 |
+| startup_peak | iload=0 tramp=0.0002 | V | 1.83426 | 1.83008 | 1.83696 | 1.83675 | 1.83329 | 1.84157 |
+| startup_peak | iload=0 tramp=0.001 | V | 1.83294 | 1.83042 | 1.83736 | 1.83578 | 1.83357 | 1.84122 |
+| startup_peak | iload=0 tramp=0.01 | V | 1.83413 | 1.83013 | 1.83699 | 1.83591 | 1.83331 | 1.84339 |
+| startup_peak | iload=0 tramp=1e-05 | V | 1.83265 | 1.83007 | 1.83688 | 1.83556 | 1.83328 | 1.841 |
+| startup_peak | iload=0 tramp=5e-05 | V | 1.83265 | 1.83007 | 1.83695 | 1.83554 | 1.83329 | 1.84055 |
+| startup_peak | iload=0.005 tramp=0.0002 | V | 1.83548 | 1.82973 | 1.83696 | 1.83831 | 1.83318 | 1.8416 |
+| startup_peak | iload=0.005 tramp=0.001 | V | 1.83389 | 1.83104 | 1.83831 | 1.83694 | 1.83443 | 1.8427 |
+| startup_peak | iload=0.005 tramp=0.01 | V | 1.83383 | 1.82979 | 1.83808 | 1.83642 | 1.83424 | 1.84298 |
+| startup_peak | iload=0.005 tramp=1e-05 | V | 1.83329 | 1.82998 | 1.83733 | 1.83641 | 1.83355 | 1.84239 |
+| startup_peak | iload=0.005 tramp=5e-05 | V | 1.83293 | 1.82994 | 1.83724 | 1.83602 | 1.83347 | 1.84216 |

@@ -12,6 +12,11 @@ Each failure met while building Wakrel, with its cause and the fix that the desi
 - The `ripple` bench wrote no data, so its post script found no file. Cause: the deck wrote `ripple_50mv` and `ripple_200mv`, while the script reads the same names with `.dat`. Fix: the deck names the files with their extension.
 - The `iq`, `startup` and `load_step` benches printed their figures even when the regulator never started. Cause: `meas` prints its result as soon as it runs, ahead of the working-state guard. Fix: the figures come from vector expressions, echoed only inside the guard.
 
+- Two transient averages of the output at 0 and 5 mA differ by tens of microvolts, which is the simulator's resolution, so `load_regulation` read noise (0.009 to 0.158 mV/mA). It now integrates the closed loop's output impedance at 10 Hz over 0, 1, 2.5 and 5 mA.
+- The first operating points of that deck took the input's PWL value at time zero, 0 V, so every point was the dead state and the output impedance read 88 kOhm, the divider's. The input now has a DC value of 3.3 V and its PWL starts there, and the dropout run starts from the same settled state.
+- `iq` read its current from a window 140 us into a 150 us run. It now runs 400 us and prints only when the means over 300 to 350 us and 350 to 400 us agree within 0.5 uA. Both windows gave 139.97 uA at tt, with 50 ns and with 10 ns steps.
+- The stabilizer's start-up bench took its final current with `meas avg` over the last 10 us, which on a 100 ms ramp held no time point and returned 0 uA. It now averages the last 50 us by vectors.
+
 ## Stabilizer and bandgap core
 
 - A `.dc temp` sweep of the bandgap gave a meaningless drift figure, because the DC analysis landed in the zero-current state at some temperatures. `bgr_tc` now runs one ramped transient at each temperature.
@@ -35,6 +40,8 @@ Each failure met while building Wakrel, with its cause and the fix that the desi
 - Shortening two `pbias` sources to L = 2 um moved them into another model bin, changed their current, and left the shunt sense at mid-rail at ff_hot, where the preset cycled. They are back at L = 4 um.
 - When the amplifier's soft start begins, its filter draws up to 2.8 uA from `vref`, which starved the shunt, re-armed the preset and cost 10 us of start-up at ss_cold. The shunt sense now counts only for the first release.
 
+- The stabilizer's start-up leg fired once, through a MIM, on the ramp's edge. On a 100 ms ramp at ff_hot its `start` node peaked at 35 mV and the core started from leakage, and nothing would have restarted it at a steady input. A unit copy of the core current on `nbias` now holds `start` low against a stack of four long PMOS gated by `ncas`, so the injector pulls `pgate` down whenever the core current is low. With `nbias` forced to `vss` for 20 us at 3.6 V (ff_hot, a development deck) the core came back to 3.11 uA within 2 us. At the hot corners on a 100 ms ramp the core still starts by itself at 1.05 to 1.15 V of input before the stack conducts, so there the printed `start_peak_v` shows no firing (13 mV at ff_hot).
+
 ## Error amplifier and pass stage
 
 - The regulated cascode at `comp` peaked near 10 MHz and left 3.9 dB of gain margin at 5 mA. Node `comp` carries the 20 pF of Cc, so a high-gain boost amplifier made its local loop a double integrator. A short-channel PMOS load now holds the boost gain near 30, and about 20 uA of boost current lifts its pole, for at least 11 dB of gain margin.
@@ -50,6 +57,8 @@ Each failure met while building Wakrel, with its cause and the fix that the desi
 - The hold's latch and the bandgap's preset have no unique DC solution, so the `loop` bench's operating point and every point of the `ldo_dc` DC sweep fell back on ngspice's 10 us transient op and came out unsettled or dead. `loop` now runs a 200 us transient op, and `ldo_dc` takes settled points of one transient.
 - `pcas` sat too high for the long strong-inversion mirror (0.37 V across it). A narrower, longer `pcas` diode (W = 1 um, L = 6 um) fixed it.
 - A DC sweep in `line` landed the bandgap in a false operating point (VREF 1.688 V, `vout` 2.53 V). `line` now ramps to 3.15 V, holds, steps to 3.6 V and holds again, and takes both ends as settled states of one transient.
+
+- The amplifier compared `fb` (two thirds of the output) with VREF, so it needed 2.56 to 2.74 V of input, and a hold with hysteresis below the 3.05 V ripple trough had no room. It now compares the divider's lower joint (a third of the output) with VREF/2 from a twelve-unit string on `vref`, and the pair doubles its gm (W = 192, L = 4) to keep the main loop's crossover. Its need fell to 1.72 to 1.88 V.
 
 ## Output sink and droop sense
 
@@ -71,6 +80,50 @@ Each failure met while building Wakrel, with its cause and the fix that the desi
 - A level droop path with a 12 uA pull saturated `gate` in dropout, and the brown-out peak reached 2.275 V (ss_cold, dip to 2.5 V with 50 us edges, 5 mA). It stays at 6 uA.
 - The 8 pF droop sense on `fb` makes `fb` lag `vout` above about 500 kHz, which raised the release peaks by 0.3 to 16 mV before the sink was merged.
 
+## Class-AB gate driver, hold with hysteresis and Cff (not landed)
+
+These were built and simulated on the extracted core with the amplifier and pass stage from their
+schematics, at tt, ss_cold and ff_hot without samples, and none of them went into the design,
+because each broke a row that the landed output stage meets.
+
+- A linear class-AB gate driver replaced every helper of the output stage (the release kick, the
+  sink drive through Chigh, the share path, the droop pull-down and sense, the hold-off). The
+  cascodes at `comp` and `fold_m` drew from PMOS diodes, and copies of their current fed square-root
+  stacks whose followers drove a W = 32 pull-down and, from the complement, a PMOS pull-up and the
+  sink's feed, with a 1:600 copy of the pass current weakening the pull-down as the load grew, 1 pF
+  of Cff and 25 pF of Cgv. Its loop kept 57.8 degrees or more at every load and corner and 38.7 and
+  39.8 dB of rejection at tt and ff_hot, but the 0 to 5 mA step still fell to 1.54 to 1.63 V, a 1 us
+  release peaked at 2.00 to 2.09 V and a 100 ns one at 2.5 V in pulses, ss_cold at 5 mA sat at 0.5 to
+  0.9 V for tens of microseconds after a fast edge (settling 66.7 us), and the driver's short
+  mirrors raised the offset to 17 mV (vout_high 1.915 V). Three attempts on the droop, in order: a
+  follower on `boost_c` onto a wide pull-down (1.47 to 1.62 V, and the gate latched low when the
+  pull-down took the cascode's headroom); the same with diode-fed cascodes and 10 kOhm of
+  degeneration (1.55 to 1.62 V, 10 to 20 degrees at 5 mA); separate stacks (1.62 V, and a 5 MHz limit
+  cycle at 5 mA with less degeneration). The cause is common to all three. During a 1 us edge the gate
+  needs a charge gain of about 7 over the 1 to 2 uA that Cc delivers, and any law that gives that at
+  1 uA gives 20 or more at a few uA, which the inner loop at 5 mA cannot take, because its crossover
+  is gm times that gain times Cc over Cg and C_L. A gain that follows the load both ways (high at
+  light load, low at 5 mA) is the direction left.
+- A hold with 0.3 V of hysteresis (a replica at twice the pair's density, its gate on 9/12 of VREF
+  while released and on VREF while held) engaged at 1.86 to 2.13 V and released at 2.19 to 2.47 V
+  over the corners and crossings with mismatch, with no chatter. With the landed output stage it
+  broke `brownout_peak` at 5 mA (1.924 V at tt, 2.056 V at ss_cold, dips to 2.5 V with 1 us edges):
+  below about 2.6 V of input the amplifier cannot pull `gate` below about 0.85 V, the pass device
+  needs 1.72 V of gate drive at ss_cold, the output sags while the hold stays released, the loop winds
+  up, and the output overshoots when the input returns. The landed hold engages at 2.7 V and switches
+  the rail off in those dips, which hides the windup and leaves E5's chatter. The lower hold waits
+  for a driver that pulls `gate` to within 0.5 V of `vss`.
+- 1 pF of Cff (MIM from `vin` to `comp`) on the landed output stage gave 43.9, 53.0 and 40.4 dB of
+  rejection at tt, ss_cold and ff_hot and kept `ldo_pm` at 68.4 degrees, but the 0 to 5 mA step fell
+  from 1.578 to 1.424 V at tt and from 1.477 to 1.329 V at ff_hot, and a 1 us release at ff_hot rose to
+  1.880 V, 10 mV from its limit. The extra node capacitance at `comp` changes the timing of the droop
+  sense and the release kick that act there. Cff waits for the driver that replaces them.
+- The three boost loads (W = 4, L = 0.5) were drawn as ten-unit copies of `pbias` (W = 80, L = 4) to set
+  their current by ratio. The higher load resistance raised the boost gain past the cap that the
+  short loads gave, and the loop at ss_cold and 5 mA went unstable (-15.7 degrees), while the input
+  current at ff_hot only fell from 211 to 196 uA. The ratio bias needs the amplifier devices shortened
+  as well, as the class-AB driver above had them.
+
 ## Drawn core
 
 - Magic read the first layout's device cells without the well that their row drew, so every PMOS diffusion read as a p-tap outside a well, with 297 DRC errors in a two-row trial. Magic interprets each GDS cell on its own. The script now writes one flat cell.
@@ -90,3 +143,8 @@ Each failure met while building Wakrel, with its cause and the fix that the desi
 - The reference drift deck measured each temperature into a vector of the transient's plot and then destroyed that plot, so nothing was left to print. Each temperature now prints its figures before its plot is destroyed.
 - The first noise deck of the amplifier held `comp` with a source, which would have shunted the noise currents of the devices at `comp` away from the gate. `comp` is left free, and the gate is held through a noiseless 1 kOhm.
 - The integral of noise, the device parser and the series area of the error budget each returned a number from input that they should have refused (a sweep short of the band, a device without W or L, a stack of unequal widths). Their tests found this, and each now fails.
+- The model's 1 MHz figure was the circuit's own AC result. The amplifier entered as 20 measured complex arrays, one value per frequency, so the model matched an AC run of the whole regulator (25.659 against 25.665 dB at tt) and no named element carried the answer. The model is now built from named elements with fitted poles, and the stitched admittances are printed beside it as a cross-check (`stitch_rej_1m_db`).
+- The first fits left each path's gain free, and the model's DC rejection came out at 50 dB against the stitched 75 dB at tt and 5 mA. The buffer's 33 uS feed-through from `vin` enters at `comp` and, times the buffer's current gain, at `gate`, and the two cancel to about 1 nS, so a gain off by 1e-4 upsets the balance. Every fit now holds its gain at the 10 Hz value.
+- The rational fit put a pole in the right half plane for some orders (the `ncas` feed-through with one zero and two poles over 10 Hz to 10 MHz at tt). Such a pole is now reflected and the numerator refitted, and the order of each path is fixed and stated.
+- The PNP's mismatch term took the IS coefficient alone. The kit scales XTI by the same draw (XTI = 5(1 + mm_is), IS given at 30 C), so at 105 C the term is 2.1 times as large. It now carries that factor.
+- After `fb` moved to the divider's lower joint against VREF/2, the error budget still referred the amplifier's offsets to VREF (half their share at the output), missed the middle divider unit and had no term for the VREF/2 string. It now follows the resistor strings by their nodes and refers the offsets to the tap's voltage.

@@ -10,230 +10,230 @@ The verdicts below are the ones that `signoff sim` printed for each row, worst o
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output after power-up, 0 and 5 mA, typical | at least 1.71, at most 1.89 | 1.8394 | V | tt iload=0 | 1.8315 | 1.8394 | met on the schematic |
-| Output after power-up, 0 and 5 mA | at least 1.71, at most 1.89 | 1.8394 | V | tt iload=0 | 1.8315 | 1.8394 | met on the schematic |
-| Settling to 1% after a 10 us input ramp, from the ramp's end | at most 50 | 43.856 | us | ss_cold iload=0.005 | 21.854 | 43.856 | met on the schematic |
-| Highest output from the start of the input ramp, 10 us to 10 ms ramps, 0 and 5 mA | at most 1.89 | 1.84 | V | tt iload=0.005 tramp=0.001 | 1.8315 | 1.84 | met on the schematic |
-| Highest output from the start of the input ramp, 10 us to 10 ms ramps, 0 and 5 mA, mismatch | at most 1.89 | 1.8567 | V | ss_cold iload=0.005 tramp=0.001 sample 2 | 1.8166 | 1.8567 | met on the schematic |
-| Output after power-up, 10 us to 10 ms ramps, 0 and 5 mA, mismatch | at least 1.71, at most 1.89 | 1.8562 | V | ss_cold iload=0 tramp=0.0002 sample 2 | 1.8166 | 1.8562 | met on the schematic |
+| Output after power-up, 0 and 5 mA, typical | at least 1.71, at most 1.89 | 1.8381 | V | tt iload=0 | 1.8301 | 1.8381 | met on the schematic |
+| Output after power-up, 0 and 5 mA | at least 1.71, at most 1.89 | 1.8381 | V | tt iload=0 | 1.8301 | 1.8381 | met on the schematic |
+| Settling to 1% after a 10 us input ramp, from the ramp's end | at most 50 | 46.134 | us | ss_cold iload=0.005 | 20.678 | 46.134 | met on the schematic |
+| Highest output from the start of the input ramp, 10 us to 10 ms ramps, 0 and 5 mA | at most 1.89 | 1.8409 | V | tt iload=0.005 tramp=0.0002 | 1.8302 | 1.8409 | met on the schematic |
+| Highest output from the start of the input ramp, 10 us to 10 ms ramps, 0 and 5 mA, mismatch | at most 1.89 | 1.8523 | V | tt iload=0 tramp=0.01 sample 4 | 1.8126 | 1.8523 | met on the schematic |
+| Output after power-up, 10 us to 10 ms ramps, 0 and 5 mA, mismatch | at least 1.71, at most 1.89 | 1.8499 | V | tt iload=0 tramp=1e-05 sample 4 | 1.8126 | 1.8499 | met on the schematic |
 
 ## Every figure
 
 | Row | Parameters | Unit | ff_hot | ss_cold | tt |
 |---|---|---|---|---|---|
-| regulate | iload=0 | V | 1.83233 | 1.83723 | 1.83943 |
-| regulate | iload=0.005 | V | 1.8315 | 1.83713 | 1.83938 |
-| regulate_sampled | iload=0 tramp=0.0002 sample 1 | V | 1.83843 | 1.84472 | 1.84622 |
-| regulate_sampled | iload=0 tramp=0.0002 sample 10 | V | 1.82544 | 1.83345 | 1.83456 |
-| regulate_sampled | iload=0 tramp=0.0002 sample 2 | V | 1.84697 | 1.85617 | 1.85596 |
-| regulate_sampled | iload=0 tramp=0.0002 sample 3 | V | 1.84467 | 1.85073 | 1.85217 |
-| regulate_sampled | iload=0 tramp=0.0002 sample 4 | V | 1.81898 | 1.82114 | 1.82444 |
-| regulate_sampled | iload=0 tramp=0.0002 sample 5 | V | 1.84041 | 1.83941 | 1.84436 |
-| regulate_sampled | iload=0 tramp=0.0002 sample 6 | V | 1.83639 | 1.84044 | 1.84263 |
-| regulate_sampled | iload=0 tramp=0.0002 sample 7 | V | 1.83661 | 1.83538 | 1.83982 |
-| regulate_sampled | iload=0 tramp=0.0002 sample 8 | V | 1.81742 | 1.82385 | 1.82538 |
-| regulate_sampled | iload=0 tramp=0.0002 sample 9 | V | 1.83134 | 1.83506 | 1.83779 |
-| regulate_sampled | iload=0 tramp=0.001 sample 1 | V | 1.83843 | 1.84472 | 1.84622 |
-| regulate_sampled | iload=0 tramp=0.001 sample 10 | V | 1.82544 | 1.83345 | 1.83456 |
-| regulate_sampled | iload=0 tramp=0.001 sample 2 | V | 1.84697 | 1.85617 | 1.85596 |
-| regulate_sampled | iload=0 tramp=0.001 sample 3 | V | 1.84467 | 1.85073 | 1.85217 |
-| regulate_sampled | iload=0 tramp=0.001 sample 4 | V | 1.81898 | 1.82114 | 1.82444 |
-| regulate_sampled | iload=0 tramp=0.001 sample 5 | V | 1.84041 | 1.83941 | 1.84436 |
-| regulate_sampled | iload=0 tramp=0.001 sample 6 | V | 1.83639 | 1.84044 | 1.84263 |
-| regulate_sampled | iload=0 tramp=0.001 sample 7 | V | 1.83661 | 1.83538 | 1.83982 |
-| regulate_sampled | iload=0 tramp=0.001 sample 8 | V | 1.81742 | 1.82385 | 1.82538 |
-| regulate_sampled | iload=0 tramp=0.001 sample 9 | V | 1.83134 | 1.83506 | 1.83779 |
-| regulate_sampled | iload=0 tramp=0.01 sample 1 | V | 1.83843 | 1.84472 | 1.84622 |
-| regulate_sampled | iload=0 tramp=0.01 sample 10 | V | 1.82544 | 1.83345 | 1.83456 |
-| regulate_sampled | iload=0 tramp=0.01 sample 2 | V | 1.84697 | 1.85617 | 1.85596 |
-| regulate_sampled | iload=0 tramp=0.01 sample 3 | V | 1.84467 | 1.85073 | 1.85217 |
-| regulate_sampled | iload=0 tramp=0.01 sample 4 | V | 1.81898 | 1.82114 | 1.82444 |
-| regulate_sampled | iload=0 tramp=0.01 sample 5 | V | 1.84041 | 1.83941 | 1.84436 |
-| regulate_sampled | iload=0 tramp=0.01 sample 6 | V | 1.83639 | 1.84044 | 1.84263 |
-| regulate_sampled | iload=0 tramp=0.01 sample 7 | V | 1.83661 | 1.83538 | 1.83982 |
-| regulate_sampled | iload=0 tramp=0.01 sample 8 | V | 1.81742 | 1.82385 | 1.82538 |
-| regulate_sampled | iload=0 tramp=0.01 sample 9 | V | 1.83134 | 1.83506 | 1.83779 |
-| regulate_sampled | iload=0 tramp=1e-05 sample 1 | V | 1.83843 | 1.84453 | 1.84621 |
-| regulate_sampled | iload=0 tramp=1e-05 sample 10 | V | 1.82544 | 1.83317 | 1.83455 |
-| regulate_sampled | iload=0 tramp=1e-05 sample 2 | V | 1.84697 | 1.85597 | 1.85595 |
-| regulate_sampled | iload=0 tramp=1e-05 sample 3 | V | 1.84467 | 1.85046 | 1.85216 |
-| regulate_sampled | iload=0 tramp=1e-05 sample 4 | V | 1.81898 | 1.82087 | 1.82443 |
-| regulate_sampled | iload=0 tramp=1e-05 sample 5 | V | 1.84041 | 1.83919 | 1.84436 |
-| regulate_sampled | iload=0 tramp=1e-05 sample 6 | V | 1.83639 | 1.84022 | 1.84262 |
-| regulate_sampled | iload=0 tramp=1e-05 sample 7 | V | 1.83661 | 1.8351 | 1.83981 |
-| regulate_sampled | iload=0 tramp=1e-05 sample 8 | V | 1.81742 | 1.82363 | 1.82537 |
-| regulate_sampled | iload=0 tramp=1e-05 sample 9 | V | 1.83134 | 1.83482 | 1.83778 |
-| regulate_sampled | iload=0 tramp=5e-05 sample 1 | V | 1.83843 | 1.84471 | 1.84622 |
-| regulate_sampled | iload=0 tramp=5e-05 sample 10 | V | 1.82544 | 1.83343 | 1.83456 |
-| regulate_sampled | iload=0 tramp=5e-05 sample 2 | V | 1.84697 | 1.85615 | 1.85596 |
-| regulate_sampled | iload=0 tramp=5e-05 sample 3 | V | 1.84467 | 1.85071 | 1.85217 |
-| regulate_sampled | iload=0 tramp=5e-05 sample 4 | V | 1.81898 | 1.82112 | 1.82444 |
-| regulate_sampled | iload=0 tramp=5e-05 sample 5 | V | 1.84041 | 1.83939 | 1.84436 |
-| regulate_sampled | iload=0 tramp=5e-05 sample 6 | V | 1.83639 | 1.84042 | 1.84263 |
-| regulate_sampled | iload=0 tramp=5e-05 sample 7 | V | 1.83661 | 1.83535 | 1.83982 |
-| regulate_sampled | iload=0 tramp=5e-05 sample 8 | V | 1.81742 | 1.82383 | 1.82538 |
-| regulate_sampled | iload=0 tramp=5e-05 sample 9 | V | 1.83134 | 1.83505 | 1.83779 |
-| regulate_sampled | iload=0.005 tramp=0.0002 sample 1 | V | 1.83755 | 1.84468 | 1.84618 |
-| regulate_sampled | iload=0.005 tramp=0.0002 sample 10 | V | 1.82495 | 1.8334 | 1.83451 |
-| regulate_sampled | iload=0.005 tramp=0.0002 sample 2 | V | 1.84586 | 1.85612 | 1.85591 |
-| regulate_sampled | iload=0.005 tramp=0.0002 sample 3 | V | 1.84375 | 1.85069 | 1.85213 |
-| regulate_sampled | iload=0.005 tramp=0.0002 sample 4 | V | 1.81821 | 1.82106 | 1.82439 |
-| regulate_sampled | iload=0.005 tramp=0.0002 sample 5 | V | 1.83962 | 1.83935 | 1.84432 |
-| regulate_sampled | iload=0.005 tramp=0.0002 sample 6 | V | 1.8353 | 1.8404 | 1.84259 |
-| regulate_sampled | iload=0.005 tramp=0.0002 sample 7 | V | 1.83553 | 1.83533 | 1.83978 |
-| regulate_sampled | iload=0.005 tramp=0.0002 sample 8 | V | 1.81661 | 1.82379 | 1.82533 |
-| regulate_sampled | iload=0.005 tramp=0.0002 sample 9 | V | 1.83062 | 1.83501 | 1.83774 |
-| regulate_sampled | iload=0.005 tramp=0.001 sample 1 | V | 1.83755 | 1.84468 | 1.84618 |
-| regulate_sampled | iload=0.005 tramp=0.001 sample 10 | V | 1.82495 | 1.8334 | 1.83451 |
-| regulate_sampled | iload=0.005 tramp=0.001 sample 2 | V | 1.84586 | 1.85612 | 1.85591 |
-| regulate_sampled | iload=0.005 tramp=0.001 sample 3 | V | 1.84375 | 1.85069 | 1.85213 |
-| regulate_sampled | iload=0.005 tramp=0.001 sample 4 | V | 1.81821 | 1.82106 | 1.82439 |
-| regulate_sampled | iload=0.005 tramp=0.001 sample 5 | V | 1.83962 | 1.83935 | 1.84432 |
-| regulate_sampled | iload=0.005 tramp=0.001 sample 6 | V | 1.8353 | 1.8404 | 1.84259 |
-| regulate_sampled | iload=0.005 tramp=0.001 sample 7 | V | 1.83553 | 1.83533 | 1.83978 |
-| regulate_sampled | iload=0.005 tramp=0.001 sample 8 | V | 1.81661 | 1.82379 | 1.82533 |
-| regulate_sampled | iload=0.005 tramp=0.001 sample 9 | V | 1.83062 | 1.83501 | 1.83774 |
-| regulate_sampled | iload=0.005 tramp=0.01 sample 1 | V | 1.83755 | 1.84468 | 1.84618 |
-| regulate_sampled | iload=0.005 tramp=0.01 sample 10 | V | 1.82495 | 1.8334 | 1.83451 |
-| regulate_sampled | iload=0.005 tramp=0.01 sample 2 | V | 1.84586 | 1.85612 | 1.85591 |
-| regulate_sampled | iload=0.005 tramp=0.01 sample 3 | V | 1.84375 | 1.85069 | 1.85213 |
-| regulate_sampled | iload=0.005 tramp=0.01 sample 4 | V | 1.81821 | 1.82106 | 1.82439 |
-| regulate_sampled | iload=0.005 tramp=0.01 sample 5 | V | 1.83962 | 1.83935 | 1.84432 |
-| regulate_sampled | iload=0.005 tramp=0.01 sample 6 | V | 1.8353 | 1.8404 | 1.84259 |
-| regulate_sampled | iload=0.005 tramp=0.01 sample 7 | V | 1.83553 | 1.83533 | 1.83978 |
-| regulate_sampled | iload=0.005 tramp=0.01 sample 8 | V | 1.81661 | 1.82379 | 1.82533 |
-| regulate_sampled | iload=0.005 tramp=0.01 sample 9 | V | 1.83062 | 1.83501 | 1.83774 |
-| regulate_sampled | iload=0.005 tramp=1e-05 sample 1 | V | 1.83755 | 1.84445 | 1.84617 |
-| regulate_sampled | iload=0.005 tramp=1e-05 sample 10 | V | 1.82495 | 1.83301 | 1.8345 |
-| regulate_sampled | iload=0.005 tramp=1e-05 sample 2 | V | 1.84586 | 1.85588 | 1.8559 |
-| regulate_sampled | iload=0.005 tramp=1e-05 sample 3 | V | 1.84375 | 1.85036 | 1.85212 |
-| regulate_sampled | iload=0.005 tramp=1e-05 sample 4 | V | 1.81821 | 1.82074 | 1.82438 |
-| regulate_sampled | iload=0.005 tramp=1e-05 sample 5 | V | 1.83962 | 1.83909 | 1.84431 |
-| regulate_sampled | iload=0.005 tramp=1e-05 sample 6 | V | 1.8353 | 1.84014 | 1.84258 |
-| regulate_sampled | iload=0.005 tramp=1e-05 sample 7 | V | 1.83553 | 1.83501 | 1.83977 |
-| regulate_sampled | iload=0.005 tramp=1e-05 sample 8 | V | 1.81661 | 1.82353 | 1.82533 |
-| regulate_sampled | iload=0.005 tramp=1e-05 sample 9 | V | 1.83062 | 1.8347 | 1.83773 |
-| regulate_sampled | iload=0.005 tramp=5e-05 sample 1 | V | 1.83755 | 1.84466 | 1.84618 |
-| regulate_sampled | iload=0.005 tramp=5e-05 sample 10 | V | 1.82495 | 1.83337 | 1.83451 |
-| regulate_sampled | iload=0.005 tramp=5e-05 sample 2 | V | 1.84586 | 1.85609 | 1.85591 |
-| regulate_sampled | iload=0.005 tramp=5e-05 sample 3 | V | 1.84375 | 1.85066 | 1.85213 |
-| regulate_sampled | iload=0.005 tramp=5e-05 sample 4 | V | 1.81821 | 1.82104 | 1.82439 |
-| regulate_sampled | iload=0.005 tramp=5e-05 sample 5 | V | 1.83962 | 1.83933 | 1.84432 |
-| regulate_sampled | iload=0.005 tramp=5e-05 sample 6 | V | 1.8353 | 1.84038 | 1.84259 |
-| regulate_sampled | iload=0.005 tramp=5e-05 sample 7 | V | 1.83553 | 1.83531 | 1.83978 |
-| regulate_sampled | iload=0.005 tramp=5e-05 sample 8 | V | 1.81661 | 1.82377 | 1.82533 |
-| regulate_sampled | iload=0.005 tramp=5e-05 sample 9 | V | 1.83062 | 1.83499 | 1.83774 |
-| regulate_tt | iload=0 | V | 1.83233 | 1.83723 | 1.83943 |
-| regulate_tt | iload=0.005 | V | 1.8315 | 1.83713 | 1.83938 |
-| settle | iload=0 | us | 21.854 | 43.2144 | 30.9528 |
-| settle | iload=0.005 | us | 22.8921 | 43.8562 | 31.9035 |
-| startup_peak | iload=0 tramp=0.0002 | V | 1.83366 | 1.83747 | 1.83944 |
-| startup_peak | iload=0 tramp=0.001 | V | 1.83259 | 1.83775 | 1.83978 |
-| startup_peak | iload=0 tramp=0.01 | V | 1.83233 | 1.83747 | 1.83946 |
-| startup_peak | iload=0 tramp=1e-05 | V | 1.83233 | 1.83723 | 1.83943 |
-| startup_peak | iload=0 tramp=5e-05 | V | 1.83233 | 1.83745 | 1.83943 |
-| startup_peak | iload=0.005 tramp=0.0002 | V | 1.83356 | 1.83741 | 1.83939 |
-| startup_peak | iload=0.005 tramp=0.001 | V | 1.83201 | 1.83748 | 1.83996 |
-| startup_peak | iload=0.005 tramp=0.01 | V | 1.83162 | 1.83742 | 1.83962 |
-| startup_peak | iload=0.005 tramp=1e-05 | V | 1.8315 | 1.83713 | 1.83938 |
-| startup_peak | iload=0.005 tramp=5e-05 | V | 1.8315 | 1.83739 | 1.83939 |
-| startup_peak_sampled | iload=0 tramp=0.0002 sample 1 | V | 1.83985 | 1.84472 | 1.84622 |
-| startup_peak_sampled | iload=0 tramp=0.0002 sample 10 | V | 1.82673 | 1.83345 | 1.83456 |
-| startup_peak_sampled | iload=0 tramp=0.0002 sample 2 | V | 1.84841 | 1.85617 | 1.85596 |
-| startup_peak_sampled | iload=0 tramp=0.0002 sample 3 | V | 1.84609 | 1.85073 | 1.85217 |
-| startup_peak_sampled | iload=0 tramp=0.0002 sample 4 | V | 1.82028 | 1.82114 | 1.82444 |
-| startup_peak_sampled | iload=0 tramp=0.0002 sample 5 | V | 1.84184 | 1.83941 | 1.84436 |
-| startup_peak_sampled | iload=0 tramp=0.0002 sample 6 | V | 1.83769 | 1.84044 | 1.84263 |
-| startup_peak_sampled | iload=0 tramp=0.0002 sample 7 | V | 1.83775 | 1.83538 | 1.83982 |
-| startup_peak_sampled | iload=0 tramp=0.0002 sample 8 | V | 1.81867 | 1.82385 | 1.82538 |
-| startup_peak_sampled | iload=0 tramp=0.0002 sample 9 | V | 1.83264 | 1.83506 | 1.83779 |
-| startup_peak_sampled | iload=0 tramp=0.001 sample 1 | V | 1.83871 | 1.84508 | 1.84649 |
-| startup_peak_sampled | iload=0 tramp=0.001 sample 10 | V | 1.82569 | 1.83381 | 1.83484 |
-| startup_peak_sampled | iload=0 tramp=0.001 sample 2 | V | 1.84725 | 1.85617 | 1.85623 |
-| startup_peak_sampled | iload=0 tramp=0.001 sample 3 | V | 1.84495 | 1.85112 | 1.85352 |
-| startup_peak_sampled | iload=0 tramp=0.001 sample 4 | V | 1.8202 | 1.82122 | 1.82474 |
-| startup_peak_sampled | iload=0 tramp=0.001 sample 5 | V | 1.84068 | 1.83965 | 1.8447 |
-| startup_peak_sampled | iload=0 tramp=0.001 sample 6 | V | 1.83685 | 1.84079 | 1.84294 |
-| startup_peak_sampled | iload=0 tramp=0.001 sample 7 | V | 1.83684 | 1.83568 | 1.84006 |
-| startup_peak_sampled | iload=0 tramp=0.001 sample 8 | V | 1.81769 | 1.82415 | 1.82572 |
-| startup_peak_sampled | iload=0 tramp=0.001 sample 9 | V | 1.8316 | 1.83542 | 1.83812 |
-| startup_peak_sampled | iload=0 tramp=0.01 sample 1 | V | 1.83846 | 1.84472 | 1.84626 |
-| startup_peak_sampled | iload=0 tramp=0.01 sample 10 | V | 1.82547 | 1.83351 | 1.83456 |
-| startup_peak_sampled | iload=0 tramp=0.01 sample 2 | V | 1.847 | 1.85617 | 1.85597 |
-| startup_peak_sampled | iload=0 tramp=0.01 sample 3 | V | 1.84469 | 1.85077 | 1.8524 |
-| startup_peak_sampled | iload=0 tramp=0.01 sample 4 | V | 1.81898 | 1.82114 | 1.82451 |
-| startup_peak_sampled | iload=0 tramp=0.01 sample 5 | V | 1.84043 | 1.83977 | 1.84456 |
-| startup_peak_sampled | iload=0 tramp=0.01 sample 6 | V | 1.83641 | 1.84044 | 1.84275 |
-| startup_peak_sampled | iload=0 tramp=0.01 sample 7 | V | 1.83663 | 1.83538 | 1.83982 |
-| startup_peak_sampled | iload=0 tramp=0.01 sample 8 | V | 1.81746 | 1.82385 | 1.8254 |
-| startup_peak_sampled | iload=0 tramp=0.01 sample 9 | V | 1.83137 | 1.83559 | 1.83803 |
-| startup_peak_sampled | iload=0 tramp=1e-05 sample 1 | V | 1.83843 | 1.84453 | 1.84621 |
-| startup_peak_sampled | iload=0 tramp=1e-05 sample 10 | V | 1.82544 | 1.83317 | 1.83455 |
-| startup_peak_sampled | iload=0 tramp=1e-05 sample 2 | V | 1.84697 | 1.85597 | 1.85595 |
-| startup_peak_sampled | iload=0 tramp=1e-05 sample 3 | V | 1.84467 | 1.85046 | 1.85216 |
-| startup_peak_sampled | iload=0 tramp=1e-05 sample 4 | V | 1.81898 | 1.82087 | 1.82443 |
-| startup_peak_sampled | iload=0 tramp=1e-05 sample 5 | V | 1.84041 | 1.83919 | 1.84436 |
-| startup_peak_sampled | iload=0 tramp=1e-05 sample 6 | V | 1.83639 | 1.84022 | 1.84262 |
-| startup_peak_sampled | iload=0 tramp=1e-05 sample 7 | V | 1.83661 | 1.8351 | 1.83981 |
-| startup_peak_sampled | iload=0 tramp=1e-05 sample 8 | V | 1.81742 | 1.82363 | 1.82537 |
-| startup_peak_sampled | iload=0 tramp=1e-05 sample 9 | V | 1.83134 | 1.83482 | 1.83778 |
-| startup_peak_sampled | iload=0 tramp=5e-05 sample 1 | V | 1.83843 | 1.84471 | 1.84622 |
-| startup_peak_sampled | iload=0 tramp=5e-05 sample 10 | V | 1.82544 | 1.83343 | 1.83456 |
-| startup_peak_sampled | iload=0 tramp=5e-05 sample 2 | V | 1.84697 | 1.85615 | 1.85596 |
-| startup_peak_sampled | iload=0 tramp=5e-05 sample 3 | V | 1.84467 | 1.85071 | 1.85217 |
-| startup_peak_sampled | iload=0 tramp=5e-05 sample 4 | V | 1.81898 | 1.82112 | 1.82444 |
-| startup_peak_sampled | iload=0 tramp=5e-05 sample 5 | V | 1.84041 | 1.83939 | 1.84436 |
-| startup_peak_sampled | iload=0 tramp=5e-05 sample 6 | V | 1.83639 | 1.84042 | 1.84263 |
-| startup_peak_sampled | iload=0 tramp=5e-05 sample 7 | V | 1.83661 | 1.83535 | 1.83982 |
-| startup_peak_sampled | iload=0 tramp=5e-05 sample 8 | V | 1.81742 | 1.82383 | 1.82538 |
-| startup_peak_sampled | iload=0 tramp=5e-05 sample 9 | V | 1.83134 | 1.83505 | 1.83779 |
-| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 1 | V | 1.83959 | 1.84468 | 1.84618 |
-| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 10 | V | 1.82718 | 1.8334 | 1.83451 |
-| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 2 | V | 1.84778 | 1.85612 | 1.85591 |
-| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 3 | V | 1.84587 | 1.85069 | 1.85213 |
-| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 4 | V | 1.82025 | 1.82106 | 1.82439 |
-| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 5 | V | 1.84168 | 1.83935 | 1.84432 |
-| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 6 | V | 1.83732 | 1.8404 | 1.84259 |
-| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 7 | V | 1.83748 | 1.83533 | 1.83978 |
-| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 8 | V | 1.81858 | 1.82379 | 1.82533 |
-| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 9 | V | 1.83274 | 1.83501 | 1.83774 |
-| startup_peak_sampled | iload=0.005 tramp=0.001 sample 1 | V | 1.83813 | 1.84479 | 1.84674 |
-| startup_peak_sampled | iload=0.005 tramp=0.001 sample 10 | V | 1.8255 | 1.83418 | 1.83516 |
-| startup_peak_sampled | iload=0.005 tramp=0.001 sample 2 | V | 1.84625 | 1.8567 | 1.85641 |
-| startup_peak_sampled | iload=0.005 tramp=0.001 sample 3 | V | 1.84482 | 1.85139 | 1.85279 |
-| startup_peak_sampled | iload=0.005 tramp=0.001 sample 4 | V | 1.81865 | 1.82155 | 1.82497 |
-| startup_peak_sampled | iload=0.005 tramp=0.001 sample 5 | V | 1.8403 | 1.83993 | 1.84499 |
-| startup_peak_sampled | iload=0.005 tramp=0.001 sample 6 | V | 1.83698 | 1.84092 | 1.84327 |
-| startup_peak_sampled | iload=0.005 tramp=0.001 sample 7 | V | 1.83601 | 1.83588 | 1.84037 |
-| startup_peak_sampled | iload=0.005 tramp=0.001 sample 8 | V | 1.81724 | 1.82433 | 1.82593 |
-| startup_peak_sampled | iload=0.005 tramp=0.001 sample 9 | V | 1.83115 | 1.83557 | 1.83828 |
-| startup_peak_sampled | iload=0.005 tramp=0.01 sample 1 | V | 1.83764 | 1.84485 | 1.84627 |
-| startup_peak_sampled | iload=0.005 tramp=0.01 sample 10 | V | 1.82518 | 1.83358 | 1.83451 |
-| startup_peak_sampled | iload=0.005 tramp=0.01 sample 2 | V | 1.8459 | 1.85617 | 1.85596 |
-| startup_peak_sampled | iload=0.005 tramp=0.01 sample 3 | V | 1.84398 | 1.85109 | 1.85234 |
-| startup_peak_sampled | iload=0.005 tramp=0.01 sample 4 | V | 1.81825 | 1.82107 | 1.82443 |
-| startup_peak_sampled | iload=0.005 tramp=0.01 sample 5 | V | 1.83983 | 1.83969 | 1.84462 |
-| startup_peak_sampled | iload=0.005 tramp=0.01 sample 6 | V | 1.83537 | 1.8408 | 1.84298 |
-| startup_peak_sampled | iload=0.005 tramp=0.01 sample 7 | V | 1.83564 | 1.83545 | 1.8398 |
-| startup_peak_sampled | iload=0.005 tramp=0.01 sample 8 | V | 1.81664 | 1.82399 | 1.82545 |
-| startup_peak_sampled | iload=0.005 tramp=0.01 sample 9 | V | 1.83066 | 1.83509 | 1.83779 |
-| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 1 | V | 1.83755 | 1.84445 | 1.84617 |
-| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 10 | V | 1.82495 | 1.83301 | 1.8345 |
-| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 2 | V | 1.84586 | 1.85588 | 1.8559 |
-| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 3 | V | 1.84375 | 1.85036 | 1.85212 |
-| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 4 | V | 1.81821 | 1.82074 | 1.82438 |
-| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 5 | V | 1.83962 | 1.83909 | 1.84431 |
-| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 6 | V | 1.8353 | 1.84014 | 1.84258 |
-| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 7 | V | 1.83553 | 1.83501 | 1.83977 |
-| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 8 | V | 1.81661 | 1.82353 | 1.82533 |
-| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 9 | V | 1.83062 | 1.8347 | 1.83773 |
-| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 1 | V | 1.83755 | 1.84466 | 1.84618 |
-| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 10 | V | 1.82495 | 1.83337 | 1.83451 |
-| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 2 | V | 1.84586 | 1.85609 | 1.85591 |
-| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 3 | V | 1.84375 | 1.85066 | 1.85213 |
-| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 4 | V | 1.81821 | 1.82104 | 1.82439 |
-| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 5 | V | 1.83962 | 1.83933 | 1.84432 |
-| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 6 | V | 1.8353 | 1.84038 | 1.84259 |
-| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 7 | V | 1.83553 | 1.83531 | 1.83978 |
-| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 8 | V | 1.81661 | 1.82377 | 1.82533 |
-| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 9 | V | 1.83062 | 1.83499 | 1.83774 |
+| regulate | iload=0 | V | 1.83087 | 1.83589 | 1.83809 |
+| regulate | iload=0.005 | V | 1.83011 | 1.83607 | 1.83807 |
+| regulate_sampled | iload=0 tramp=0.0002 sample 1 | V | 1.82166 | 1.82899 | 1.82966 |
+| regulate_sampled | iload=0 tramp=0.0002 sample 10 | V | 1.83896 | 1.84001 | 1.84381 |
+| regulate_sampled | iload=0 tramp=0.0002 sample 2 | V | 1.81379 | 1.82381 | 1.82364 |
+| regulate_sampled | iload=0 tramp=0.0002 sample 3 | V | 1.84155 | 1.84516 | 1.84806 |
+| regulate_sampled | iload=0 tramp=0.0002 sample 4 | V | 1.84523 | 1.84602 | 1.84991 |
+| regulate_sampled | iload=0 tramp=0.0002 sample 5 | V | 1.82959 | 1.82863 | 1.83349 |
+| regulate_sampled | iload=0 tramp=0.0002 sample 6 | V | 1.81338 | 1.82065 | 1.82176 |
+| regulate_sampled | iload=0 tramp=0.0002 sample 7 | V | 1.82388 | 1.82426 | 1.82885 |
+| regulate_sampled | iload=0 tramp=0.0002 sample 8 | V | 1.82676 | 1.83079 | 1.83377 |
+| regulate_sampled | iload=0 tramp=0.0002 sample 9 | V | 1.83507 | 1.84646 | 1.8457 |
+| regulate_sampled | iload=0 tramp=0.001 sample 1 | V | 1.82166 | 1.82899 | 1.82966 |
+| regulate_sampled | iload=0 tramp=0.001 sample 10 | V | 1.83896 | 1.84001 | 1.84381 |
+| regulate_sampled | iload=0 tramp=0.001 sample 2 | V | 1.81379 | 1.82381 | 1.82364 |
+| regulate_sampled | iload=0 tramp=0.001 sample 3 | V | 1.84155 | 1.84516 | 1.84806 |
+| regulate_sampled | iload=0 tramp=0.001 sample 4 | V | 1.84523 | 1.84602 | 1.84991 |
+| regulate_sampled | iload=0 tramp=0.001 sample 5 | V | 1.82959 | 1.82863 | 1.83349 |
+| regulate_sampled | iload=0 tramp=0.001 sample 6 | V | 1.81338 | 1.82065 | 1.82176 |
+| regulate_sampled | iload=0 tramp=0.001 sample 7 | V | 1.82388 | 1.82426 | 1.82885 |
+| regulate_sampled | iload=0 tramp=0.001 sample 8 | V | 1.82676 | 1.83079 | 1.83377 |
+| regulate_sampled | iload=0 tramp=0.001 sample 9 | V | 1.83507 | 1.84646 | 1.8457 |
+| regulate_sampled | iload=0 tramp=0.01 sample 1 | V | 1.82166 | 1.82899 | 1.82966 |
+| regulate_sampled | iload=0 tramp=0.01 sample 10 | V | 1.83896 | 1.84001 | 1.84381 |
+| regulate_sampled | iload=0 tramp=0.01 sample 2 | V | 1.81379 | 1.82381 | 1.82364 |
+| regulate_sampled | iload=0 tramp=0.01 sample 3 | V | 1.84155 | 1.84516 | 1.84806 |
+| regulate_sampled | iload=0 tramp=0.01 sample 4 | V | 1.84523 | 1.84602 | 1.84991 |
+| regulate_sampled | iload=0 tramp=0.01 sample 5 | V | 1.82959 | 1.82863 | 1.83349 |
+| regulate_sampled | iload=0 tramp=0.01 sample 6 | V | 1.81338 | 1.82065 | 1.82176 |
+| regulate_sampled | iload=0 tramp=0.01 sample 7 | V | 1.82388 | 1.82426 | 1.82885 |
+| regulate_sampled | iload=0 tramp=0.01 sample 8 | V | 1.82676 | 1.83079 | 1.83377 |
+| regulate_sampled | iload=0 tramp=0.01 sample 9 | V | 1.83507 | 1.84646 | 1.8457 |
+| regulate_sampled | iload=0 tramp=1e-05 sample 1 | V | 1.82166 | 1.82891 | 1.82966 |
+| regulate_sampled | iload=0 tramp=1e-05 sample 10 | V | 1.83896 | 1.83998 | 1.84382 |
+| regulate_sampled | iload=0 tramp=1e-05 sample 2 | V | 1.81379 | 1.82375 | 1.82364 |
+| regulate_sampled | iload=0 tramp=1e-05 sample 3 | V | 1.84155 | 1.84506 | 1.84806 |
+| regulate_sampled | iload=0 tramp=1e-05 sample 4 | V | 1.84523 | 1.84599 | 1.84991 |
+| regulate_sampled | iload=0 tramp=1e-05 sample 5 | V | 1.82959 | 1.82854 | 1.83349 |
+| regulate_sampled | iload=0 tramp=1e-05 sample 6 | V | 1.81338 | 1.82054 | 1.82176 |
+| regulate_sampled | iload=0 tramp=1e-05 sample 7 | V | 1.82388 | 1.82417 | 1.82885 |
+| regulate_sampled | iload=0 tramp=1e-05 sample 8 | V | 1.82676 | 1.83071 | 1.83377 |
+| regulate_sampled | iload=0 tramp=1e-05 sample 9 | V | 1.83507 | 1.84638 | 1.8457 |
+| regulate_sampled | iload=0 tramp=5e-05 sample 1 | V | 1.82166 | 1.82898 | 1.82966 |
+| regulate_sampled | iload=0 tramp=5e-05 sample 10 | V | 1.83896 | 1.84001 | 1.84381 |
+| regulate_sampled | iload=0 tramp=5e-05 sample 2 | V | 1.81379 | 1.82381 | 1.82364 |
+| regulate_sampled | iload=0 tramp=5e-05 sample 3 | V | 1.84155 | 1.84515 | 1.84806 |
+| regulate_sampled | iload=0 tramp=5e-05 sample 4 | V | 1.84523 | 1.84602 | 1.84991 |
+| regulate_sampled | iload=0 tramp=5e-05 sample 5 | V | 1.82959 | 1.82862 | 1.83349 |
+| regulate_sampled | iload=0 tramp=5e-05 sample 6 | V | 1.81338 | 1.82064 | 1.82176 |
+| regulate_sampled | iload=0 tramp=5e-05 sample 7 | V | 1.82388 | 1.82425 | 1.82885 |
+| regulate_sampled | iload=0 tramp=5e-05 sample 8 | V | 1.82676 | 1.83078 | 1.83377 |
+| regulate_sampled | iload=0 tramp=5e-05 sample 9 | V | 1.83507 | 1.84645 | 1.8457 |
+| regulate_sampled | iload=0.005 tramp=0.0002 sample 1 | V | 1.82094 | 1.82893 | 1.82961 |
+| regulate_sampled | iload=0.005 tramp=0.0002 sample 10 | V | 1.83831 | 1.83995 | 1.84377 |
+| regulate_sampled | iload=0.005 tramp=0.0002 sample 2 | V | 1.81306 | 1.82376 | 1.8236 |
+| regulate_sampled | iload=0.005 tramp=0.0002 sample 3 | V | 1.84091 | 1.84512 | 1.84802 |
+| regulate_sampled | iload=0.005 tramp=0.0002 sample 4 | V | 1.84437 | 1.84597 | 1.84986 |
+| regulate_sampled | iload=0.005 tramp=0.0002 sample 5 | V | 1.82883 | 1.82859 | 1.83345 |
+| regulate_sampled | iload=0.005 tramp=0.0002 sample 6 | V | 1.81255 | 1.8206 | 1.82172 |
+| regulate_sampled | iload=0.005 tramp=0.0002 sample 7 | V | 1.82313 | 1.8242 | 1.8288 |
+| regulate_sampled | iload=0.005 tramp=0.0002 sample 8 | V | 1.82601 | 1.83075 | 1.83373 |
+| regulate_sampled | iload=0.005 tramp=0.0002 sample 9 | V | 1.83417 | 1.84641 | 1.84565 |
+| regulate_sampled | iload=0.005 tramp=0.001 sample 1 | V | 1.82094 | 1.82893 | 1.82961 |
+| regulate_sampled | iload=0.005 tramp=0.001 sample 10 | V | 1.83831 | 1.83995 | 1.84377 |
+| regulate_sampled | iload=0.005 tramp=0.001 sample 2 | V | 1.81306 | 1.82376 | 1.8236 |
+| regulate_sampled | iload=0.005 tramp=0.001 sample 3 | V | 1.84091 | 1.84512 | 1.84802 |
+| regulate_sampled | iload=0.005 tramp=0.001 sample 4 | V | 1.84437 | 1.84597 | 1.84986 |
+| regulate_sampled | iload=0.005 tramp=0.001 sample 5 | V | 1.82883 | 1.82859 | 1.83345 |
+| regulate_sampled | iload=0.005 tramp=0.001 sample 6 | V | 1.81255 | 1.8206 | 1.82172 |
+| regulate_sampled | iload=0.005 tramp=0.001 sample 7 | V | 1.82313 | 1.8242 | 1.8288 |
+| regulate_sampled | iload=0.005 tramp=0.001 sample 8 | V | 1.82601 | 1.83074 | 1.83373 |
+| regulate_sampled | iload=0.005 tramp=0.001 sample 9 | V | 1.83417 | 1.84641 | 1.84565 |
+| regulate_sampled | iload=0.005 tramp=0.01 sample 1 | V | 1.82094 | 1.82893 | 1.82961 |
+| regulate_sampled | iload=0.005 tramp=0.01 sample 10 | V | 1.83831 | 1.83995 | 1.84377 |
+| regulate_sampled | iload=0.005 tramp=0.01 sample 2 | V | 1.81306 | 1.82376 | 1.8236 |
+| regulate_sampled | iload=0.005 tramp=0.01 sample 3 | V | 1.84091 | 1.84512 | 1.84802 |
+| regulate_sampled | iload=0.005 tramp=0.01 sample 4 | V | 1.84437 | 1.84597 | 1.84986 |
+| regulate_sampled | iload=0.005 tramp=0.01 sample 5 | V | 1.82883 | 1.82859 | 1.83345 |
+| regulate_sampled | iload=0.005 tramp=0.01 sample 6 | V | 1.81255 | 1.8206 | 1.82172 |
+| regulate_sampled | iload=0.005 tramp=0.01 sample 7 | V | 1.82313 | 1.8242 | 1.8288 |
+| regulate_sampled | iload=0.005 tramp=0.01 sample 8 | V | 1.82601 | 1.83074 | 1.83373 |
+| regulate_sampled | iload=0.005 tramp=0.01 sample 9 | V | 1.83417 | 1.84641 | 1.84565 |
+| regulate_sampled | iload=0.005 tramp=1e-05 sample 1 | V | 1.82094 | 1.82912 | 1.82964 |
+| regulate_sampled | iload=0.005 tramp=1e-05 sample 10 | V | 1.83831 | 1.84021 | 1.84381 |
+| regulate_sampled | iload=0.005 tramp=1e-05 sample 2 | V | 1.81306 | 1.82398 | 1.82362 |
+| regulate_sampled | iload=0.005 tramp=1e-05 sample 3 | V | 1.84091 | 1.84525 | 1.84803 |
+| regulate_sampled | iload=0.005 tramp=1e-05 sample 4 | V | 1.84437 | 1.84616 | 1.84988 |
+| regulate_sampled | iload=0.005 tramp=1e-05 sample 5 | V | 1.82883 | 1.82868 | 1.83346 |
+| regulate_sampled | iload=0.005 tramp=1e-05 sample 6 | V | 1.81255 | 1.82067 | 1.82173 |
+| regulate_sampled | iload=0.005 tramp=1e-05 sample 7 | V | 1.82313 | 1.82432 | 1.82882 |
+| regulate_sampled | iload=0.005 tramp=1e-05 sample 8 | V | 1.82601 | 1.83094 | 1.83375 |
+| regulate_sampled | iload=0.005 tramp=1e-05 sample 9 | V | 1.83417 | 1.84655 | 1.84567 |
+| regulate_sampled | iload=0.005 tramp=5e-05 sample 1 | V | 1.82094 | 1.82896 | 1.82961 |
+| regulate_sampled | iload=0.005 tramp=5e-05 sample 10 | V | 1.83831 | 1.84 | 1.84377 |
+| regulate_sampled | iload=0.005 tramp=5e-05 sample 2 | V | 1.81306 | 1.82378 | 1.8236 |
+| regulate_sampled | iload=0.005 tramp=5e-05 sample 3 | V | 1.84091 | 1.84513 | 1.84802 |
+| regulate_sampled | iload=0.005 tramp=5e-05 sample 4 | V | 1.84437 | 1.84599 | 1.84986 |
+| regulate_sampled | iload=0.005 tramp=5e-05 sample 5 | V | 1.82883 | 1.8286 | 1.83345 |
+| regulate_sampled | iload=0.005 tramp=5e-05 sample 6 | V | 1.81255 | 1.82061 | 1.82172 |
+| regulate_sampled | iload=0.005 tramp=5e-05 sample 7 | V | 1.82313 | 1.82422 | 1.8288 |
+| regulate_sampled | iload=0.005 tramp=5e-05 sample 8 | V | 1.82601 | 1.83076 | 1.83373 |
+| regulate_sampled | iload=0.005 tramp=5e-05 sample 9 | V | 1.83417 | 1.84643 | 1.84565 |
+| regulate_tt | iload=0 | V | 1.83087 | 1.83589 | 1.83809 |
+| regulate_tt | iload=0.005 | V | 1.83011 | 1.83607 | 1.83807 |
+| settle | iload=0 | us | 20.6785 | 43.0546 | 30.7851 |
+| settle | iload=0.005 | us | 22.9712 | 46.1342 | 34.3418 |
+| startup_peak | iload=0 tramp=0.0002 | V | 1.83215 | 1.83598 | 1.83936 |
+| startup_peak | iload=0 tramp=0.001 | V | 1.83112 | 1.83628 | 1.83842 |
+| startup_peak | iload=0 tramp=0.01 | V | 1.83089 | 1.83601 | 1.8402 |
+| startup_peak | iload=0 tramp=1e-05 | V | 1.83087 | 1.83589 | 1.83809 |
+| startup_peak | iload=0 tramp=5e-05 | V | 1.83087 | 1.83597 | 1.83809 |
+| startup_peak | iload=0.005 tramp=0.0002 | V | 1.83311 | 1.83597 | 1.84089 |
+| startup_peak | iload=0.005 tramp=0.001 | V | 1.83145 | 1.83682 | 1.84006 |
+| startup_peak | iload=0.005 tramp=0.01 | V | 1.83152 | 1.83657 | 1.83986 |
+| startup_peak | iload=0.005 tramp=1e-05 | V | 1.83038 | 1.83613 | 1.83929 |
+| startup_peak | iload=0.005 tramp=5e-05 | V | 1.83016 | 1.83607 | 1.83905 |
+| startup_peak_sampled | iload=0 tramp=0.0002 sample 1 | V | 1.82281 | 1.82899 | 1.83088 |
+| startup_peak_sampled | iload=0 tramp=0.0002 sample 10 | V | 1.84027 | 1.84001 | 1.84604 |
+| startup_peak_sampled | iload=0 tramp=0.0002 sample 2 | V | 1.81512 | 1.82381 | 1.82518 |
+| startup_peak_sampled | iload=0 tramp=0.0002 sample 3 | V | 1.84291 | 1.84516 | 1.84931 |
+| startup_peak_sampled | iload=0 tramp=0.0002 sample 4 | V | 1.84654 | 1.84602 | 1.85165 |
+| startup_peak_sampled | iload=0 tramp=0.0002 sample 5 | V | 1.83077 | 1.82863 | 1.83435 |
+| startup_peak_sampled | iload=0 tramp=0.0002 sample 6 | V | 1.81448 | 1.82065 | 1.82236 |
+| startup_peak_sampled | iload=0 tramp=0.0002 sample 7 | V | 1.82523 | 1.82426 | 1.83003 |
+| startup_peak_sampled | iload=0 tramp=0.0002 sample 8 | V | 1.82795 | 1.83079 | 1.83499 |
+| startup_peak_sampled | iload=0 tramp=0.0002 sample 9 | V | 1.83639 | 1.84646 | 1.8469 |
+| startup_peak_sampled | iload=0 tramp=0.001 sample 1 | V | 1.82188 | 1.82954 | 1.82998 |
+| startup_peak_sampled | iload=0 tramp=0.001 sample 10 | V | 1.83922 | 1.84044 | 1.8451 |
+| startup_peak_sampled | iload=0 tramp=0.001 sample 2 | V | 1.81405 | 1.82423 | 1.82441 |
+| startup_peak_sampled | iload=0 tramp=0.001 sample 3 | V | 1.84181 | 1.84551 | 1.84862 |
+| startup_peak_sampled | iload=0 tramp=0.001 sample 4 | V | 1.84589 | 1.84634 | 1.85073 |
+| startup_peak_sampled | iload=0 tramp=0.001 sample 5 | V | 1.82982 | 1.829 | 1.83398 |
+| startup_peak_sampled | iload=0 tramp=0.001 sample 6 | V | 1.8136 | 1.82091 | 1.82199 |
+| startup_peak_sampled | iload=0 tramp=0.001 sample 7 | V | 1.82434 | 1.82461 | 1.82915 |
+| startup_peak_sampled | iload=0 tramp=0.001 sample 8 | V | 1.8273 | 1.83137 | 1.83456 |
+| startup_peak_sampled | iload=0 tramp=0.001 sample 9 | V | 1.83534 | 1.84677 | 1.84603 |
+| startup_peak_sampled | iload=0 tramp=0.01 sample 1 | V | 1.82166 | 1.82907 | 1.83165 |
+| startup_peak_sampled | iload=0 tramp=0.01 sample 10 | V | 1.83915 | 1.84324 | 1.84613 |
+| startup_peak_sampled | iload=0 tramp=0.01 sample 2 | V | 1.81382 | 1.82399 | 1.82621 |
+| startup_peak_sampled | iload=0 tramp=0.01 sample 3 | V | 1.84156 | 1.84529 | 1.85016 |
+| startup_peak_sampled | iload=0 tramp=0.01 sample 4 | V | 1.84525 | 1.84664 | 1.85228 |
+| startup_peak_sampled | iload=0 tramp=0.01 sample 5 | V | 1.83152 | 1.82892 | 1.8384 |
+| startup_peak_sampled | iload=0 tramp=0.01 sample 6 | V | 1.81339 | 1.82067 | 1.82178 |
+| startup_peak_sampled | iload=0 tramp=0.01 sample 7 | V | 1.82713 | 1.82438 | 1.83271 |
+| startup_peak_sampled | iload=0 tramp=0.01 sample 8 | V | 1.82689 | 1.83122 | 1.83413 |
+| startup_peak_sampled | iload=0 tramp=0.01 sample 9 | V | 1.8351 | 1.84653 | 1.84572 |
+| startup_peak_sampled | iload=0 tramp=1e-05 sample 1 | V | 1.82166 | 1.82891 | 1.82966 |
+| startup_peak_sampled | iload=0 tramp=1e-05 sample 10 | V | 1.83896 | 1.83998 | 1.84439 |
+| startup_peak_sampled | iload=0 tramp=1e-05 sample 2 | V | 1.81379 | 1.82375 | 1.82364 |
+| startup_peak_sampled | iload=0 tramp=1e-05 sample 3 | V | 1.84155 | 1.84506 | 1.84806 |
+| startup_peak_sampled | iload=0 tramp=1e-05 sample 4 | V | 1.84523 | 1.84599 | 1.85006 |
+| startup_peak_sampled | iload=0 tramp=1e-05 sample 5 | V | 1.82959 | 1.82854 | 1.83349 |
+| startup_peak_sampled | iload=0 tramp=1e-05 sample 6 | V | 1.81338 | 1.82054 | 1.82176 |
+| startup_peak_sampled | iload=0 tramp=1e-05 sample 7 | V | 1.82388 | 1.82417 | 1.82885 |
+| startup_peak_sampled | iload=0 tramp=1e-05 sample 8 | V | 1.82676 | 1.83071 | 1.83377 |
+| startup_peak_sampled | iload=0 tramp=1e-05 sample 9 | V | 1.83507 | 1.84638 | 1.8457 |
+| startup_peak_sampled | iload=0 tramp=5e-05 sample 1 | V | 1.82166 | 1.82898 | 1.82966 |
+| startup_peak_sampled | iload=0 tramp=5e-05 sample 10 | V | 1.83896 | 1.84001 | 1.84419 |
+| startup_peak_sampled | iload=0 tramp=5e-05 sample 2 | V | 1.81379 | 1.82381 | 1.82364 |
+| startup_peak_sampled | iload=0 tramp=5e-05 sample 3 | V | 1.84155 | 1.84515 | 1.84806 |
+| startup_peak_sampled | iload=0 tramp=5e-05 sample 4 | V | 1.84523 | 1.84602 | 1.84991 |
+| startup_peak_sampled | iload=0 tramp=5e-05 sample 5 | V | 1.82959 | 1.82862 | 1.83349 |
+| startup_peak_sampled | iload=0 tramp=5e-05 sample 6 | V | 1.81338 | 1.82064 | 1.82176 |
+| startup_peak_sampled | iload=0 tramp=5e-05 sample 7 | V | 1.82388 | 1.82425 | 1.82885 |
+| startup_peak_sampled | iload=0 tramp=5e-05 sample 8 | V | 1.82676 | 1.83078 | 1.83377 |
+| startup_peak_sampled | iload=0 tramp=5e-05 sample 9 | V | 1.83507 | 1.84645 | 1.8457 |
+| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 1 | V | 1.82391 | 1.82897 | 1.83243 |
+| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 10 | V | 1.84231 | 1.84004 | 1.84501 |
+| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 2 | V | 1.81638 | 1.82383 | 1.82715 |
+| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 3 | V | 1.84388 | 1.84513 | 1.85107 |
+| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 4 | V | 1.84769 | 1.84613 | 1.85181 |
+| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 5 | V | 1.83156 | 1.82861 | 1.83671 |
+| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 6 | V | 1.81492 | 1.8206 | 1.82471 |
+| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 7 | V | 1.82584 | 1.82423 | 1.8319 |
+| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 8 | V | 1.8292 | 1.83083 | 1.83681 |
+| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 9 | V | 1.83701 | 1.8465 | 1.8472 |
+| startup_peak_sampled | iload=0.005 tramp=0.001 sample 1 | V | 1.82204 | 1.82958 | 1.83122 |
+| startup_peak_sampled | iload=0.005 tramp=0.001 sample 10 | V | 1.84046 | 1.84103 | 1.8457 |
+| startup_peak_sampled | iload=0.005 tramp=0.001 sample 2 | V | 1.81468 | 1.82495 | 1.82587 |
+| startup_peak_sampled | iload=0.005 tramp=0.001 sample 3 | V | 1.84237 | 1.8461 | 1.84994 |
+| startup_peak_sampled | iload=0.005 tramp=0.001 sample 4 | V | 1.846 | 1.84698 | 1.85204 |
+| startup_peak_sampled | iload=0.005 tramp=0.001 sample 5 | V | 1.83007 | 1.82956 | 1.83551 |
+| startup_peak_sampled | iload=0.005 tramp=0.001 sample 6 | V | 1.81338 | 1.82189 | 1.82339 |
+| startup_peak_sampled | iload=0.005 tramp=0.001 sample 7 | V | 1.82412 | 1.82514 | 1.83072 |
+| startup_peak_sampled | iload=0.005 tramp=0.001 sample 8 | V | 1.82778 | 1.83206 | 1.83617 |
+| startup_peak_sampled | iload=0.005 tramp=0.001 sample 9 | V | 1.83539 | 1.84727 | 1.84753 |
+| startup_peak_sampled | iload=0.005 tramp=0.01 sample 1 | V | 1.82251 | 1.82899 | 1.83168 |
+| startup_peak_sampled | iload=0.005 tramp=0.01 sample 10 | V | 1.84077 | 1.84056 | 1.84656 |
+| startup_peak_sampled | iload=0.005 tramp=0.01 sample 2 | V | 1.81353 | 1.82595 | 1.82571 |
+| startup_peak_sampled | iload=0.005 tramp=0.01 sample 3 | V | 1.84244 | 1.84581 | 1.85054 |
+| startup_peak_sampled | iload=0.005 tramp=0.01 sample 4 | V | 1.84794 | 1.84681 | 1.85174 |
+| startup_peak_sampled | iload=0.005 tramp=0.01 sample 5 | V | 1.83487 | 1.83012 | 1.83584 |
+| startup_peak_sampled | iload=0.005 tramp=0.01 sample 6 | V | 1.81371 | 1.82123 | 1.82365 |
+| startup_peak_sampled | iload=0.005 tramp=0.01 sample 7 | V | 1.82443 | 1.82556 | 1.83097 |
+| startup_peak_sampled | iload=0.005 tramp=0.01 sample 8 | V | 1.82804 | 1.83225 | 1.83766 |
+| startup_peak_sampled | iload=0.005 tramp=0.01 sample 9 | V | 1.83674 | 1.84757 | 1.84742 |
+| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 1 | V | 1.82133 | 1.82916 | 1.83084 |
+| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 10 | V | 1.83932 | 1.84022 | 1.84509 |
+| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 2 | V | 1.81348 | 1.82408 | 1.82501 |
+| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 3 | V | 1.84115 | 1.84532 | 1.84923 |
+| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 4 | V | 1.84482 | 1.84628 | 1.85132 |
+| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 5 | V | 1.82891 | 1.82876 | 1.83465 |
+| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 6 | V | 1.81256 | 1.82071 | 1.82276 |
+| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 7 | V | 1.82321 | 1.82439 | 1.82997 |
+| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 8 | V | 1.82631 | 1.83103 | 1.83513 |
+| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 9 | V | 1.83438 | 1.84661 | 1.8469 |
+| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 1 | V | 1.82103 | 1.82911 | 1.83059 |
+| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 10 | V | 1.83891 | 1.84017 | 1.8449 |
+| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 2 | V | 1.81316 | 1.824 | 1.82475 |
+| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 3 | V | 1.84093 | 1.84525 | 1.84896 |
+| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 4 | V | 1.84459 | 1.84622 | 1.85113 |
+| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 5 | V | 1.82883 | 1.8287 | 1.83439 |
+| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 6 | V | 1.81255 | 1.82067 | 1.82249 |
+| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 7 | V | 1.82313 | 1.82434 | 1.82972 |
+| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 8 | V | 1.82607 | 1.83097 | 1.83487 |
+| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 9 | V | 1.83423 | 1.84656 | 1.84669 |
