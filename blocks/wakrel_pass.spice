@@ -16,9 +16,6 @@ XRbot1 fb vss vss sky130_fd_pr__res_high_po W=1 L=92
 * Cc 20 pF, bottom plate on vout so its substrate load stays off comp
 XCc comp vout sky130_fd_pr__cap_mim_m3_1 W=100 L=100
 
-* Cff 1 pF, bottom plate on vin; its current into comp cancels the gate's quadrature error at 1 MHz
-XCff comp vin sky130_fd_pr__cap_mim_m3_1 W=22 L=22
-
 * Cgv 17 pF, bottom plate on vin
 XCgv gate vin sky130_fd_pr__cap_mim_m3_1 W=92 L=92
 

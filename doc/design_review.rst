@@ -167,7 +167,7 @@ test or run that covers it. A row whose covering run is not built yet says so an
    * - E1
      - A 0 to 5 mA step with a 1 us edge droops to 1.465 V at ff_hot, 1.572 V at tt and 1.655 V at ss_cold, and to 1.36 V with a 100 ns edge, because only about 10 uA act on the 19 pF gate in the first microsecond.
      - breaks a project row at every corner
-     - Open. A class-AB gate driver was built and missed (1.54 to 1.63 V, and it broke the release rows and settling), so the helpers stay; the attempts are in ``doc/failures.md``.
+     - Open. A class-AB gate driver was built and missed (1.54 to 1.63 V, and it broke the release rows and settling), so the helpers stay; the attempts are in ``doc/failures.md``. The droop sense's capacitor was doubled when ``fb`` moved to a third of the output.
      - Row ``load_step_low`` at every corner, ripple off and on, in ``signoff/pending``; the 100 ns rise as the stretch row ``load_step_fast_low_stretch``.
    * - E2
      - An input step of 3.15 to 3.6 V in 1 us at no load pulls the output to 1.673 V at tt (1.618 V with ripple), because the sink drive and the share path answer the lagging ``high`` node.
@@ -197,7 +197,7 @@ test or run that covers it. A row whose covering run is not built yet says so an
    * - E7
      - The rejection sits on a floor of 24.5 to 27 dB from 60 kHz to 3 MHz, 23.2 dB at ff, 105 C, 3.15 V.
      - margin
-     - Open. 1 pF of Cff gave 40.4 to 53.0 dB on the present stage but lowered the droop by 150 mV at tt, so it waits for the driver.
+     - Open. 1 pF of Cff gave 39.0 to 52.8 dB on the present stage, but at ss_cold the model missed the deep cancellation by 5.5 dB and the planted Cc fault was no longer caught, so Cff waits for the driver (``doc/failures.md``).
      - Row ``psrr_1m_design`` (at least 35 dB at every corner), in ``signoff/pending``; the model's ``share`` lines show what sets the floor.
    * - E8
      - The stabilizer's start-up fires once on the ramp's edge, and on a 100 ms ramp at ff_hot the core starts from leakage.

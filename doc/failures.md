@@ -62,6 +62,11 @@ Each failure met while building Wakrel, with its cause and the fix that the desi
 
 ## Output sink and droop sense
 
+- Moving `fb` to a third of the output halved the signal that the droop sense's 8 pF took from it,
+  and the 1 us droop grew from 1.578 to 1.424 V at tt and from 1.477 to 1.329 V at ff_hot. The change
+  was checked on start-up, `ldo_dc`, `loop` and `ripple` only, and the sign-off run that followed
+  showed it. Csense is now 16 pF. The first look blamed 1 pF of Cff, which had gone in together
+  with the divider change in that comparison; Cff alone moves the droop by under 1 mV.
 - A copy of the kick current driving the output sink chattered like a one-shot slope trigger, and the output fell to about 0.02 V after a release. Speeding up the kick's recovery turned the same path into a 50 ns relaxation oscillation. The sink is no longer driven from the kick.
 - A capacitor from `comp` to an isolated sink gate was stable but weak, because `comp` rises only about 0.35 V on a release, and the 100 ns peak came down only to 2.24 V. The sink now follows the much larger fall of `boost_c`.
 - L = 0.5 um mirror devices feeding the sink raised its standing current to about 60 uA through drain-induced barrier lowering, and `iq` reached 164 uA. The bias devices are L = 1 um or longer at 0.1 uA.
@@ -84,7 +89,7 @@ Each failure met while building Wakrel, with its cause and the fix that the desi
 
 These were built and simulated on the extracted core with the amplifier and pass stage from their
 schematics, at tt, ss_cold and ff_hot without samples, and none of them went into the design,
-because each broke a row that the landed output stage meets.
+because each broke a row or a planted fault that the landed design meets.
 
 - A linear class-AB gate driver replaced every helper of the output stage (the release kick, the
   sink drive through Chigh, the share path, the droop pull-down and sense, the hold-off). The
@@ -113,11 +118,15 @@ because each broke a row that the landed output stage meets.
   up, and the output overshoots when the input returns. The landed hold engages at 2.7 V and switches
   the rail off in those dips, which hides the windup and leaves E5's chatter. The lower hold waits
   for a driver that pulls `gate` to within 0.5 V of `vss`.
-- 1 pF of Cff (MIM from `vin` to `comp`) on the landed output stage gave 43.9, 53.0 and 40.4 dB of
-  rejection at tt, ss_cold and ff_hot and kept `ldo_pm` at 68.4 degrees, but the 0 to 5 mA step fell
-  from 1.578 to 1.424 V at tt and from 1.477 to 1.329 V at ff_hot, and a 1 us release at ff_hot rose to
-  1.880 V, 10 mV from its limit. The extra node capacitance at `comp` changes the timing of the droop
-  sense and the release kick that act there. Cff waits for the driver that replaces them.
+- 1 pF of Cff (MIM from `vin` to `comp`) on the landed output stage gave 43.0, 52.8 and 39.0 dB of
+  rejection at tt, ss_cold and ff_hot and kept `ldo_pm` at 68.4 degrees, and it raised the 1 us release
+  at ff_hot from 1.862 to 1.880 V. At ss_cold the cancellation is so deep that the model read 58.2 dB
+  against the transistors' 52.8 dB, which breaks `model_agree` (5.5 dB), and the 50 and 200 mV runs
+  differ by 1.8 dB there, so the sink's rectification of the ripple, which the model leaves out, sets
+  what is left. With Cc drawn at a fifth, Cff still held the model at 25.7 to 29.4 dB, so the planted
+  Cc fault was no longer caught. 0.8 pF kept the model within 1 dB but left ff_hot at about 32.6 dB.
+  Cff waits for the driver, whose sink drive no longer rectifies the ripple, and the Cc fault must
+  then be aimed where Cff does not cover it.
 - The three boost loads (W = 4, L = 0.5) were drawn as ten-unit copies of `pbias` (W = 80, L = 4) to set
   their current by ratio. The higher load resistance raised the boost gain past the cap that the
   short loads gave, and the loop at ss_cold and 5 mA went unstable (-15.7 degrees), while the input
