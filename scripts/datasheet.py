@@ -133,8 +133,8 @@ def source(row):
 
 
 def main():
-    if len(sys.argv) != 3:
-        fail("usage: datasheet.py SIGNOFF_FOLDER SWEEP_SPEC")
+    if len(sys.argv) != 4:
+        fail("usage: datasheet.py SIGNOFF_FOLDER SWEEP_SPEC COMMIT")
     signoff, sweep = Path(sys.argv[1]), Path(sys.argv[2])
     run = signoff / "wakrel"
     core_run = signoff / "wakrel_core"
@@ -149,7 +149,7 @@ def main():
     regulation = read_logs(run, "regulation", "run.log")
     pending = {line.split()[0].split(":")[-1] for line in (ROOT / "signoff" / "pending").read_text().splitlines()
                if line.strip()}
-    commit = sys.argv[3] if len(sys.argv) > 3 else ""
+    commit = sys.argv[3]
     if not re.fullmatch(r"[0-9a-f]{7,40}", commit):
         fail("give the commit of the sign-off run as the third argument")
 

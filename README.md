@@ -47,37 +47,52 @@ names.
 
 | Row | Bench and figure | Netlist | Limit | Typical | Worst over corners | Status |
 |---|---|---|---|---|---|---|
-| regulate_tt, regulate | `startup.vout_v` | extracted core, schematic amplifier | 1.71 to 1.89 V | 1.839 V | 1.832 to 1.839 V | met |
-| settle | `startup.settle_us` | extracted core, schematic amplifier | at most 50 us | 31.0 to 31.9 us | 43.9 us (ss_cold, 5 mA) | met |
-| startup_peak (own) | `startup.vout_peak_v`, 10 us to 10 ms ramps, 0 and 5 mA | extracted core, schematic amplifier | at most 1.89 V | 1.840 V | 1.840 V (tt, 5 mA, 1 ms) | met |
-| brownout_peak (own) | `brownout.vout_peak_v`, dips to 0.5 to 2.5 V, 1 and 50 us edges | extracted core, schematic amplifier | at most 1.89 V | 1.840 V | 1.840 V (tt) | met |
-| brownout_recover (own) | `brownout.vout_end_v`, 80 us after the dip | extracted core, schematic amplifier | 1.71 to 1.89 V | 1.839 V | 1.832 to 1.839 V | met |
-| hold_release (own) | `hold.release_v`, 10 samples | extracted core, schematic amplifier | at most 2.95 V | 2.707 to 2.764 V | 2.788 V (ss_cold) | met |
-| hold_margin (own) | `hold.margin_v`, 10 samples | extracted core, schematic amplifier | at least 0 V | 0.064 V | 0.049 V (ss_cold) | met |
-| stab_line | `stab_line.i_change_pct` | extracted core | at most 1% | 0.129% | 0.187% (ss_cold) | met |
-| stab_startup | `stab_start.i_ua`, 10 samples, both ramps | extracted core | at least 0.5 uA | 1.79 uA | 1.14 uA (ss_cold) | met |
-| vref_tc | `bgr_tc.tc_ppm` | extracted core | at most 60 ppm/C (stretch 30) | 26.9 ppm/C | tt only | met, stretch met |
-| bgr_startup | `bgr_start.vref_v`, 10 samples, both ramps | extracted core | 1.1 to 1.3 V | 1.215 to 1.232 V | 1.210 to 1.232 V | met |
-| bgr_pm | `bgr_loop.pm_deg` | extracted core | at least 45 deg | 74.0 deg | 71.7 deg (ff_hot) | met |
-| vout_low | `ldo_dc.vout_min_v`, 3 sigma of 20 samples | extracted core, schematic amplifier | at least 1.71 V | 1.800 V | 1.800 V (ff_hot, 105 C) | met |
-| vout_high | `ldo_dc.vout_max_v`, 3 sigma of 20 samples | extracted core, schematic amplifier | at most 1.89 V | 1.871 V | 1.874 V (ss_cold, 27 C) | met |
-| psrr_1m | `ripple.rej_db` | extracted core, schematic amplifier | at least 20 dB (stretch 30) | 25.8 dB | 25.3 dB (ff_hot) | met, stretch missed |
-| psrr_dc | `line.rej_dc_db` | extracted core, schematic amplifier | at least 46 dB | 74.9 dB | 66.9 dB (ss_cold) | met |
-| ldo_pm | `loop.pm_deg` at 0, 0.1, 1 and 5 mA | extracted core, schematic amplifier | at least 45 deg | 72.8 deg | 69.6 deg (ss_cold, 5 mA) | met |
-| iq | `iq.iq_ua` | extracted core, schematic amplifier | at most 180 uA | 139.9 uA | tt only | met |
-| load_step_low (own) | `load_step.rise_min_v`, 1 us edge, ripple off and on | extracted core, schematic amplifier | at least 1.71 V | 1.578 V | 1.477 V (ff_hot) | missed after three attempts, pending |
-| load_step_high (own) | `load_step.release_max_v`, 1 us edge, ripple off and on | extracted core, schematic amplifier | at most 1.89 V | 1.862 V | 1.872 V (ff_hot) | met |
-| load_step_release_low (own) | `load_step.release_min_v`, 1 us edge, ripple off and on | extracted core, schematic amplifier | at least 1.71 V | 1.769 V | 1.742 V (ss_cold) | met |
-| load_step_fast_high (own) | `load_step.release_max_v`, 100 ns edge, ripple off and on | extracted core, schematic amplifier | at most 1.98 V (stretch 1.89) | 1.879 V | 1.883 V (ff_hot) | met, stretch met |
-| load_regulation (own) | `regulation.load_mv_per_ma`, 0 to 5 mA at 3.3 V | extracted core, schematic amplifier | at most 0.72 mV/mA | 0.009 mV/mA | 0.158 mV/mA (ff_hot) | met |
-| dropout_vin (own) | `regulation.vin_min_v`, 5 mA, input falling | extracted core, schematic amplifier | at most 3.05 V | 2.701 V | 2.723 V (ss_cold) | met |
-| model_agree | `model.rej_err_db`, model against the transistors' transient at 1 MHz, 5 mA | model and extracted core, schematic amplifier | at most 3 dB | 0.150 dB | 0.167 dB (ff_hot) | met |
-| model_psrr_1m (own) | `model.model_rej_1m_db`, 5 mA | model | at least 20 dB | 25.66 dB | 25.12 dB (ff_hot) | met |
-| model_pm (own) | `model.model_pm_min_deg`, worst of 0 and 5 mA | model | at least 45 deg | 72.87 deg | 69.80 deg (ss_cold) | met |
-| wakrel_core stab_line | `stab_line.i_change_pct`, in `signoff/wakrel_core.toml` | extracted core | at most 1% | 0.129% | 0.187% (ss_cold) | met |
+| regulate_tt | `startup.vout_v` | extracted core, schematic amplifier | 1.71 to 1.89 V | 1.838 V | 1.838 V to 1.838 V | met |
+| regulate | `startup.vout_v` | extracted core, schematic amplifier | 1.71 to 1.89 V | 1.838 V | 1.830 V to 1.838 V | met |
+| settle | `startup.settle_us` | extracted core, schematic amplifier | at most 50 us | 29.6 us to 33.6 us | 44.9 us (ss_cold, 5 mA) | met |
+| stab_line | `stab_line.i_change_pct` | extracted core | at most 1 % | 0.158% | 0.228% (ss_cold) | met |
+| stab_startup | `stab_start.i_ua` | extracted core | at least 0.5 uA | 1.9 uA to 2.2 uA | 1.2 uA (ss_cold, tramp=1e-05 sample 10) | met |
+| vref_tc | `bgr_tc.tc_ppm` | extracted core | at most 60 ppm/C | 26.9 ppm/C | 26.9 ppm/C (tt) | met |
+| vref_tc_stretch | `bgr_tc.tc_ppm` | extracted core | at most 30 ppm/C | 26.9 ppm/C | 26.9 ppm/C (tt) | stretch met |
+| bgr_startup | `bgr_start.vref_v` | extracted core | 1.1 to 1.3 V | 1.215 V to 1.234 V | 1.207 V to 1.234 V | met |
+| bgr_pm | `bgr_loop.pm_deg` | extracted core | at least 45 deg | 73.8 deg | 71.6 deg (ff_hot) | met |
+| vout_low | `ldo_dc.vout_min_v` | extracted core, schematic amplifier | at least 1.71 V | 1.800 V to 1.808 V | 1.799 V (ff_hot, temp=105) | met |
+| vout_high | `ldo_dc.vout_max_v` | extracted core, schematic amplifier | at most 1.89 V | 1.857 V to 1.862 V | 1.864 V (ss_cold, temp=27) | met |
+| psrr_1m | `ripple.rej_db` | extracted core, schematic amplifier | at least 20 dB | 25.5 dB | 25.0 dB (ff_hot) | met |
+| psrr_1m_stretch | `ripple.rej_db` | extracted core, schematic amplifier | at least 30 dB | 25.5 dB | 25.0 dB (ff_hot) | stretch missed |
+| psrr_dc | `line.rej_dc_db` | extracted core, schematic amplifier | at least 46 dB | 73.6 dB | 71.3 dB (ff_hot) | met |
+| ldo_pm | `loop.pm_deg` | extracted core, schematic amplifier | at least 45 deg | 72.7 deg to 87.6 deg | 69.5 deg (ss_cold, 5 mA) | met |
+| iq | `iq.iq_ua` | extracted core, schematic amplifier | at most 180 uA | 140.1 uA | 140.1 uA (tt) | met |
+| model_agree | `model.rej_err_db` | model and extracted core, schematic amplifier | at most 3 dB | 0.1 dB | 0.2 dB (ff_hot) | met |
+| startup_peak (own) | `startup.vout_peak_v` | extracted core, schematic amplifier | at most 1.89 V | 1.838 V to 1.843 V | 1.843 V (tt, 0 mA tramp=0.01) | met |
+| brownout_peak (own) | `brownout.vout_peak_v` | extracted core, schematic amplifier | at most 1.89 V | 1.838 V to 1.842 V | 1.842 V (tt, 5 mA vdip=2.5) | met |
+| brownout_recover (own) | `brownout.vout_end_v` | extracted core, schematic amplifier | 1.71 to 1.89 V | 1.838 V | 1.830 V to 1.838 V | met |
+| brownout_ripple_peak (own) | `brownout.vout_peak_v` | extracted core, schematic amplifier | at most 1.89 V | 1.839 V to 1.847 V | 1.847 V (tt, 5 mA ripple on vdip=2.8) | met |
+| brownout_ripple_recover (own) | `brownout.vout_end_v` | extracted core, schematic amplifier | 1.71 to 1.89 V | 1.837 V | 1.829 V to 1.837 V | met |
+| brownout_ripple_hold (own) | `brownout.vout_dip_min_v` | extracted core, schematic amplifier | at least 1.71 V | 1.829 V to 1.835 V | 1.819 V (ff_hot, 5 mA ripple on vdip=3.0) | met |
+| stab_startup_slow (own) | `stab_start.i_ua` | extracted core | at least 0.5 uA | 2.0 uA | 1.3 uA (ss_cold, tramp=0.1) | met |
+| hold_release (own) | `hold.release_v` | extracted core, schematic amplifier | at most 2.95 V | 2.683 V to 2.736 V | 2.757 V (ss_cold, sample 9) | met |
+| hold_margin (own) | `hold.margin_v` | extracted core, schematic amplifier | at least 0 V | 0.893 V to 0.934 V | 0.832 V (ss_cold, sample 2) | met |
+| load_step_low (own) | `load_step.rise_min_v` | extracted core, schematic amplifier | at least 1.71 V | 1.519 V to 1.530 V | 1.412 V (ff_hot, 1 us ripple on) | missed, pending |
+| load_step_fast_low_stretch (own) | `load_step.rise_min_v` | extracted core, schematic amplifier | at least 1.71 V | 1.341 V to 1.354 V | 1.278 V (ff_hot, 100 ns ripple off) | stretch missed |
+| load_step_high (own) | `load_step.release_max_v` | extracted core, schematic amplifier | at most 1.89 V | 1.854 V to 1.860 V | 1.871 V (ff_hot, 1 us ripple off) | met |
+| load_step_release_low (own) | `load_step.release_min_v` | extracted core, schematic amplifier | at least 1.71 V | 1.768 V to 1.773 V | 1.736 V (ss_cold, 1 us ripple off) | met |
+| load_step_ring (own) | `load_step.release_ring_mv` | extracted core, schematic amplifier | at most 10 mV | 10.8 mV | 42.6 mV (ff_hot, 1 us ripple off) | missed, pending |
+| load_step_fast_high (own) | `load_step.release_max_v` | extracted core, schematic amplifier | at most 1.98 V | 1.873 V to 1.878 V | 1.881 V (ff_hot, 100 ns ripple off) | met |
+| load_step_fast_high_stretch (own) | `load_step.release_max_v` | extracted core, schematic amplifier | at most 1.89 V | 1.873 V to 1.878 V | 1.881 V (ff_hot, 100 ns ripple off) | stretch met |
+| line_step_low (own) | `line_step.vout_min_v` | extracted core, schematic amplifier | at least 1.71 V | 1.585 V to 1.828 V | 1.585 V (tt, 1 us step 0 mA ripple on) | missed, pending |
+| line_step_high (own) | `line_step.vout_max_v` | extracted core, schematic amplifier | at most 1.89 V | 1.840 V to 1.849 V | 1.849 V (tt, 1 us step 5 mA ripple off) | met |
+| iq_corners (own) | `iq.iq_ua` | extracted core, schematic amplifier | at most 180 uA | 140.1 uA | 211.5 uA (ff_hot) | missed, pending |
+| iq_stretch (own) | `iq.iq_ua` | extracted core, schematic amplifier | at most 150 uA | 140.1 uA | 140.1 uA (tt) | stretch met |
+| psrr_1m_design (own) | `ripple.rej_db` | extracted core, schematic amplifier | at least 35 dB | 25.5 dB | 25.0 dB (ff_hot) | missed, pending |
+| load_regulation (own) | `regulation.load_mv_per_ma` | extracted core, schematic amplifier | at most 0.72 mV/mA | 0.010 mV/mA | 0.161 mV/mA (ff_hot) | met |
+| dropout_vin (own) | `regulation.vin_min_v` | extracted core, schematic amplifier | at most 3.05 V | 2.700 V | 2.722 V (ss_cold) | met |
+| model_psrr_1m (own) | `model.model_rej_1m_db` | model | at least 20 dB | 25.4 dB | 24.8 dB (ff_hot) | met |
+| model_pm (own) | `model.model_pm_min_deg` | model | at least 45 deg | 73.1 deg | 69.9 deg (ss_cold) | met |
+| wakrel_core stab_line | `stab_line.i_change_pct`, in `signoff/wakrel_core.toml` | extracted core | at most 1% | 0.158% | 0.228% (ss_cold) | met |
 
 Rows marked (own) are the project's, in `signoff/wakrel.toml`. The others are the specification's,
-in `signoff/wakrel.limits.toml`. The 50 mV ripple gives the same rejection as the 200 mV one at tt
+in `signoff/wakrel.limits.toml`. Both columns come from the clean-clone CI run at commit c85d337. The 50 mV ripple gives the same rejection as the 200 mV one at tt
 (`ripple.rej_db_50mv`), so the regulator is linear at that level.
 
 Against the last sign-off on the schematic, extraction moved the stabilizer's line figure from
@@ -228,10 +243,11 @@ the stitched blocks 17.84 dB, and `rej_err_db` was 0.37 dB.
 ![The drawn wakrel_core](doc/wakrel_core_layout.png)
 
 `layout/core.py` draws `wakrel_core` with gdstk into `build/gds/wakrel_core.gds` (`make layout`), and
-`signoff run signoff/wakrel_core.toml` checks it alone: Magic and KLayout DRC, netgen LVS (259
-devices and 8 ports after parallel devices are merged), extraction, and the stabilizer's line row at
-the three corners. In the clean-clone CI run it ended in SIGNOFF PASS, with an area of 66,455 um2
-(215 by 309 um) and 4.33 pF of extracted wiring capacitance.
+`signoff run signoff/wakrel_core.toml` checks it alone: Magic and KLayout DRC, netgen LVS (103
+devices on each side after parallel devices are merged, 53 nets, 8 ports), extraction, and the
+stabilizer's line row at the three corners. In the clean-clone CI run at commit c85d337 it ended in
+SIGNOFF PASS, with an area of 72,164 um2 and 4.63 pF of extracted wiring capacitance. The area grew
+from 66,455 um2 when the stabilizer's start-up MIM gave way to the sensing leg's long PMOS stack.
 
 The devices stand in rows, each with all its pins at its top edge. A metal2 channel above each row
 joins the pins of a net on one track, and nets that reach more than one row, or leave the core,
@@ -279,8 +295,11 @@ What is still open:
   specification's 20 dB but below the design's 35 dB (row `psrr_1m_design`). Cff cancels it, and it
   comes with the driver.
 - The hold still releases at about 2.7 V and has no hysteresis, so an input whose ripple troughs
-  cross that point switches the rail off (the slow dips below a mean of 3.0 V in `brownout`). A hold
-  with 0.3 V of hysteresis waits for the driver.
+  cross that point switches the rail off. In the slow dips of `brownout` with the ripple on (CI run
+  at commit c85d337) the rail holds at a mean of 3.0 V everywhere and at 2.8 V but for ss_cold at
+  5 mA, where it sags to 1.44 V, and at means of 2.6 and 2.4 V the hold switches it off until the
+  input returns, after which it recovers at every corner and load. A hold with 0.3 V of hysteresis
+  waits for the driver.
 - The modes (`en`, `pgood`, `trim[4:0]`), the layout of the amplifier, the pass stage and the top
   level, and the tests of the drawn matching are not built.
 - The output noise is about 240 uV rms from 10 Hz to 100 kHz, most of it the reference's. No row
@@ -292,12 +311,16 @@ What is still open:
 
 The corner crossings (`make crossings`, `doc/crossings.md`) and the start-up sweep with mismatch
 (`make ramps`, `doc/ramps.md`) run outside CI, and their results are recorded with the command that
-made them, failures too. Both were last run on the drawn core. At the crossings every row held but
-`load_step_low` (1.517 V at ff, 105 C, 3.15 V) and the stretch goal of the 100 ns release (1.890 V at
-ss, 105 C, 3.15 V), and over the sweep the highest output was 1.857 V (ss_cold, 5 mA, 1 ms ramp, one
-of the 10 samples). The crossings now include the `regulation` and `model` benches, and there the
-model stayed within 0.43 dB of the transistors (ff, -40 C, 3.6 V) and the dropout input reached
-2.81 V (ff, 3.15 V, 27 C, high resistance and capacitance).
+made them, failures too. Both were last run at commit ca33b0d, before the droop sense's capacitor
+was doubled and before `load_regulation` took finer load steps. Over the sweep (600 runs) every
+start-up regulated, and the highest output was 1.852 V (tt, 0 mA, 10 ms ramp, one of the 10
+samples). At the crossings every locked row held. The rows missed there were the open ones of the
+three corners, `load_step_low` (1.339 V), `load_step_ring` (20.7 mV) and `psrr_1m_design` (23.4 dB),
+each worst at ff, 105 C, 3.15 V, and `line_step_low` (1.358 V at ff, -40 C, 3.6 V with the ripple
+on), and also `load_regulation` at 0.958 mV/mA (ff, 105 C), which came from the coarse integration over
+four loads that the finer one replaced (0.161 mV/mA at ff_hot now). The quiescent current stayed at
+or under 169.9 uA at every crossing, the model within 0.56 dB of the transistors, and the stabilizer
+ran after 100 ms ramps at every crossing.
 
 ## How it works
 
@@ -347,8 +370,9 @@ inner loop, not the main loop, sets the rejection at 1 MHz. The pass device is a
 
 A start-up hold (`wakrel_hold`) keeps `gate` at `vin` until two conditions hold together. A replica
 of the amplifier's tail and one input device, with its gate on `vref` and four times the real
-pair's current density, must have headroom, which happens at 2.70 to 2.77 V of input, 0.04 to 0.10 V
-above the point where the real tail saturates and about 0.3 V below the 3.05 V ripple trough. The
+pair's current density, must have headroom, which happens at 2.62 to 2.82 V of input (the crossings in
+`doc/crossings.md`). Since the amplifier now needs only 1.72 to 1.88 V, that is 0.85 to 0.97 V above
+the point where the real tail saturates, and still about 0.25 V below the 3.05 V ripple trough. The
 bandgap's `ready` must be high. The hold then latches until the replica loses headroom, so a
 brown-out below about 2.7 V engages it again. While held, `vfilt` follows `fb` and the filter is
 cut off from `vref`. On release the amplifier starts balanced at the present output and its
@@ -360,7 +384,7 @@ falls by a volt or more. A 0.13 pF MIM carries that fall to a mirror that drives
 `nfet_g5v0d10v5` sink on `vout`, which stands at 5 to 12 uA in regulation. A class-B copy of the
 sink's drive lifts `gate` eleven times as hard, so the pass device turns off while the sink takes the
 surplus. A 100 ns release then peaks at 1.88 V instead of 2.8 V. On a load rise, a class-B sense of a
-falling `fb` through 8 pF pulls `comp` down at twenty times its current past a 1 uA dead band, and it
+falling `fb` through 16 pF (8 pF before `fb` moved to a third of the output) pulls `comp` down at twenty times its current past a 1 uA dead band, and it
 is held off for about 2 us after each release kick so that it does not answer the kick's own
 undershoot.
 
@@ -416,13 +440,19 @@ the log-frequency interpolation, the phase margin on a two-pole loop with a know
 2 in gain moves it out of tolerance), the node equations on a divider and an RC low-pass, the read-back
 of a synthetic pass stage's elements, the kit's mismatch coefficients, the error budget against hand
 calculations, the noise integral on a flat density, and the flagging of negative `.noise` entries.
+Known networks check the model's equations in both signs: a transconductor loaded on both sides of
+Tian's probe, a loop through gm1 alone, and a pass device with Cg, Cc and a current buffer of gain
++1 or -1 fed from `vin`, where a swapped sign in the injection, the buffer's gain, a feed-through or
+gm1 makes them fail. The rational fits are checked on known poles and zeros, and the error budget on
+the PNP's XTI share and the divider and VREF/2 strings.
 Their inputs are in `tests/cases/` (`make_model_cases.py`) or made in the test.
 
 `.ci/run` installs what it uses (`make` and `patch` from Debian, the Python packages of
 `requirements.txt` from PyPI), runs `make test`, draws the core, prints `signoff/pending`, and then runs
 `signoff run` on every configuration in `signoff/`. In a fresh clone with an empty HOME on this
-8-core machine it took 648 s, of which the regulator's rows took 466 s and its four planted faults
-165 s. The datasheet's figures come from that run, with the curves of `make sweep`.
+8-core machine it took 946 s at commit c85d337, of which the regulator's rows took 771 s and its
+three planted faults 156 s. The datasheet's figures come from that run, with the curves of
+`make sweep`.
 An earlier clean-clone run of 634 s, before the model, used about 74 CPU minutes, and the model
 bench adds about a minute of one core at each corner. Every bench simulates the extracted core with
 its 1,290 wiring capacitors. On a 2-core machine we expect about 40 minutes, an estimate from that
