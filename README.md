@@ -453,10 +453,9 @@ Their inputs are in `tests/cases/` (`make_model_cases.py`) or made in the test.
 8-core machine it took 946 s at commit c85d337, of which the regulator's rows took 771 s and its
 three planted faults 156 s. The datasheet's figures come from that run, with the curves of
 `make sweep`.
-An earlier clean-clone run of 634 s, before the model, used about 74 CPU minutes, and the model
-bench adds about a minute of one core at each corner. Every bench simulates the extracted core with
-its 1,290 wiring capacitors. On a 2-core machine we expect about 40 minutes, an estimate from that
-CPU time that was not run.
+Every bench simulates the extracted core with its wiring capacitors. A 2-core machine was not
+tried; scaling the 8-core run by the cores gives about an hour, inside CI's 120 minutes but over
+its 30-minute aim.
 
 ## Layout of the repository
 
