@@ -108,7 +108,8 @@ XMshare gate share vin vin sky130_fd_pr__pfet_g5v0d10v5 W=44 L=1 as=12.76 ad=12.
 
 * droop pull-down: a 1:8 pair on fb against vfilt turns over only about 250 mV below vfilt,
 * since its devices are in strong inversion, and past the 0.5 uA sink it pulls 6 uA more from
-* comp. It is off in regulation, so it adds no offset, and it acts through comp so that the Cc
+* comp. With fb at a third of vout that is a fall of about 0.75 V at the output, so it now acts
+* only in a gross droop, and the sense below does the work. It is off in regulation, so it adds no offset, and it acts through comp so that the Cc
 * loop does not fight it. The droop sense below answers a fast fall much sooner.
 XMtail_droop tail_droop pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMdroop_fb droop fb tail_droop tail_droop sky130_fd_pr__pfet_g5v0d10v5 W=2 L=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -121,8 +122,8 @@ XMdroop_pull comp droop vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=20 as=0.29 ad
 * holds low-impedance. The copy stands against a floor 1 uA above its own 2 uA, so the
 * pull-down carries nothing until vout falls faster than about 190 mV/us. Past that it draws 20
 * times the excess from comp. Csense is 16 pF because fb is a third of vout; at 8 pF the sense
-* halved when fb moved down from two thirds, and the 1 us droop grew from 1.48 to 1.33 V at ff_hot. A 0.5 uA band was
-* overcome by the copy's channel-length modulation and mismatch in a quarter of the samples at
+* halved when fb moved down from two thirds, and the 1 us droop grew from 1.48 to 1.33 V at
+* ff_hot. A 0.5 uA band was overcome by the copy's channel-length modulation and mismatch in a quarter of the samples at
 * ss_cold, where the pull then held the loop open.
 XCsense sense fb sky130_fd_pr__cap_mim_m3_1 W=89 L=89
 XMsense_cas sense_drain ncas sense vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
