@@ -46,17 +46,24 @@ XMfl nfold nfold vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4.5 L=16 as=1.31 ad=1.31
 XCfl nfold vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 
 * fold sinks, 2 uA at gm/ID 5; the fold nodes are held by the boost loops, so no cascode
-XMsink_m fold_m nfold vss vss sky130_fd_pr__nfet_g5v0d10v5 W=13.5 L=16 as=3.92 ad=3.92 ps=28.58 pd=28.58
-XMsink_c comp nfold vss vss sky130_fd_pr__nfet_g5v0d10v5 W=13.5 L=16 as=3.92 ad=3.92 ps=28.58 pd=28.58
+XMsink_m fold_m nfold vss vss sky130_fd_pr__nfet_g5v0d10v5 W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58
+XMsink_c comp nfold vss vss sky130_fd_pr__nfet_g5v0d10v5 W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58
 
 * regulated NMOS cascodes, 1 to 2 uA
 XMcm drain_m boost_m fold_m vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMcn gate boost_c comp vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
+* pshort line
+* A short diode on one unit, so that the fold_m boost load, short to cap the boost gain, is set
+* by ratio rather than by short-channel roll-off.
+XMps pshort pshort vin vin sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xps_sink pshort nbias ncas vss wakrel_unit_sink
+XCps pshort vin sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+
 * boost amplifiers, 20 uA each at tt: the short load caps their gain near 30, and the
 * current keeps their pole above the buffer crossover, so the regulated cascode does not peak
-XMam boost_m fold_m vss vss sky130_fd_pr__nfet_g5v0d10v5 W=32 L=1 as=9.28 ad=9.28 ps=64.58 pd=64.58
-XMlm boost_m pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMam boost_m fold_m vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMlm boost_m pshort vin vin sky130_fd_pr__pfet_g5v0d10v5 W=3 L=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
 XMac boost_c comp vss vss sky130_fd_pr__nfet_g5v0d10v5 W=32 L=1 as=9.28 ad=9.28 ps=64.58 pd=64.58
 XMlc boost_c pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 

@@ -22,8 +22,10 @@ XMheld_ready both ready vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 as=0.58 ad=
 XMheld_latch both enabled vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * output stage
-* The PMOS outdrives one unit sink, so enabled sits within about 15 mV of vin when released
-* and XMhold in the amplifier is fully off.
+* An inverter rather than a unit sink, so that enabled is low whenever held is high, also on a
+* fast ramp before the stabilizer runs. Cheld lifts held with the input on such a ramp, since
+* with Cgv down to 0.5 pF nothing else keeps the gate at vin before the bias is up.
 XMenable enabled held vin vin sky130_fd_pr__pfet_g5v0d10v5 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-Xenable_sink enabled nbias ncas vss wakrel_unit_sink
+XMenable_down enabled held vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XCheld held vin sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 .ends wakrel_hold

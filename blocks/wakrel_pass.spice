@@ -6,7 +6,7 @@ XMpass vout gate vin vin sky130_fd_pr__pfet_g5v0d10v5 W=600 L=1 nf=30 as=174 ad=
 
 * output sink, 80 times its diode: 5 mA at about 60 uA of pull, short channels for speed
 XMcopy sense gate copy_top vin sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMsink vout comp vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMsink vout comp vss vss sky130_fd_pr__nfet_g5v0d10v5 W=3 L=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
 
 * divider, three 30 kOhm units, fb at the lower joint (vout/3)
 XRtop vout upper vss sky130_fd_pr__res_high_po W=1 L=92
