@@ -31,12 +31,12 @@ XMpc pcas pcas vin vin sky130_fd_pr__pfet_g5v0d10v5 W=1 L=6 as=0.29 ad=0.29 ps=2
 Xpc_sink pcas nbias ncas vss wakrel_unit_sink
 XCpc pcas vin sky130_fd_pr__cap_mim_m3_1 W=32 L=32
 
-* tail, 2 uA
+* tail, 8 uA (four pbias units)
+* Four times the old tail makes the main loop the proportional half of the gate drive. With fb at
+* a third of vout, a 60 mV droop gives about 2 uA into gate, as much as Cc then delivers.
 XMtail tail pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=32 L=4 as=9.28 ad=9.28 ps=64.58 pd=64.58
 
-* input pair, 1 uA each near weak inversion (gm/ID 17 to 22), so that gm1 is twice that of the
-* W=12 L=8 pair at tt and the main loop keeps its crossover with the feedback factor at 1/3.
-* Eight times the area keeps the pair's share of the output offset below the old one.
+* input pair, 4 uA each in weak inversion, 768 um2 each for matching (amplifier offset 1.3 to 1.6 mV sigma in ldo_dc)
 XM1 fold_m fb tail tail sky130_fd_pr__pfet_g5v0d10v5 W=192 L=4 as=55.68 ad=55.68 ps=384.58 pd=384.58
 XM2 comp vfilt tail tail sky130_fd_pr__pfet_g5v0d10v5 W=192 L=4 as=55.68 ad=55.68 ps=384.58 pd=384.58
 
@@ -45,29 +45,38 @@ XMfl_src nfold pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=8 L=4 as=2.32 ad=2.3
 XMfl nfold nfold vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4.5 L=16 as=1.31 ad=1.31 ps=9.58 pd=9.58
 XCfl nfold vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 
-* fold sinks, 2 uA at gm/ID 5; the fold nodes are held by the boost loops, so no cascode
+* fold sinks, 5.3 uA, so the cascodes stand at 1.3 uA with no load
 XMsink_m fold_m nfold vss vss sky130_fd_pr__nfet_g5v0d10v5 W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58
 XMsink_c comp nfold vss vss sky130_fd_pr__nfet_g5v0d10v5 W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58
 
-* regulated NMOS cascodes, 1 to 2 uA
+* regulated NMOS cascodes, 1.3 uA plus the load-following current (22 uA at 5 mA, tt)
+* XMcn is the gate's pull-down. Cc current at comp reaches gate through it one for one.
 XMcm drain_m boost_m fold_m vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMcn gate boost_c comp vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
-* pshort line
-* A short diode on one unit, so that the fold_m boost load, short to cap the boost gain, is set
-* by ratio rather than by short-channel roll-off.
+* pshort line, a short diode on one unit
 XMps pshort pshort vin vin sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 Xps_sink pshort nbias ncas vss wakrel_unit_sink
 XCps pshort vin sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 
-* boost amplifiers, 20 uA each at tt: the short load caps their gain near 30, and the
-* current keeps their pole above the buffer crossover, so the regulated cascode does not peak
+* fold_m boost amplifier, 3.5 uA by ratio from pshort
+* Its load is short, like its diode, so that the gain stays near 30. XMam has an eighth of XMac's
+* width at about an eighth of its current, so fold_m and comp sit at the same voltage and the
+* load-following sinks below stay matched.
 XMam boost_m fold_m vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMlm boost_m pshort vin vin sky130_fd_pr__pfet_g5v0d10v5 W=3 L=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
+
+* comp boost amplifier, 27 to 71 uA (ss_cold to ff_hot)
+* Its pole must sit well above the inner loop's 20 to 30 MHz crossover at 5 mA. At half this
+* current the loop at ss_cold and 5 mA peaked near 50 MHz and went unstable. Its two loads
+* are short and set by roll-off, the last such bias in the amplifier.
 XMac boost_c comp vss vss sky130_fd_pr__nfet_g5v0d10v5 W=32 L=1 as=9.28 ad=9.28 ps=64.58 pd=64.58
 XMlc boost_c pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMlc_sink boost_c pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
-* PMOS cascode mirror, 1 uA at gm/ID 7, L 16 for matching
+* PMOS cascode mirror, the gate's pull-up
+* W L 192 um2 for matching as before, but L 4, so that 27 uA at ff_hot and 5 mA still leaves the
+* cascode in saturation with the gate near 1.4 V.
 XMpm src_m drain_m vin vin sky130_fd_pr__pfet_g5v0d10v5 W=48 L=4 as=13.92 ad=13.92 ps=96.58 pd=96.58
 XMpm_cas drain_m pcas src_m vin sky130_fd_pr__pfet_g5v0d10v5 W=32 L=1 as=9.28 ad=9.28 ps=64.58 pd=64.58
 XMpo src_o drain_m vin vin sky130_fd_pr__pfet_g5v0d10v5 W=48 L=4 as=13.92 ad=13.92 ps=96.58 pd=96.58
@@ -77,17 +86,20 @@ XMpo_cas gate pcas src_o vin sky130_fd_pr__pfet_g5v0d10v5 W=32 L=1 as=9.28 ad=9.
 XMab_diode comp comp vss vss sky130_fd_pr__nfet_g5v0d10v5 W=8 L=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XMab_copy fold_m comp vss vss sky130_fd_pr__nfet_g5v0d10v5 W=8 L=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
-XMlc_sink boost_c pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
-
-* adaptive bias: a 1:300 copy of the pass current adds to both fold sinks
-
+* load-following bias
+* The pass stage's copy (about 1:250) returns on sense, and both fold nodes get the same copy of
+* it, so the gate's pull-up and pull-down both carry it and the offset does not move with load.
+* It speeds the current buffer at 5 mA, where the inner loop crosses near 25 MHz, and it gives a
+* 20 uA pull-up at the start of a release, at no cost with no load.
+* The limiter caps the copy at 12 pbias units, so a gate driven low at power-up cannot run the
+* fold currents away. The 200 kOhm and 1 pF filter keeps both copies slow: unfiltered, the path
+* through comp outran the one through the mirror above 30 MHz and peaked the loop.
 XMcopy_limit copy_top pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=96 L=4 as=27.84 ad=27.84 ps=192.58 pd=192.58
 XMcopy_diode sense sense vss vss sky130_fd_pr__nfet_g5v0d10v5 W=16 L=8 as=4.64 ad=4.64 ps=32.58 pd=32.58
 XRsense_filter sense sense_slow vss sky130_fd_pr__res_high_po W=1 L=100
 XCsense_filter sense_slow vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 XMadapt_m fold_m sense_slow vss vss sky130_fd_pr__nfet_g5v0d10v5 W=16 L=8 as=4.64 ad=4.64 ps=32.58 pd=32.58
 XMadapt_c comp sense_slow vss vss sky130_fd_pr__nfet_g5v0d10v5 W=16 L=8 as=4.64 ad=4.64 ps=32.58 pd=32.58
-
 
 * start-up hold
 * gate stays at vin until the amplifier has headroom and the reference is in control
@@ -106,6 +118,7 @@ Cw_comp comp vss 10f
 Cw_fold fold_m vss 5f
 Cw_boost_m boost_m vss 3f
 Cw_boost_c boost_c vss 3f
+Cw_sense sense vss 3f
 Cw_drain drain_m vss 5f
 Cw_tail tail vss 5f
 .ends wakrel_ea
