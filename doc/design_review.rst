@@ -75,8 +75,9 @@ test or run that covers it. A row whose covering run is not built yet says so an
      - A 5 to 0 mA load release cuts the cascode off, and only the load pulls the gate up, so ``vout``
        climbs to the input within 0.15 us and takes about 40 us to come back.
      - harms 1.8 V loads
-     - A class-AB pull-up mirrored from ``comp``, a kick with no standing current that lifts
-       ``gate`` when the buffer's boost node collapses, and the output sink of row C3.
+     - A load-following bias: a copy of the pass current adds to both fold nodes, so the mirror's
+       pull-up on ``gate`` carries about 20 uA at 5 mA when the release begins, with the class-AB
+       copy from ``comp`` beside it. The kick of the first fix was removed with the other helpers (E4).
      - ``load_step``, the project's own rows ``load_step_high``, ``load_step_release_low`` and
        ``load_step_fast_high``, met at every corner with ripple off and on.
    * - R10
@@ -127,7 +128,7 @@ test or run that covers it. A row whose covering run is not built yet says so an
    * - C3
      - Nothing limited ``vout`` on a fast load release, and 5 to 0 mA with 100 ns edges peaked at 2.65 to 2.79 V.
      - harms 1.8 V loads
-     - A push-pull output. An ``nfet_g5v0d10v5`` sink on ``vout`` (W = 800 um) follows the fall of ``boost_c`` through a 0.13 pF MIM, stands at 5 to 12 uA, and a class-B share path lifts ``gate`` with the sink's current.
+     - First a push-pull output (an 800 um sink driven from ``boost_c`` through 0.13 pF, with a class-B share into ``gate``). With Cgv at 0.5 pF and the load-following pull-up, the pass device now turns off in time by itself, and a 100 ns release peaks at 1.91 to 1.94 V in development runs. The old sink and share were removed (E4).
      - Rows ``load_step_fast_high`` (100 ns edges, at most 1.98 V), ``load_step_high`` and ``load_step_release_low`` (1 us edges), ripple off and on, every corner; ``loop`` at 0 to 5 mA shows the margin with the sink in place.
    * - C4
      - ``load_step`` took its lowest value over both steps, so the droop hid a burst of the kick loop after the release (1.684 V at tt with ripple on).
@@ -142,12 +143,12 @@ test or run that covers it. A row whose covering run is not built yet says so an
    * - D1
      - A comparator clamp of ``fb`` against ``vref`` has about 5 mV of room for its trip point, so it either fires on the ripple or comes too late.
      - breaks ``load_step_high``, or ``psrr_1m`` and ``iq``
-     - No trip point. The sink is driven in proportion from the amplifier's own gate-drive path.
+     - No trip point. The old proportional sink drive is gone too (E2, E4), and the stage has no trip or threshold path.
      - ``load_step`` at 1 us and 100 ns edges with ripple, ``ripple`` (row ``psrr_1m``, 25.7 dB at worst with the sink) and ``iq``.
    * - D2
      - A capacitive slope trigger cannot tell a release from the loop's own recoveries, and fires in every start-up.
      - breaks the release-low row and start-up
-     - No slope trigger. The droop sense on ``fb`` adds to the pull of ``comp`` in proportion past a 0.5 uA dead band, and is held off for about 1.7 us after each kick.
+     - No slope trigger. The droop sense that followed it was removed with the other helpers (E1, E4).
      - ``load_step`` per window, ``startup_peak`` and ``brownout_peak``.
    * - D3
      - A tripped clamp fires at the end of a no-load start-up at ss_cold and cycles at about 1 us.
@@ -167,38 +168,38 @@ test or run that covers it. A row whose covering run is not built yet says so an
    * - E1
      - A 0 to 5 mA step with a 1 us edge droops to 1.465 V at ff_hot, 1.572 V at tt and 1.655 V at ss_cold, and to 1.36 V with a 100 ns edge, because only about 10 uA act on the 19 pF gate in the first microsecond.
      - breaks a project row at every corner
-     - Open. A class-AB gate driver was built and missed (1.54 to 1.63 V, and it broke the release rows and settling), so the helpers stay; the attempts are in ``doc/failures.md``. The droop sense's capacitor was doubled when ``fb`` moved to a third of the output.
-     - Row ``load_step_low`` at every corner, ripple off and on, in ``signoff/pending``; the 100 ns rise as the stretch row ``load_step_fast_low_stretch``.
+     - One linear stage instead of the helpers. Cgv is cut from 17 to 0.5 pF and Cc from 20 to 10 pF, so the step needs about 1.1 pC of gate charge instead of 12, the tail is 8 uA so that the main loop adds its share, and a 1:150 copy of the pass current adds the same current to both fold nodes, which makes the current buffer fast at 5 mA. In development runs the 1 us rise falls to 1.784 to 1.800 V and the 100 ns rise to 1.706 to 1.753 V.
+     - Row ``load_step_low`` at every corner, ripple off and on; the 100 ns rise as the stretch row ``load_step_fast_low_stretch``; ``loop`` at 0 to 5 mA (row ``ldo_pm``).
    * - E2
      - An input step of 3.15 to 3.6 V in 1 us at no load pulls the output to 1.673 V at tt (1.618 V with ripple), because the sink drive and the share path answer the lagging ``high`` node.
      - harms 1.8 V loads
-     - Open, with E1: the sink's drive from the driver, referenced to ``vss``, went with the driver.
-     - ``line_step`` rows ``line_step_low`` and ``line_step_high`` at 0 and 5 mA, 1 us and 100 ns edges, ripple off and on, every corner; ``line_step_low`` is in ``signoff/pending``.
+     - The sink drive and the share path are gone. The only sink on ``vout`` has its gate on ``comp``, which its regulated cascode holds, and it is referenced to ``vss``. In development runs the output stays within 1.813 to 1.853 V through every input step.
+     - ``line_step`` rows ``line_step_low`` and ``line_step_high`` at 0 and 5 mA, 1 us and 100 ns edges, ripple off and on, every corner.
    * - E3
      - The sink drive rectifies the 1 MHz ripple (7.1 to 13.1 uA of sink current on average at tt), and its pull current reaches half the share threshold.
      - erodes ``psrr_1m``, ``iq``
-     - Open, with E2.
-     - ``ripple`` and ``iq``; the fix is listed under the output stage in ``signoff/pending``.
+     - As E2. The sink stands at 2 to 6.5 uA over the corners, and the 50 and 200 mV runs of ``ripple`` agree within 0.12 dB.
+     - ``ripple`` (``rej_db`` against ``rej_db_50mv``) and ``iq``.
    * - E4
      - A release is a burst of 3 to 10 MHz pulses of the kick, sink and share paths, and one ff_hot peak moved by 35 mV with the stop time.
      - a row that passes by chance
-     - Open, with E1. The release's ringing is now printed.
-     - Row ``load_step_ring`` (peak-to-peak from 2 to 10 us after a 1 us release, at most 10 mV), which the burst fails; in ``signoff/pending``.
+     - The kick, the sink drive, the share path, the droop pull-down and the droop sense with its hold-off are removed (``doc/failures.md``). The release is now one smooth overshoot, 1.883 to 1.890 V after a 1 us edge, with 2 to 8 mV of ringing.
+     - Rows ``load_step_high``, ``load_step_ring`` (peak-to-peak from 2 to 10 us after a 1 us release, at most 10 mV) and ``load_step_fast_high``.
    * - E5
      - An input at a mean of 2.68 to 2.75 V with the ripple on re-engages the hold on every trough, and the output stays at 0 V.
      - harms 1.8 V loads
-     - Open. A hold with 0.3 V of hysteresis was built and engaged and released without chatter, but with the present output stage it lets the loop wind up in 5 mA dips (``doc/failures.md``), so it waits for the driver.
+     - Open. A hold with 0.3 V of hysteresis was built again and engaged at 1.90 to 2.16 V and released at 2.26 to 2.46 V without chatter, but at 5 mA below about 2.6 V the gate must go under ``comp``, where the cascode that pulls it down stops working, and the brown-out peaks reached 1.93 to 2.06 V (``doc/failures.md``). The landed hold stays at about 2.7 V.
      - ``brownout`` slow dips to means of 2.4 to 3.0 V with ripple, rows ``brownout_ripple_peak``, ``brownout_ripple_recover`` and ``brownout_ripple_hold``; the hold's hysteresis is in ``signoff/pending``.
    * - E6
      - Three boost loads of W = 4, L = 0.5 carry 14 to 36 uA each, set by roll-off, and the input current at no load spreads from 95 to 212 uA.
      - erodes ``iq``
-     - Open. Ten-unit copies of ``pbias`` as loads raised the boost gain and made the 5 mA loop unstable at ss_cold (``doc/failures.md``).
-     - Row ``iq_corners`` (at most 180 uA at every corner), in ``signoff/pending``, and the stretch row ``iq_stretch``.
+     - The fold_m boost takes its load from a short diode on one unit, by ratio, and the fold sinks and the output sink were trimmed. The comp boost keeps its two short loads set by roll-off (27 to 71 uA), since every ratio-set version made the loop at ss_cold and 5 mA unstable (``doc/failures.md``). In development runs the no-load input current is 82, 119 and 178 uA at ss_cold, tt and ff_hot.
+     - Row ``iq_corners`` (at most 180 uA at every corner) and the stretch row ``iq_stretch``.
    * - E7
      - The rejection sits on a floor of 24.5 to 27 dB from 60 kHz to 3 MHz, 23.2 dB at ff, 105 C, 3.15 V.
      - margin
-     - Open. 1 pF of Cff gave 39.0 to 52.8 dB on the present stage, but at ss_cold the model missed the deep cancellation by 5.5 dB and the planted Cc fault was no longer caught, so Cff waits for the driver (``doc/failures.md``).
-     - Row ``psrr_1m_design`` (at least 35 dB at every corner), in ``signoff/pending``; the model's ``share`` lines show what sets the floor.
+     - 0.45 pF of Cff from ``vin`` into ``comp``. In development runs it gives 39.9 to 41.9 dB at the three corners, with no deep null; 1 pF overcancels on this stage (25 dB).
+     - Row ``psrr_1m_design`` (at least 35 dB at every corner); the model's ``share`` lines show Cff's part.
    * - E8
      - The stabilizer's start-up fires once on the ramp's edge, and on a 100 ms ramp at ff_hot the core starts from leakage.
      - breaks start-up where leakage is small
@@ -237,13 +238,13 @@ test or run that covers it. A row whose covering run is not built yet says so an
    * - F2
      - At the hot crossings the unit current is 1.22 to 1.28 times its tt value, so a 150 uA design at tt draws 182 to 189 uA there.
      - breaks the every-corner current row
-     - Open, with E6.
-     - Row ``iq_corners``, in ``signoff/pending``.
+     - The no-load budget is held at the hot corner: the fold_m boost is set by ratio, the hold's enable stage is an inverter with no standing current, and the fold and output sinks were trimmed. The comp boost still follows roll-off, as E6.
+     - Row ``iq_corners`` at every corner.
    * - F3
      - A sink driven linearly at a gain near 33 stands at 67 to 100 uA, and ``loop`` leaves the sink's path closed.
      - breaks ``iq``, erodes ``ldo_pm``; a check that cannot fail
-     - Open, with E1. The driver's first cut probed the sink's path and kept it 14.8 dB or more below unity.
-     - ``loop``; the driver is in ``signoff/pending``.
+     - The sink is not driven at a gain: its gate is ``comp``, which the regulated cascode holds, so it stands at 2 to 6.5 uA and adds about 0.3 pF of apparent capacitance at ``vout`` (Cc times its gm over gm_c). Its local loop (``vout``, Cc, ``comp``, the sink) has a gain near 1e-3 by the element values, but ``loop`` still breaks only at ``gate``, so the sink's path is not probed.
+     - ``loop`` at ``gate``; the sink path's own probe is in ``signoff/pending`` (``sink_probe``).
    * - F4
      - A trim of VREF through Ra/Rb leaves 0.26 times the correction at 105 C, and half of a +-4% range is never used.
      - breaks the trimmed 1% target

@@ -13,7 +13,7 @@ to the input, so that ripple does not ride in on the bias currents.
   ┌────┴─────┐   ┌────┴────┐     ┌────┴─────┐      ┌─────┴──────┐
   │  ripple  │   │ bandgap │vref │  error   │ gate │   pass     │
   │stabilizer├──►│  core   ├────►│amplifier ├─────►│ Mpass, Cgv ├──► vout
-  │          │   │         │     │          │ comp │ Cc         │   500 pF
+  │          │   │         │     │          │ comp │ Cc, Cff    │   500 pF
   └────┬─────┘   └────┬────┘  ┌─►│          │◄─────┤ Rtop, Rbot │   0 to 5 mA
        │ nbias, ncas  │       │  │          │  fb  │            │
        └──────────────┼───────┘  │          │◄─────┤            │
@@ -27,9 +27,9 @@ to the input, so that ripple does not ride in on the bias currents.
 | `wakrel_stab` | `vin vss nbias ncas` | `blocks/wakrel_stab.spice` |
 | `wakrel_bgr` | `vin vss nbias ncas vref ota shunt ready` | `blocks/wakrel_bgr.spice` |
 | `wakrel_core` | `vin vss vref nbias ncas ota shunt ready` | `blocks/wakrel_core.spice` |
-| `wakrel_ea` | `vin vss nbias ncas vref ready fb gate comp pull` | `blocks/wakrel_ea.spice` |
+| `wakrel_ea` | `vin vss nbias ncas vref ready fb gate comp sense copy_top` | `blocks/wakrel_ea.spice` |
 | `wakrel_hold` | `vin vss nbias ncas pbias vref ready enabled held` | `blocks/wakrel_hold.spice` |
-| `wakrel_pass` | `vin vss gate vout fb comp pull` | `blocks/wakrel_pass.spice` |
+| `wakrel_pass` | `vin vss gate vout fb comp sense copy_top` | `blocks/wakrel_pass.spice` |
 | `wakrel_unit_sink` | `drain nbias ncas vss` | `blocks/wakrel_unit.spice` |
 | `wakrel_ldo` | `vin vout vss` | `blocks/wakrel_ldo.spice` |
 
@@ -362,8 +362,8 @@ The error amplifier is a PMOS-input folded cascode with `fb` as its non-invertin
 divider's lower joint, a third of the output (0.6 V), and the other input is VREF/2 from a string of
 twelve 143 kOhm units on `vref`, behind 430 kOhm that form the 30 kHz low-pass with a 12 pF MIM. The
 soft start's switch sits after the tap, so it carries none of the string's 0.7 uA. With the pair at
-0.6 V the amplifier needs only 1.72 to 1.88 V of input, and the pair (W = 192 um, L = 4 um, 1 uA a
-side) has twice its former gm, which keeps the main loop's crossover with the feedback factor of 1/3. Cc runs from `vout` into the low-impedance node
+0.6 V the amplifier needs only 1.72 to 1.88 V of input. The pair (W = 192 um, L = 4 um) carries
+4 uA a side. Cc runs from `vout` into the low-impedance node
 `comp` of the amplifier, so a rise of `vout` turns the pass device down through the inner loop. That
 inner loop, not the main loop, sets the rejection at 1 MHz. The pass device is a long-channel
 `pfet_g5v0d10v5` with its body on `vin`, and the divider of gain 1.5 draws the 20 uA minimum load.
@@ -379,14 +379,19 @@ cut off from `vref`. On release the amplifier starts balanced at the present out
 reference climbs to VREF through the 30 kHz filter. In development runs of the start-up bench at
 ss_cold this soft start took about 25 us of the 42 us settling time that sign-off measures there.
 
-The output is push-pull. On a fast release the Cc current outruns the current buffer and `boost_c`
-falls by a volt or more. A 0.13 pF MIM carries that fall to a mirror that drives an 800 um
-`nfet_g5v0d10v5` sink on `vout`, which stands at 5 to 12 uA in regulation. A class-B copy of the
-sink's drive lifts `gate` eleven times as hard, so the pass device turns off while the sink takes the
-surplus. A 100 ns release then peaks at 1.88 V instead of 2.8 V. On a load rise, a class-B sense of a
-falling `fb` through 16 pF (8 pF before `fb` moved to a third of the output) pulls `comp` down at twenty times its current past a 1 uA dead band, and it
-is held off for about 2 us after each release kick so that it does not answer the kick's own
-undershoot.
+The gate is driven by one linear stage. Cc (10 pF) carries the output's slope into `comp`, and the
+regulated cascode at `comp` passes it one for one to `gate`, which carries only the pass device,
+0.5 pF of Cgv and wiring, about 1.7 pF in all. A 0 to 5 mA step therefore needs about 1.1 pC of gate
+charge, which Cc delivers at about 0.1 V of output error and the 8 uA input pair adds to in
+proportion. The current buffer has to be fast at 5 mA, where the inner loop crosses near 25 MHz, and
+cheap with no load. A 1:150 copy of the pass device (in `wakrel_pass`, on the ports `sense` and
+`copy_top`) returns its current to the amplifier, which adds the same slow copy of it to both fold
+nodes, so the cascode that pulls `gate` down and the mirror that pulls it up each carry about 20 uA at
+5 mA and 1 to 4 uA at no load, and the offset does not move with the load. A PMOS of 12 pbias units
+feeds the copy and caps it. A small sink on `vout` with its gate on `comp` stands at 2 to 6.5 uA and
+keeps the pass device out of deep subthreshold at no load. Cff (0.45 pF from `vin` into `comp`)
+cancels the quadrature part of the gate's error at 1 MHz, which lifts the rejection from about 28
+to about 40 dB.
 
 The reference settles at its least-drift level of about 1.226 V rather than at 1.200 V, so with the
 divider gain of 1.5 the output sits near 1.84 V at tt, inside the 1.71 to 1.89 V window. Wakrel has no

@@ -133,6 +133,58 @@ because each broke a row or a planted fault that the landed design meets.
   current at ff_hot only fell from 211 to 196 uA. The ratio bias needs the amplifier devices shortened
   as well, as the class-AB driver above had them.
 
+## Output stage with a load-following bias
+
+The helpers above were replaced by one linear stage: Cgv cut from 17 to 0.5 pF and Cc from 20 to
+10 pF, so that the gate's charge for a 0 to 5 mA step falls from about 12 to about 1.1 pC, a tail of
+8 uA, and a 1:150 copy of the pass current that adds the same current to both fold nodes. These are
+the failures met on the way, each in a development run at tt, ss_cold and ff_hot.
+
+Removed with it, since the stage does their work: the release kick on `boost_c`, the sink drive
+through Chigh and the `pull` port, the 800 um sink, the class-B share into `gate`, the droop
+pull-down on `fb`, and the capacitive droop sense with its dead band and its hold-off.
+
+- With Cgv at 0 and Cc at 10 pF but a fixed 2 uA in the current buffer, the inner loop crossed near
+  20 MHz at 5 mA against a phase crossover of 22 to 32 MHz, and `loop` was unstable at tt and
+  ss_cold. The buffer's regulated cascode now carries the load-following current (22 uA at 5 mA and
+  tt), which moved the phase crossover to 55 to 70 MHz.
+- The pass copy first sat in the amplifier. Its current then came from `vin` behind the bench's
+  1 Ohm on the amplifier's side of Tian's probe, a path around the probe about as large as the whole
+  loop gain at DC, and `loop` read -180 degrees at 1 Hz. The copy is now part of the pass stage, with
+  its drain on the port `sense`.
+- Without a limit, the copy drove a gate held low into a latch: at ss_cold the transient op settled
+  with `vout` at 3.12 V at 0 and 1 mA. A PMOS of 12 pbias units now feeds the copy's source.
+- Unfiltered, the copy's path through `comp` outran its path through the mirror above about 30 MHz,
+  and with half the old boost current the loop at ss_cold and 5 mA peaked near 50 MHz (-4.8
+  degrees). The copies now follow a 200 kOhm and 1 pF filter, and the comp boost keeps both of its
+  short loads (27 uA at ss_cold).
+- Setting the comp boost's current by ratio (a short diode on one unit, 15 uA at ss_cold) and adding a
+  load-following PMOS copy into `boost_c` each made `loop` unstable at ss_cold (at 50 MHz for the
+  first, at 3 MHz at 1 and 5 mA for the second, where the copy moved `comp`). Only the fold_m boost is
+  now set by ratio, at an eighth of the width and current of the comp boost so that the two fold
+  nodes sit at the same voltage. Before that width change the output rose by 5 mV from 0 to 5 mA at
+  ff_hot, because the load-following sinks saw different drain voltages.
+- 1 pF of Cff on this stage overcancelled (24.5 to 26.1 dB); 0.25 pF left 34.0 dB at ff_hot, 0.34 pF
+  gave 37.8 to 46.1 dB with a deep null at ss_cold, and 0.45 pF gives 39.9 to 41.9 dB.
+- With Cgv at 0.5 pF nothing held the gate at `vin` on a 10 us ramp before the stabilizer ran, since
+  the hold's `enabled` was pulled down only by a unit sink. `vout` followed the input to 2.34 to
+  2.37 V at tt and ss_cold with no load. `enabled` is now an inverter of `held`, and a 0.2 pF MIM
+  lifts `held` with the input, so the hold is engaged from the first volt of a fast ramp.
+- The pass device at no load sat in deep subthreshold, and after a 1 us release `vout` came down on
+  the divider's 20 uA alone (ringing figure 11 to 18 mV). A sink on `vout` with its gate on `comp`
+  now stands at 2 to 6.5 uA over the corners, and the figure is 2 to 8 mV.
+- A hold with 0.3 V of hysteresis (engage replica on 10/12 of VREF at the pair's density, release
+  replica on VREF at eight times that) engaged at 2.03, 2.16 and 1.90 V and released at 2.36, 2.46
+  and 2.26 V at tt, ss_cold and ff_hot without chatter, and met the hold, start-up and 0 mA
+  brown-out rows. At 5 mA it broke `brownout_peak` (1.928 V at tt and 2.062 V at ss_cold, dips to
+  2.5 V with 1 us edges) and `brownout_ripple_peak` (1.995 to 2.014 V at a mean of 2.4 V). The cause
+  is the gate's floor, not windup: the pull-down at `gate` is an NMOS cascode over `comp` (about
+  0.93 V), so below about 2.6 V of input at 5 mA the pass device needs a gate under `comp`, the
+  cascode enters triode, the Cc loop is lost and the output carries the ripple, and the return lifts
+  it by 0.09 to 0.22 V. A soft start that restarts when `fb` sits 40 mV under `vfilt` for 1.5 us did
+  not help and fired during every power-up. This was run with the old output stage, and the new one
+  has the same floor, so the landed hold (about 2.7 V) stays.
+
 ## Drawn core
 
 - Magic read the first layout's device cells without the well that their row drew, so every PMOS diffusion read as a p-tap outside a well, with 297 DRC errors in a two-row trial. Magic interprets each GDS cell on its own. The script now writes one flat cell.

@@ -10,230 +10,230 @@ The verdicts below are the ones that `signoff sim` printed for each row, worst o
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output after power-up, 0 and 5 mA, typical | at least 1.71, at most 1.89 | 1.8381 | V | tt iload=0 | 1.8301 | 1.8381 | met on the schematic |
-| Output after power-up, 0 and 5 mA | at least 1.71, at most 1.89 | 1.8381 | V | tt iload=0 | 1.8301 | 1.8381 | met on the schematic |
-| Settling to 1% after a 10 us input ramp, from the ramp's end | at most 50 | 46.134 | us | ss_cold iload=0.005 | 20.678 | 46.134 | met on the schematic |
-| Highest output from the start of the input ramp, 10 us to 10 ms ramps, 0 and 5 mA | at most 1.89 | 1.8409 | V | tt iload=0.005 tramp=0.0002 | 1.8302 | 1.8409 | met on the schematic |
-| Highest output from the start of the input ramp, 10 us to 10 ms ramps, 0 and 5 mA, mismatch | at most 1.89 | 1.8523 | V | tt iload=0 tramp=0.01 sample 4 | 1.8126 | 1.8523 | met on the schematic |
-| Output after power-up, 10 us to 10 ms ramps, 0 and 5 mA, mismatch | at least 1.71, at most 1.89 | 1.8499 | V | tt iload=0 tramp=1e-05 sample 4 | 1.8126 | 1.8499 | met on the schematic |
+| Output after power-up, 0 and 5 mA, typical | at least 1.71, at most 1.89 | 1.8379 | V | tt iload=0.005 | 1.8293 | 1.8379 | met on the schematic |
+| Output after power-up, 0 and 5 mA | at least 1.71, at most 1.89 | 1.8379 | V | tt iload=0.005 | 1.8293 | 1.8379 | met on the schematic |
+| Settling to 1% after a 10 us input ramp, from the ramp's end | at most 50 | 41.052 | us | ss_cold iload=0 | 18.623 | 41.052 | met on the schematic |
+| Highest output from the start of the input ramp, 10 us to 10 ms ramps, 0 and 5 mA | at most 1.89 | 1.838 | V | tt iload=0.005 tramp=0.01 | 1.8293 | 1.838 | met on the schematic |
+| Highest output from the start of the input ramp, 10 us to 10 ms ramps, 0 and 5 mA, mismatch | at most 1.89 | 1.8622 | V | tt iload=0.005 tramp=0.01 sample 10 | 1.8073 | 1.8622 | met on the schematic |
+| Output after power-up, 10 us to 10 ms ramps, 0 and 5 mA, mismatch | at least 1.71, at most 1.89 | 1.8621 | V | tt iload=0.005 tramp=5e-05 sample 10 | 1.8073 | 1.8621 | met on the schematic |
 
 ## Every figure
 
 | Row | Parameters | Unit | ff_hot | ss_cold | tt |
 |---|---|---|---|---|---|
-| regulate | iload=0 | V | 1.83087 | 1.83589 | 1.83809 |
-| regulate | iload=0.005 | V | 1.83011 | 1.83607 | 1.83807 |
-| regulate_sampled | iload=0 tramp=0.0002 sample 1 | V | 1.82166 | 1.82899 | 1.82966 |
-| regulate_sampled | iload=0 tramp=0.0002 sample 10 | V | 1.83896 | 1.84001 | 1.84381 |
-| regulate_sampled | iload=0 tramp=0.0002 sample 2 | V | 1.81379 | 1.82381 | 1.82364 |
-| regulate_sampled | iload=0 tramp=0.0002 sample 3 | V | 1.84155 | 1.84516 | 1.84806 |
-| regulate_sampled | iload=0 tramp=0.0002 sample 4 | V | 1.84523 | 1.84602 | 1.84991 |
-| regulate_sampled | iload=0 tramp=0.0002 sample 5 | V | 1.82959 | 1.82863 | 1.83349 |
-| regulate_sampled | iload=0 tramp=0.0002 sample 6 | V | 1.81338 | 1.82065 | 1.82176 |
-| regulate_sampled | iload=0 tramp=0.0002 sample 7 | V | 1.82388 | 1.82426 | 1.82885 |
-| regulate_sampled | iload=0 tramp=0.0002 sample 8 | V | 1.82676 | 1.83079 | 1.83377 |
-| regulate_sampled | iload=0 tramp=0.0002 sample 9 | V | 1.83507 | 1.84646 | 1.8457 |
-| regulate_sampled | iload=0 tramp=0.001 sample 1 | V | 1.82166 | 1.82899 | 1.82966 |
-| regulate_sampled | iload=0 tramp=0.001 sample 10 | V | 1.83896 | 1.84001 | 1.84381 |
-| regulate_sampled | iload=0 tramp=0.001 sample 2 | V | 1.81379 | 1.82381 | 1.82364 |
-| regulate_sampled | iload=0 tramp=0.001 sample 3 | V | 1.84155 | 1.84516 | 1.84806 |
-| regulate_sampled | iload=0 tramp=0.001 sample 4 | V | 1.84523 | 1.84602 | 1.84991 |
-| regulate_sampled | iload=0 tramp=0.001 sample 5 | V | 1.82959 | 1.82863 | 1.83349 |
-| regulate_sampled | iload=0 tramp=0.001 sample 6 | V | 1.81338 | 1.82065 | 1.82176 |
-| regulate_sampled | iload=0 tramp=0.001 sample 7 | V | 1.82388 | 1.82426 | 1.82885 |
-| regulate_sampled | iload=0 tramp=0.001 sample 8 | V | 1.82676 | 1.83079 | 1.83377 |
-| regulate_sampled | iload=0 tramp=0.001 sample 9 | V | 1.83507 | 1.84646 | 1.8457 |
-| regulate_sampled | iload=0 tramp=0.01 sample 1 | V | 1.82166 | 1.82899 | 1.82966 |
-| regulate_sampled | iload=0 tramp=0.01 sample 10 | V | 1.83896 | 1.84001 | 1.84381 |
-| regulate_sampled | iload=0 tramp=0.01 sample 2 | V | 1.81379 | 1.82381 | 1.82364 |
-| regulate_sampled | iload=0 tramp=0.01 sample 3 | V | 1.84155 | 1.84516 | 1.84806 |
-| regulate_sampled | iload=0 tramp=0.01 sample 4 | V | 1.84523 | 1.84602 | 1.84991 |
-| regulate_sampled | iload=0 tramp=0.01 sample 5 | V | 1.82959 | 1.82863 | 1.83349 |
-| regulate_sampled | iload=0 tramp=0.01 sample 6 | V | 1.81338 | 1.82065 | 1.82176 |
-| regulate_sampled | iload=0 tramp=0.01 sample 7 | V | 1.82388 | 1.82426 | 1.82885 |
-| regulate_sampled | iload=0 tramp=0.01 sample 8 | V | 1.82676 | 1.83079 | 1.83377 |
-| regulate_sampled | iload=0 tramp=0.01 sample 9 | V | 1.83507 | 1.84646 | 1.8457 |
-| regulate_sampled | iload=0 tramp=1e-05 sample 1 | V | 1.82166 | 1.82891 | 1.82966 |
-| regulate_sampled | iload=0 tramp=1e-05 sample 10 | V | 1.83896 | 1.83998 | 1.84382 |
-| regulate_sampled | iload=0 tramp=1e-05 sample 2 | V | 1.81379 | 1.82375 | 1.82364 |
-| regulate_sampled | iload=0 tramp=1e-05 sample 3 | V | 1.84155 | 1.84506 | 1.84806 |
-| regulate_sampled | iload=0 tramp=1e-05 sample 4 | V | 1.84523 | 1.84599 | 1.84991 |
-| regulate_sampled | iload=0 tramp=1e-05 sample 5 | V | 1.82959 | 1.82854 | 1.83349 |
-| regulate_sampled | iload=0 tramp=1e-05 sample 6 | V | 1.81338 | 1.82054 | 1.82176 |
-| regulate_sampled | iload=0 tramp=1e-05 sample 7 | V | 1.82388 | 1.82417 | 1.82885 |
-| regulate_sampled | iload=0 tramp=1e-05 sample 8 | V | 1.82676 | 1.83071 | 1.83377 |
-| regulate_sampled | iload=0 tramp=1e-05 sample 9 | V | 1.83507 | 1.84638 | 1.8457 |
-| regulate_sampled | iload=0 tramp=5e-05 sample 1 | V | 1.82166 | 1.82898 | 1.82966 |
-| regulate_sampled | iload=0 tramp=5e-05 sample 10 | V | 1.83896 | 1.84001 | 1.84381 |
-| regulate_sampled | iload=0 tramp=5e-05 sample 2 | V | 1.81379 | 1.82381 | 1.82364 |
-| regulate_sampled | iload=0 tramp=5e-05 sample 3 | V | 1.84155 | 1.84515 | 1.84806 |
-| regulate_sampled | iload=0 tramp=5e-05 sample 4 | V | 1.84523 | 1.84602 | 1.84991 |
-| regulate_sampled | iload=0 tramp=5e-05 sample 5 | V | 1.82959 | 1.82862 | 1.83349 |
-| regulate_sampled | iload=0 tramp=5e-05 sample 6 | V | 1.81338 | 1.82064 | 1.82176 |
-| regulate_sampled | iload=0 tramp=5e-05 sample 7 | V | 1.82388 | 1.82425 | 1.82885 |
-| regulate_sampled | iload=0 tramp=5e-05 sample 8 | V | 1.82676 | 1.83078 | 1.83377 |
-| regulate_sampled | iload=0 tramp=5e-05 sample 9 | V | 1.83507 | 1.84645 | 1.8457 |
-| regulate_sampled | iload=0.005 tramp=0.0002 sample 1 | V | 1.82094 | 1.82893 | 1.82961 |
-| regulate_sampled | iload=0.005 tramp=0.0002 sample 10 | V | 1.83831 | 1.83995 | 1.84377 |
-| regulate_sampled | iload=0.005 tramp=0.0002 sample 2 | V | 1.81306 | 1.82376 | 1.8236 |
-| regulate_sampled | iload=0.005 tramp=0.0002 sample 3 | V | 1.84091 | 1.84512 | 1.84802 |
-| regulate_sampled | iload=0.005 tramp=0.0002 sample 4 | V | 1.84437 | 1.84597 | 1.84986 |
-| regulate_sampled | iload=0.005 tramp=0.0002 sample 5 | V | 1.82883 | 1.82859 | 1.83345 |
-| regulate_sampled | iload=0.005 tramp=0.0002 sample 6 | V | 1.81255 | 1.8206 | 1.82172 |
-| regulate_sampled | iload=0.005 tramp=0.0002 sample 7 | V | 1.82313 | 1.8242 | 1.8288 |
-| regulate_sampled | iload=0.005 tramp=0.0002 sample 8 | V | 1.82601 | 1.83075 | 1.83373 |
-| regulate_sampled | iload=0.005 tramp=0.0002 sample 9 | V | 1.83417 | 1.84641 | 1.84565 |
-| regulate_sampled | iload=0.005 tramp=0.001 sample 1 | V | 1.82094 | 1.82893 | 1.82961 |
-| regulate_sampled | iload=0.005 tramp=0.001 sample 10 | V | 1.83831 | 1.83995 | 1.84377 |
-| regulate_sampled | iload=0.005 tramp=0.001 sample 2 | V | 1.81306 | 1.82376 | 1.8236 |
-| regulate_sampled | iload=0.005 tramp=0.001 sample 3 | V | 1.84091 | 1.84512 | 1.84802 |
-| regulate_sampled | iload=0.005 tramp=0.001 sample 4 | V | 1.84437 | 1.84597 | 1.84986 |
-| regulate_sampled | iload=0.005 tramp=0.001 sample 5 | V | 1.82883 | 1.82859 | 1.83345 |
-| regulate_sampled | iload=0.005 tramp=0.001 sample 6 | V | 1.81255 | 1.8206 | 1.82172 |
-| regulate_sampled | iload=0.005 tramp=0.001 sample 7 | V | 1.82313 | 1.8242 | 1.8288 |
-| regulate_sampled | iload=0.005 tramp=0.001 sample 8 | V | 1.82601 | 1.83074 | 1.83373 |
-| regulate_sampled | iload=0.005 tramp=0.001 sample 9 | V | 1.83417 | 1.84641 | 1.84565 |
-| regulate_sampled | iload=0.005 tramp=0.01 sample 1 | V | 1.82094 | 1.82893 | 1.82961 |
-| regulate_sampled | iload=0.005 tramp=0.01 sample 10 | V | 1.83831 | 1.83995 | 1.84377 |
-| regulate_sampled | iload=0.005 tramp=0.01 sample 2 | V | 1.81306 | 1.82376 | 1.8236 |
-| regulate_sampled | iload=0.005 tramp=0.01 sample 3 | V | 1.84091 | 1.84512 | 1.84802 |
-| regulate_sampled | iload=0.005 tramp=0.01 sample 4 | V | 1.84437 | 1.84597 | 1.84986 |
-| regulate_sampled | iload=0.005 tramp=0.01 sample 5 | V | 1.82883 | 1.82859 | 1.83345 |
-| regulate_sampled | iload=0.005 tramp=0.01 sample 6 | V | 1.81255 | 1.8206 | 1.82172 |
-| regulate_sampled | iload=0.005 tramp=0.01 sample 7 | V | 1.82313 | 1.8242 | 1.8288 |
-| regulate_sampled | iload=0.005 tramp=0.01 sample 8 | V | 1.82601 | 1.83074 | 1.83373 |
-| regulate_sampled | iload=0.005 tramp=0.01 sample 9 | V | 1.83417 | 1.84641 | 1.84565 |
-| regulate_sampled | iload=0.005 tramp=1e-05 sample 1 | V | 1.82094 | 1.82912 | 1.82964 |
-| regulate_sampled | iload=0.005 tramp=1e-05 sample 10 | V | 1.83831 | 1.84021 | 1.84381 |
-| regulate_sampled | iload=0.005 tramp=1e-05 sample 2 | V | 1.81306 | 1.82398 | 1.82362 |
-| regulate_sampled | iload=0.005 tramp=1e-05 sample 3 | V | 1.84091 | 1.84525 | 1.84803 |
-| regulate_sampled | iload=0.005 tramp=1e-05 sample 4 | V | 1.84437 | 1.84616 | 1.84988 |
-| regulate_sampled | iload=0.005 tramp=1e-05 sample 5 | V | 1.82883 | 1.82868 | 1.83346 |
-| regulate_sampled | iload=0.005 tramp=1e-05 sample 6 | V | 1.81255 | 1.82067 | 1.82173 |
-| regulate_sampled | iload=0.005 tramp=1e-05 sample 7 | V | 1.82313 | 1.82432 | 1.82882 |
-| regulate_sampled | iload=0.005 tramp=1e-05 sample 8 | V | 1.82601 | 1.83094 | 1.83375 |
-| regulate_sampled | iload=0.005 tramp=1e-05 sample 9 | V | 1.83417 | 1.84655 | 1.84567 |
-| regulate_sampled | iload=0.005 tramp=5e-05 sample 1 | V | 1.82094 | 1.82896 | 1.82961 |
-| regulate_sampled | iload=0.005 tramp=5e-05 sample 10 | V | 1.83831 | 1.84 | 1.84377 |
-| regulate_sampled | iload=0.005 tramp=5e-05 sample 2 | V | 1.81306 | 1.82378 | 1.8236 |
-| regulate_sampled | iload=0.005 tramp=5e-05 sample 3 | V | 1.84091 | 1.84513 | 1.84802 |
-| regulate_sampled | iload=0.005 tramp=5e-05 sample 4 | V | 1.84437 | 1.84599 | 1.84986 |
-| regulate_sampled | iload=0.005 tramp=5e-05 sample 5 | V | 1.82883 | 1.8286 | 1.83345 |
-| regulate_sampled | iload=0.005 tramp=5e-05 sample 6 | V | 1.81255 | 1.82061 | 1.82172 |
-| regulate_sampled | iload=0.005 tramp=5e-05 sample 7 | V | 1.82313 | 1.82422 | 1.8288 |
-| regulate_sampled | iload=0.005 tramp=5e-05 sample 8 | V | 1.82601 | 1.83076 | 1.83373 |
-| regulate_sampled | iload=0.005 tramp=5e-05 sample 9 | V | 1.83417 | 1.84643 | 1.84565 |
-| regulate_tt | iload=0 | V | 1.83087 | 1.83589 | 1.83809 |
-| regulate_tt | iload=0.005 | V | 1.83011 | 1.83607 | 1.83807 |
-| settle | iload=0 | us | 20.6785 | 43.0546 | 30.7851 |
-| settle | iload=0.005 | us | 22.9712 | 46.1342 | 34.3418 |
-| startup_peak | iload=0 tramp=0.0002 | V | 1.83215 | 1.83598 | 1.83936 |
-| startup_peak | iload=0 tramp=0.001 | V | 1.83112 | 1.83628 | 1.83842 |
-| startup_peak | iload=0 tramp=0.01 | V | 1.83089 | 1.83601 | 1.8402 |
-| startup_peak | iload=0 tramp=1e-05 | V | 1.83087 | 1.83589 | 1.83809 |
-| startup_peak | iload=0 tramp=5e-05 | V | 1.83087 | 1.83597 | 1.83809 |
-| startup_peak | iload=0.005 tramp=0.0002 | V | 1.83311 | 1.83597 | 1.84089 |
-| startup_peak | iload=0.005 tramp=0.001 | V | 1.83145 | 1.83682 | 1.84006 |
-| startup_peak | iload=0.005 tramp=0.01 | V | 1.83152 | 1.83657 | 1.83986 |
-| startup_peak | iload=0.005 tramp=1e-05 | V | 1.83038 | 1.83613 | 1.83929 |
-| startup_peak | iload=0.005 tramp=5e-05 | V | 1.83016 | 1.83607 | 1.83905 |
-| startup_peak_sampled | iload=0 tramp=0.0002 sample 1 | V | 1.82281 | 1.82899 | 1.83088 |
-| startup_peak_sampled | iload=0 tramp=0.0002 sample 10 | V | 1.84027 | 1.84001 | 1.84604 |
-| startup_peak_sampled | iload=0 tramp=0.0002 sample 2 | V | 1.81512 | 1.82381 | 1.82518 |
-| startup_peak_sampled | iload=0 tramp=0.0002 sample 3 | V | 1.84291 | 1.84516 | 1.84931 |
-| startup_peak_sampled | iload=0 tramp=0.0002 sample 4 | V | 1.84654 | 1.84602 | 1.85165 |
-| startup_peak_sampled | iload=0 tramp=0.0002 sample 5 | V | 1.83077 | 1.82863 | 1.83435 |
-| startup_peak_sampled | iload=0 tramp=0.0002 sample 6 | V | 1.81448 | 1.82065 | 1.82236 |
-| startup_peak_sampled | iload=0 tramp=0.0002 sample 7 | V | 1.82523 | 1.82426 | 1.83003 |
-| startup_peak_sampled | iload=0 tramp=0.0002 sample 8 | V | 1.82795 | 1.83079 | 1.83499 |
-| startup_peak_sampled | iload=0 tramp=0.0002 sample 9 | V | 1.83639 | 1.84646 | 1.8469 |
-| startup_peak_sampled | iload=0 tramp=0.001 sample 1 | V | 1.82188 | 1.82954 | 1.82998 |
-| startup_peak_sampled | iload=0 tramp=0.001 sample 10 | V | 1.83922 | 1.84044 | 1.8451 |
-| startup_peak_sampled | iload=0 tramp=0.001 sample 2 | V | 1.81405 | 1.82423 | 1.82441 |
-| startup_peak_sampled | iload=0 tramp=0.001 sample 3 | V | 1.84181 | 1.84551 | 1.84862 |
-| startup_peak_sampled | iload=0 tramp=0.001 sample 4 | V | 1.84589 | 1.84634 | 1.85073 |
-| startup_peak_sampled | iload=0 tramp=0.001 sample 5 | V | 1.82982 | 1.829 | 1.83398 |
-| startup_peak_sampled | iload=0 tramp=0.001 sample 6 | V | 1.8136 | 1.82091 | 1.82199 |
-| startup_peak_sampled | iload=0 tramp=0.001 sample 7 | V | 1.82434 | 1.82461 | 1.82915 |
-| startup_peak_sampled | iload=0 tramp=0.001 sample 8 | V | 1.8273 | 1.83137 | 1.83456 |
-| startup_peak_sampled | iload=0 tramp=0.001 sample 9 | V | 1.83534 | 1.84677 | 1.84603 |
-| startup_peak_sampled | iload=0 tramp=0.01 sample 1 | V | 1.82166 | 1.82907 | 1.83165 |
-| startup_peak_sampled | iload=0 tramp=0.01 sample 10 | V | 1.83915 | 1.84324 | 1.84613 |
-| startup_peak_sampled | iload=0 tramp=0.01 sample 2 | V | 1.81382 | 1.82399 | 1.82621 |
-| startup_peak_sampled | iload=0 tramp=0.01 sample 3 | V | 1.84156 | 1.84529 | 1.85016 |
-| startup_peak_sampled | iload=0 tramp=0.01 sample 4 | V | 1.84525 | 1.84664 | 1.85228 |
-| startup_peak_sampled | iload=0 tramp=0.01 sample 5 | V | 1.83152 | 1.82892 | 1.8384 |
-| startup_peak_sampled | iload=0 tramp=0.01 sample 6 | V | 1.81339 | 1.82067 | 1.82178 |
-| startup_peak_sampled | iload=0 tramp=0.01 sample 7 | V | 1.82713 | 1.82438 | 1.83271 |
-| startup_peak_sampled | iload=0 tramp=0.01 sample 8 | V | 1.82689 | 1.83122 | 1.83413 |
-| startup_peak_sampled | iload=0 tramp=0.01 sample 9 | V | 1.8351 | 1.84653 | 1.84572 |
-| startup_peak_sampled | iload=0 tramp=1e-05 sample 1 | V | 1.82166 | 1.82891 | 1.82966 |
-| startup_peak_sampled | iload=0 tramp=1e-05 sample 10 | V | 1.83896 | 1.83998 | 1.84439 |
-| startup_peak_sampled | iload=0 tramp=1e-05 sample 2 | V | 1.81379 | 1.82375 | 1.82364 |
-| startup_peak_sampled | iload=0 tramp=1e-05 sample 3 | V | 1.84155 | 1.84506 | 1.84806 |
-| startup_peak_sampled | iload=0 tramp=1e-05 sample 4 | V | 1.84523 | 1.84599 | 1.85006 |
-| startup_peak_sampled | iload=0 tramp=1e-05 sample 5 | V | 1.82959 | 1.82854 | 1.83349 |
-| startup_peak_sampled | iload=0 tramp=1e-05 sample 6 | V | 1.81338 | 1.82054 | 1.82176 |
-| startup_peak_sampled | iload=0 tramp=1e-05 sample 7 | V | 1.82388 | 1.82417 | 1.82885 |
-| startup_peak_sampled | iload=0 tramp=1e-05 sample 8 | V | 1.82676 | 1.83071 | 1.83377 |
-| startup_peak_sampled | iload=0 tramp=1e-05 sample 9 | V | 1.83507 | 1.84638 | 1.8457 |
-| startup_peak_sampled | iload=0 tramp=5e-05 sample 1 | V | 1.82166 | 1.82898 | 1.82966 |
-| startup_peak_sampled | iload=0 tramp=5e-05 sample 10 | V | 1.83896 | 1.84001 | 1.84419 |
-| startup_peak_sampled | iload=0 tramp=5e-05 sample 2 | V | 1.81379 | 1.82381 | 1.82364 |
-| startup_peak_sampled | iload=0 tramp=5e-05 sample 3 | V | 1.84155 | 1.84515 | 1.84806 |
-| startup_peak_sampled | iload=0 tramp=5e-05 sample 4 | V | 1.84523 | 1.84602 | 1.84991 |
-| startup_peak_sampled | iload=0 tramp=5e-05 sample 5 | V | 1.82959 | 1.82862 | 1.83349 |
-| startup_peak_sampled | iload=0 tramp=5e-05 sample 6 | V | 1.81338 | 1.82064 | 1.82176 |
-| startup_peak_sampled | iload=0 tramp=5e-05 sample 7 | V | 1.82388 | 1.82425 | 1.82885 |
-| startup_peak_sampled | iload=0 tramp=5e-05 sample 8 | V | 1.82676 | 1.83078 | 1.83377 |
-| startup_peak_sampled | iload=0 tramp=5e-05 sample 9 | V | 1.83507 | 1.84645 | 1.8457 |
-| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 1 | V | 1.82391 | 1.82897 | 1.83243 |
-| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 10 | V | 1.84231 | 1.84004 | 1.84501 |
-| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 2 | V | 1.81638 | 1.82383 | 1.82715 |
-| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 3 | V | 1.84388 | 1.84513 | 1.85107 |
-| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 4 | V | 1.84769 | 1.84613 | 1.85181 |
-| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 5 | V | 1.83156 | 1.82861 | 1.83671 |
-| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 6 | V | 1.81492 | 1.8206 | 1.82471 |
-| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 7 | V | 1.82584 | 1.82423 | 1.8319 |
-| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 8 | V | 1.8292 | 1.83083 | 1.83681 |
-| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 9 | V | 1.83701 | 1.8465 | 1.8472 |
-| startup_peak_sampled | iload=0.005 tramp=0.001 sample 1 | V | 1.82204 | 1.82958 | 1.83122 |
-| startup_peak_sampled | iload=0.005 tramp=0.001 sample 10 | V | 1.84046 | 1.84103 | 1.8457 |
-| startup_peak_sampled | iload=0.005 tramp=0.001 sample 2 | V | 1.81468 | 1.82495 | 1.82587 |
-| startup_peak_sampled | iload=0.005 tramp=0.001 sample 3 | V | 1.84237 | 1.8461 | 1.84994 |
-| startup_peak_sampled | iload=0.005 tramp=0.001 sample 4 | V | 1.846 | 1.84698 | 1.85204 |
-| startup_peak_sampled | iload=0.005 tramp=0.001 sample 5 | V | 1.83007 | 1.82956 | 1.83551 |
-| startup_peak_sampled | iload=0.005 tramp=0.001 sample 6 | V | 1.81338 | 1.82189 | 1.82339 |
-| startup_peak_sampled | iload=0.005 tramp=0.001 sample 7 | V | 1.82412 | 1.82514 | 1.83072 |
-| startup_peak_sampled | iload=0.005 tramp=0.001 sample 8 | V | 1.82778 | 1.83206 | 1.83617 |
-| startup_peak_sampled | iload=0.005 tramp=0.001 sample 9 | V | 1.83539 | 1.84727 | 1.84753 |
-| startup_peak_sampled | iload=0.005 tramp=0.01 sample 1 | V | 1.82251 | 1.82899 | 1.83168 |
-| startup_peak_sampled | iload=0.005 tramp=0.01 sample 10 | V | 1.84077 | 1.84056 | 1.84656 |
-| startup_peak_sampled | iload=0.005 tramp=0.01 sample 2 | V | 1.81353 | 1.82595 | 1.82571 |
-| startup_peak_sampled | iload=0.005 tramp=0.01 sample 3 | V | 1.84244 | 1.84581 | 1.85054 |
-| startup_peak_sampled | iload=0.005 tramp=0.01 sample 4 | V | 1.84794 | 1.84681 | 1.85174 |
-| startup_peak_sampled | iload=0.005 tramp=0.01 sample 5 | V | 1.83487 | 1.83012 | 1.83584 |
-| startup_peak_sampled | iload=0.005 tramp=0.01 sample 6 | V | 1.81371 | 1.82123 | 1.82365 |
-| startup_peak_sampled | iload=0.005 tramp=0.01 sample 7 | V | 1.82443 | 1.82556 | 1.83097 |
-| startup_peak_sampled | iload=0.005 tramp=0.01 sample 8 | V | 1.82804 | 1.83225 | 1.83766 |
-| startup_peak_sampled | iload=0.005 tramp=0.01 sample 9 | V | 1.83674 | 1.84757 | 1.84742 |
-| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 1 | V | 1.82133 | 1.82916 | 1.83084 |
-| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 10 | V | 1.83932 | 1.84022 | 1.84509 |
-| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 2 | V | 1.81348 | 1.82408 | 1.82501 |
-| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 3 | V | 1.84115 | 1.84532 | 1.84923 |
-| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 4 | V | 1.84482 | 1.84628 | 1.85132 |
-| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 5 | V | 1.82891 | 1.82876 | 1.83465 |
-| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 6 | V | 1.81256 | 1.82071 | 1.82276 |
-| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 7 | V | 1.82321 | 1.82439 | 1.82997 |
-| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 8 | V | 1.82631 | 1.83103 | 1.83513 |
-| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 9 | V | 1.83438 | 1.84661 | 1.8469 |
-| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 1 | V | 1.82103 | 1.82911 | 1.83059 |
-| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 10 | V | 1.83891 | 1.84017 | 1.8449 |
-| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 2 | V | 1.81316 | 1.824 | 1.82475 |
-| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 3 | V | 1.84093 | 1.84525 | 1.84896 |
-| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 4 | V | 1.84459 | 1.84622 | 1.85113 |
-| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 5 | V | 1.82883 | 1.8287 | 1.83439 |
-| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 6 | V | 1.81255 | 1.82067 | 1.82249 |
-| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 7 | V | 1.82313 | 1.82434 | 1.82972 |
-| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 8 | V | 1.82607 | 1.83097 | 1.83487 |
-| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 9 | V | 1.83423 | 1.84656 | 1.84669 |
+| regulate | iload=0 | V | 1.82951 | 1.83556 | 1.83769 |
+| regulate | iload=0.005 | V | 1.82932 | 1.8356 | 1.83791 |
+| regulate_sampled | iload=0 tramp=0.0002 sample 1 | V | 1.81708 | 1.82331 | 1.82501 |
+| regulate_sampled | iload=0 tramp=0.0002 sample 10 | V | 1.84479 | 1.84879 | 1.85125 |
+| regulate_sampled | iload=0 tramp=0.0002 sample 2 | V | 1.81058 | 1.82222 | 1.82161 |
+| regulate_sampled | iload=0 tramp=0.0002 sample 3 | V | 1.83509 | 1.83974 | 1.84235 |
+| regulate_sampled | iload=0 tramp=0.0002 sample 4 | V | 1.83778 | 1.84062 | 1.84392 |
+| regulate_sampled | iload=0 tramp=0.0002 sample 5 | V | 1.83393 | 1.83594 | 1.8394 |
+| regulate_sampled | iload=0 tramp=0.0002 sample 6 | V | 1.8205 | 1.8286 | 1.82987 |
+| regulate_sampled | iload=0 tramp=0.0002 sample 7 | V | 1.82991 | 1.8328 | 1.83621 |
+| regulate_sampled | iload=0 tramp=0.0002 sample 8 | V | 1.83614 | 1.84385 | 1.84523 |
+| regulate_sampled | iload=0 tramp=0.0002 sample 9 | V | 1.83099 | 1.84298 | 1.84255 |
+| regulate_sampled | iload=0 tramp=0.001 sample 1 | V | 1.81708 | 1.82331 | 1.82501 |
+| regulate_sampled | iload=0 tramp=0.001 sample 10 | V | 1.84479 | 1.84879 | 1.85125 |
+| regulate_sampled | iload=0 tramp=0.001 sample 2 | V | 1.81058 | 1.82222 | 1.82161 |
+| regulate_sampled | iload=0 tramp=0.001 sample 3 | V | 1.83509 | 1.83974 | 1.84235 |
+| regulate_sampled | iload=0 tramp=0.001 sample 4 | V | 1.83778 | 1.84063 | 1.84392 |
+| regulate_sampled | iload=0 tramp=0.001 sample 5 | V | 1.83393 | 1.83595 | 1.8394 |
+| regulate_sampled | iload=0 tramp=0.001 sample 6 | V | 1.8205 | 1.8286 | 1.82987 |
+| regulate_sampled | iload=0 tramp=0.001 sample 7 | V | 1.82991 | 1.8328 | 1.83621 |
+| regulate_sampled | iload=0 tramp=0.001 sample 8 | V | 1.83614 | 1.84385 | 1.84523 |
+| regulate_sampled | iload=0 tramp=0.001 sample 9 | V | 1.83099 | 1.84298 | 1.84255 |
+| regulate_sampled | iload=0 tramp=0.01 sample 1 | V | 1.81708 | 1.82331 | 1.82501 |
+| regulate_sampled | iload=0 tramp=0.01 sample 10 | V | 1.84479 | 1.84879 | 1.85125 |
+| regulate_sampled | iload=0 tramp=0.01 sample 2 | V | 1.81058 | 1.82222 | 1.82161 |
+| regulate_sampled | iload=0 tramp=0.01 sample 3 | V | 1.83509 | 1.83974 | 1.84235 |
+| regulate_sampled | iload=0 tramp=0.01 sample 4 | V | 1.83778 | 1.84063 | 1.84392 |
+| regulate_sampled | iload=0 tramp=0.01 sample 5 | V | 1.83393 | 1.83595 | 1.8394 |
+| regulate_sampled | iload=0 tramp=0.01 sample 6 | V | 1.8205 | 1.8286 | 1.82987 |
+| regulate_sampled | iload=0 tramp=0.01 sample 7 | V | 1.82992 | 1.8328 | 1.83621 |
+| regulate_sampled | iload=0 tramp=0.01 sample 8 | V | 1.83614 | 1.84385 | 1.84523 |
+| regulate_sampled | iload=0 tramp=0.01 sample 9 | V | 1.83099 | 1.84298 | 1.84255 |
+| regulate_sampled | iload=0 tramp=1e-05 sample 1 | V | 1.81708 | 1.82306 | 1.825 |
+| regulate_sampled | iload=0 tramp=1e-05 sample 10 | V | 1.84479 | 1.84853 | 1.85124 |
+| regulate_sampled | iload=0 tramp=1e-05 sample 2 | V | 1.81058 | 1.82199 | 1.8216 |
+| regulate_sampled | iload=0 tramp=1e-05 sample 3 | V | 1.83509 | 1.83951 | 1.84234 |
+| regulate_sampled | iload=0 tramp=1e-05 sample 4 | V | 1.83778 | 1.84045 | 1.84391 |
+| regulate_sampled | iload=0 tramp=1e-05 sample 5 | V | 1.83393 | 1.83575 | 1.83939 |
+| regulate_sampled | iload=0 tramp=1e-05 sample 6 | V | 1.8205 | 1.8284 | 1.82986 |
+| regulate_sampled | iload=0 tramp=1e-05 sample 7 | V | 1.82991 | 1.83258 | 1.8362 |
+| regulate_sampled | iload=0 tramp=1e-05 sample 8 | V | 1.83614 | 1.8436 | 1.84522 |
+| regulate_sampled | iload=0 tramp=1e-05 sample 9 | V | 1.83099 | 1.84277 | 1.84254 |
+| regulate_sampled | iload=0 tramp=5e-05 sample 1 | V | 1.81708 | 1.82329 | 1.82501 |
+| regulate_sampled | iload=0 tramp=5e-05 sample 10 | V | 1.84479 | 1.84877 | 1.85125 |
+| regulate_sampled | iload=0 tramp=5e-05 sample 2 | V | 1.81058 | 1.82221 | 1.82161 |
+| regulate_sampled | iload=0 tramp=5e-05 sample 3 | V | 1.83509 | 1.83972 | 1.84235 |
+| regulate_sampled | iload=0 tramp=5e-05 sample 4 | V | 1.83778 | 1.84061 | 1.84392 |
+| regulate_sampled | iload=0 tramp=5e-05 sample 5 | V | 1.83393 | 1.83593 | 1.8394 |
+| regulate_sampled | iload=0 tramp=5e-05 sample 6 | V | 1.8205 | 1.82858 | 1.82987 |
+| regulate_sampled | iload=0 tramp=5e-05 sample 7 | V | 1.82991 | 1.83277 | 1.83621 |
+| regulate_sampled | iload=0 tramp=5e-05 sample 8 | V | 1.83614 | 1.84383 | 1.84523 |
+| regulate_sampled | iload=0 tramp=5e-05 sample 9 | V | 1.83099 | 1.84296 | 1.84255 |
+| regulate_sampled | iload=0.005 tramp=0.0002 sample 1 | V | 1.81877 | 1.82512 | 1.82707 |
+| regulate_sampled | iload=0.005 tramp=0.0002 sample 10 | V | 1.8528 | 1.86157 | 1.86209 |
+| regulate_sampled | iload=0.005 tramp=0.0002 sample 2 | V | 1.80729 | 1.81736 | 1.81784 |
+| regulate_sampled | iload=0.005 tramp=0.0002 sample 3 | V | 1.83635 | 1.8414 | 1.84406 |
+| regulate_sampled | iload=0.005 tramp=0.0002 sample 4 | V | 1.83758 | 1.84063 | 1.84428 |
+| regulate_sampled | iload=0.005 tramp=0.0002 sample 5 | V | 1.8391 | 1.84253 | 1.84555 |
+| regulate_sampled | iload=0.005 tramp=0.0002 sample 6 | V | 1.81336 | 1.81743 | 1.82095 |
+| regulate_sampled | iload=0.005 tramp=0.0002 sample 7 | V | 1.83978 | 1.84757 | 1.84889 |
+| regulate_sampled | iload=0.005 tramp=0.0002 sample 8 | V | 1.83759 | 1.84689 | 1.84784 |
+| regulate_sampled | iload=0.005 tramp=0.0002 sample 9 | V | 1.82764 | 1.83903 | 1.8393 |
+| regulate_sampled | iload=0.005 tramp=0.001 sample 1 | V | 1.81877 | 1.82512 | 1.82707 |
+| regulate_sampled | iload=0.005 tramp=0.001 sample 10 | V | 1.8528 | 1.86158 | 1.86209 |
+| regulate_sampled | iload=0.005 tramp=0.001 sample 2 | V | 1.80729 | 1.81736 | 1.81784 |
+| regulate_sampled | iload=0.005 tramp=0.001 sample 3 | V | 1.83635 | 1.8414 | 1.84406 |
+| regulate_sampled | iload=0.005 tramp=0.001 sample 4 | V | 1.83758 | 1.84064 | 1.84428 |
+| regulate_sampled | iload=0.005 tramp=0.001 sample 5 | V | 1.8391 | 1.84253 | 1.84555 |
+| regulate_sampled | iload=0.005 tramp=0.001 sample 6 | V | 1.81336 | 1.81743 | 1.82095 |
+| regulate_sampled | iload=0.005 tramp=0.001 sample 7 | V | 1.83978 | 1.84758 | 1.84889 |
+| regulate_sampled | iload=0.005 tramp=0.001 sample 8 | V | 1.83759 | 1.84689 | 1.84784 |
+| regulate_sampled | iload=0.005 tramp=0.001 sample 9 | V | 1.82764 | 1.83903 | 1.8393 |
+| regulate_sampled | iload=0.005 tramp=0.01 sample 1 | V | 1.81877 | 1.82512 | 1.82707 |
+| regulate_sampled | iload=0.005 tramp=0.01 sample 10 | V | 1.8528 | 1.86158 | 1.86209 |
+| regulate_sampled | iload=0.005 tramp=0.01 sample 2 | V | 1.80729 | 1.81736 | 1.81784 |
+| regulate_sampled | iload=0.005 tramp=0.01 sample 3 | V | 1.83635 | 1.8414 | 1.84406 |
+| regulate_sampled | iload=0.005 tramp=0.01 sample 4 | V | 1.83758 | 1.84064 | 1.84428 |
+| regulate_sampled | iload=0.005 tramp=0.01 sample 5 | V | 1.8391 | 1.84253 | 1.84555 |
+| regulate_sampled | iload=0.005 tramp=0.01 sample 6 | V | 1.81336 | 1.81743 | 1.82095 |
+| regulate_sampled | iload=0.005 tramp=0.01 sample 7 | V | 1.83978 | 1.84757 | 1.84889 |
+| regulate_sampled | iload=0.005 tramp=0.01 sample 8 | V | 1.83759 | 1.84689 | 1.84784 |
+| regulate_sampled | iload=0.005 tramp=0.01 sample 9 | V | 1.82764 | 1.83903 | 1.8393 |
+| regulate_sampled | iload=0.005 tramp=1e-05 sample 1 | V | 1.81877 | 1.82487 | 1.82705 |
+| regulate_sampled | iload=0.005 tramp=1e-05 sample 10 | V | 1.8528 | 1.86131 | 1.86208 |
+| regulate_sampled | iload=0.005 tramp=1e-05 sample 2 | V | 1.80729 | 1.81713 | 1.81783 |
+| regulate_sampled | iload=0.005 tramp=1e-05 sample 3 | V | 1.83635 | 1.84117 | 1.84405 |
+| regulate_sampled | iload=0.005 tramp=1e-05 sample 4 | V | 1.83758 | 1.84046 | 1.84427 |
+| regulate_sampled | iload=0.005 tramp=1e-05 sample 5 | V | 1.8391 | 1.84234 | 1.84554 |
+| regulate_sampled | iload=0.005 tramp=1e-05 sample 6 | V | 1.81336 | 1.81723 | 1.82094 |
+| regulate_sampled | iload=0.005 tramp=1e-05 sample 7 | V | 1.83978 | 1.84736 | 1.84888 |
+| regulate_sampled | iload=0.005 tramp=1e-05 sample 8 | V | 1.83759 | 1.84664 | 1.84783 |
+| regulate_sampled | iload=0.005 tramp=1e-05 sample 9 | V | 1.82764 | 1.83882 | 1.83929 |
+| regulate_sampled | iload=0.005 tramp=5e-05 sample 1 | V | 1.81877 | 1.8251 | 1.82706 |
+| regulate_sampled | iload=0.005 tramp=5e-05 sample 10 | V | 1.8528 | 1.86155 | 1.86209 |
+| regulate_sampled | iload=0.005 tramp=5e-05 sample 2 | V | 1.80729 | 1.81735 | 1.81784 |
+| regulate_sampled | iload=0.005 tramp=5e-05 sample 3 | V | 1.83635 | 1.84138 | 1.84406 |
+| regulate_sampled | iload=0.005 tramp=5e-05 sample 4 | V | 1.83758 | 1.84062 | 1.84428 |
+| regulate_sampled | iload=0.005 tramp=5e-05 sample 5 | V | 1.8391 | 1.84251 | 1.84554 |
+| regulate_sampled | iload=0.005 tramp=5e-05 sample 6 | V | 1.81336 | 1.81741 | 1.82095 |
+| regulate_sampled | iload=0.005 tramp=5e-05 sample 7 | V | 1.83978 | 1.84755 | 1.84889 |
+| regulate_sampled | iload=0.005 tramp=5e-05 sample 8 | V | 1.83759 | 1.84687 | 1.84784 |
+| regulate_sampled | iload=0.005 tramp=5e-05 sample 9 | V | 1.82764 | 1.83901 | 1.8393 |
+| regulate_tt | iload=0 | V | 1.82951 | 1.83556 | 1.83769 |
+| regulate_tt | iload=0.005 | V | 1.82932 | 1.8356 | 1.83791 |
+| settle | iload=0 | us | 18.6234 | 41.0524 | 29.8589 |
+| settle | iload=0.005 | us | 21.6931 | 41.0279 | 29.9101 |
+| startup_peak | iload=0 tramp=0.0002 | V | 1.82951 | 1.83578 | 1.8377 |
+| startup_peak | iload=0 tramp=0.001 | V | 1.82951 | 1.83578 | 1.8377 |
+| startup_peak | iload=0 tramp=0.01 | V | 1.82951 | 1.83578 | 1.83773 |
+| startup_peak | iload=0 tramp=1e-05 | V | 1.82951 | 1.83556 | 1.83769 |
+| startup_peak | iload=0 tramp=5e-05 | V | 1.82951 | 1.83576 | 1.8377 |
+| startup_peak | iload=0.005 tramp=0.0002 | V | 1.82932 | 1.83582 | 1.83792 |
+| startup_peak | iload=0.005 tramp=0.001 | V | 1.82945 | 1.83582 | 1.83792 |
+| startup_peak | iload=0.005 tramp=0.01 | V | 1.82932 | 1.83583 | 1.83798 |
+| startup_peak | iload=0.005 tramp=1e-05 | V | 1.82932 | 1.8356 | 1.83791 |
+| startup_peak | iload=0.005 tramp=5e-05 | V | 1.82932 | 1.8358 | 1.83792 |
+| startup_peak_sampled | iload=0 tramp=0.0002 sample 1 | V | 1.81708 | 1.82331 | 1.82501 |
+| startup_peak_sampled | iload=0 tramp=0.0002 sample 10 | V | 1.84479 | 1.84879 | 1.85125 |
+| startup_peak_sampled | iload=0 tramp=0.0002 sample 2 | V | 1.81058 | 1.82222 | 1.82161 |
+| startup_peak_sampled | iload=0 tramp=0.0002 sample 3 | V | 1.83509 | 1.83974 | 1.84235 |
+| startup_peak_sampled | iload=0 tramp=0.0002 sample 4 | V | 1.83778 | 1.84062 | 1.84392 |
+| startup_peak_sampled | iload=0 tramp=0.0002 sample 5 | V | 1.83393 | 1.83594 | 1.8394 |
+| startup_peak_sampled | iload=0 tramp=0.0002 sample 6 | V | 1.8205 | 1.8286 | 1.82987 |
+| startup_peak_sampled | iload=0 tramp=0.0002 sample 7 | V | 1.82991 | 1.8328 | 1.83621 |
+| startup_peak_sampled | iload=0 tramp=0.0002 sample 8 | V | 1.83614 | 1.84385 | 1.84523 |
+| startup_peak_sampled | iload=0 tramp=0.0002 sample 9 | V | 1.83099 | 1.84298 | 1.84255 |
+| startup_peak_sampled | iload=0 tramp=0.001 sample 1 | V | 1.8171 | 1.82331 | 1.82501 |
+| startup_peak_sampled | iload=0 tramp=0.001 sample 10 | V | 1.84479 | 1.84879 | 1.85125 |
+| startup_peak_sampled | iload=0 tramp=0.001 sample 2 | V | 1.81058 | 1.82222 | 1.82161 |
+| startup_peak_sampled | iload=0 tramp=0.001 sample 3 | V | 1.83516 | 1.83974 | 1.84235 |
+| startup_peak_sampled | iload=0 tramp=0.001 sample 4 | V | 1.83778 | 1.84063 | 1.84392 |
+| startup_peak_sampled | iload=0 tramp=0.001 sample 5 | V | 1.83393 | 1.83595 | 1.8394 |
+| startup_peak_sampled | iload=0 tramp=0.001 sample 6 | V | 1.82058 | 1.8286 | 1.82987 |
+| startup_peak_sampled | iload=0 tramp=0.001 sample 7 | V | 1.82991 | 1.8328 | 1.83621 |
+| startup_peak_sampled | iload=0 tramp=0.001 sample 8 | V | 1.83656 | 1.84385 | 1.84523 |
+| startup_peak_sampled | iload=0 tramp=0.001 sample 9 | V | 1.83099 | 1.84298 | 1.84255 |
+| startup_peak_sampled | iload=0 tramp=0.01 sample 1 | V | 1.81708 | 1.82331 | 1.82501 |
+| startup_peak_sampled | iload=0 tramp=0.01 sample 10 | V | 1.84479 | 1.84879 | 1.85125 |
+| startup_peak_sampled | iload=0 tramp=0.01 sample 2 | V | 1.8106 | 1.82225 | 1.82167 |
+| startup_peak_sampled | iload=0 tramp=0.01 sample 3 | V | 1.83509 | 1.83974 | 1.84235 |
+| startup_peak_sampled | iload=0 tramp=0.01 sample 4 | V | 1.83778 | 1.84068 | 1.84392 |
+| startup_peak_sampled | iload=0 tramp=0.01 sample 5 | V | 1.83393 | 1.83595 | 1.8394 |
+| startup_peak_sampled | iload=0 tramp=0.01 sample 6 | V | 1.8206 | 1.8286 | 1.82987 |
+| startup_peak_sampled | iload=0 tramp=0.01 sample 7 | V | 1.82992 | 1.8328 | 1.83621 |
+| startup_peak_sampled | iload=0 tramp=0.01 sample 8 | V | 1.83614 | 1.84385 | 1.84523 |
+| startup_peak_sampled | iload=0 tramp=0.01 sample 9 | V | 1.83103 | 1.84298 | 1.84262 |
+| startup_peak_sampled | iload=0 tramp=1e-05 sample 1 | V | 1.81708 | 1.82306 | 1.825 |
+| startup_peak_sampled | iload=0 tramp=1e-05 sample 10 | V | 1.84479 | 1.84853 | 1.85124 |
+| startup_peak_sampled | iload=0 tramp=1e-05 sample 2 | V | 1.81058 | 1.82199 | 1.8216 |
+| startup_peak_sampled | iload=0 tramp=1e-05 sample 3 | V | 1.83509 | 1.83951 | 1.84234 |
+| startup_peak_sampled | iload=0 tramp=1e-05 sample 4 | V | 1.83778 | 1.84045 | 1.84391 |
+| startup_peak_sampled | iload=0 tramp=1e-05 sample 5 | V | 1.83393 | 1.83575 | 1.83939 |
+| startup_peak_sampled | iload=0 tramp=1e-05 sample 6 | V | 1.8205 | 1.8284 | 1.82986 |
+| startup_peak_sampled | iload=0 tramp=1e-05 sample 7 | V | 1.82991 | 1.83258 | 1.8362 |
+| startup_peak_sampled | iload=0 tramp=1e-05 sample 8 | V | 1.83614 | 1.8436 | 1.84522 |
+| startup_peak_sampled | iload=0 tramp=1e-05 sample 9 | V | 1.83099 | 1.84277 | 1.84254 |
+| startup_peak_sampled | iload=0 tramp=5e-05 sample 1 | V | 1.81708 | 1.82329 | 1.82501 |
+| startup_peak_sampled | iload=0 tramp=5e-05 sample 10 | V | 1.84479 | 1.84877 | 1.85125 |
+| startup_peak_sampled | iload=0 tramp=5e-05 sample 2 | V | 1.81058 | 1.82221 | 1.82161 |
+| startup_peak_sampled | iload=0 tramp=5e-05 sample 3 | V | 1.83509 | 1.83972 | 1.84235 |
+| startup_peak_sampled | iload=0 tramp=5e-05 sample 4 | V | 1.83778 | 1.84061 | 1.84392 |
+| startup_peak_sampled | iload=0 tramp=5e-05 sample 5 | V | 1.83393 | 1.83593 | 1.8394 |
+| startup_peak_sampled | iload=0 tramp=5e-05 sample 6 | V | 1.8205 | 1.82858 | 1.82987 |
+| startup_peak_sampled | iload=0 tramp=5e-05 sample 7 | V | 1.82991 | 1.83277 | 1.83621 |
+| startup_peak_sampled | iload=0 tramp=5e-05 sample 8 | V | 1.83614 | 1.84383 | 1.84523 |
+| startup_peak_sampled | iload=0 tramp=5e-05 sample 9 | V | 1.83099 | 1.84296 | 1.84255 |
+| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 1 | V | 1.81877 | 1.82512 | 1.82707 |
+| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 10 | V | 1.8528 | 1.86157 | 1.86209 |
+| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 2 | V | 1.80729 | 1.81736 | 1.81784 |
+| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 3 | V | 1.83635 | 1.8414 | 1.84406 |
+| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 4 | V | 1.83758 | 1.84063 | 1.84428 |
+| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 5 | V | 1.8391 | 1.84253 | 1.84555 |
+| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 6 | V | 1.81336 | 1.81743 | 1.82095 |
+| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 7 | V | 1.83978 | 1.84757 | 1.84889 |
+| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 8 | V | 1.83759 | 1.84689 | 1.84784 |
+| startup_peak_sampled | iload=0.005 tramp=0.0002 sample 9 | V | 1.82764 | 1.83903 | 1.8393 |
+| startup_peak_sampled | iload=0.005 tramp=0.001 sample 1 | V | 1.81915 | 1.82512 | 1.82707 |
+| startup_peak_sampled | iload=0.005 tramp=0.001 sample 10 | V | 1.85354 | 1.86158 | 1.86212 |
+| startup_peak_sampled | iload=0.005 tramp=0.001 sample 2 | V | 1.80743 | 1.81736 | 1.81785 |
+| startup_peak_sampled | iload=0.005 tramp=0.001 sample 3 | V | 1.83699 | 1.8414 | 1.84406 |
+| startup_peak_sampled | iload=0.005 tramp=0.001 sample 4 | V | 1.8378 | 1.84065 | 1.84428 |
+| startup_peak_sampled | iload=0.005 tramp=0.001 sample 5 | V | 1.83953 | 1.84253 | 1.84555 |
+| startup_peak_sampled | iload=0.005 tramp=0.001 sample 6 | V | 1.81344 | 1.81743 | 1.82095 |
+| startup_peak_sampled | iload=0.005 tramp=0.001 sample 7 | V | 1.84087 | 1.84758 | 1.84898 |
+| startup_peak_sampled | iload=0.005 tramp=0.001 sample 8 | V | 1.83767 | 1.84689 | 1.84784 |
+| startup_peak_sampled | iload=0.005 tramp=0.001 sample 9 | V | 1.82779 | 1.83903 | 1.8393 |
+| startup_peak_sampled | iload=0.005 tramp=0.01 sample 1 | V | 1.8188 | 1.82516 | 1.8271 |
+| startup_peak_sampled | iload=0.005 tramp=0.01 sample 10 | V | 1.85308 | 1.86162 | 1.86216 |
+| startup_peak_sampled | iload=0.005 tramp=0.01 sample 2 | V | 1.80733 | 1.81751 | 1.81785 |
+| startup_peak_sampled | iload=0.005 tramp=0.01 sample 3 | V | 1.83643 | 1.84149 | 1.84407 |
+| startup_peak_sampled | iload=0.005 tramp=0.01 sample 4 | V | 1.83766 | 1.84076 | 1.84428 |
+| startup_peak_sampled | iload=0.005 tramp=0.01 sample 5 | V | 1.83949 | 1.84272 | 1.84555 |
+| startup_peak_sampled | iload=0.005 tramp=0.01 sample 6 | V | 1.81336 | 1.81743 | 1.82131 |
+| startup_peak_sampled | iload=0.005 tramp=0.01 sample 7 | V | 1.84027 | 1.84758 | 1.84915 |
+| startup_peak_sampled | iload=0.005 tramp=0.01 sample 8 | V | 1.83798 | 1.84701 | 1.84787 |
+| startup_peak_sampled | iload=0.005 tramp=0.01 sample 9 | V | 1.82767 | 1.83939 | 1.8393 |
+| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 1 | V | 1.81877 | 1.82487 | 1.82705 |
+| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 10 | V | 1.8528 | 1.86131 | 1.86208 |
+| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 2 | V | 1.80729 | 1.81713 | 1.81783 |
+| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 3 | V | 1.83635 | 1.84117 | 1.84405 |
+| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 4 | V | 1.83758 | 1.84046 | 1.84427 |
+| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 5 | V | 1.8391 | 1.84234 | 1.84554 |
+| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 6 | V | 1.81336 | 1.81723 | 1.82094 |
+| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 7 | V | 1.83978 | 1.84736 | 1.84888 |
+| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 8 | V | 1.83759 | 1.84664 | 1.84783 |
+| startup_peak_sampled | iload=0.005 tramp=1e-05 sample 9 | V | 1.82764 | 1.83882 | 1.83929 |
+| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 1 | V | 1.81877 | 1.8251 | 1.82706 |
+| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 10 | V | 1.8528 | 1.86155 | 1.86209 |
+| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 2 | V | 1.80729 | 1.81735 | 1.81784 |
+| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 3 | V | 1.83635 | 1.84138 | 1.84406 |
+| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 4 | V | 1.83758 | 1.84062 | 1.84428 |
+| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 5 | V | 1.8391 | 1.84251 | 1.84554 |
+| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 6 | V | 1.81336 | 1.81741 | 1.82095 |
+| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 7 | V | 1.83978 | 1.84755 | 1.84889 |
+| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 8 | V | 1.83759 | 1.84687 | 1.84784 |
+| startup_peak_sampled | iload=0.005 tramp=5e-05 sample 9 | V | 1.82764 | 1.83901 | 1.8393 |
