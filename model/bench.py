@@ -10,9 +10,9 @@ import numpy as np
 from scipy.integrate import trapezoid
 
 from . import blocks, error
-from .elements import Admittance, constant
+from .elements import constant
 from .ldo import Amplifier, OutputStage, Regulator, phase_margin, pick
-from .stitch import AmplifierPorts, OutputPorts, Stitched
+from .stitch import Stitched
 from .spice import ModelError, Setup, sinefit
 
 LOADS = {"5ma": 0.005, "0ma": 0.0}
@@ -39,8 +39,8 @@ def regulator(setup, core, tag, iload):
         raise ModelError("the blocks were swept at different frequencies")
     amplifier = Amplifier.from_admittance(amplifier_ports, frequency, amplifier_y, core)
     stage = OutputStage.from_admittance(stage_ports, frequency, stage_y, device=(device_ports, device_y))
-    stitched = Stitched(OutputPorts.from_admittance(stage_ports, frequency, stage_y),
-                        AmplifierPorts.from_admittance(amplifier_ports, frequency, amplifier_y, core), core["vref"])
+    stitched = Stitched({"wakrel_ea": (amplifier_ports, amplifier_y), "wakrel_pass": (stage_ports, stage_y)},
+                        core, frequency)
     return point, gm, Regulator(stage, amplifier, core, frequency), stitched
 
 
@@ -145,17 +145,24 @@ def element_figures(model, tag, figures):
 def element_shares(model):
     """The 1 MHz rejection with one element or path taken out at a time, to show which ones set it."""
     stage, amplifier, ripple = model.stage, model.amplifier, model.ripple
-    nothing = Admittance(0.0, 0.0)
+    source = amplifier.copy_source
     cases = {
         "buffer feed-through from vin": (stage, replace(amplifier, feedthrough={
             **amplifier.feedthrough, "vin": constant(0.0)}), ripple),
         "direct feed-through at gate": (stage, replace(amplifier, direct={
-            line: nothing for line in amplifier.lines}), ripple),
+            line: constant(0.0) for line in amplifier.direct}), ripple),
         "vref ripple": (stage, amplifier, {**ripple, "vref": np.zeros(len(model.frequency))}),
         "Cff": (replace(stage, c_ff=0.0), amplifier, ripple),
-        "sink path": (replace(stage, gm_sink=0.0), amplifier, ripple),
-        "load on fb": (stage, replace(amplifier, sense=None), ripple),
+        "the sink on comp": (replace(stage, gm_sink=0.0), amplifier, ripple),
+        "load on fb": (stage, replace(amplifier, fb_load=None), ripple),
+        "the tail's coupling into fb": (stage, replace(amplifier, fb_feed={}), ripple),
     }
+    if source:
+        cases["copy current (gate to sense to the fold nodes)"] = (replace(stage, gm_copy=0.0, gmb_copy=0.0),
+                                                                   amplifier, ripple)
+        cases["adaptive bias into the fold nodes"] = (stage, replace(amplifier, adapt=constant(0.0)), ripple)
+        cases["copy_top kick into the buffer"] = (stage, replace(amplifier, feedthrough={
+            **amplifier.feedthrough, source: constant(0.0)}), ripple)
     for line in amplifier.lines[1:]:
         cases[f"{line} ripple"] = (stage, amplifier, {**ripple, line: np.zeros(len(model.frequency))})
     shares = {}

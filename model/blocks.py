@@ -117,7 +117,7 @@ print {dc}
 
 
 # the amplifier's matched devices whose gm refers their mismatch to its input
-AMPLIFIER_GM = {"XM1": "pfet", "XMsink_m": "nfet", "XMpm": "pfet", "XMab_diode": "nfet"}
+AMPLIFIER_GM = {"XM1": "pfet", "XMsink_m": "nfet", "XMpm": "pfet", "XMab_diode": "nfet", "XMadapt_m": "nfet"}
 
 
 def device_gm(name, kind, instance="xea"):

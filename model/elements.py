@@ -7,6 +7,10 @@ import numpy as np
 # Every fit is weighted to relative error and stops after a fixed count of reweighting passes.
 FIT_PASSES = 30
 
+# a fit that misses by more than this gets one more zero and pole, at most FIT_STEPS times
+FIT_TOLERANCE = 0.01
+FIT_STEPS = 2
+
 
 @dataclass
 class Response:
@@ -106,6 +110,28 @@ def fit(frequency, values, zeros=0, poles=0, origin=0, band=(10.0, 30e6)):
     fitted = result(frequency[inside])
     result.error = float(np.max(np.abs(fitted - values[inside]) / np.abs(values[inside])))
     return result
+
+
+def fit_rising(frequency, values, zeros=0, poles=0, origin=0, band=(10.0, 30e6), tolerance=FIT_TOLERANCE,
+               steps=FIT_STEPS):
+    """`fit`, with one more zero and pole at a time, up to `steps` more, until the error is within `tolerance`.
+
+    The first fit within it is kept, or else the one with the least error, so the order is the lowest
+    that serves and is the same on every run of the same data.
+    """
+    best = None
+    for step in range(steps + 1):
+        try:
+            found = fit(frequency, values, zeros + step, poles + step, origin, band)
+        except (ValueError, np.linalg.LinAlgError):
+            continue
+        if found.error <= tolerance:
+            return found
+        if best is None or found.error < best.error:
+            best = found
+    if best is None:
+        raise ValueError("no fit of the response at any order")
+    return best
 
 
 @dataclass

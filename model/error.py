@@ -276,7 +276,8 @@ def budget(mismatch, gm_amplifier, gm_ota, temperature, vref, vout):
         "PNP saturation current": gain * thermal * pnp / vref,
     }
 
-    # amplifier offset: the pair, the fold sinks, the PMOS mirror and the class AB copy, at its input,
+    # amplifier offset: the pair, the fold sinks, the PMOS mirror, the class AB copy and the adaptive
+    # bias copies, at its input,
     # which sits at the divider's tap
     above, below = string(stage, "vout", FEEDBACK_TAP), string(stage, FEEDBACK_TAP, "vss")
     feedback = vout * tap_fraction(above, below)
@@ -285,6 +286,7 @@ def budget(mismatch, gm_amplifier, gm_ota, temperature, vref, vout):
         "amplifier fold sinks": ("XMsink_m", "XMsink_c"),
         "amplifier PMOS mirror": ("XMpm", "XMpo"),
         "amplifier class AB copy": ("XMab_diode", "XMab_copy"),
+        "amplifier adaptive bias copies": ("XMadapt_m", "XMadapt_c"),
     }
     gm1 = gm_amplifier["XM1"]
     for label, (first, second) in pairs.items():

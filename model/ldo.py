@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from .elements import Admittance, Response, fit, fit_admittance
+from .elements import Admittance, Response, fit_admittance, fit_rising
 
 # source impedance that every bench puts in front of the input pin
 SOURCE_R = 1.0
@@ -18,12 +18,19 @@ CAPACITANCE_HZ = 1e6
 FITS = {
     "fold": (1, 3, 0, (10.0, 10e6)),
     "tail": (1, 1, 0, (10.0, 10e6)),
-    "reference": (1, 1, 0, (10.0, 3e5)),
+    "reference": (2, 2, 0, (10.0, 5e6)),
     "gm_c": (1, 1, 0, (10.0, 30e6)),
     "alpha": (0, 1, 0, (10.0, 30e6)),
     "feedthrough": (2, 3, 0, (10.0, 10e6)),
-    "sense": (1, 1, 1, (10.0, 10e6)),
-    "sink_drive": (1, 2, 1, (10.0, 10e6)),
+    "direct": (3, 3, 0, (10.0, 10e6)),
+    "kick": (1, 2, 1, (10.0, 10e6)),
+    "kick_direct": (3, 3, 1, (10.0, 10e6)),
+    "sense_load": (2, 2, 0, (10.0, 10e6)),
+    "adapt": (0, 2, 0, (10.0, 10e6)),
+    "adapt_fold": (1, 3, 0, (10.0, 10e6)),
+    "limit": (2, 2, 0, (10.0, 10e6)),
+    "limit_feed": (2, 3, 0, (10.0, 10e6)),
+    "fb_feed": (1, 1, 1, (10.0, 10e6)),
 }
 ADMITTANCE_BAND = (10.0, 10e6)
 
@@ -43,10 +50,12 @@ def pick(frequency, values, at):
 class Roles:
     """Which port of each block plays which part, so that a port added or renamed is one edit here."""
 
-    def __init__(self, feedback="fb", taps=("fb",), sink_drive="pull"):
+    def __init__(self, feedback="fb", taps=("fb",), sink_gate="comp", copy_drain="sense", copy_source="copy_top"):
         self.feedback = feedback
         self.taps = tuple(taps)
-        self.sink_drive = sink_drive
+        self.sink_gate = sink_gate
+        self.copy_drain = copy_drain
+        self.copy_source = copy_source
 
 
 class Ports:
@@ -84,7 +93,7 @@ class Ports:
 
 @dataclass
 class OutputStage:
-    """Pass device, Cc, Cgv, Cff, divider, output sink and the 500 pF load, from the pass stage alone.
+    """Pass device and its copy, Cc, Cgv, Cff, divider, output sink and the 500 pF load, from the pass stage alone.
 
     A MOSFET's capacitances are not reciprocal, so each is kept as the row in which it was read.
     """
@@ -96,18 +105,22 @@ class OutputStage:
     c_gate: float          # gate to ground: wiring
     c_out_gate: float      # vout to gate: Cdg as the drain sees it
     c_out_in: float        # vout to vin: the drain's junction in the vin well, less the channel's share
-    cc: float              # comp to vout
+    cc: float              # comp to vout, with the sink's Cgd as comp sees it
     c_ff: float            # comp to vin
-    c_comp: float          # comp to ground
+    c_comp: float          # comp to ground: the sink's Cgs and wiring
     g_load: float          # vout to ground: the bench load and the sink's drain
     c_load: float          # vout to ground: 500 pF, drains and the divider's own
     divider: list          # (upper node, lower node, conductance) from vout down to ground
     c_taps: dict           # each tap to ground
-    gm_sink: float = 0.0   # output sink, from its drive node into vout
-    c_out_sink: float = 0.0    # vout to the sink drive: the sink's Cgd
-    c_sink_out: float = 0.0    # the same as the drive node sees it
-    sink: Admittance = None    # the sink's diode and gate at its drive node
-    sink_node: str = None
+    c_out_comp: float = None   # vout to comp: Cc with the sink's Cdg as vout sees it; cc where not given
+    gm_sink: float = 0.0   # output sink, from its gate on comp into vout
+    gm_copy: float = 0.0   # pass copy: gate to the sense drain, source on copy_top
+    gmb_copy: float = 0.0      # its body effect, the body on vin
+    gds_copy: float = 0.0
+    c_copy_source: float = 0.0     # gate to copy_top, as the gate sees it
+    c_copy_drain: float = 0.0      # gate to sense
+    copy_drain: str = None
+    copy_source: str = None
     c_gate_source: float = None    # the pass device's own share of c_gate_in, when it was run alone
 
     @classmethod
@@ -119,10 +132,9 @@ class OutputStage:
         divider = [(upper, lower, p.conductance(upper, lower)) for upper, lower in zip(chain, chain[1:])]
         divider.append((chain[-1], 0, float(p.to_ground(chain[-1])[p.low].real)))
         c_taps = {tap: p.ground_capacitance(tap) for tap in roles.taps}
-        sink = roles.sink_drive if roles.sink_drive in p else None
 
         # the vout row sums every element to ground, and the sink's gm, which is stamped apart
-        gm_sink = float(p.entry("vout", sink)[p.low].real) if sink else 0.0
+        gm_sink = float(p.entry("vout", roles.sink_gate)[p.low].real)
         g_load = float(p.to_ground("vout")[p.low].real) - gm_sink
         stage = cls(
             gm=float(p.entry("vout", "gate")[p.low].real),
@@ -139,13 +151,19 @@ class OutputStage:
             c_load=p.ground_capacitance("vout"),
             divider=divider,
             c_taps=c_taps,
+            c_out_comp=p.capacitance("vout", "comp"),
+            gm_sink=gm_sink,
         )
-        if sink:
-            stage.gm_sink = gm_sink
-            stage.c_out_sink = p.capacitance("vout", sink)
-            stage.c_sink_out = p.capacitance(sink, "vout")
-            stage.sink = Admittance(float(p.to_ground(sink)[p.low].real), p.ground_capacitance(sink))
-            stage.sink_node = sink
+
+        # the copy: its drain current leaves copy_top and enters sense
+        drain, source = roles.copy_drain, roles.copy_source
+        if drain in p and source in p:
+            stage.gm_copy = float(p.entry(drain, "gate")[p.low].real)
+            stage.gmb_copy = float(p.entry(drain, "vin")[p.low].real)
+            stage.gds_copy = float(p.entry(drain, drain)[p.low].real)
+            stage.c_copy_source = p.capacitance("gate", source)
+            stage.c_copy_drain = p.capacitance("gate", drain)
+            stage.copy_drain, stage.copy_source = drain, source
         if device:
             stage.c_gate_source = Ports(device[0], frequency, device[1]).capacitance("gate", "vin")
         return stage
@@ -172,23 +190,29 @@ class OutputStage:
         net.draw("vin", "vout", -s * self.c_out_in)
         net.draw("vin", "comp", -s * self.c_ff)
         net.admittance("gate", 0, s * self.c_gate)
-        net.admittance("comp", "vout", s * self.cc)
+        row_capacitance("comp", "vout", self.cc)
+        row_capacitance("vout", "comp", self.cc if self.c_out_comp is None else self.c_out_comp)
         row_capacitance("comp", "vin", self.c_ff)
         net.admittance("comp", 0, s * self.c_comp)
 
-        # load and divider
+        # load, divider and the output sink on comp
         net.admittance("vout", 0, self.g_load + s * self.c_load)
         for upper, lower, conductance in self.divider:
             net.admittance(upper, lower, conductance)
         for tap, capacitance in self.c_taps.items():
             net.admittance(tap, 0, s * capacitance)
+        net.draw("vout", "comp", self.gm_sink)
 
-        # output sink, driven from its own node
-        if self.sink_node:
-            net.draw("vout", self.sink_node, self.gm_sink)
-            row_capacitance("vout", self.sink_node, self.c_out_sink)
-            row_capacitance(self.sink_node, "vout", self.c_sink_out)
-            net.draw(self.sink_node, self.sink_node, self.sink(frequency))
+        # pass copy: gm (top - gate) - gmb (vin - top) + gds (top - sense) from copy_top into sense
+        if self.copy_drain:
+            drain, source = self.copy_drain, self.copy_source
+            for node, sign in ((drain, 1), (source, -1)):
+                net.draw(node, "gate", sign * self.gm_copy)
+                net.draw(node, "vin", sign * self.gmb_copy)
+                net.draw(node, drain, sign * self.gds_copy)
+                net.draw(node, source, -sign * (self.gm_copy + self.gmb_copy + self.gds_copy))
+            net.admittance("gate", source, s * self.c_copy_source)
+            net.admittance("gate", drain, s * self.c_copy_drain)
 
     def tap_resistance(self, tap):
         """The divider's resistance seen at one tap: the string above it in parallel with the string below."""
@@ -209,13 +233,16 @@ class OutputStage:
             "c_gate_ff": 1e15 * self.c_gate,
             "cc_pf": 1e12 * self.cc,
             "cff_pf": 1e12 * self.c_ff,
+            "c_comp_ff": 1e15 * self.c_comp,
             "c_load_pf": 1e12 * self.c_load,
             "g_load_us": 1e6 * self.g_load,
+            "gm_sink_us": 1e6 * self.gm_sink,
         }
         for upper, lower, conductance in self.divider:
             values[f"r_{upper}_{lower or 'vss'}_kohm"] = 1e-3 / conductance
-        if self.sink_node:
-            values["gm_sink_ms"] = 1e3 * self.gm_sink
+        if self.copy_drain:
+            values.update(gm_copy_us=1e6 * self.gm_copy, gmb_copy_us=1e6 * self.gmb_copy,
+                          gds_copy_us=1e6 * self.gds_copy)
         return values
 
 
@@ -225,25 +252,34 @@ class Amplifier:
 
     The pair's side at fb reaches gate through the fold and the PMOS mirror, its other side enters
     comp, and the current buffer carries comp's current into gate. Whatever vin does to the buffer's
-    current (through its boost loads and the bias lines) shows up at comp and, times alpha, at gate.
+    current (through its boost loads and the bias lines) shows up at comp and, times alpha, at gate,
+    and so does copy_top, whose limit device kicks pbias through its gate capacitance. The copy's
+    current sets sense across a diode, and two copies of that diode add it, through a low-pass, to
+    both fold nodes: at comp directly and at gate through the fold and the mirror.
     """
 
     gm1: float                 # pair, fb to gate through the fold
     fold: Response             # the fold and mirror poles, per gm1
     gm1_comp: float            # pair, fb into comp on its other side
     tail: Response             # per gm1_comp
-    reference: Response        # vref's RC low-pass into the pair
+    reference: Response        # vref's RC low-pass into the pair, on comp's side per gm1_comp
     g_out: Admittance          # gate to ground
     g_return: Admittance       # gate back into comp, through the cascode's drain
     gm_c: Response             # current buffer's input admittance at comp
     alpha: Response            # its current gain into gate
-    feedthrough: dict          # current into the buffer per volt of vin and of each bias line
-    direct: dict               # the rest of each line's current at gate
-    sense: Response = None     # load on fb
-    sink_drive: Response = None    # comp to the sink drive node
-    sink_source: Admittance = None  # the sink drive node's own admittance
-    sink_node: str = None
+    feedthrough: dict          # current into the buffer per volt of vin, each bias line and copy_top
+    direct: dict               # the rest of each one's current at gate
+    reference_fold: Response = None    # vref's path on the fold's side, per gm1 and the fold
+    fb_load: Admittance = None     # load on fb: the pair's gate
+    fb_feed: dict = None       # current drawn from fb per volt of vin, each line, vref and the amplifier's nodes
+    sense_load: Response = None    # the copy's diode and its filter, at sense
+    adapt: Response = None     # current drawn from comp per volt at sense
+    adapt_fold: Response = None    # the same current at gate through the fold, per adapt
+    limit: Response = None     # the copy's limit device at copy_top
+    limit_feed: dict = None    # its current per volt of vin and of each bias line
     feedback: str = "fb"
+    copy_drain: str = None
+    copy_source: str = None
     lines: tuple = field(default=("vin", *BIAS_LINES))
 
     @classmethod
@@ -255,12 +291,13 @@ class Amplifier:
 
         def fitted(name, values):
             zeros, poles, origin, band = FITS[name]
-            return fit(frequency, values, zeros, poles, origin, band)
+            return fit_rising(frequency, values, zeros, poles, origin, band)
 
         # pair, fold and reference
         fold = fitted("fold", -p.entry("gate", fb))
         tail = fitted("tail", -p.entry("comp", fb))
         reference = fitted("reference", p.entry("comp", "vref") / -p.entry("comp", fb))
+        reference_fold = fitted("reference", p.entry("gate", "vref") / -p.entry("gate", fb))
         gm1, gm1_comp = fold.gain, tail.gain
         fold.gain, tail.gain = 1.0, 1.0
 
@@ -271,23 +308,36 @@ class Amplifier:
 
         # feed-throughs, each line's comp current taken as the buffer's
         lines = ("vin", *[line for line in BIAS_LINES if line in p])
+        drain, source = roles.copy_drain, roles.copy_source
+        copy = drain in p and source in p
         feedthrough = {line: fitted("feedthrough", -p.entry("comp", line)) for line in lines}
-        direct = {line: fit_admittance(frequency, p.entry("gate", line) + alpha_measured * p.entry("comp", line),
-                                       ADMITTANCE_BAND, reference=p.entry("gate", line)) for line in lines}
+        if copy:
+            feedthrough[source] = fitted("kick", -p.entry("comp", source))
+        direct = {line: fitted("kick_direct" if line == source else "direct",
+                               p.entry("gate", line) + alpha_measured * p.entry("comp", line)) for line in feedthrough}
+
+        # fb sees the tail through the pair's gate, and the tail follows pbias and vfilt
+        feeds = [column for column in (*lines, "vref", "comp", source if copy else None)
+                 if column and np.any(p.entry(fb, column))]
+        fb_feed = {column: fitted("fb_feed", p.entry(fb, column)) for column in feeds}
 
         amplifier = cls(
-            gm1=gm1, fold=fold, gm1_comp=gm1_comp, tail=tail, reference=reference,
+            gm1=gm1, fold=fold, gm1_comp=gm1_comp, tail=tail, reference=reference, reference_fold=reference_fold,
             g_out=fit_admittance(frequency, p.entry("gate", "gate"), ADMITTANCE_BAND),
             g_return=fit_admittance(frequency, p.entry("comp", "gate"), ADMITTANCE_BAND),
             gm_c=gm_c, alpha=alpha, feedthrough=feedthrough, direct=direct,
-            sense=fitted("sense", p.entry(fb, fb)) if np.any(p.entry(fb, fb)) else None, feedback=fb, lines=lines,
+            fb_load=fit_admittance(frequency, p.entry(fb, fb), ADMITTANCE_BAND) if np.any(p.entry(fb, fb)) else None,
+            fb_feed=fb_feed, feedback=fb, lines=lines,
         )
-        sink = roles.sink_drive if roles.sink_drive in p else None
-        if sink:
-            amplifier.sink_node = sink
-            if np.any(p.entry(sink, "comp")):
-                amplifier.sink_drive = fitted("sink_drive", p.entry(sink, "comp"))
-            amplifier.sink_source = fit_admittance(frequency, p.entry(sink, sink), ADMITTANCE_BAND)
+
+        # the copy path: sense diode, the adaptive bias into both fold nodes, the limit at copy_top
+        if copy:
+            amplifier.copy_drain, amplifier.copy_source = drain, source
+            amplifier.sense_load = fitted("sense_load", p.entry(drain, drain))
+            amplifier.adapt = fitted("adapt", p.entry("comp", drain))
+            amplifier.adapt_fold = fitted("adapt_fold", p.entry("gate", drain) / p.entry("comp", drain))
+            amplifier.limit = fitted("limit", p.entry(source, source))
+            amplifier.limit_feed = {line: fitted("limit_feed", p.entry(source, line)) for line in lines}
         return amplifier
 
     def stamp(self, net, frequency, ripple, gate="gate"):
@@ -295,6 +345,8 @@ class Amplifier:
         fold = self.gm1 * self.fold(frequency)
         tail = self.gm1_comp * self.tail(frequency)
         reference = self.reference(frequency) * ripple["vref"]
+        reference_fold = (self.reference if self.reference_fold is None else self.reference_fold)(frequency) \
+            * ripple["vref"]
         gm_c = self.gm_c(frequency)
         alpha = self.alpha(frequency)
         fb = self.feedback
@@ -304,13 +356,16 @@ class Amplifier:
         net.draw("comp", fb, -tail)
 
         # vin, through the reference, the buffer's feed-through and directly at gate
-        from_input_gate = fold * reference
+        from_input_gate = fold * reference_fold
         from_input_comp = tail * reference
+        from_input_source = 0.0
         for line in self.lines:
             level = 1.0 if line == "vin" else ripple[line]
             feedthrough = self.feedthrough[line](frequency) * level
             from_input_gate += alpha * feedthrough + self.direct[line](frequency) * level
             from_input_comp -= feedthrough
+            if self.copy_source:
+                from_input_source += self.limit_feed[line](frequency) * level
         net.draw(gate, "vin", from_input_gate)
         net.draw("comp", "vin", from_input_comp)
 
@@ -320,13 +375,29 @@ class Amplifier:
         net.draw(gate, gate, self.g_out(frequency))
         net.draw("comp", gate, self.g_return(frequency))
 
-        # loads on fb and the sink drive
-        if self.sense is not None:
-            net.draw(fb, fb, self.sense(frequency))
-        if self.sink_node:
-            if self.sink_drive is not None:
-                net.draw(self.sink_node, "comp", self.sink_drive(frequency))
-            net.draw(self.sink_node, self.sink_node, self.sink_source(frequency))
+        # load on fb, and what the tail couples into it
+        if self.fb_load is not None:
+            net.draw(fb, fb, self.fb_load(frequency))
+        from_input_fb = 0.0
+        for column, feed in (self.fb_feed or {}).items():
+            if column in self.lines or column == "vref":
+                from_input_fb += feed(frequency) * (1.0 if column == "vin" else ripple[column])
+            else:
+                net.draw(fb, column if column != "gate" else gate, feed(frequency))
+        net.draw(fb, "vin", from_input_fb)
+
+        # copy path
+        if self.copy_source:
+            drain, source = self.copy_drain, self.copy_source
+            adapt = self.adapt(frequency)
+            kick = self.feedthrough[source](frequency)
+            net.draw(drain, drain, self.sense_load(frequency))
+            net.draw("comp", drain, adapt)
+            net.draw(gate, drain, self.adapt_fold(frequency) * adapt)
+            net.draw(source, source, self.limit(frequency))
+            net.draw(source, "vin", from_input_source)
+            net.draw("comp", source, -kick)
+            net.draw(gate, source, alpha * kick + self.direct[source](frequency))
 
     def elements(self, frequency=CAPACITANCE_HZ):
         """Named elements for the log: scalars, then each fitted response."""
@@ -344,19 +415,29 @@ class Amplifier:
             "fold": self.fold.describe("", 1),
             "tail": self.tail.describe("", 1),
             "reference": self.reference.describe("", 1),
+            **({"reference_fold": self.reference_fold.describe("", 1)} if self.reference_fold is not None else {}),
             "gm_c": self.gm_c.describe("mS", 1e3),
             "alpha": self.alpha.describe("", 1),
             "g_out": self.g_out.describe("uS", 1e6),
             "g_return": self.g_return.describe("uS", 1e6),
             **{f"feedthrough_{line}": self.feedthrough[line].describe("uS", 1e6) for line in self.lines},
-            **{f"direct_{line}": self.direct[line].describe("uS", 1e6) for line in self.lines},
+            **{f"direct_{line}": self.direct[line].describe("uS", 1e6) for line in self.direct},
         }
-        if self.sense is not None:
-            lines["sense"] = self.sense.describe("pF", 1e12)
-        if self.sink_drive is not None:
-            lines["sink_drive"] = self.sink_drive.describe("pF", 1e12)
-        if self.sink_node:
-            lines["sink_source"] = self.sink_source.describe("uS", 1e6)
+        if self.fb_load is not None:
+            lines["fb_load"] = self.fb_load.describe("uS", 1e6)
+        for column, feed in (self.fb_feed or {}).items():
+            lines[f"fb_feed_{column}"] = feed.describe("pF", 1e12)
+        if self.copy_source:
+            values.update(sense_load_us=1e6 * self.sense_load.gain, adapt_us=1e6 * self.adapt.gain,
+                          adapt_fold=self.adapt_fold.gain, limit_us=1e6 * self.limit.gain)
+            lines.update({
+                "kick": self.feedthrough[self.copy_source].describe("pF", 1e12),
+                "sense_load": self.sense_load.describe("uS", 1e6),
+                "adapt": self.adapt.describe("uS", 1e6),
+                "adapt_fold": self.adapt_fold.describe("", 1),
+                "limit": self.limit.describe("uS", 1e6),
+                **{f"limit_feed_{line}": self.limit_feed[line].describe("uS", 1e6) for line in self.lines},
+            })
         return values, lines
 
 
@@ -435,9 +516,9 @@ class Regulator:
             if len(values) != len(self.frequency):
                 raise ValueError(f"the core's {name} ripple was swept at other frequencies")
         self.nodes = ["vin", "gate", "comp", "vout", *[tap for tap in stage.c_taps]]
-        sink = stage.sink_node or amplifier.sink_node
-        if sink:
-            self.nodes.append(sink)
+        for node in (stage.copy_drain, stage.copy_source, amplifier.copy_drain, amplifier.copy_source):
+            if node and node not in self.nodes:
+                self.nodes.append(node)
 
     def network(self, k, gate_amplifier="gate", sources=()):
         """Node equations at frequency index k; the amplifier drives `gate_amplifier`."""
@@ -469,8 +550,9 @@ class Regulator:
             fold = a.gm1 * a.fold(frequency)
             tail = a.gm1_comp * a.tail(frequency)
             low_pass = a.reference(frequency)
+            low_pass_fold = (a.reference if a.reference_fold is None else a.reference_fold)(frequency)
             gains = []
-            for gate_current, comp_current in ((-fold * low_pass, -tail * low_pass), (fold, tail)):
+            for gate_current, comp_current in ((-fold * low_pass_fold, -tail * low_pass), (fold, tail)):
                 net = self.network(k, sources=["input"])
                 net.voltage("input", "vin", 0, 0.0)
                 net.inject("gate", gate_current)

@@ -1,4 +1,5 @@
 import math
+from dataclasses import replace
 import sys
 from pathlib import Path
 
@@ -11,7 +12,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
 from model.elements import Admittance, Response, constant, fit, fit_admittance  # noqa: E402
 from model.ldo import Amplifier, Network, OutputStage, Regulator, phase_margin, pick, tian  # noqa: E402
-from model.stitch import OutputPorts  # noqa: E402
+from model.stitch import Stitched  # noqa: E402
 from model.spice import ModelError, printed, read_columns, read_complex  # noqa: E402
 
 
@@ -309,34 +310,37 @@ def test_described_in_hertz():
 
 # Output stage
 
-PORTS = ["vin", "gate", "vout", "fb", "comp", "pull"]
+PORTS = ["vin", "gate", "vout", "fb", "comp", "sense", "copy_top"]
 STAGE_FREQUENCY = np.logspace(1, 8, 15)
 STAGE = {
-    "gm": 16e-3,
-    "gds": 0.5e-3,
-    "c_gate_in": 17e-12 + 8e-12,
+    "gm": 13.9e-3,
+    "gds": 0.36e-3,
+    "c_gate_in": 0.52e-12 + 1.28e-12,
     "c_gate_out": 0.13e-12,
     "c_out_gate": 0.5e-12,
     "c_gate": 20e-15,
     "c_out_in": 1e-12,
-    "cc": 20e-12,
-    "c_ff": 1e-12,
-    "c_comp": 10e-15,
+    "cc": 10.1e-12,
+    "c_out_comp": 10.3e-12,
+    "c_ff": 0.46e-12,
+    "c_comp": 19e-15,
     "c_load": 500e-12,
     "g_load": 1 / 360,
-    "gm_sink": 3e-3,
-    "c_out_sink": 0.2e-12,
-    "c_sink_out": 0.3e-12,
+    "gm_sink": 59e-6,
+    "gm_copy": 73.5e-6,
+    "gmb_copy": 22.2e-6,
+    "gds_copy": 0.99e-6,
+    "c_copy_source": 7.8e-15,
+    "c_copy_drain": 0.85e-15,
 }
 G_TOP, G_BOTTOM, C_FB = 1 / 30e3, 1 / 60e3, 5e-15
-SINK = Admittance(0.4e-3, 0.8e-12)
 
 
-def stage_admittance():
+def stage_admittance(frequency=STAGE_FREQUENCY, **changes):
     """y[k, i, j] of a pass stage built from STAGE: current drawn from port i per volt at port j."""
-    element = STAGE
-    s = 2j * np.pi * STAGE_FREQUENCY
-    y = np.zeros((len(STAGE_FREQUENCY), len(PORTS), len(PORTS)), dtype=complex)
+    element = {**STAGE, **changes}
+    s = 2j * np.pi * frequency
+    y = np.zeros((len(frequency), len(PORTS), len(PORTS)), dtype=complex)
 
     def draw(node, control, value):
         y[:, PORTS.index(node), PORTS.index(control)] += value
@@ -362,19 +366,26 @@ def stage_admittance():
     row("vout", "gate", s * element["c_out_gate"])
     row("vout", "vin", s * element["c_out_in"])
     row("vin", "vout", s * element["c_out_in"])
+    row("comp", "vout", s * element["cc"])
+    row("vout", "comp", s * element["c_out_comp"])
     between("comp", "vin", s * element["c_ff"])
-    between("comp", "vout", s * element["cc"])
     between("vout", "fb", G_TOP)
-    row("vout", "pull", s * element["c_out_sink"])
-    row("pull", "vout", s * element["c_sink_out"])
     draw("gate", "gate", s * element["c_gate"])
     draw("comp", "comp", s * element["c_comp"])
     draw("vout", "vout", element["g_load"] + s * element["c_load"])
     draw("fb", "fb", G_BOTTOM + s * C_FB)
-    draw("pull", "pull", SINK(STAGE_FREQUENCY))
 
-    # output sink: drain on vout, gate on pull, source on ground
-    draw("vout", "pull", element["gm_sink"])
+    # output sink: drain on vout, gate on comp, source on ground
+    draw("vout", "comp", element["gm_sink"])
+
+    # copy: drain on sense, source on copy_top, body on vin
+    top = {"gate": -element["gm_copy"], "vin": -element["gmb_copy"], "sense": -element["gds_copy"],
+           "copy_top": element["gm_copy"] + element["gmb_copy"] + element["gds_copy"]}
+    for column, value in top.items():
+        draw("copy_top", column, value)
+        draw("sense", column, -value)
+    between("gate", "copy_top", s * element["c_copy_source"])
+    between("gate", "sense", s * element["c_copy_drain"])
     return y
 
 
@@ -384,24 +395,24 @@ def test_stage_elements_read_back(name):
     assert getattr(stage, name) == pytest.approx(STAGE[name], rel=1e-9)
 
 
-def test_stage_divider_and_sink_read_back():
+def test_stage_divider_reads_back():
     stage = OutputStage.from_admittance(PORTS, STAGE_FREQUENCY, stage_admittance())
     assert [(upper, lower) for upper, lower, _ in stage.divider] == [("vout", "fb"), ("fb", 0)]
     assert [conductance for _, _, conductance in stage.divider] == pytest.approx([G_TOP, G_BOTTOM], rel=1e-9)
     assert stage.c_taps == {"fb": pytest.approx(C_FB, rel=1e-9)}
     assert stage.tap_resistance("fb") == pytest.approx(20e3, rel=1e-9)
-    assert (stage.sink.g, stage.sink.c) == (pytest.approx(SINK.g, rel=1e-9), pytest.approx(SINK.c, rel=1e-9))
+    assert (stage.copy_drain, stage.copy_source) == ("sense", "copy_top")
 
 
 def test_pass_device_run_alone_splits_cgs_from_cgv():
     y = np.zeros((len(STAGE_FREQUENCY), 3, 3), dtype=complex)
     s = 2j * np.pi * STAGE_FREQUENCY
-    y[:, 1, 1] = s * 8e-12
-    y[:, 1, 0] = -s * 8e-12
+    y[:, 1, 1] = s * 1.28e-12
+    y[:, 1, 0] = -s * 1.28e-12
     stage = OutputStage.from_admittance(PORTS, STAGE_FREQUENCY, stage_admittance(), device=(["vin", "gate", "vout"], y))
     elements = stage.elements()
-    assert elements["cgs_pass_pf"] == pytest.approx(8.0, rel=1e-9)
-    assert elements["cgv_pf"] == pytest.approx(17.0, rel=1e-9)
+    assert elements["cgs_pass_pf"] == pytest.approx(1.28, rel=1e-9)
+    assert elements["cgv_pf"] == pytest.approx(0.52, rel=1e-9)
 
 
 def test_stage_stamps_back_into_its_own_admittance():
@@ -413,21 +424,14 @@ def test_stage_stamps_back_into_its_own_admittance():
         np.testing.assert_allclose(net.a, y[k], rtol=1e-9, atol=1e-15)
 
 
-def test_stage_without_sink_port():
-    keep = [PORTS.index(port) for port in PORTS if port != "pull"]
+def test_stage_without_copy_ports():
+    ports = [port for port in PORTS if port not in ("sense", "copy_top")]
+    keep = [PORTS.index(port) for port in ports]
     y = stage_admittance()[:, keep][:, :, keep]
-    stage = OutputStage.from_admittance([port for port in PORTS if port != "pull"], STAGE_FREQUENCY, y)
-    assert stage.sink_node is None
+    stage = OutputStage.from_admittance(ports, STAGE_FREQUENCY, y)
+    assert stage.copy_drain is None and stage.gm_copy == 0.0
+    assert stage.gm_sink == pytest.approx(STAGE["gm_sink"], rel=1e-9)
     assert stage.g_load == pytest.approx(STAGE["g_load"], rel=1e-9)
-    net = Network([port for port in PORTS if port != "pull"])
-    stage.stamp(net, 1e6)
-    np.testing.assert_allclose(net.a, y[list(STAGE_FREQUENCY).index(1e6)], rtol=1e-9, atol=1e-15)
-
-
-def test_stitched_stage_reads_the_same_elements():
-    ports = OutputPorts.from_admittance(PORTS, STAGE_FREQUENCY, stage_admittance())
-    for name in ("gm", "gds", "c_gate_in", "cc", "c_load", "gm_sink"):
-        np.testing.assert_allclose(getattr(ports, name), STAGE[name], rtol=1e-9)
 
 
 # Known networks
@@ -438,7 +442,7 @@ def quiet_amplifier(**elements):
     values = dict(
         gm1=0.0, fold=constant(1.0), gm1_comp=0.0, tail=constant(1.0), reference=constant(1.0),
         g_out=nothing, g_return=nothing, gm_c=constant(0.0), alpha=constant(0.0),
-        feedthrough={"vin": constant(0.0)}, direct={"vin": nothing}, lines=("vin",),
+        feedthrough={"vin": constant(0.0)}, direct={"vin": constant(0.0)}, lines=("vin",),
     )
     values.update(elements)
     return Amplifier(**values)
@@ -476,6 +480,40 @@ def test_rejection_of_a_known_network(alpha, feedthrough):
     np.testing.assert_allclose(found, expected, rtol=1e-9)
 
 
+@pytest.mark.parametrize("c_ff", [0.45e-12, -0.45e-12])
+@pytest.mark.parametrize("gm_sink", [59e-6, -59e-6])
+def test_rejection_with_cff_and_the_sink_on_comp(c_ff, gm_sink):
+    # as above, with Cff from vin into comp and a sink that comp drives into vout, solved by hand
+    gm, gds, cg, cc, c_load = 13.9e-3, 0.36e-3, 1.8e-12, 10e-12, 500e-12
+    g_load = 1 / 360 + G_TOP * G_BOTTOM / (G_TOP + G_BOTTOM)
+    g_out, gm_c, alpha, feedthrough = 1.8e-6, 6.4e-3, 1.0, 125e-6
+    stage = plain_stage(gm=gm, gds=gds, c_gate_in=cg, cc=cc, c_ff=c_ff, gm_sink=gm_sink)
+    amplifier = quiet_amplifier(g_out=Admittance(g_out, 0.0), gm_c=constant(gm_c), alpha=constant(alpha),
+                                feedthrough={"vin": constant(feedthrough)})
+    found = Regulator(stage, amplifier, QUIET_CORE, KNOWN_FREQUENCY).rejection()
+
+    # comp = c0 + c1 vout, the buffer's current b0 + b1 vout, and the gate from the buffer's current
+    s = 2j * np.pi * KNOWN_FREQUENCY
+    y_load = g_load + s * c_load
+    comp_total = gm_c + s * (cc + c_ff)
+    c0, c1 = (feedthrough + s * c_ff) / comp_total, s * cc / comp_total
+    b0, b1 = s * (gm_c * c_ff - feedthrough * (cc + c_ff)) / comp_total, gm_c * c1
+    gate = s * cg + g_out
+    expected = ((gm + gds - gm * (s * cg + alpha * b0) / gate - (gm_sink - s * cc) * c0)
+                / (gm * alpha * b1 / gate + gds + y_load + s * cc + (gm_sink - s * cc) * c1))
+    np.testing.assert_allclose(found, expected, rtol=1e-9)
+
+
+def test_cff_of_the_other_sign_moves_the_rejection():
+    # the same network's 1 MHz figure must depend on the sign of Cff, or the test above proves little
+    stage = plain_stage(gm=13.9e-3, c_gate_in=1.8e-12, cc=10e-12)
+    amplifier = quiet_amplifier(g_out=Admittance(1.8e-6, 0.0), gm_c=constant(6.4e-3), alpha=constant(1.0),
+                                feedthrough={"vin": constant(125e-6)})
+    figures = [abs(Regulator(replace(stage, c_ff=c_ff), amplifier, QUIET_CORE, KNOWN_FREQUENCY).rejection()[1])
+               for c_ff in (0.45e-12, -0.45e-12)]
+    assert abs(20 * np.log10(figures[0] / figures[1])) > 1
+
+
 @pytest.mark.parametrize("gm", [1e-3, -1e-3])
 def test_tian_loop_gain_of_one_transconductor(gm):
     # gm draws from the driver's node per volt at the controlled node; each side has its own load
@@ -511,47 +549,82 @@ def test_regulator_loop_gain_of_a_known_network(sign):
     np.testing.assert_allclose(found, expected, rtol=1e-9)
 
 
+@pytest.mark.parametrize("adapt", [82e-6, -82e-6])
+def test_loop_gain_through_the_copy_path(adapt):
+    # gate to the copy, degenerated by the limit at copy_top, across the sense diode, and back through
+    # both fold nodes: into comp, which the buffer carries to gate, and through the fold at gate
+    gm_copy, g_limit, g_sense, g_out, cg, gm_c, alpha, fold_share = 73.5e-6, 66.5e-6, 82e-6, 1.8e-6, 1.8e-12, \
+        6.4e-3, 1.0, -0.6
+    stage = plain_stage(gm=0.0, gds=0.0, cc=0.0, c_gate_in=0.0, c_gate=cg, gm_copy=gm_copy,
+                        copy_drain="sense", copy_source="copy_top")
+    amplifier = quiet_amplifier(
+        g_out=Admittance(g_out, 0.0), gm_c=constant(gm_c), alpha=constant(alpha),
+        feedthrough={"vin": constant(0.0), "copy_top": constant(0.0)},
+        direct={"vin": constant(0.0), "copy_top": constant(0.0)},
+        sense_load=constant(g_sense), adapt=constant(adapt), adapt_fold=constant(fold_share),
+        limit=constant(g_limit), limit_feed={"vin": constant(0.0)}, copy_drain="sense", copy_source="copy_top")
+    found = Regulator(stage, amplifier, QUIET_CORE, KNOWN_FREQUENCY).loop_gain()
+
+    s = 2j * np.pi * KNOWN_FREQUENCY
+    sense_per_gate = -gm_copy * g_limit / ((g_limit + gm_copy) * g_sense)
+    expected = (alpha + fold_share) * adapt * sense_per_gate / (g_out + s * cg)
+    np.testing.assert_allclose(found, expected, rtol=1e-9)
+
+
 # Amplifier
 
-AMPLIFIER_PORTS = ["vin", "nbias", "ncas", "vref", "ready", "fb", "gate", "comp", "pull"]
+AMPLIFIER_PORTS = ["vin", "nbias", "ncas", "vref", "ready", "fb", "gate", "comp", "sense", "copy_top"]
 KNOWN = {
     "fold": response(4.9e-6, poles_hz=[2.7e6]),
     "tail": response(4.8e-6, poles_hz=[1.4e7]),
-    "reference": response(1.0, poles_hz=[3e4]),
+    "reference": response(0.5, zeros_hz=[4.5e5, 6e6], poles_hz=[2.9e4, 8.7e5]),
+    "reference_fold": response(0.5, zeros_hz=[5.6e5, -7e5], poles_hz=[2.9e4, 7.4e5]),
     "gm_c": response(1.9e-3, zeros_hz=[1.2e8], poles_hz=[2e7]),
     "alpha": response(1.0, poles_hz=[2e8]),
     "vin": response(33e-6, zeros_hz=[8e5], poles_hz=[9e5, 4e7]),
     "nbias": response(-0.975e-3, poles_hz=[1e6]),
     "ncas": response(-8.8e-6, zeros_hz=[4e6], poles_hz=[1e6]),
-    "sense": response(8e-12, poles_hz=[9e5], origin=1),
-    "sink_drive": response(-1.7e-11, poles_hz=[2.8e5], origin=1),
+    "copy_top": response(-3.2e-11, zeros_hz=[1.7e9], poles_hz=[7.9e5, 5.1e7], origin=1),
+    "direct": response(-6e-9, zeros_hz=[9e5, -5e5, 2e7], poles_hz=[2.8e4, 1.1e6, 1.4e7]),
+    "kick_direct": response(3e-15, zeros_hz=[5.5e5, 2e6, -9e7], poles_hz=[2.8e4, 7.9e5, 1.2e7], origin=1),
+    "fb_feed": response(-2.7e-13, zeros_hz=[-4e6], poles_hz=[2.8e4], origin=1),
+    "sense_load": response(8.2e-5, zeros_hz=[2.2e6, 9.2e7], poles_hz=[3.1e6, 2e9]),
+    "adapt": response(8.2e-5, poles_hz=[3.1e6, 1.2e8]),
+    "adapt_fold": response(-1.0, zeros_hz=[5.2e7], poles_hz=[3e7, 6e7, 9e7]),
+    "limit": response(6.65e-5, zeros_hz=[7e5, 5e7], poles_hz=[7.8e5, 3e9]),
+    "limit_feed": response(-6.65e-5, zeros_hz=[7e5, 3e7], poles_hz=[7.8e5, 1.3e7, 2e8]),
 }
-G_OUT, G_RETURN, DIRECT, SINK_SOURCE = Admittance(0.17e-6, 47e-15), Admittance(-0.17e-6, 0.0), \
-    Admittance(1e-9, -58e-15), Admittance(3.5e-9, 24e-15)
+LINE_SCALE = {"vin": 1.0, "nbias": 2.3, "ncas": 0.02}
+G_OUT, G_RETURN, FB_LOAD = Admittance(0.17e-6, 47e-15), Admittance(-0.17e-6, 0.0), Admittance(1e-12, 0.58e-12)
 
 
-def amplifier_admittance():
-    f = FIT_GRID
+def amplifier_admittance(f=FIT_GRID):
     y = np.zeros((len(f), len(AMPLIFIER_PORTS), len(AMPLIFIER_PORTS)), dtype=complex)
 
     def put(row, column, value):
         y[:, AMPLIFIER_PORTS.index(row), AMPLIFIER_PORTS.index(column)] = value
 
-    fold, tail, reference, alpha = (KNOWN[name](f) for name in ("fold", "tail", "reference", "alpha"))
+    fold, tail, alpha = (KNOWN[name](f) for name in ("fold", "tail", "alpha"))
     put("gate", "fb", -fold)
     put("comp", "fb", -tail)
-    put("gate", "vref", fold * reference)
-    put("comp", "vref", tail * reference)
+    put("gate", "vref", fold * KNOWN["reference_fold"](f))
+    put("comp", "vref", tail * KNOWN["reference"](f))
     put("comp", "comp", KNOWN["gm_c"](f))
     put("gate", "comp", -alpha * KNOWN["gm_c"](f))
     put("gate", "gate", G_OUT(f))
     put("comp", "gate", G_RETURN(f))
     for line in ("vin", "nbias", "ncas"):
         put("comp", line, -KNOWN[line](f))
-        put("gate", line, alpha * KNOWN[line](f) + (DIRECT(f) if line == "vin" else 0))
-    put("fb", "fb", KNOWN["sense"](f))
-    put("pull", "comp", KNOWN["sink_drive"](f))
-    put("pull", "pull", SINK_SOURCE(f))
+        put("gate", line, alpha * KNOWN[line](f) + LINE_SCALE[line] * KNOWN["direct"](f))
+        put("copy_top", line, LINE_SCALE[line] * KNOWN["limit_feed"](f))
+    put("comp", "copy_top", -KNOWN["copy_top"](f))
+    put("gate", "copy_top", alpha * KNOWN["copy_top"](f) + KNOWN["kick_direct"](f))
+    put("fb", "fb", FB_LOAD(f))
+    put("fb", "vref", KNOWN["fb_feed"](f))
+    put("sense", "sense", KNOWN["sense_load"](f))
+    put("comp", "sense", KNOWN["adapt"](f))
+    put("gate", "sense", KNOWN["adapt_fold"](f) * KNOWN["adapt"](f))
+    put("copy_top", "copy_top", KNOWN["limit"](f))
     return y
 
 
@@ -561,26 +634,38 @@ def test_amplifier_elements_read_back():
     assert amplifier.gm1_comp == pytest.approx(4.8e-6, rel=1e-9)
     assert amplifier.lines == ("vin", "nbias", "ncas")
     assert (amplifier.g_out.g, amplifier.g_out.c) == (pytest.approx(0.17e-6), pytest.approx(47e-15))
-    assert (amplifier.direct["vin"].g, amplifier.direct["vin"].c) == (pytest.approx(1e-9), pytest.approx(-58e-15))
+    assert (amplifier.fb_load.g, amplifier.fb_load.c) == (pytest.approx(1e-12), pytest.approx(0.58e-12))
     assert amplifier.feedthrough["nbias"].gain == pytest.approx(-0.975e-3, rel=1e-9)
+    assert list(amplifier.fb_feed) == ["vref"]
+    assert (amplifier.copy_drain, amplifier.copy_source) == ("sense", "copy_top")
 
     # each fitted response agrees with the known one inside its band, up to 10 MHz
     band = FIT_GRID <= 1e7
     checks = {
-        "fold": amplifier.fold(FIT_GRID) * amplifier.gm1,
-        "tail": amplifier.tail(FIT_GRID) * amplifier.gm1_comp,
-        "gm_c": amplifier.gm_c(FIT_GRID),
-        "alpha": amplifier.alpha(FIT_GRID),
-        "vin": amplifier.feedthrough["vin"](FIT_GRID),
-        "nbias": amplifier.feedthrough["nbias"](FIT_GRID),
-        "ncas": amplifier.feedthrough["ncas"](FIT_GRID),
-        "sense": amplifier.sense(FIT_GRID),
-        "sink_drive": amplifier.sink_drive(FIT_GRID),
+        "fold": (amplifier.fold(FIT_GRID) * amplifier.gm1, KNOWN["fold"]),
+        "tail": (amplifier.tail(FIT_GRID) * amplifier.gm1_comp, KNOWN["tail"]),
+        "reference": (amplifier.reference(FIT_GRID), KNOWN["reference"]),
+        "reference_fold": (amplifier.reference_fold(FIT_GRID), KNOWN["reference_fold"]),
+        "gm_c": (amplifier.gm_c(FIT_GRID), KNOWN["gm_c"]),
+        "alpha": (amplifier.alpha(FIT_GRID), KNOWN["alpha"]),
+        "kick": (amplifier.feedthrough["copy_top"](FIT_GRID), KNOWN["copy_top"]),
+        "kick_direct": (amplifier.direct["copy_top"](FIT_GRID), KNOWN["kick_direct"]),
+        "fb_feed": (amplifier.fb_feed["vref"](FIT_GRID), KNOWN["fb_feed"]),
+        "sense_load": (amplifier.sense_load(FIT_GRID), KNOWN["sense_load"]),
+        "adapt": (amplifier.adapt(FIT_GRID), KNOWN["adapt"]),
+        "adapt_fold": (amplifier.adapt_fold(FIT_GRID), KNOWN["adapt_fold"]),
+        "limit": (amplifier.limit(FIT_GRID), KNOWN["limit"]),
     }
-    for name, found in checks.items():
-        np.testing.assert_allclose(found[band], KNOWN[name](FIT_GRID)[band], rtol=1e-6, err_msg=name)
-    low = FIT_GRID <= 3e5
-    np.testing.assert_allclose(amplifier.reference(FIT_GRID)[low], KNOWN["reference"](FIT_GRID)[low], rtol=1e-6)
+    for line in ("vin", "nbias", "ncas"):
+        checks[line] = (amplifier.feedthrough[line](FIT_GRID), KNOWN[line])
+        checks[f"direct {line}"] = (amplifier.direct[line](FIT_GRID) / LINE_SCALE[line], KNOWN["direct"])
+        checks[f"limit {line}"] = (amplifier.limit_feed[line](FIT_GRID) / LINE_SCALE[line], KNOWN["limit_feed"])
+    for name, (found, known) in checks.items():
+        np.testing.assert_allclose(found[band], known(FIT_GRID)[band], rtol=1e-5, err_msg=name)
+
+
+def amplifier_nodes():
+    return ["vin", "fb", "gate", "comp", "sense", "copy_top"]
 
 
 def test_amplifier_stamps_back_into_its_own_admittance():
@@ -588,34 +673,61 @@ def test_amplifier_stamps_back_into_its_own_admittance():
     y = amplifier_admittance()
     amplifier = Amplifier.from_admittance(AMPLIFIER_PORTS, FIT_GRID, y, {})
     ripple = {"vref": 0.3 - 0.1j, "nbias": 0.012 - 0.003j, "ncas": 0.04 + 0.01j}
-    nodes = ["vin", "fb", "gate", "comp", "pull"]
+    nodes = amplifier_nodes()
+    rows = [AMPLIFIER_PORTS.index(node) for node in nodes]
     for k in (40, 80, 100, 110):
         net = Network(nodes)
         amplifier.stamp(net, FIT_GRID[k], ripple)
-        expected = y[k][np.ix_([AMPLIFIER_PORTS.index(node) for node in nodes],
-                               [AMPLIFIER_PORTS.index(node) for node in nodes])]
-        expected[:, 0] += sum(y[k][[AMPLIFIER_PORTS.index(node) for node in nodes], AMPLIFIER_PORTS.index(line)] * value
-                              for line, value in ripple.items())
+        expected = y[k][np.ix_(rows, rows)]
+        expected[:, 0] += sum(y[k][rows, AMPLIFIER_PORTS.index(line)] * value for line, value in ripple.items())
         # the stamp leaves the amplifier's own supply current out of the vin row
         expected[0] = 0
         np.testing.assert_allclose(net.a, expected, rtol=1e-5, atol=1e-14)
 
 
-def test_amplifier_without_bias_or_sink_ports():
-    keep = [AMPLIFIER_PORTS.index(port) for port in AMPLIFIER_PORTS if port not in ("nbias", "ncas", "pull")]
+def test_amplifier_without_bias_or_copy_ports():
+    ports = [port for port in AMPLIFIER_PORTS if port not in ("nbias", "ncas", "sense", "copy_top")]
+    keep = [AMPLIFIER_PORTS.index(port) for port in ports]
     y = amplifier_admittance()[:, keep][:, :, keep]
-    amplifier = Amplifier.from_admittance([AMPLIFIER_PORTS[index] for index in keep], FIT_GRID, y, {})
+    amplifier = Amplifier.from_admittance(ports, FIT_GRID, y, {})
     assert amplifier.lines == ("vin",)
-    assert amplifier.sink_node is None
+    assert amplifier.copy_source is None and amplifier.adapt is None
+    net = Network(["vin", "fb", "gate", "comp"])
+    amplifier.stamp(net, 1e6, {"vref": 0.0})
 
 
-def test_amplifier_with_nothing_on_fb_or_the_sink_drive():
+def test_amplifier_with_nothing_on_fb():
     y = amplifier_admittance()
-    for row, column in (("fb", "fb"), ("pull", "comp")):
-        y[:, AMPLIFIER_PORTS.index(row), AMPLIFIER_PORTS.index(column)] = 0
+    y[:, AMPLIFIER_PORTS.index("fb"), :] = 0
     amplifier = Amplifier.from_admittance(AMPLIFIER_PORTS, FIT_GRID, y, {})
-    assert amplifier.sense is None
-    assert amplifier.sink_drive is None
-    net = Network(["vin", "fb", "gate", "comp", "pull"])
-    amplifier.stamp(net, 1e6, {"vref": 0.0, "nbias": 0.0, "ncas": 0.0})
-    assert net.a[1, 1] == 0 and net.a[4, 3] == 0
+    assert amplifier.fb_load is None and amplifier.fb_feed == {}
+    net = Network(amplifier_nodes())
+    amplifier.stamp(net, 1e6, {"vref": 0.3, "nbias": 0.0, "ncas": 0.0})
+    assert not np.any(net.a[1])
+
+
+# Cross-check
+
+def core_ripple(frequency):
+    return {"vref": 0.25 * np.ones(len(frequency)), "nbias": 0.019 * np.ones(len(frequency)),
+            "ncas": 0.1 * np.ones(len(frequency)), "ready": 1e-3 * np.ones(len(frequency))}
+
+
+@pytest.mark.parametrize("c_ff", [0.45e-12, 0.0])
+def test_model_and_stitched_blocks_agree_on_a_network_the_model_carries(c_ff):
+    # the stage and amplifier above hold nothing that the named elements leave out, so the
+    # stitched admittances and the model must give the same rejection and loop gain
+    frequency = np.logspace(1, 7, 61)
+    stage_y = stage_admittance(frequency, c_ff=c_ff)
+    amplifier_y = amplifier_admittance(frequency)
+    core = core_ripple(frequency)
+    stage = OutputStage.from_admittance(PORTS, frequency, stage_y)
+    amplifier = Amplifier.from_admittance(AMPLIFIER_PORTS, frequency, amplifier_y, core)
+    model = Regulator(stage, amplifier, core, frequency)
+    stitched = Stitched({"wakrel_ea": (AMPLIFIER_PORTS, amplifier_y), "wakrel_pass": (PORTS, stage_y)}, core,
+                        frequency)
+
+    # the stitch stamps the amplifier's supply row, which the model leaves out, so only the
+    # rejection (vin forced) is compared exactly and the loop gain within its small effect
+    np.testing.assert_allclose(model.rejection(), stitched.rejection(), rtol=1e-4)
+    np.testing.assert_allclose(model.loop_gain(), stitched.loop_gain(), rtol=1e-3)

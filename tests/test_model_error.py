@@ -268,7 +268,7 @@ def test_series_of_unequal_widths_fails(first, second):
 
 # Budget
 
-GM_AMPLIFIER = {"XM1": 40e-6, "XMsink_m": 20e-6, "XMpm": 10e-6, "XMab_diode": 30e-6}
+GM_AMPLIFIER = {"XM1": 40e-6, "XMsink_m": 20e-6, "XMpm": 10e-6, "XMab_diode": 30e-6, "XMadapt_m": 60e-6}
 GM_OTA = {"gm_pair": 12e-6, "gm_load": 3e-6}
 TEMPERATURE = 27.0
 VREF = 1.2
@@ -324,6 +324,10 @@ def test_amplifier_terms():
     sinks = math.sqrt(2) * 4e-3 / math.sqrt(amplifier["XMsink_m"].area) * 0.5 / feedback
     assert sources["amplifier fold sinks"] == pytest.approx(sinks, rel=1e-9)
 
+    # the adaptive bias copies carry the load-following current into both fold nodes, gm 60 uS
+    adapt = math.sqrt(2) * 4e-3 / math.sqrt(amplifier["XMadapt_m"].area) * 1.5 / feedback
+    assert sources["amplifier adaptive bias copies"] == pytest.approx(adapt, rel=1e-9)
+
 
 def test_bandgap_terms():
     core = devices(BLOCKS / "wakrel_bgr.spice")
@@ -353,7 +357,7 @@ def test_bandgap_terms():
 # terms of the other coefficients must stay put. The OTA offset mixes both transistor kinds.
 DOUBLED = {
     "pfet_vth": {"amplifier input pair", "amplifier PMOS mirror"},
-    "nfet_vth": {"amplifier fold sinks", "amplifier class AB copy"},
+    "nfet_vth": {"amplifier fold sinks", "amplifier class AB copy", "amplifier adaptive bias copies"},
     "poly_resistor": {"Ra/Rb ratio", "Ra branch match", "divider Rtop/Rbot", "reference tap of vref"},
     "pnp_saturation": {"PNP saturation current"},
 }
