@@ -234,9 +234,11 @@ the bench's log.
 the noise at every load, and the datasheet's curves come from that run.
 
 A planted circuit fault moves a figure of the model. `tests/faults/cc_fifth.patch` draws Cc at a
-fifth of its value (4 pF), and the project's row `model_psrr_1m` on the model's 1 MHz rejection must
-then fail. In a development run at tt on a patched copy of commit ef14f8e the model gave 17.74 dB,
-the stitched blocks 17.84 dB, and `rej_err_db` was 0.37 dB.
+fifth of its value (2 pF), and the project's row `model_pm` on the model's phase margin must then
+fail. In a development run at tt on a patched copy of commit a1225ec the model's margin at 0 mA fell
+to 14.4 degrees, as did the `loop` bench's. Cff now holds the 1 MHz rejection at 23.4 dB in the model
+and 23.3 dB on the transistors with Cc at a fifth, so the model's rejection row no longer sees this
+fault, and `model_psrr_1m` stays as a row on the model's own figure.
 
 ## Drawn core
 
@@ -277,7 +279,7 @@ in the drawn core, and sign-off checks that row `regulate_tt` then fails.
 the hold lets go at about 1.7 V, and row `hold_margin` must then fail.
 `tests/faults/pnp_missing_via.patch` leaves out the via between one outer PNP's emitter and the
 metal3 that joins the outer eight, and the core's LVS must then fail.
-`tests/faults/cc_fifth.patch` draws Cc at a fifth of its value, and row `model_psrr_1m` must then
+`tests/faults/cc_fifth.patch` draws Cc at a fifth of its value, and row `model_pm` must then
 fail.
 
 What is still open:
