@@ -41,61 +41,61 @@ extracted by Magic (capacitance only) in each of them. The rows of the core's ow
 the Netlist column says so. The regulator's rows run the extracted core with the error amplifier
 and the pass stage from their schematics, which are not drawn and keep their estimated wire loads.
 Both columns of figures come from `signoff run signoff/wakrel.toml` on the drawn core, in the
-clean-clone CI run that the datasheet records. The typical column is its tt items, and the worst column is the worst over tt,
+run that the paragraph under the table names. The typical column is its tt items, and the worst column is the worst over tt,
 ss_cold (ss, 3.15 V, -40 C) and ff_hot (ff, 3.6 V, 105 C), with the mismatch samples that each row
 names.
 
 | Row | Bench and figure | Netlist | Limit | Typical | Worst over corners | Status |
 |---|---|---|---|---|---|---|
-| regulate_tt | `startup.vout_v` | extracted core, schematic amplifier | 1.71 to 1.89 V | 1.838 V | 1.838 V to 1.838 V | met |
-| regulate | `startup.vout_v` | extracted core, schematic amplifier | 1.71 to 1.89 V | 1.838 V | 1.830 V to 1.838 V | met |
-| settle | `startup.settle_us` | extracted core, schematic amplifier | at most 50 us | 29.6 us to 33.6 us | 44.9 us (ss_cold, 5 mA) | met |
+| regulate_tt | `startup.vout_v` | extracted core, schematic amplifier | 1.71 to 1.89 V | 1.838 V | 1.838 V (tt iload=0.005) | met |
+| regulate | `startup.vout_v` | extracted core, schematic amplifier | 1.71 to 1.89 V | 1.838 V | 1.838 V (tt iload=0.005) | met |
+| settle | `startup.settle_us` | extracted core, schematic amplifier | at most 50 us | 29.9 us | 41.1 us (ss_cold iload=0) | met |
 | stab_line | `stab_line.i_change_pct` | extracted core | at most 1 % | 0.158% | 0.228% (ss_cold) | met |
-| stab_startup | `stab_start.i_ua` | extracted core | at least 0.5 uA | 1.9 uA to 2.2 uA | 1.2 uA (ss_cold, tramp=1e-05 sample 10) | met |
+| stab_startup | `stab_start.i_ua` | extracted core | at least 0.5 uA | 1.9 uA to 2.2 uA | 1.2 uA (ss_cold tramp=1e-05 sample 10) | met |
 | vref_tc | `bgr_tc.tc_ppm` | extracted core | at most 60 ppm/C | 26.9 ppm/C | 26.9 ppm/C (tt) | met |
 | vref_tc_stretch | `bgr_tc.tc_ppm` | extracted core | at most 30 ppm/C | 26.9 ppm/C | 26.9 ppm/C (tt) | stretch met |
-| bgr_startup | `bgr_start.vref_v` | extracted core | 1.1 to 1.3 V | 1.215 V to 1.234 V | 1.207 V to 1.234 V | met |
+| bgr_startup | `bgr_start.vref_v` | extracted core | 1.1 to 1.3 V | 1.215 V to 1.234 V | 1.234 V (tt tramp=1e-05 sample 10) | met |
 | bgr_pm | `bgr_loop.pm_deg` | extracted core | at least 45 deg | 73.8 deg | 71.6 deg (ff_hot) | met |
-| vout_low | `ldo_dc.vout_min_v` | extracted core, schematic amplifier | at least 1.71 V | 1.800 V to 1.808 V | 1.799 V (ff_hot, temp=105) | met |
-| vout_high | `ldo_dc.vout_max_v` | extracted core, schematic amplifier | at most 1.89 V | 1.857 V to 1.862 V | 1.864 V (ss_cold, temp=27) | met |
-| psrr_1m | `ripple.rej_db` | extracted core, schematic amplifier | at least 20 dB | 25.5 dB | 25.0 dB (ff_hot) | met |
-| psrr_1m_stretch | `ripple.rej_db` | extracted core, schematic amplifier | at least 30 dB | 25.5 dB | 25.0 dB (ff_hot) | stretch missed |
-| psrr_dc | `line.rej_dc_db` | extracted core, schematic amplifier | at least 46 dB | 73.6 dB | 71.3 dB (ff_hot) | met |
-| ldo_pm | `loop.pm_deg` | extracted core, schematic amplifier | at least 45 deg | 72.7 deg to 87.6 deg | 69.5 deg (ss_cold, 5 mA) | met |
-| iq | `iq.iq_ua` | extracted core, schematic amplifier | at most 180 uA | 140.1 uA | 140.1 uA (tt) | met |
-| model_agree | `model.rej_err_db` | model and extracted core, schematic amplifier | at most 3 dB | 0.1 dB | 0.2 dB (ff_hot) | met |
-| startup_peak (own) | `startup.vout_peak_v` | extracted core, schematic amplifier | at most 1.89 V | 1.838 V to 1.843 V | 1.843 V (tt, 0 mA tramp=0.01) | met |
-| brownout_peak (own) | `brownout.vout_peak_v` | extracted core, schematic amplifier | at most 1.89 V | 1.838 V to 1.842 V | 1.842 V (tt, 5 mA vdip=2.5) | met |
-| brownout_recover (own) | `brownout.vout_end_v` | extracted core, schematic amplifier | 1.71 to 1.89 V | 1.838 V | 1.830 V to 1.838 V | met |
-| brownout_ripple_peak (own) | `brownout.vout_peak_v` | extracted core, schematic amplifier | at most 1.89 V | 1.839 V to 1.847 V | 1.847 V (tt, 5 mA ripple on vdip=2.8) | met |
-| brownout_ripple_recover (own) | `brownout.vout_end_v` | extracted core, schematic amplifier | 1.71 to 1.89 V | 1.837 V | 1.829 V to 1.837 V | met |
-| brownout_ripple_hold (own) | `brownout.vout_dip_min_v` | extracted core, schematic amplifier | at least 1.71 V | 1.829 V to 1.835 V | 1.819 V (ff_hot, 5 mA ripple on vdip=3.0) | met |
-| stab_startup_slow (own) | `stab_start.i_ua` | extracted core | at least 0.5 uA | 2.0 uA | 1.3 uA (ss_cold, tramp=0.1) | met |
-| hold_release (own) | `hold.release_v` | extracted core, schematic amplifier | at most 2.95 V | 2.683 V to 2.736 V | 2.757 V (ss_cold, sample 9) | met |
-| hold_margin (own) | `hold.margin_v` | extracted core, schematic amplifier | at least 0 V | 0.893 V to 0.934 V | 0.832 V (ss_cold, sample 2) | met |
-| load_step_low (own) | `load_step.rise_min_v` | extracted core, schematic amplifier | at least 1.71 V | 1.519 V to 1.530 V | 1.412 V (ff_hot, 1 us ripple on) | missed, pending |
-| load_step_fast_low_stretch (own) | `load_step.rise_min_v` | extracted core, schematic amplifier | at least 1.71 V | 1.341 V to 1.354 V | 1.278 V (ff_hot, 100 ns ripple off) | stretch missed |
-| load_step_high (own) | `load_step.release_max_v` | extracted core, schematic amplifier | at most 1.89 V | 1.854 V to 1.860 V | 1.871 V (ff_hot, 1 us ripple off) | met |
-| load_step_release_low (own) | `load_step.release_min_v` | extracted core, schematic amplifier | at least 1.71 V | 1.768 V to 1.773 V | 1.736 V (ss_cold, 1 us ripple off) | met |
-| load_step_ring (own) | `load_step.release_ring_mv` | extracted core, schematic amplifier | at most 10 mV | 10.8 mV | 42.6 mV (ff_hot, 1 us ripple off) | missed, pending |
-| load_step_fast_high (own) | `load_step.release_max_v` | extracted core, schematic amplifier | at most 1.98 V | 1.873 V to 1.878 V | 1.881 V (ff_hot, 100 ns ripple off) | met |
-| load_step_fast_high_stretch (own) | `load_step.release_max_v` | extracted core, schematic amplifier | at most 1.89 V | 1.873 V to 1.878 V | 1.881 V (ff_hot, 100 ns ripple off) | stretch met |
-| line_step_low (own) | `line_step.vout_min_v` | extracted core, schematic amplifier | at least 1.71 V | 1.585 V to 1.828 V | 1.585 V (tt, 1 us step 0 mA ripple on) | missed, pending |
-| line_step_high (own) | `line_step.vout_max_v` | extracted core, schematic amplifier | at most 1.89 V | 1.840 V to 1.849 V | 1.849 V (tt, 1 us step 5 mA ripple off) | met |
-| iq_corners (own) | `iq.iq_ua` | extracted core, schematic amplifier | at most 180 uA | 140.1 uA | 211.5 uA (ff_hot) | missed, pending |
-| iq_stretch (own) | `iq.iq_ua` | extracted core, schematic amplifier | at most 150 uA | 140.1 uA | 140.1 uA (tt) | stretch met |
-| psrr_1m_design (own) | `ripple.rej_db` | extracted core, schematic amplifier | at least 35 dB | 25.5 dB | 25.0 dB (ff_hot) | missed, pending |
-| load_regulation (own) | `regulation.load_mv_per_ma` | extracted core, schematic amplifier | at most 0.72 mV/mA | 0.010 mV/mA | 0.161 mV/mA (ff_hot) | met |
-| dropout_vin (own) | `regulation.vin_min_v` | extracted core, schematic amplifier | at most 3.05 V | 2.700 V | 2.722 V (ss_cold) | met |
-| model_psrr_1m (own) | `model.model_rej_1m_db` | model | at least 20 dB | 25.4 dB | 24.8 dB (ff_hot) | met |
-| model_pm (own) | `model.model_pm_min_deg` | model | at least 45 deg | 73.1 deg | 69.9 deg (ss_cold) | met |
+| vout_low | `ldo_dc.vout_min_v` | extracted core, schematic amplifier | at least 1.71 V | 1.794 V to 1.867 V | 1.794 V (tt temp=105, 3sigma of 20 samples) | met |
+| vout_high | `ldo_dc.vout_max_v` | extracted core, schematic amplifier | at most 1.89 V | 1.800 V to 1.872 V | 1.875 V (ss_cold temp=27, 3sigma of 20 samples) | met |
+| psrr_1m | `ripple.rej_db` | extracted core, schematic amplifier | at least 20 dB | 41.9 dB | 39.9 dB (ss_cold) | met |
+| psrr_1m_stretch | `ripple.rej_db` | extracted core, schematic amplifier | at least 30 dB | 41.9 dB | 39.9 dB (ss_cold) | stretch met |
+| psrr_dc | `line.rej_dc_db` | extracted core, schematic amplifier | at least 46 dB | 83.2 dB | 68.8 dB (ss_cold) | met |
+| ldo_pm | `loop.pm_deg` | extracted core, schematic amplifier | at least 45 deg | 67.7 deg to 78.8 deg | 60.8 deg (ff_hot iload=0) | met |
+| iq | `iq.iq_ua` | extracted core, schematic amplifier | at most 180 uA | 119.2 uA | 119.2 uA (tt) | met |
+| model_agree | `model.rej_err_db` | model and extracted core, schematic amplifier | at most 3 dB | 0.4 dB | 0.6 dB (ff_hot) | met |
+| startup_peak (own) | `startup.vout_peak_v` | extracted core, schematic amplifier | at most 1.89 V | 1.838 V | 1.838 V (tt iload=0.005 tramp=0.01) | met |
+| brownout_peak (own) | `brownout.vout_peak_v` | extracted core, schematic amplifier | at most 1.89 V | 1.838 V | 1.838 V (tt edge=1e-06 iload=0 vdip=1.0) | met |
+| brownout_recover (own) | `brownout.vout_end_v` | extracted core, schematic amplifier | 1.71 to 1.89 V | 1.838 V | 1.838 V (tt edge=1e-06 iload=0.005 vdip=0.5) | met |
+| brownout_ripple_peak (own) | `brownout.vout_peak_v` | extracted core, schematic amplifier | at most 1.89 V | 1.838 V to 1.843 V | 1.871 V (ss_cold dip_len=6e-05 edge=5e-05 iload=0.005 ripple_pp=0.2 vdip=2.6) | met |
+| brownout_ripple_recover (own) | `brownout.vout_end_v` | extracted core, schematic amplifier | 1.71 to 1.89 V | 1.836 V to 1.837 V | 1.837 V (tt dip_len=6e-05 edge=5e-05 iload=0 ripple_pp=0.2 vdip=2.4) | met |
+| brownout_ripple_hold (own) | `brownout.vout_dip_min_v` | extracted core, schematic amplifier | at least 1.71 V | 1.835 V to 1.836 V | 1.827 V (ff_hot dip_len=6e-05 edge=5e-05 iload=0.005 ripple_pp=0.2 vdip=3.0) | met |
+| stab_startup_slow (own) | `stab_start.i_ua` | extracted core | at least 0.5 uA | 2.0 uA | 1.3 uA (ss_cold tramp=0.1) | met |
+| hold_release (own) | `hold.release_v` | extracted core, schematic amplifier | at most 2.95 V | 2.685 V to 2.744 V | 2.766 V (ss_cold sample 9) | met |
+| hold_margin (own) | `hold.margin_v` | extracted core, schematic amplifier | at least 0 V | 0.816 V to 0.869 V | 0.772 V (ss_cold sample 3) | met |
+| load_step_low (own) | `load_step.rise_min_v` | extracted core, schematic amplifier | at least 1.71 V | 1.798 V to 1.800 V | 1.783 V (ff_hot edge=1e-06 ripple_pp=0.2) | met |
+| load_step_fast_low_stretch (own) | `load_step.rise_min_v` | extracted core, schematic amplifier | at least 1.71 V | 1.736 V to 1.738 V | 1.706 V (ff_hot edge=1e-07 ripple_pp=0.2) | stretch missed |
+| load_step_high (own) | `load_step.release_max_v` | extracted core, schematic amplifier | at most 1.89 V | 1.888 V to 1.890 V | 1.890 V (tt edge=1e-06 ripple_pp=0) | met |
+| load_step_release_low (own) | `load_step.release_min_v` | extracted core, schematic amplifier | at least 1.71 V | 1.825 V to 1.826 V | 1.814 V (ff_hot edge=1e-06 ripple_pp=0) | met |
+| load_step_ring (own) | `load_step.release_ring_mv` | extracted core, schematic amplifier | at most 10 mV | 7.7 mV | 7.7 mV (tt edge=1e-06 ripple_pp=0) | met |
+| load_step_fast_high (own) | `load_step.release_max_v` | extracted core, schematic amplifier | at most 1.98 V | 1.925 V to 1.927 V | 1.934 V (ff_hot edge=1e-07 ripple_pp=0) | met |
+| load_step_fast_high_stretch (own) | `load_step.release_max_v` | extracted core, schematic amplifier | at most 1.89 V | 1.925 V to 1.927 V | 1.934 V (ff_hot edge=1e-07 ripple_pp=0) | stretch missed |
+| line_step_low (own) | `line_step.vout_min_v` | extracted core, schematic amplifier | at least 1.71 V | 1.824 V to 1.833 V | 1.817 V (ff_hot fast=0 iload=0.005 ripple_pp=0.2) | met |
+| line_step_high (own) | `line_step.vout_max_v` | extracted core, schematic amplifier | at most 1.89 V | 1.842 V to 1.849 V | 1.849 V (tt fast=0 iload=0 ripple_pp=0.2) | met |
+| iq_corners (own) | `iq.iq_ua` | extracted core, schematic amplifier | at most 180 uA | 119.2 uA | 178.4 uA (ff_hot) | met |
+| iq_stretch (own) | `iq.iq_ua` | extracted core, schematic amplifier | at most 150 uA | 119.2 uA | 119.2 uA (tt) | stretch met |
+| psrr_1m_design (own) | `ripple.rej_db` | extracted core, schematic amplifier | at least 35 dB | 41.9 dB | 39.9 dB (ss_cold) | met |
+| load_regulation (own) | `regulation.load_mv_per_ma` | extracted core, schematic amplifier | at most 0.72 mV/mA | -0.043 mV/mA | 0.037 mV/mA (ff_hot) | met |
+| dropout_vin (own) | `regulation.vin_min_v` | extracted core, schematic amplifier | at most 3.05 V | 2.700 V | 2.724 V (ss_cold) | met |
+| model_psrr_1m (own) | `model.model_rej_1m_db` | model | at least 20 dB | 42.2 dB | 40.0 dB (ss_cold) | met |
+| model_pm (own) | `model.model_pm_min_deg` | model | at least 45 deg | 67.6 deg | 60.8 deg (ff_hot) | met |
 | wakrel_core stab_line | `stab_line.i_change_pct`, in `signoff/wakrel_core.toml` | extracted core | at most 1% | 0.158% | 0.228% (ss_cold) | met |
 
 Rows marked (own) are the project's, in `signoff/wakrel.toml`. The others are the specification's,
-in `signoff/wakrel.limits.toml`. Both columns come from the clean-clone CI run at commit c85d337. The 50 mV ripple gives the same rejection as the 200 mV one at tt
+in `signoff/wakrel.limits.toml`. Both columns come from `make signoff` (the same two `signoff run` commands that CI makes) at commit 839786b in a development checkout. The 50 mV ripple gives the same rejection as the 200 mV one at tt
 (`ripple.rej_db_50mv`), so the regulator is linear at that level.
 
-Against the last sign-off on the schematic, extraction moved the stabilizer's line figure from
+When the core was first drawn, with the earlier output stage, extraction moved the stabilizer's line figure from
 0.090% to 0.187% at ss_cold, the bandgap's margin from 73.9 to 71.7 degrees at ff_hot, the 1 MHz
 rejection from 25.7 to 25.3 dB at ff_hot, and settling from 42.4 to 43.9 us at ss_cold. The drift
 stayed at 26.9 ppm/C.
@@ -133,29 +133,30 @@ those names, so each figure can be traced to the elements that set it. The bench
 
 ### Elements
 
-The values are from the development run at tt and 5 mA (`signoff sim signoff/wakrel.toml model
---corner tt`, commit 9d2db5f). The bench prints them all at every corner and at 0 and 5 mA, the
-scalars as figures and the fitted responses as `element` lines of its log.
+The values are from the model bench at tt and 5 mA in `make signoff` at commit 839786b. The bench
+prints them all at every corner and at 0 and 5 mA, the scalars as figures and the fitted responses
+as `element` lines of its log.
 
 | Element | Read from | tt, 5 mA |
 |---|---|---|
-| Pass device gm, gds | pass stage, `vout` row | 13.86 mS, 0.362 mS |
-| Cgs with Cgv, gate to `vin` | pass stage, `gate` row; the pass device alone gives Cgs | 1.28 and 16.98 pF |
+| Pass device gm, gds | pass stage, `vout` row | 13.86 mS, 0.361 mS |
+| Cgs with Cgv, gate to `vin` | pass stage, `gate` row; the pass device alone gives Cgs | 1.28 and 0.52 pF |
 | Cgd, as the gate and as the drain see it | `gate` and `vout` rows | 0.13 and 0.50 pF |
-| Cc, Cff | `comp` row at `vout` and at `vin` | 20.06 pF, 0 |
+| Cc, Cff | `comp` row at `vout` and at `vin` | 10.13 pF, 0.46 pF |
 | Divider | `vout` to `fb` to `vss` | 60.5 and 30.3 kOhm |
-| Load | `vout` row sum | 501 pF, 62.8 uS |
-| Output sink | `vout` row at `pull` | 0.130 mS |
-| gm1 through the fold and mirror | amplifier, `gate` row at `fb` | 9.75 uS, fold pole 2.6 MHz |
-| The pair's other side into `comp` | `comp` row at `fb` | 9.73 uS |
+| Load | `vout` row sum | 501 pF, 59.8 uS |
+| Output sink, gate on `comp` | `vout` row at `comp` | 44.3 uS |
+| Pass copy gm, gmb, gds | `sense` row at `gate`, `copy_top` and `sense` | 73.5, 22.2 and 0.99 uS |
+| gm1 through the fold and mirror | amplifier, `gate` row at `fb` | 34.6 uS, fold poles near 4.5 and 19 MHz |
+| The pair's other side into `comp` | `comp` row at `fb` | 34.5 uS |
 | `vref` low-pass with the VREF/2 tap | `comp` row at `vref` over that at `fb` | 0.50, pole 29 kHz |
-| Current buffer gm_c and current gain alpha | `comp` row at `comp`, `gate` row at `comp` | 1.90 mS with a pole at 19 MHz, 1.00 with a pole at 195 MHz |
-| Output at `gate` | `gate` row at `gate` | 5.9 MOhm with 47 fF |
-| Feed-through into the buffer from `vin` | `comp` row at `vin` | 33.4 uS, pole-zero pair near 0.8 MHz |
-| Feed-through into the buffer from `nbias`, `ncas` | `comp` row at each | 974 and 8.8 uS per volt of the line, pole 1.0 MHz (the `pbias` line) |
-| Direct feed-through at `gate` | `gate` row less alpha times the `comp` row | -5.6 fF from `vin` |
-| Load on `fb` (droop sense) | `fb` row | 8.5 pF with a pole at 0.88 MHz |
-| Sink drive from `comp`, and its node | `pull` row at `comp` and at `pull` | poles at 0.28 and 22 MHz |
+| Current buffer gm_c and current gain alpha | `comp` row at `comp`, `gate` row at `comp` | 6.32 mS with a pole at 46 MHz, 1.00 with a pole at 705 MHz |
+| Output at `gate` | `gate` row at `gate` | 0.57 MOhm with 51 fF |
+| Copy's return: sense diode, and its share into `comp` and the fold | amplifier, `sense` row, and `comp` and `gate` rows at `sense` | 82.2 uS; 81.8 uS with a pole at 3.1 MHz; -1.00 |
+| Limiter at `copy_top`, and its kick into the buffer | `copy_top` row, and `comp` row at `copy_top` | 66.6 uS; -31.8 pF |
+| Feed-through into the buffer from `vin` | `comp` row at `vin` | 123 uS, poles near 0.8 and 13 MHz |
+| Feed-through into the buffer from `nbias`, `ncas` | `comp` row at each | 3233 and 29 uS per volt of the line, pole 0.79 MHz (the `pbias` line) |
+| Load and feed-through on `fb` | `fb` row, and the tail's coupling from each line | 0.58 pF; -0.66 pF from `nbias`, -0.27 pF from `vref` |
 
 The core's ripple enters as it was measured, per volt of input at each frequency (at 1 MHz and tt:
 0.245 on `vref`, 0.0125 on `nbias`, 0.070 on `ncas`).
@@ -167,27 +168,32 @@ and `b` the feed-through of each line into it:
 
     i_b    = gm_c(s) comp - sum of b_line(s) line
     gate:  s(Cgs+Cgv)(gate - vin) + s Cgd (gate - vout) + s Cg,gnd gate + y_out gate
-             + alpha(s) i_b + y_direct vin = gm1 F(s) (fb - R(s) vref)
-    comp:  s Cc (comp - vout) + s Cff (comp - vin) + i_b + sum of b_line line = gm1' T(s) (fb - R(s) vref)
+             + alpha(s) i_b + y_direct vin + A_fold(s) A(s) sense = gm1 F(s) (fb - R(s) vref)
+    comp:  s Cc (comp - vout) + s Cff (comp - vin) + i_b + sum of b_line line + A(s) sense
+             = gm1' T(s) (fb - R(s) vref)
+    sense: gm_copy (copy_top - gate) - gmb_copy (vin - copy_top) + gds_copy (copy_top - sense) = y_diode(s) sense
+    copy_top: the same copy current = y_limit(s) (vin - copy_top) + sum of its feeds from the bias lines
     vout:  gm (vin - gate) + gds (vin - vout) = (G_L + s C_L) vout + s Cc (vout - comp) + s Cdg (vout - gate)
-             + G_top (vout - fb) + gm_sink pull
-    fb:    G_top (fb - vout) + G_bottom fb + y_sense fb = 0
+             + G_top (vout - fb) + gm_sink comp
+    fb:    G_top (fb - vout) + G_bottom fb + y_fb fb + sum of the tail's couplings into fb = 0
 
-F, T and R are the fold, tail and reference responses, each per its gain. The rejection is `vout`
+F, T and R are the fold, tail and reference responses, each per its gain. A(s) is the copy current
+that the filtered mirror draws from `comp` per volt at `sense`, and A_fold(s) the same current at
+`gate` through the fold and mirror (about -1, so the two cancel at low frequency). The limiter's
+kick into the buffer through `pbias` is one of the b_line terms, with `copy_top` as its line. The rejection is `vout`
 with `vin` driven at the pin. The loop gain is Tian's method with the probe between the amplifier's
 drive and the pass gate, and `vin` behind the source's 1 Ohm and 1 nH, as the `loop` bench takes it.
 The noise gains come from the same network.
 
 ### What sets the 1 MHz rejection
 
-The bench prints the 1 MHz rejection at 5 mA with one element taken out at a time (`share` lines). At
-tt the model gives 25.64 dB, and the plan's mid-band ratio (Cgd + Cg,gnd + gds Cg/gm)/(Cc + Cgd) from
-the same elements gives 30.1 dB. Without the buffer's feed-through from `vin` the model gives 29.2 dB,
-without the ripple on `nbias` 26.0 dB, and every other path moves it by less than 0.1 dB. The
-feed-through is the boost amplifier at `comp` seeing `vin` through its PMOS loads. It shifts `comp`,
-and the part of that shift which Cc passes (about sCc/gm_c, in quadrature) reaches the gate as the
-gate's quadrature error. Cff from `vin` into `comp` adds a quadrature current of the opposite sign,
-which is the cancellation that the plan describes, and its `share` line will show what it buys.
+The bench prints the 1 MHz rejection at 5 mA with one element taken out at a time (`share` lines).
+At tt the model gives 42.24 dB. Without Cff it gives 28.22 dB, so Cff's cancellation of the gate's
+quadrature error is worth 14 dB. Without the buffer's feed-through from `vin` it gives 26.75 dB, since
+that feed-through is what Cff cancels against. Without the limiter's kick into the buffer through
+`pbias` it gives 37.82 dB, without the direct feed-through at `gate` 44.91 dB, and without the ripple
+on `vref` 46.04 dB. The sink on `comp`, the load on `fb`, the tail's coupling into `fb` and the copy
+path each move it by less than 0.8 dB.
 
 ### Cross-check and agreement
 
@@ -199,9 +205,9 @@ prints `rej_err_db` for row `model_agree`.
 
 | Corner | Model, 1 MHz | Stitched | Transistors | Model PM at 5 / 0 mA | `loop` bench PM at 5 / 0 mA |
 |---|---|---|---|---|---|
-| tt | 25.64 dB | 25.60 dB | 25.75 dB | 73.2 / 76.0 deg | 72.7 / 76.6 deg |
-| ss_cold | 26.61 dB | 26.52 dB | 26.65 dB | 69.8 / 79.6 deg | 69.5 / 80.0 deg |
-| ff_hot | 25.04 dB | 25.09 dB | 25.27 dB | 75.4 / 72.4 deg | 74.9 / 73.1 deg |
+| tt | 42.24 dB | 42.47 dB | 41.87 dB | 69.9 / 67.6 deg | 70.0 / 67.7 deg |
+| ss_cold | 39.98 dB | 40.12 dB | 39.90 dB | 65.4 / 72.9 deg | 65.4 / 72.9 deg |
+| ff_hot | 41.44 dB | 41.57 dB | 40.87 dB | 71.1 / 60.8 deg | 71.1 / 60.8 deg |
 
 The model's figures are from `signoff sim signoff/wakrel.toml model --corner C` at commit 9d2db5f, the
 `loop` bench's from `signoff sim signoff/wakrel.toml loop --corner C --at iload=0,0.005` at commit
@@ -269,8 +275,9 @@ of a first drawn core, not a target.
 
 ## Sign-off
 
-`signoff run signoff/wakrel.toml` ends in SIGNOFF OPEN and `signoff run signoff/wakrel_core.toml` in
-SIGNOFF PASS. Every row that is not met stands in `signoff/pending` with its figure and reason, and
+Both `signoff run signoff/wakrel.toml` and `signoff run signoff/wakrel_core.toml` end in SIGNOFF
+PASS. The open items below are the project's own rows of `signoff/pending` (keys without a colon),
+which no check of the sign-off judges. Every row that is not met stands in `signoff/pending` with its figure and reason, and
 CI prints that list. Only SIGNOFF PASS is signed off. Four planted faults come with the parts that
 they test.
 `tests/faults/stab_startup_open.patch` cuts the stabilizer's start-up injector in the schematic and
@@ -284,24 +291,16 @@ fail.
 
 What is still open:
 
-- The output stage. The gate is still pulled by the 2 uA of the cascode at `comp` and a stack of
-  non-linear helpers (the release kick, the sink drive through 0.13 pF, the class-B share into `gate`,
-  the droop pull-down and the capacitive droop sense with its dead band and hold-off). The 0 to 5 mA
-  step droops to 1.48 V at ff_hot (row `load_step_low`), a 3.15 to 3.6 V input step pulls the output
-  below 1.71 V (row `line_step_low`), the release is a burst of pulses (row `load_step_ring`), and the
-  boost loads set by roll-off draw 211 uA at ff_hot (row `iq_corners`). A first class-AB gate driver
-  was built and missed the load-step, release and settling rows, and Cff and the ratio bias each hurt
-  the present stage. `doc/failures.md` records each attempt with its figures, and `signoff/pending`
-  lists each row with its reason.
-- The rejection at 1 MHz sits on the 25 dB floor of the gate's quadrature error, above the
-  specification's 20 dB but below the design's 35 dB (row `psrr_1m_design`). Cff cancels it, and it
-  comes with the driver.
 - The hold still releases at about 2.7 V and has no hysteresis, so an input whose ripple troughs
-  cross that point switches the rail off. In the slow dips of `brownout` with the ripple on (CI run
-  at commit c85d337) the rail holds at a mean of 3.0 V everywhere and at 2.8 V but for ss_cold at
-  5 mA, where it sags to 1.44 V, and at means of 2.6 and 2.4 V the hold switches it off until the
-  input returns, after which it recovers at every corner and load. A hold with 0.3 V of hysteresis
-  waits for the driver.
+  cross that point switches the rail off. A hold with 0.3 V of hysteresis was built and works on its
+  own, but at 5 mA below about 2.6 V of input the gate must go under `comp`, where the cascode that
+  pulls it down stops working, and the brown-out peaks then break `brownout_peak`
+  (`doc/failures.md`). It waits for a gate pull-down that reaches about 0.5 V.
+- The `loop` bench breaks the loop only at `gate`, so the output sink's own path is not probed
+  (`sink_probe` in `signoff/pending`).
+- The comp boost amplifier's two loads are still set by short-channel roll-off (27 to 71 uA over
+  the corners). Every ratio-set version made the loop at ss_cold and 5 mA unstable. The no-load
+  input current at ff_hot is within 2 uA of the 180 uA row.
 - The modes (`en`, `pgood`, `trim[4:0]`), the layout of the amplifier, the pass stage and the top
   level, and the tests of the drawn matching are not built.
 - The output noise is about 240 uV rms from 10 Hz to 100 kHz, most of it the reference's. No row

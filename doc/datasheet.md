@@ -24,7 +24,7 @@ Wakrel is a 1.8 V linear regulator for the analog rail of an optical receiver, o
 
 ## Electrical characteristics
 
-Every figure comes from one sign-off run at commit c85d337 (`signoff run signoff/wakrel.toml`, verdict SIGNOFF OPEN, and `signoff run signoff/wakrel_core.toml`, verdict SIGNOFF PASS), at the corners tt (tt, 3.3 V, 27 C), ss_cold (ss, 3.15 V, -40 C, high resistance and capacitance) and ff_hot (ff, 3.6 V, 105 C, low resistance and capacitance). Typ is the tt figure, and Min and Max span the three corners and every condition that the row lists. Where a row takes mismatch samples, each figure is the row's own statistic over them. The Source column gives where the figure comes from:
+Every figure comes from one sign-off run at commit 839786b (`signoff run signoff/wakrel.toml`, verdict SIGNOFF PASS, and `signoff run signoff/wakrel_core.toml`, verdict SIGNOFF PASS), at the corners tt (tt, 3.3 V, 27 C), ss_cold (ss, 3.15 V, -40 C, high resistance and capacitance) and ff_hot (ff, 3.6 V, 105 C, low resistance and capacitance). Typ is the tt figure, and Min and Max span the three corners and every condition that the row lists. Where a row takes mismatch samples, each figure is the row's own statistic over them. The Source column gives where the figure comes from:
 
 - T: transistors: the extracted core with the amplifier and pass stage from their schematics
 - C: the extracted core alone
@@ -34,47 +34,47 @@ Every figure comes from one sign-off run at commit c85d337 (`signoff run signoff
 | Parameter | Conditions | Min | Typ | Max | Unit | Specification | Source |
 |---|---|---|---|---|---|---|---|
 | regulate_tt | Output after power-up, 0 and 5 mA, typical (tt only) | 1.838 | 1.838 | 1.838 | V | at least 1.71, at most 1.89 | T |
-| regulate | Output after power-up, 0 and 5 mA | 1.830 | 1.838 | 1.838 | V | at least 1.71, at most 1.89 | T |
-| settle | Settling to 1% after a 10 us input ramp, from the ramp's end | 19.65 | 29.63 to 33.58 | 44.94 | us | at most 50 | T |
+| regulate | Output after power-up, 0 and 5 mA | 1.829 | 1.838 | 1.838 | V | at least 1.71, at most 1.89 | T |
+| settle | Settling to 1% after a 10 us input ramp, from the ramp's end | 18.62 | 29.86 to 29.91 | 41.05 | us | at most 50 | T |
 | stab_line | Stabilizer current change, input 3.05 to 3.6 V DC | 0.123 | 0.158 | 0.228 | % | at most 1 | C |
 | stab_startup | Stabilizer current after power-up, fast and slow ramps, mismatch (10 mismatch samples) | 1.185 | 1.852 to 2.202 | 3.327 | uA | at least 0.5 | C |
 | vref_tc | Reference drift, box method, -40 to 105 C (tt only) | 26.93 | 26.93 | 26.93 | ppm/C | at most 60 | C |
 | vref_tc_stretch (stretch) | Reference drift, stretch goal (tt only) | 26.93 | 26.93 | 26.93 | ppm/C | at most 30 | C |
 | bgr_startup | Reference after power-up, fast and slow ramps, mismatch (10 mismatch samples) | 1.207 | 1.215 to 1.234 | 1.234 | V | at least 1.1, at most 1.3 | C |
 | bgr_pm | Bandgap core loop phase margin | 71.57 | 73.84 | 75.64 | deg | at least 45 | C |
-| vout_low | Lowest output, 0 to 5 mA, 3.15 to 3.6 V, mismatch (20 mismatch samples, 3sigma) | 1.799 | 1.800 to 1.808 | 1.809 | V | at least 1.71 | T |
-| vout_high | Highest output, 0 to 5 mA, 3.15 to 3.6 V, mismatch (20 mismatch samples, 3sigma) | 1.854 | 1.857 to 1.862 | 1.864 | V | at most 1.89 | T |
-| psrr_1m | Rejection of 200 mV pp at 1 MHz, 5 mA, transient | 24.95 | 25.52 | 26.46 | dB | at least 20 | T |
-| psrr_1m_stretch (stretch) | Rejection at 1 MHz, stretch goal | 24.95 | 25.52 | 26.46 | dB | at least 30 | T |
-| psrr_dc | DC rejection at 5 mA | 71.34 | 73.60 | 92.24 | dB | at least 46 | T |
-| ldo_pm | Regulator loop phase margin, 0 to 5 mA | 69.47 | 72.72 to 87.62 | 87.62 | deg | at least 45 | T |
-| iq | Quiescent current, 3.3 V, no load (tt only) | 140.1 | 140.1 | 140.1 | uA | at most 180 | T |
-| model_agree | Model against transistors, rejection at 1 MHz | 0.00398 | 0.0748 | 0.172 | dB | at most 3 | M, T |
-| startup_peak | Highest output from the start of the input ramp, 10 us to 10 ms ramps, 0 and 5 mA | 1.830 | 1.838 to 1.843 | 1.843 | V | at most 1.89 | T |
-| brownout_peak | Highest output from the start of an input dip after power-up to its end, 0 and 5 mA | 1.830 | 1.838 to 1.842 | 1.842 | V | at most 1.89 | T |
-| brownout_recover | Output 80 us after the input returns from a dip, with the stabilizer running | 1.830 | 1.838 | 1.838 | V | at least 1.71, at most 1.89 | T |
-| brownout_ripple_peak | Highest output through a slow dip to a mean of 2.4 to 3.0 V with the 1 MHz, 200 mV pp ripple on, 0 and 5 mA | 1.833 | 1.839 to 1.847 | 1.847 | V | at most 1.89 | T |
-| brownout_ripple_recover | Output 80 us after the input returns from a slow dip with the ripple on, 0 and 5 mA | 1.829 | 1.837 | 1.837 | V | at least 1.71, at most 1.89 | T |
-| brownout_ripple_hold | Lowest output through a slow dip to a mean of 3.0 V with the ripple on, 0 and 5 mA | 1.819 | 1.829 to 1.835 | 1.835 | V | at least 1.71 | T |
+| vout_low | Lowest output, 0 to 5 mA, 3.15 to 3.6 V, mismatch (20 mismatch samples, 3sigma) | 1.794 | 1.794 to 1.802 | 1.802 | V | at least 1.71 | T |
+| vout_high | Highest output, 0 to 5 mA, 3.15 to 3.6 V, mismatch (20 mismatch samples, 3sigma) | 1.863 | 1.866 to 1.872 | 1.875 | V | at most 1.89 | T |
+| psrr_1m | Rejection of 200 mV pp at 1 MHz, 5 mA, transient | 39.91 | 41.87 | 41.87 | dB | at least 20 | T |
+| psrr_1m_stretch (stretch) | Rejection at 1 MHz, stretch goal | 39.91 | 41.87 | 41.87 | dB | at least 30 | T |
+| psrr_dc | DC rejection at 5 mA | 68.77 | 83.24 | 83.24 | dB | at least 46 | T |
+| ldo_pm | Regulator loop phase margin, 0 to 5 mA | 60.83 | 67.66 to 78.78 | 80.15 | deg | at least 45 | T |
+| iq | Quiescent current, 3.3 V, no load (tt only) | 119.2 | 119.2 | 119.2 | uA | at most 180 | T |
+| model_agree | Model against transistors, rejection at 1 MHz | 0.0788 | 0.364 | 0.567 | dB | at most 3 | M, T |
+| startup_peak | Highest output from the start of the input ramp, 10 us to 10 ms ramps, 0 and 5 mA | 1.829 | 1.838 | 1.838 | V | at most 1.89 | T |
+| brownout_peak | Highest output from the start of an input dip after power-up to its end, 0 and 5 mA | 1.829 | 1.838 | 1.838 | V | at most 1.89 | T |
+| brownout_recover | Output 80 us after the input returns from a dip, with the stabilizer running | 1.829 | 1.838 | 1.838 | V | at least 1.71, at most 1.89 | T |
+| brownout_ripple_peak | Highest output through a slow dip to a mean of 2.4 to 3.0 V with the 1 MHz, 200 mV pp ripple on, 0 and 5 mA | 1.830 | 1.838 to 1.843 | 1.871 | V | at most 1.89 | T |
+| brownout_ripple_recover | Output 80 us after the input returns from a slow dip with the ripple on, 0 and 5 mA | 1.828 | 1.836 to 1.837 | 1.837 | V | at least 1.71, at most 1.89 | T |
+| brownout_ripple_hold | Lowest output through a slow dip to a mean of 3.0 V with the ripple on, 0 and 5 mA | 1.827 | 1.835 to 1.836 | 1.836 | V | at least 1.71 | T |
 | stab_startup_slow | Stabilizer current after a 100 ms input ramp | 1.338 | 2.025 | 3.114 | uA | at least 0.5 | C |
-| hold_release | Input at which the amplifier's start-up hold lets go, 1 ms ramp, mismatch (10 mismatch samples) | 2.683 | 2.683 to 2.736 | 2.757 | V | at most 2.95 | T |
-| hold_margin | Release input less the amplifier's headroom need (regulating tail plus its saturation voltage), mismatch (10 mismatch samples) | 0.832 | 0.893 to 0.934 | 1.017 | V | at least 0 | T |
-| load_step_low (unmet, pending) | Lowest output after a 0 to 5 mA step, 1 us edge | 1.412 | 1.519 to 1.530 | 1.618 | V | at least 1.71 | T |
-| load_step_fast_low_stretch (stretch) | Lowest output after a 0 to 5 mA step, 100 ns edge, stretch goal | 1.278 | 1.341 to 1.354 | 1.415 | V | at least 1.71 | T |
-| load_step_high | Highest output after a 5 to 0 mA release, 1 us edge | 1.848 | 1.854 to 1.860 | 1.871 | V | at most 1.89 | T |
-| load_step_release_low | Lowest output after a 5 to 0 mA release, 1 us edge | 1.736 | 1.768 to 1.773 | 1.773 | V | at least 1.71 | T |
-| load_step_ring (unmet, pending) | Peak-to-peak output from 2 to 10 us after a 5 to 0 mA release, 1 us edge, ripple off | 10.82 | 10.82 | 42.62 | mV | at most 10 | T |
-| load_step_fast_high | Highest output after a 5 to 0 mA release, 100 ns edge | 1.864 | 1.873 to 1.878 | 1.881 | V | at most 1.98 | T |
-| load_step_fast_high_stretch (stretch) | Highest output after a 5 to 0 mA release, 100 ns edge, stretch goal | 1.864 | 1.873 to 1.878 | 1.881 | V | at most 1.89 | T |
-| line_step_low (unmet, pending) | Lowest output through an input step and back, 3.15 to 3.6 V in 1 us and 200 mV in 100 ns | 1.585 | 1.585 to 1.828 | 1.828 | V | at least 1.71 | T |
-| line_step_high | Highest output through an input step and back, 3.15 to 3.6 V in 1 us and 200 mV in 100 ns | 1.834 | 1.840 to 1.849 | 1.849 | V | at most 1.89 | T |
-| iq_corners (unmet, pending) | Quiescent current, no load, at every corner | 95.40 | 140.1 | 211.5 | uA | at most 180 | T |
-| iq_stretch (stretch) | Quiescent current, 3.3 V, no load, typical, stretch goal (tt only) | 140.1 | 140.1 | 140.1 | uA | at most 150 | T |
-| psrr_1m_design (unmet, pending) | Rejection of 200 mV pp at 1 MHz, 5 mA, transient, design target | 24.95 | 25.52 | 26.46 | dB | at least 35 | T |
-| load_regulation | Output change from 0 to 5 mA at 3.3 V, settled | 0.00953 | 0.00953 | 0.161 | mV/mA | at most 0.72 | T |
-| dropout_vin | Lowest input at which the output stays within 1% of its regulated value, 5 mA, input falling 2 mV/us | 2.700 | 2.700 | 2.722 | V | at most 3.05 | T |
-| model_psrr_1m | Rejection at 1 MHz, 5 mA, predicted by the model from block runs | 24.78 | 25.44 | 26.47 | dB | at least 20 | M |
-| model_pm | Regulator loop phase margin at 0 and 5 mA, predicted by the model from block runs | 69.86 | 73.08 | 73.08 | deg | at least 45 | M |
+| hold_release | Input at which the amplifier's start-up hold lets go, 1 ms ramp, mismatch (10 mismatch samples) | 2.685 | 2.685 to 2.744 | 2.766 | V | at most 2.95 | T |
+| hold_margin | Release input less the amplifier's headroom need (regulating tail plus its saturation voltage), mismatch (10 mismatch samples) | 0.772 | 0.816 to 0.869 | 0.93 | V | at least 0 | T |
+| load_step_low | Lowest output after a 0 to 5 mA step, 1 us edge | 1.783 | 1.798 to 1.800 | 1.800 | V | at least 1.71 | T |
+| load_step_fast_low_stretch (stretch) | Lowest output after a 0 to 5 mA step, 100 ns edge, stretch goal | 1.706 | 1.736 to 1.738 | 1.753 | V | at least 1.71 | T |
+| load_step_high | Highest output after a 5 to 0 mA release, 1 us edge | 1.882 | 1.888 to 1.890 | 1.890 | V | at most 1.89 | T |
+| load_step_release_low | Lowest output after a 5 to 0 mA release, 1 us edge | 1.814 | 1.825 to 1.826 | 1.828 | V | at least 1.71 | T |
+| load_step_ring | Peak-to-peak output from 2 to 10 us after a 5 to 0 mA release, 1 us edge, ripple off | 2.244 | 7.651 | 7.651 | mV | at most 10 | T |
+| load_step_fast_high | Highest output after a 5 to 0 mA release, 100 ns edge | 1.908 | 1.925 to 1.927 | 1.934 | V | at most 1.98 | T |
+| load_step_fast_high_stretch (stretch) | Highest output after a 5 to 0 mA release, 100 ns edge, stretch goal | 1.908 | 1.925 to 1.927 | 1.934 | V | at most 1.89 | T |
+| line_step_low | Lowest output through an input step and back, 3.15 to 3.6 V in 1 us and 200 mV in 100 ns | 1.817 | 1.824 to 1.833 | 1.833 | V | at least 1.71 | T |
+| line_step_high | Highest output through an input step and back, 3.15 to 3.6 V in 1 us and 200 mV in 100 ns | 1.834 | 1.842 to 1.849 | 1.849 | V | at most 1.89 | T |
+| iq_corners | Quiescent current, no load, at every corner | 81.93 | 119.2 | 178.4 | uA | at most 180 | T |
+| iq_stretch (stretch) | Quiescent current, 3.3 V, no load, typical, stretch goal (tt only) | 119.2 | 119.2 | 119.2 | uA | at most 150 | T |
+| psrr_1m_design | Rejection of 200 mV pp at 1 MHz, 5 mA, transient, design target | 39.91 | 41.87 | 41.87 | dB | at least 35 | T |
+| load_regulation | Output change from 0 to 5 mA at 3.3 V, settled | -0.043 | -0.043 | 0.0368 | mV/mA | at most 0.72 | T |
+| dropout_vin | Lowest input at which the output stays within 1% of its regulated value, 5 mA, input falling 2 mV/us | 2.700 | 2.700 | 2.724 | V | at most 3.05 | T |
+| model_psrr_1m | Rejection at 1 MHz, 5 mA, predicted by the model from block runs | 39.98 | 42.24 | 42.24 | dB | at least 20 | M |
+| model_pm | Regulator loop phase margin at 0 and 5 mA, predicted by the model from block runs | 60.77 | 67.63 | 67.63 | deg | at least 45 | M |
 
 ## Further characteristics
 
@@ -82,24 +82,24 @@ These are printed by the same benches in the same run, and no row judges them.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Dropout voltage | input less output where the output has fallen 1%, 5 mA | 0.881 | 0.881 | 0.904 | V | T |
-| Line regulation | 3.15 to 3.6 V, 5 mA, from the DC rejection | 0.0244 | 0.209 | 0.271 | mV/V | T |
-| Output noise | 10 Hz to 100 kHz, 5 mA, from .noise of the whole regulator | 227.9 | 253.9 | 253.9 | uV rms | T |
-| Output noise density | 1 kHz, 5 mA, from .noise | 2,162 | 2,399 | 2,399 | nV/sqrt(Hz) | T |
-| Output noise, model | 10 Hz to 100 kHz, 5 mA, block .noise through the model | 227.0 | 239.4 | 252.0 | uV rms | M |
-| Rejection at 1 MHz, model | 0 mA | 40.06 | 42.40 | 44.01 | dB | M |
-| DC rejection, model | 5 mA | 72.05 | 74.44 | 76.35 | dB | M |
-| Loop gain crossover at the gate, model | 5 mA | 4.452 | 4.635 | 5.050 | MHz | M |
-| Loop gain crossover at the gate, model | 0 mA | 154.6 | 160.6 | 177.4 | kHz | M |
+| Dropout voltage | input less output where the output has fallen 1%, 5 mA | 0.881 | 0.881 | 0.906 | V | T |
+| Line regulation | 3.15 to 3.6 V, 5 mA, from the DC rejection | 0.0689 | 0.0689 | 0.364 | mV/V | T |
+| Output noise | 10 Hz to 100 kHz, 5 mA, from .noise of the whole regulator | 245.0 | 263.2 | 263.2 | uV rms | T |
+| Output noise density | 1 kHz, 5 mA, from .noise | 2,126 | 2,332 | 2,332 | nV/sqrt(Hz) | T |
+| Output noise, model | 10 Hz to 100 kHz, 5 mA, block .noise through the model | 244.9 | 254.3 | 262.3 | uV rms | M |
+| Rejection at 1 MHz, model | 0 mA | 37.69 | 39.16 | 40.59 | dB | M |
+| DC rejection, model | 5 mA | 77.49 | 92.48 | 92.48 | dB | M |
+| Loop gain crossover at the gate, model | 5 mA | 20.04 | 23.13 | 28.73 | MHz | M |
+| Loop gain crossover at the gate, model | 0 mA | 915.1 | 954.3 | 976.0 | kHz | M |
 | Output drift, model | half the box range of VREF, -40 to 105 C | 0.195 | 0.195 | 0.196 | % | M |
-| Output mismatch, model | 3 sigma, untrimmed | 1.678 | 1.678 | 1.763 | % | M |
-| Lowest output, model | drift and 3 sigma mismatch | 1.799 | 1.800 | 1.800 | V | M |
-| Highest output, model | drift and 3 sigma mismatch | 1.868 | 1.869 | 1.872 | V | M |
+| Output mismatch, model | 3 sigma, untrimmed | 1.890 | 2.023 | 2.236 | % | M |
+| Lowest output, model | drift and 3 sigma mismatch | 1.791 | 1.794 | 1.795 | V | M |
+| Highest output, model | drift and 3 sigma mismatch | 1.871 | 1.875 | 1.881 | V | M |
 | Core area | stabilizer and bandgap core as drawn | 72,164 | 72,164 | 72,164 | um2 | L |
 
 The dropout is set by the start-up hold, not by the pass device. The hold engages again once its replica of the amplifier's input stage loses headroom, near 2.7 V of input, and turns the pass device off, as in a brown-out. In a development run of the regulation bench at tt that saved the hold's output, that output had left the input by 0.5 V at the 1% point, while `gate` still sat at 1.07 V, far below the input, with the pass device still driven hard.
 
-Every noise figure comes from .noise, since ngspice's devices are silent in transient. In the model bench's block runs at tt and 1 kHz, the core gives 1441 nV/sqrt(Hz) at `vref` and the amplifier 170 nV/sqrt(Hz) at its input, so the reference, times the divider's gain of 1.5, sets most of the output noise below the 30 kHz corner of the amplifier's `vref` filter. Above about 100 kHz the regulator's .noise lies above the model's, which leaves out the current noise of the pass device, the output sink and the bench's load sink at `vout`. The kit gives a fully-on `nfet_g5v0d10v5` a negative thermal noise, and ngspice reported 0 to 18 such entries at a corner over the model bench's three .noise runs, all in the start-up logic of the hold and of the bandgap, which is static in regulation. The spectra hold their share as ngspice sums it.
+Every noise figure comes from .noise, since ngspice's devices are silent in transient. In the model bench's block runs at tt and 1 kHz, the core gives 1441 nV/sqrt(Hz) at `vref` and the amplifier 199 nV/sqrt(Hz) at its input, so the reference, times the divider's gain of 1.5, sets most of the output noise below the 30 kHz corner of the amplifier's `vref` filter. Above about 100 kHz the regulator's .noise lies above the model's, which leaves out the current noise of the pass device, the output sink and the bench's load sink at `vout`. The kit gives a fully-on `nfet_g5v0d10v5` a negative thermal noise, and ngspice reported 0 to 18 such entries at a corner over the model bench's three .noise runs, all in the start-up logic of the hold and of the bandgap, which is static in regulation. The spectra hold their share as ngspice sums it.
 
 ## Curves
 
