@@ -295,7 +295,10 @@ What is still open:
   cross that point switches the rail off. A hold with 0.3 V of hysteresis was built and works on its
   own, but at 5 mA below about 2.6 V of input the gate must go under `comp`, where the cascode that
   pulls it down stops working, and the brown-out peaks then break `brownout_peak`
-  (`doc/failures.md`). It waits for a gate pull-down that reaches about 0.5 V.
+  (`doc/failures.md`). It waits for a gate pull-down that reaches about 0.5 V. In the slow dips of
+  `brownout` with the ripple on (`make signoff` at commit 839786b) the rail holds at means of 3.0 and
+  2.8 V at every corner and load (lowest 1.783 V, ss_cold at 5 mA and 2.8 V), and at means of 2.6
+  and 2.4 V the hold switches it off until the input returns, after which it recovers everywhere.
 - The `loop` bench breaks the loop only at `gate`, so the output sink's own path is not probed
   (`sink_probe` in `signoff/pending`).
 - The comp boost amplifier's two loads are still set by short-channel roll-off (27 to 71 uA over
@@ -312,16 +315,16 @@ What is still open:
 
 The corner crossings (`make crossings`, `doc/crossings.md`) and the start-up sweep with mismatch
 (`make ramps`, `doc/ramps.md`) run outside CI, and their results are recorded with the command that
-made them, failures too. Both were last run at commit ca33b0d, before the droop sense's capacitor
-was doubled and before `load_regulation` took finer load steps. Over the sweep (600 runs) every
-start-up regulated, and the highest output was 1.852 V (tt, 0 mA, 10 ms ramp, one of the 10
-samples). At the crossings every locked row held. The rows missed there were the open ones of the
-three corners, `load_step_low` (1.339 V), `load_step_ring` (20.7 mV) and `psrr_1m_design` (23.4 dB),
-each worst at ff, 105 C, 3.15 V, and `line_step_low` (1.358 V at ff, -40 C, 3.6 V with the ripple
-on), and also `load_regulation` at 0.958 mV/mA (ff, 105 C), which came from the coarse integration over
-four loads that the finer one replaced (0.161 mV/mA at ff_hot now). The quiescent current stayed at
-or under 169.9 uA at every crossing, the model within 0.56 dB of the transistors, and the stabilizer
-ran after 100 ms ramps at every crossing.
+made them, failures too. `make crossings` was last run at commit 839786b and `make ramps` at
+commit f51e4f7, whose circuits are the same. Over the start-up sweep (600 runs) every start-up
+regulated, the highest output was 1.862 V (tt, 5 mA, 10 ms ramp, one of the 10 samples) and the
+slowest settling 41.1 us (ss_cold, 0 mA). At the crossings every locked row held, with 36.7 dB of
+rejection at worst (ss, -40 C, 3.6 V), 62.7 degrees of margin and at most 142.7 uA of input current.
+Two project rows were missed there. The 1 us release peaked at 1.893 V against 1.89 V with low
+resistance and high capacitance at ff, and the ringing after it was 20.3 mV against 10 mV at ss,
+105 C, 3.15 V, where the pass device and the small sink leave the output to fall slowly at no load.
+The 100 ns stretch rows were missed as at the three corners, and the model stayed within 0.52 dB of
+the transistors.
 
 ## How it works
 

@@ -10,38 +10,38 @@ The verdicts below are the ones that `signoff sim` printed for each row, worst o
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output after power-up, 0 and 5 mA, typical | at least 1.71, at most 1.89 | 1.8396 | V | ss_rc_low iload=0 | 1.8297 | 1.8396 | met on the schematic |
-| Output after power-up, 0 and 5 mA | at least 1.71, at most 1.89 | 1.8396 | V | ss_rc_low iload=0 | 1.8297 | 1.8396 | met on the schematic |
-| Settling to 1% after a 10 us input ramp, from the ramp's end | at most 50 | 44.41 | us | ff_rc_high iload=0.005 | 23.003 | 44.41 | met on the schematic |
+| Output after power-up, 0 and 5 mA, typical | at least 1.71, at most 1.89 | 1.839 | V | ss_rc_low iload=0 | 1.8292 | 1.839 | met on the schematic |
+| Output after power-up, 0 and 5 mA | at least 1.71, at most 1.89 | 1.839 | V | ss_rc_low iload=0 | 1.8292 | 1.839 | met on the schematic |
+| Settling to 1% after a 10 us input ramp, from the ramp's end | at most 50 | 38.087 | us | ff_rc_high iload=0.005 | 22.779 | 38.087 | met on the schematic |
 | Stabilizer current change, input 3.05 to 3.6 V DC | at most 1 | 0.22192 | % | ff_cold_3v6 | 0.13567 | 0.22192 | met |
 | Bandgap core loop phase margin | at least 45 | 71.848 | deg | ss_rc_low | 71.848 | 75.498 | met |
-| Rejection of 200 mV pp at 1 MHz, 5 mA, transient | at least 20 | 23.441 | dB | ff_hot_3v15 | 23.441 | 28.005 | met on the schematic |
-| Rejection at 1 MHz, stretch goal | at least 30 | 23.441 | dB | ff_hot_3v15 | 23.441 | 28.005 | missed on the schematic (stretch) |
-| Regulator loop phase margin, 0 to 5 mA | at least 45 | 69.225 | deg | ff_rc_high iload=0.005 | 69.225 | 88.139 | met on the schematic |
-| Quiescent current, 3.3 V, no load | at most 180 | 169.91 | uA | ff_hot_3v15 | 115.28 | 169.91 | met on the schematic |
-| Model against transistors, rejection at 1 MHz | at most 3 | 0.55942 | dB | ff_cold_3v6 | 0.047197 | 0.55942 | met on the schematic |
-| Highest output from the start of the input ramp, 10 us to 10 ms ramps, 0 and 5 mA | at most 1.89 | 1.8434 | V | ss_rc_low iload=0 tramp=0.01 | 1.8297 | 1.8434 | met on the schematic |
+| Rejection of 200 mV pp at 1 MHz, 5 mA, transient | at least 20 | 36.714 | dB | ss_cold_3v6 | 36.714 | 45.627 | met on the schematic |
+| Rejection at 1 MHz, stretch goal | at least 30 | 36.714 | dB | ss_cold_3v6 | 36.714 | 45.627 | met on the schematic (stretch) |
+| Regulator loop phase margin, 0 to 5 mA | at least 45 | 62.651 | deg | ss_hot_3v15 iload=0 | 62.651 | 80.969 | met on the schematic |
+| Quiescent current, 3.3 V, no load | at most 180 | 142.74 | uA | ff_hot_3v15 | 98.911 | 142.74 | met on the schematic |
+| Model against transistors, rejection at 1 MHz | at most 3 | 0.51736 | dB | ss_rc_low | 0.075171 | 0.51736 | met on the schematic |
+| Highest output from the start of the input ramp, 10 us to 10 ms ramps, 0 and 5 mA | at most 1.89 | 1.839 | V | ss_rc_low iload=0 tramp=0.01 | 1.8292 | 1.839 | met on the schematic |
 | Stabilizer current after a 100 ms input ramp | at least 0.5 | 1.5267 | uA | ff_cold_3v6 tramp=0.1 | 1.5267 | 2.6013 | met |
-| Lowest output after a 0 to 5 mA step, 1 us edge | at least 1.71 | 1.339 | V | ff_hot_3v15 edge=1e-06 ripple_pp=0.2 | 1.339 | 1.5434 | missed on the schematic |
-| Lowest output after a 0 to 5 mA step, 100 ns edge, stretch goal | at least 1.71 | 1.2476 | V | ff_hot_3v15 edge=1e-07 ripple_pp=0 | 1.2476 | 1.4275 | missed on the schematic (stretch) |
-| Highest output after a 5 to 0 mA release, 1 us edge | at most 1.89 | 1.8645 | V | ss_rc_low edge=1e-06 ripple_pp=0 | 1.844 | 1.8645 | met on the schematic |
-| Lowest output after a 5 to 0 mA release, 1 us edge | at least 1.71 | 1.7446 | V | ff_cold_3v6 edge=1e-06 ripple_pp=0 | 1.7446 | 1.7971 | met on the schematic |
-| Peak-to-peak output from 2 to 10 us after a 5 to 0 mA release, 1 us edge, ripple off | at most 10 | 20.718 | mV | ff_hot_3v15 edge=1e-06 ripple_pp=0 | 4.884 | 20.718 | missed on the schematic |
-| Highest output after a 5 to 0 mA release, 100 ns edge | at most 1.98 | 1.889 | V | ss_hot_3v15 edge=1e-07 ripple_pp=0 | 1.8553 | 1.889 | met on the schematic |
-| Highest output after a 5 to 0 mA release, 100 ns edge, stretch goal | at most 1.89 | 1.889 | V | ss_hot_3v15 edge=1e-07 ripple_pp=0 | 1.8553 | 1.889 | met on the schematic (stretch) |
-| Lowest output through an input step and back, 3.15 to 3.6 V in 1 us and 200 mV in 100 ns | at least 1.71 | 1.3581 | V | ff_cold_3v6 fast=0 iload=0 ripple_pp=0.2 | 1.3581 | 1.8286 | missed on the schematic |
-| Highest output through an input step and back, 3.15 to 3.6 V in 1 us and 200 mV in 100 ns | at most 1.89 | 1.8525 | V | ss_rc_low fast=0 iload=0.005 ripple_pp=0 | 1.8318 | 1.8525 | met on the schematic |
-| Quiescent current, no load, at every corner | at most 180 | 169.91 | uA | ff_hot_3v15 | 115.28 | 169.91 | met on the schematic |
-| Quiescent current, 3.3 V, no load, typical, stretch goal | at most 150 | 169.91 | uA | ff_hot_3v15 | 115.28 | 169.91 | missed on the schematic (stretch) |
-| Rejection of 200 mV pp at 1 MHz, 5 mA, transient, design target | at least 35 | 23.441 | dB | ff_hot_3v15 | 23.441 | 28.005 | missed on the schematic |
-| Output change from 0 to 5 mA at 3.3 V, settled | at most 0.72 | 0.9577 | mV/mA | ff_hot_3v15 | 0.019469 | 0.9577 | missed on the schematic |
-| Lowest input at which the output stays within 1% of its regulated value, 5 mA, input falling 2 mV/us | at most 3.05 | 2.8114 | V | ss_rc_low | 2.6106 | 2.8114 | met on the schematic |
-| Rejection at 1 MHz, 5 mA, predicted by the model from block runs | at least 20 | 23.36 | dB | ff_hot_3v15 | 23.36 | 27.607 | met on the schematic |
-| Regulator loop phase margin at 0 and 5 mA, predicted by the model from block runs | at least 45 | 69.51 | deg | ff_rc_high | 69.51 | 74.659 | met on the schematic |
+| Lowest output after a 0 to 5 mA step, 1 us edge | at least 1.71 | 1.7821 | V | ff_hot_3v15 edge=1e-06 ripple_pp=0.2 | 1.7821 | 1.8034 | met on the schematic |
+| Lowest output after a 0 to 5 mA step, 100 ns edge, stretch goal | at least 1.71 | 1.7092 | V | ff_hot_3v15 edge=1e-07 ripple_pp=0.2 | 1.7092 | 1.7514 | missed on the schematic (stretch) |
+| Highest output after a 5 to 0 mA release, 1 us edge | at most 1.89 | 1.8931 | V | ff_rc_high edge=1e-06 ripple_pp=0 | 1.8758 | 1.8931 | missed on the schematic |
+| Lowest output after a 5 to 0 mA release, 1 us edge | at least 1.71 | 1.8107 | V | ff_hot_3v15 edge=1e-06 ripple_pp=0 | 1.8107 | 1.8286 | met on the schematic |
+| Peak-to-peak output from 2 to 10 us after a 5 to 0 mA release, 1 us edge, ripple off | at most 10 | 20.322 | mV | ss_hot_3v15 edge=1e-06 ripple_pp=0 | 0.30336 | 20.322 | missed on the schematic |
+| Highest output after a 5 to 0 mA release, 100 ns edge | at most 1.98 | 1.9356 | V | ss_hot_3v15 edge=1e-07 ripple_pp=0 | 1.9059 | 1.9356 | met on the schematic |
+| Highest output after a 5 to 0 mA release, 100 ns edge, stretch goal | at most 1.89 | 1.9356 | V | ss_hot_3v15 edge=1e-07 ripple_pp=0 | 1.9059 | 1.9356 | missed on the schematic (stretch) |
+| Lowest output through an input step and back, 3.15 to 3.6 V in 1 us and 200 mV in 100 ns | at least 1.71 | 1.8162 | V | ff_hot_3v15 fast=0 iload=0 ripple_pp=0.2 | 1.8162 | 1.8337 | met on the schematic |
+| Highest output through an input step and back, 3.15 to 3.6 V in 1 us and 200 mV in 100 ns | at most 1.89 | 1.851 | V | ss_rc_low fast=0 iload=0 ripple_pp=0.2 | 1.8339 | 1.851 | met on the schematic |
+| Quiescent current, no load, at every corner | at most 180 | 142.74 | uA | ff_hot_3v15 | 98.911 | 142.74 | met on the schematic |
+| Quiescent current, 3.3 V, no load, typical, stretch goal | at most 150 | 142.74 | uA | ff_hot_3v15 | 98.911 | 142.74 | met on the schematic (stretch) |
+| Rejection of 200 mV pp at 1 MHz, 5 mA, transient, design target | at least 35 | 36.714 | dB | ss_cold_3v6 | 36.714 | 45.627 | met on the schematic |
+| Output change from 0 to 5 mA at 3.3 V, settled | at most 0.72 | 0.066929 | mV/mA | ss_hot_3v15 | -0.10176 | 0.066929 | met on the schematic |
+| Lowest input at which the output stays within 1% of its regulated value, 5 mA, input falling 2 mV/us | at most 3.05 | 2.8113 | V | ss_rc_low | 2.6101 | 2.8113 | met on the schematic |
+| Rejection at 1 MHz, 5 mA, predicted by the model from block runs | at least 20 | 37.042 | dB | ss_cold_3v6 | 37.042 | 45.831 | met on the schematic |
+| Regulator loop phase margin at 0 and 5 mA, predicted by the model from block runs | at least 45 | 62.591 | deg | ss_hot_3v15 | 62.591 | 72.019 | met on the schematic |
 | Stabilizer current after power-up, fast and slow ramps, no mismatch | at least 0.5 | 1.5267 | uA | ff_cold_3v6 tramp=1e-05 | 1.5267 | 2.6013 | met |
 | Reference after power-up, fast and slow ramps, no mismatch | at least 1.1, at most 1.3 | 1.227 | V | ss_rc_low tramp=1e-05 | 1.22 | 1.227 | met |
-| Input at which the amplifier's start-up hold lets go, 1 ms ramp, no mismatch | at most 2.95 | 2.8171 | V | ss_rc_low | 2.6167 | 2.8171 | met on the schematic |
-| Release input less the amplifier's headroom need, no mismatch | at least 0 | 0.85408 | V | ff_cold_3v6 | 0.85408 | 0.97262 | met on the schematic |
+| Input at which the amplifier's start-up hold lets go, 1 ms ramp, no mismatch | at most 2.95 | 2.8154 | V | ss_rc_low | 2.6154 | 2.8154 | met on the schematic |
+| Release input less the amplifier's headroom need, no mismatch | at least 0 | 0.79458 | V | ff_cold_3v6 | 0.79458 | 0.87947 | met on the schematic |
 
 ## Every figure
 
@@ -50,69 +50,69 @@ The verdicts below are the ones that `signoff sim` printed for each row, worst o
 | bgr_pm | - | deg | 74.1302 | 73.6727 | 75.4982 | 74.1359 | 73.6476 | 71.8478 |
 | bgr_startup_crossing | tramp=0.001 | V | 1.2225 | 1.22004 | 1.22525 | 1.22445 | 1.22236 | 1.22697 |
 | bgr_startup_crossing | tramp=1e-05 | V | 1.2225 | 1.22004 | 1.22525 | 1.22445 | 1.22236 | 1.22697 |
-| dropout_vin | - | V | 2.65542 | 2.63371 | 2.61058 | 2.75199 | 2.74274 | 2.81138 |
-| hold_margin_crossing | - | V | 0.854075 | 0.96193 | 0.891575 | 0.857589 | 0.972623 | 0.936417 |
-| hold_release_crossing | - | V | 2.66191 | 2.64035 | 2.61666 | 2.75687 | 2.7493 | 2.81707 |
-| iq | - | uA | 131.761 | 169.907 | 128.14 | 115.28 | 155.115 | 157.079 |
-| iq_corners | - | uA | 131.761 | 169.907 | 128.14 | 115.28 | 155.115 | 157.079 |
-| iq_stretch | - | uA | 131.761 | 169.907 | 128.14 | 115.28 | 155.115 | 157.079 |
-| ldo_pm | iload=0 | deg | 80.4263 | 74.0709 | 77.6557 | 79.573 | 72.4307 | 74.9904 |
-| ldo_pm | iload=0.0001 | deg | 88.1392 | 86.7789 | 87.2193 | 88.0066 | 86.346 | 86.611 |
-| ldo_pm | iload=0.001 | deg | 81.0841 | 79.2716 | 78.5303 | 82.5549 | 80.4281 | 81.8038 |
-| ldo_pm | iload=0.005 | deg | 71.8879 | 71.7999 | 69.225 | 74.2176 | 73.3131 | 74.6102 |
-| line_step_high | fast=0 iload=0 ripple_pp=0 | V | 1.83533 | 1.83282 | 1.83933 | 1.83828 | 1.83899 | 1.84292 |
-| line_step_high | fast=0 iload=0 ripple_pp=0.2 | V | 1.83607 | 1.83302 | 1.83927 | 1.83862 | 1.83623 | 1.84352 |
-| line_step_high | fast=0 iload=0.005 ripple_pp=0 | V | 1.84 | 1.84476 | 1.84733 | 1.84319 | 1.8491 | 1.85254 |
-| line_step_high | fast=0 iload=0.005 ripple_pp=0.2 | V | 1.83862 | 1.84155 | 1.8455 | 1.84154 | 1.85155 | 1.8486 |
-| line_step_high | fast=1 iload=0 ripple_pp=0 | V | 1.83382 | 1.84097 | 1.84152 | 1.83674 | 1.84296 | 1.84979 |
-| line_step_high | fast=1 iload=0 ripple_pp=0.2 | V | 1.83605 | 1.83183 | 1.83904 | 1.83764 | 1.83728 | 1.84179 |
-| line_step_high | fast=1 iload=0.005 ripple_pp=0 | V | 1.83954 | 1.84164 | 1.84686 | 1.84233 | 1.84449 | 1.84944 |
-| line_step_high | fast=1 iload=0.005 ripple_pp=0.2 | V | 1.83793 | 1.84256 | 1.84625 | 1.8409 | 1.84568 | 1.84933 |
-| line_step_low | fast=0 iload=0 ripple_pp=0 | V | 1.49126 | 1.70274 | 1.55267 | 1.60701 | 1.76414 | 1.77295 |
-| line_step_low | fast=0 iload=0 ripple_pp=0.2 | V | 1.35815 | 1.64014 | 1.43962 | 1.55488 | 1.7198 | 1.72772 |
-| line_step_low | fast=0 iload=0.005 ripple_pp=0 | V | 1.53351 | 1.7294 | 1.56949 | 1.64994 | 1.79425 | 1.79931 |
-| line_step_low | fast=0 iload=0.005 ripple_pp=0.2 | V | 1.47422 | 1.66537 | 1.52329 | 1.60757 | 1.74822 | 1.73911 |
-| line_step_low | fast=1 iload=0 ripple_pp=0 | V | 1.76352 | 1.81547 | 1.80659 | 1.79763 | 1.82182 | 1.82589 |
-| line_step_low | fast=1 iload=0 ripple_pp=0.2 | V | 1.58517 | 1.75376 | 1.70351 | 1.66507 | 1.7899 | 1.7598 |
-| line_step_low | fast=1 iload=0.005 ripple_pp=0 | V | 1.76504 | 1.81724 | 1.80946 | 1.80326 | 1.82107 | 1.82862 |
-| line_step_low | fast=1 iload=0.005 ripple_pp=0.2 | V | 1.64998 | 1.74941 | 1.70926 | 1.72021 | 1.78557 | 1.76172 |
-| load_regulation | - | mV/mA | 0.0218568 | 0.9577 | 0.0378362 | 0.0199042 | 0.6701 | 0.0194689 |
-| load_step_fast_high | edge=1e-07 ripple_pp=0 | V | 1.86086 | 1.88357 | 1.87841 | 1.86655 | 1.88901 | 1.87858 |
-| load_step_fast_high | edge=1e-07 ripple_pp=0.2 | V | 1.85533 | 1.87724 | 1.87429 | 1.8622 | 1.88357 | 1.87722 |
-| load_step_fast_high_stretch | edge=1e-07 ripple_pp=0 | V | 1.86086 | 1.88357 | 1.87841 | 1.86655 | 1.88901 | 1.87858 |
-| load_step_fast_high_stretch | edge=1e-07 ripple_pp=0.2 | V | 1.85533 | 1.87724 | 1.87429 | 1.8622 | 1.88357 | 1.87722 |
-| load_step_fast_low_stretch | edge=1e-07 ripple_pp=0 | V | 1.40527 | 1.2476 | 1.33282 | 1.41321 | 1.2554 | 1.34116 |
-| load_step_fast_low_stretch | edge=1e-07 ripple_pp=0.2 | V | 1.41963 | 1.26967 | 1.34651 | 1.42751 | 1.272 | 1.35741 |
-| load_step_high | edge=1e-06 ripple_pp=0 | V | 1.84683 | 1.85978 | 1.85863 | 1.8504 | 1.86314 | 1.86455 |
-| load_step_high | edge=1e-06 ripple_pp=0.2 | V | 1.84403 | 1.85597 | 1.85357 | 1.84716 | 1.85953 | 1.86042 |
-| load_step_low | edge=1e-06 ripple_pp=0 | V | 1.49021 | 1.34112 | 1.44602 | 1.54338 | 1.37851 | 1.42759 |
-| load_step_low | edge=1e-06 ripple_pp=0.2 | V | 1.49006 | 1.33897 | 1.43922 | 1.53514 | 1.37697 | 1.43622 |
-| load_step_release_low | edge=1e-06 ripple_pp=0 | V | 1.74464 | 1.74571 | 1.75801 | 1.7679 | 1.76639 | 1.79586 |
-| load_step_release_low | edge=1e-06 ripple_pp=0.2 | V | 1.7617 | 1.75231 | 1.75392 | 1.75086 | 1.76077 | 1.79713 |
-| load_step_ring | edge=1e-06 ripple_pp=0 | mV | 4.88398 | 20.7183 | 9.83813 | 5.34141 | 14.2391 | 12.8712 |
-| model_agree | - | dB | 0.559422 | 0.0804553 | 0.0661995 | 0.397747 | 0.0471973 | 0.407904 |
-| model_pm | - | deg | 72.4155 | 72.184 | 69.5101 | 74.6589 | 71.7484 | 74.2754 |
-| model_psrr_1m | - | dB | 27.1739 | 23.3602 | 24.9208 | 27.6071 | 23.6718 | 24.1558 |
-| psrr_1m | - | dB | 27.733 | 23.441 | 24.987 | 28.005 | 23.719 | 24.564 |
-| psrr_1m_design | - | dB | 27.733 | 23.441 | 24.987 | 28.005 | 23.719 | 24.564 |
-| psrr_1m_stretch | - | dB | 27.733 | 23.441 | 24.987 | 28.005 | 23.719 | 24.564 |
-| regulate | iload=0 | V | 1.83265 | 1.83007 | 1.83688 | 1.83554 | 1.83328 | 1.83959 |
-| regulate | iload=0.005 | V | 1.83261 | 1.82974 | 1.8371 | 1.83551 | 1.83307 | 1.83956 |
-| regulate_tt | iload=0 | V | 1.83265 | 1.83007 | 1.83688 | 1.83554 | 1.83328 | 1.83959 |
-| regulate_tt | iload=0.005 | V | 1.83261 | 1.82974 | 1.8371 | 1.83551 | 1.83307 | 1.83956 |
-| settle | iload=0 | us | 32.2585 | 29.1592 | 39.8212 | 33.4413 | 29.3105 | 23.0035 |
-| settle | iload=0.005 | us | 34.7558 | 33.0871 | 44.4098 | 36.0467 | 33.4446 | 25.6689 |
+| dropout_vin | - | V | 2.65518 | 2.63369 | 2.61015 | 2.75317 | 2.7425 | 2.81129 |
+| hold_margin_crossing | - | V | 0.794582 | 0.869753 | 0.818508 | 0.799128 | 0.879466 | 0.859945 |
+| hold_release_crossing | - | V | 2.66059 | 2.63854 | 2.61541 | 2.75691 | 2.74719 | 2.81544 |
+| iq | - | uA | 109.072 | 142.739 | 106.77 | 98.9109 | 134.721 | 136.864 |
+| iq_corners | - | uA | 109.072 | 142.739 | 106.77 | 98.9109 | 134.721 | 136.864 |
+| iq_stretch | - | uA | 109.072 | 142.739 | 106.77 | 98.9109 | 134.721 | 136.864 |
+| ldo_pm | iload=0 | deg | 72.0314 | 63.5814 | 69.7833 | 71.5755 | 62.6508 | 64.6642 |
+| ldo_pm | iload=0.0001 | deg | 80.416 | 76.7122 | 78.2754 | 80.9685 | 77.0279 | 77.7362 |
+| ldo_pm | iload=0.001 | deg | 75.8253 | 70.2712 | 70.783 | 76.9648 | 71.2198 | 75.0688 |
+| ldo_pm | iload=0.005 | deg | 72.6 | 67.0972 | 67.1378 | 72.4572 | 66.4765 | 70.3232 |
+| line_step_high | fast=0 iload=0 ripple_pp=0 | V | 1.84303 | 1.83977 | 1.84636 | 1.84564 | 1.8426 | 1.84987 |
+| line_step_high | fast=0 iload=0 ripple_pp=0.2 | V | 1.84329 | 1.83985 | 1.84633 | 1.84628 | 1.84302 | 1.85099 |
+| line_step_high | fast=0 iload=0.005 ripple_pp=0 | V | 1.84281 | 1.83932 | 1.84635 | 1.84515 | 1.84135 | 1.84914 |
+| line_step_high | fast=0 iload=0.005 ripple_pp=0.2 | V | 1.84256 | 1.83894 | 1.84647 | 1.84525 | 1.8413 | 1.84986 |
+| line_step_high | fast=1 iload=0 ripple_pp=0 | V | 1.8375 | 1.83411 | 1.84118 | 1.84014 | 1.83697 | 1.84424 |
+| line_step_high | fast=1 iload=0 ripple_pp=0.2 | V | 1.83773 | 1.83393 | 1.84117 | 1.84068 | 1.83702 | 1.8444 |
+| line_step_high | fast=1 iload=0.005 ripple_pp=0 | V | 1.83752 | 1.83416 | 1.84146 | 1.8399 | 1.83618 | 1.84377 |
+| line_step_high | fast=1 iload=0.005 ripple_pp=0.2 | V | 1.83759 | 1.83403 | 1.84115 | 1.8403 | 1.83622 | 1.84381 |
+| line_step_low | fast=0 iload=0 ripple_pp=0 | V | 1.81998 | 1.81735 | 1.82554 | 1.82273 | 1.82026 | 1.82665 |
+| line_step_low | fast=0 iload=0 ripple_pp=0.2 | V | 1.81786 | 1.81618 | 1.8241 | 1.82045 | 1.81898 | 1.82608 |
+| line_step_low | fast=0 iload=0.005 ripple_pp=0 | V | 1.82087 | 1.81899 | 1.82673 | 1.82344 | 1.82112 | 1.82748 |
+| line_step_low | fast=0 iload=0.005 ripple_pp=0.2 | V | 1.81922 | 1.81792 | 1.82549 | 1.82165 | 1.82013 | 1.8262 |
+| line_step_low | fast=1 iload=0 ripple_pp=0 | V | 1.82707 | 1.82384 | 1.83185 | 1.82974 | 1.82669 | 1.83321 |
+| line_step_low | fast=1 iload=0 ripple_pp=0.2 | V | 1.82529 | 1.82287 | 1.83021 | 1.82772 | 1.82557 | 1.8315 |
+| line_step_low | fast=1 iload=0.005 ripple_pp=0 | V | 1.82763 | 1.82491 | 1.83266 | 1.8301 | 1.82696 | 1.83368 |
+| line_step_low | fast=1 iload=0.005 ripple_pp=0.2 | V | 1.8259 | 1.82371 | 1.83133 | 1.82823 | 1.82593 | 1.83249 |
+| load_regulation | - | mV/mA | -0.0558005 | -0.0937068 | -0.101763 | -0.00799915 | 0.0669291 | 0.00928008 |
+| load_step_fast_high | edge=1e-07 ripple_pp=0 | V | 1.90817 | 1.93235 | 1.92259 | 1.91159 | 1.93561 | 1.9331 |
+| load_step_fast_high | edge=1e-07 ripple_pp=0.2 | V | 1.9059 | 1.93124 | 1.92083 | 1.90906 | 1.93429 | 1.93172 |
+| load_step_fast_high_stretch | edge=1e-07 ripple_pp=0 | V | 1.90817 | 1.93235 | 1.92259 | 1.91159 | 1.93561 | 1.9331 |
+| load_step_fast_high_stretch | edge=1e-07 ripple_pp=0.2 | V | 1.9059 | 1.93124 | 1.92083 | 1.90906 | 1.93429 | 1.93172 |
+| load_step_fast_low_stretch | edge=1e-07 ripple_pp=0 | V | 1.7504 | 1.7104 | 1.74073 | 1.75144 | 1.7117 | 1.73388 |
+| load_step_fast_low_stretch | edge=1e-07 ripple_pp=0.2 | V | 1.74795 | 1.70923 | 1.73919 | 1.74871 | 1.71027 | 1.73188 |
+| load_step_high | edge=1e-06 ripple_pp=0 | V | 1.87765 | 1.88999 | 1.89311 | 1.88016 | 1.8919 | 1.88599 |
+| load_step_high | edge=1e-06 ripple_pp=0.2 | V | 1.8758 | 1.88877 | 1.89159 | 1.87823 | 1.8907 | 1.88447 |
+| load_step_low | edge=1e-06 ripple_pp=0 | V | 1.80115 | 1.78332 | 1.79588 | 1.80341 | 1.78605 | 1.80252 |
+| load_step_low | edge=1e-06 ripple_pp=0.2 | V | 1.79988 | 1.78214 | 1.7954 | 1.80167 | 1.78457 | 1.80037 |
+| load_step_release_low | edge=1e-06 ripple_pp=0 | V | 1.82738 | 1.81071 | 1.82338 | 1.82862 | 1.81215 | 1.82705 |
+| load_step_release_low | edge=1e-06 ripple_pp=0.2 | V | 1.82669 | 1.81078 | 1.823 | 1.82824 | 1.81236 | 1.82684 |
+| load_step_ring | edge=1e-06 ripple_pp=0 | mV | 1.4717 | 18.7634 | 13.3435 | 2.00299 | 20.3222 | 0.303363 |
+| model_agree | - | dB | 0.386537 | 0.0751708 | 0.203389 | 0.327396 | 0.235232 | 0.517357 |
+| model_pm | - | deg | 72.0186 | 63.5294 | 67.1745 | 71.5589 | 62.5909 | 64.6469 |
+| model_psrr_1m | - | dB | 38.9039 | 44.0089 | 45.8306 | 37.0418 | 45.0485 | 41.2424 |
+| psrr_1m | - | dB | 38.517 | 43.934 | 45.627 | 36.714 | 44.813 | 40.725 |
+| psrr_1m_design | - | dB | 38.517 | 43.934 | 45.627 | 36.714 | 44.813 | 40.725 |
+| psrr_1m_stretch | - | dB | 38.517 | 43.934 | 45.627 | 36.714 | 44.813 | 40.725 |
+| regulate | iload=0 | V | 1.83261 | 1.82915 | 1.83662 | 1.83525 | 1.83201 | 1.83896 |
+| regulate | iload=0.005 | V | 1.83287 | 1.8297 | 1.83716 | 1.83528 | 1.8317 | 1.83891 |
+| regulate_tt | iload=0 | V | 1.83261 | 1.82915 | 1.83662 | 1.83525 | 1.83201 | 1.83896 |
+| regulate_tt | iload=0.005 | V | 1.83287 | 1.8297 | 1.83716 | 1.83528 | 1.8317 | 1.83891 |
+| settle | iload=0 | us | 30.3649 | 29.9156 | 37.9881 | 32.0675 | 30.4538 | 22.779 |
+| settle | iload=0.005 | us | 30.4259 | 29.9581 | 38.0867 | 32.0851 | 30.504 | 22.7873 |
 | stab_line | - | % | 0.221921 | 0.136898 | 0.184127 | 0.206724 | 0.136598 | 0.135666 |
 | stab_startup_crossing | tramp=0.001 | uA | 1.52666 | 2.46612 | 1.66189 | 1.59018 | 2.58277 | 2.60129 |
 | stab_startup_crossing | tramp=1e-05 | uA | 1.52665 | 2.46612 | 1.66189 | 1.59018 | 2.58277 | 2.60129 |
 | stab_startup_slow | tramp=0.1 | uA | 1.52666 | 2.46612 | 1.66189 | 1.59018 | 2.58277 | 2.60129 |
-| startup_peak | iload=0 tramp=0.0002 | V | 1.83426 | 1.83008 | 1.83696 | 1.83675 | 1.83329 | 1.84157 |
-| startup_peak | iload=0 tramp=0.001 | V | 1.83294 | 1.83042 | 1.83736 | 1.83578 | 1.83357 | 1.84122 |
-| startup_peak | iload=0 tramp=0.01 | V | 1.83413 | 1.83013 | 1.83699 | 1.83591 | 1.83331 | 1.84339 |
-| startup_peak | iload=0 tramp=1e-05 | V | 1.83265 | 1.83007 | 1.83688 | 1.83556 | 1.83328 | 1.841 |
-| startup_peak | iload=0 tramp=5e-05 | V | 1.83265 | 1.83007 | 1.83695 | 1.83554 | 1.83329 | 1.84055 |
-| startup_peak | iload=0.005 tramp=0.0002 | V | 1.83548 | 1.82973 | 1.83696 | 1.83831 | 1.83318 | 1.8416 |
-| startup_peak | iload=0.005 tramp=0.001 | V | 1.83389 | 1.83104 | 1.83831 | 1.83694 | 1.83443 | 1.8427 |
-| startup_peak | iload=0.005 tramp=0.01 | V | 1.83383 | 1.82979 | 1.83808 | 1.83642 | 1.83424 | 1.84298 |
-| startup_peak | iload=0.005 tramp=1e-05 | V | 1.83329 | 1.82998 | 1.83733 | 1.83641 | 1.83355 | 1.84239 |
-| startup_peak | iload=0.005 tramp=5e-05 | V | 1.83293 | 1.82994 | 1.83724 | 1.83602 | 1.83347 | 1.84216 |
+| startup_peak | iload=0 tramp=0.0002 | V | 1.83262 | 1.82917 | 1.8368 | 1.83526 | 1.83202 | 1.83896 |
+| startup_peak | iload=0 tramp=0.001 | V | 1.83262 | 1.82967 | 1.83682 | 1.83526 | 1.8326 | 1.83896 |
+| startup_peak | iload=0 tramp=0.01 | V | 1.83262 | 1.82917 | 1.8368 | 1.83528 | 1.83202 | 1.83897 |
+| startup_peak | iload=0 tramp=1e-05 | V | 1.83261 | 1.82915 | 1.83662 | 1.83525 | 1.83201 | 1.83896 |
+| startup_peak | iload=0 tramp=5e-05 | V | 1.83262 | 1.82916 | 1.83678 | 1.83526 | 1.83202 | 1.83896 |
+| startup_peak | iload=0.005 tramp=0.0002 | V | 1.83288 | 1.82972 | 1.83734 | 1.83529 | 1.83172 | 1.83891 |
+| startup_peak | iload=0.005 tramp=0.001 | V | 1.83288 | 1.83009 | 1.83734 | 1.83529 | 1.83172 | 1.83891 |
+| startup_peak | iload=0.005 tramp=0.01 | V | 1.83288 | 1.82972 | 1.83734 | 1.83566 | 1.83172 | 1.83892 |
+| startup_peak | iload=0.005 tramp=1e-05 | V | 1.83287 | 1.8297 | 1.83716 | 1.83528 | 1.8317 | 1.83891 |
+| startup_peak | iload=0.005 tramp=5e-05 | V | 1.83288 | 1.82971 | 1.83731 | 1.83529 | 1.83172 | 1.83891 |
