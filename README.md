@@ -320,8 +320,8 @@ commit f51e4f7, whose circuits are the same. Over the start-up sweep (600 runs) 
 regulated, the highest output was 1.862 V (tt, 5 mA, 10 ms ramp, one of the 10 samples) and the
 slowest settling 41.1 us (ss_cold, 0 mA). At the crossings every locked row held, with 36.7 dB of
 rejection at worst (ss, -40 C, 3.6 V), 62.7 degrees of margin and at most 142.7 uA of input current.
-Two project rows were missed there. The 1 us release peaked at 1.893 V against 1.89 V with low
-resistance and high capacitance at ff, and the ringing after it was 20.3 mV against 10 mV at ss,
+Two project rows were missed there. The 1 us release peaked at 1.893 V against 1.89 V at ff, 27 C,
+3.15 V with high resistance and capacitance, and the ringing after it was 20.3 mV against 10 mV at ss,
 105 C, 3.15 V, where the pass device and the small sink leave the output to fall slowly at no load.
 The 100 ns stretch rows were missed as at the three corners, and the model stayed within 0.52 dB of
 the transistors.
