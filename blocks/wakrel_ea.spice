@@ -32,8 +32,8 @@ Xpc_sink pcas nbias ncas vss wakrel_unit_sink
 XCpc pcas vin sky130_fd_pr__cap_mim_m3_1 W=32 L=32
 
 * tail, 8 uA (four pbias units)
-* Four times the old tail makes the main loop the proportional half of the gate drive. With fb at
-* a third of vout, a 60 mV droop gives about 2 uA into gate, as much as Cc then delivers.
+* Four times the old tail raises gm1 through the fold from 10 to 35 uS, so the main loop adds its
+* own share to the gate's charge during a load step instead of leaving it all to Cc.
 XMtail tail pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=32 L=4 as=9.28 ad=9.28 ps=64.58 pd=64.58
 
 * input pair, 4 uA each in weak inversion, 768 um2 each for matching (amplifier offset 1.3 to 1.6 mV sigma in ldo_dc)
@@ -45,11 +45,11 @@ XMfl_src nfold pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=8 L=4 as=2.32 ad=2.3
 XMfl nfold nfold vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4.5 L=16 as=1.31 ad=1.31 ps=9.58 pd=9.58
 XCfl nfold vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 
-* fold sinks, 5.3 uA, so the cascodes stand at 1.3 uA with no load
+* fold sinks, 5.3 uA against the pair's 4 uA, so the cascodes stand at about 3 uA with no load
 XMsink_m fold_m nfold vss vss sky130_fd_pr__nfet_g5v0d10v5 W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58
 XMsink_c comp nfold vss vss sky130_fd_pr__nfet_g5v0d10v5 W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58
 
-* regulated NMOS cascodes, 1.3 uA plus the load-following current (22 uA at 5 mA, tt)
+* regulated NMOS cascodes, about 3 uA with no load and 22 uA at 5 mA (tt) with the load-following current
 * XMcn is the gate's pull-down. Cc current at comp reaches gate through it one for one.
 XMcm drain_m boost_m fold_m vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMcn gate boost_c comp vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
