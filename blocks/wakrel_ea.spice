@@ -61,8 +61,9 @@ XCps pshort vin sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 
 * fold_m boost amplifier, 3.5 uA by ratio from pshort
 * Its load is short, like its diode, so that the gain stays near 30. XMam has an eighth of XMac's
-* width at about an eighth of its current, so fold_m and comp sit at the same voltage and the
-* load-following sinks below stay matched.
+* width at a tenth to a twelfth of its current, so fold_m sits within 30 mV of comp and the
+* load-following sinks below see nearly the same drain voltage. At full width it sat 80 mV lower,
+* and the output rose by 5 mV from 0 to 5 mA at ff_hot.
 XMam boost_m fold_m vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMlm boost_m pshort vin vin sky130_fd_pr__pfet_g5v0d10v5 W=3 L=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
 

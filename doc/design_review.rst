@@ -128,7 +128,7 @@ test or run that covers it. A row whose covering run is not built yet says so an
    * - C3
      - Nothing limited ``vout`` on a fast load release, and 5 to 0 mA with 100 ns edges peaked at 2.65 to 2.79 V.
      - harms 1.8 V loads
-     - First a push-pull output (an 800 um sink driven from ``boost_c`` through 0.13 pF, with a class-B share into ``gate``). With Cgv at 0.5 pF and the load-following pull-up, the pass device now turns off in time by itself, and a 100 ns release peaks at 1.91 to 1.94 V in development runs. The old sink and share were removed (E4).
+     - First a push-pull output (an 800 um sink driven from ``boost_c`` through 0.13 pF, with a class-B share into ``gate``). With Cgv at 0.5 pF and the load-following pull-up, the pass device now turns off in time by itself, and a 100 ns release peaks at 1.908 to 1.934 V in ``make signoff`` at commit 839786b. The old sink and share were removed (E4).
      - Rows ``load_step_fast_high`` (100 ns edges, at most 1.98 V), ``load_step_high`` and ``load_step_release_low`` (1 us edges), ripple off and on, every corner; ``loop`` at 0 to 5 mA shows the margin with the sink in place.
    * - C4
      - ``load_step`` took its lowest value over both steps, so the droop hid a burst of the kick loop after the release (1.684 V at tt with ripple on).
@@ -168,22 +168,22 @@ test or run that covers it. A row whose covering run is not built yet says so an
    * - E1
      - A 0 to 5 mA step with a 1 us edge droops to 1.465 V at ff_hot, 1.572 V at tt and 1.655 V at ss_cold, and to 1.36 V with a 100 ns edge, because only about 10 uA act on the 19 pF gate in the first microsecond.
      - breaks a project row at every corner
-     - One linear stage instead of the helpers. Cgv is cut from 17 to 0.5 pF and Cc from 20 to 10 pF, so the step needs about 1.1 pC of gate charge instead of 12, the tail is 8 uA so that the main loop adds its share, and a 1:150 copy of the pass current adds the same current to both fold nodes, which makes the current buffer fast at 5 mA. In development runs the 1 us rise falls to 1.784 to 1.800 V and the 100 ns rise to 1.706 to 1.753 V.
+     - One linear stage instead of the helpers. Cgv is cut from 17 to 0.5 pF and Cc from 20 to 10 pF, so the step needs about 1.1 pC of gate charge instead of 12, the tail is 8 uA so that the main loop adds its share, and a 1:150 copy of the pass current adds the same current to both fold nodes, which makes the current buffer fast at 5 mA. In ``make signoff`` at commit 839786b the 1 us rise falls to 1.783 to 1.800 V and the 100 ns rise to 1.706 to 1.753 V.
      - Row ``load_step_low`` at every corner, ripple off and on; the 100 ns rise as the stretch row ``load_step_fast_low_stretch``; ``loop`` at 0 to 5 mA (row ``ldo_pm``).
    * - E2
      - An input step of 3.15 to 3.6 V in 1 us at no load pulls the output to 1.673 V at tt (1.618 V with ripple), because the sink drive and the share path answer the lagging ``high`` node.
      - harms 1.8 V loads
-     - The sink drive and the share path are gone. The only sink on ``vout`` has its gate on ``comp``, which its regulated cascode holds, and it is referenced to ``vss``. In development runs the output stays within 1.813 to 1.853 V through every input step.
+     - The sink drive and the share path are gone. The only sink on ``vout`` has its gate on ``comp``, which its regulated cascode holds, and it is referenced to ``vss``. In ``make signoff`` at commit 839786b the output stays within 1.817 to 1.849 V through every input step.
      - ``line_step`` rows ``line_step_low`` and ``line_step_high`` at 0 and 5 mA, 1 us and 100 ns edges, ripple off and on, every corner.
    * - E3
      - The sink drive rectifies the 1 MHz ripple (7.1 to 13.1 uA of sink current on average at tt), and its pull current reaches half the share threshold.
      - erodes ``psrr_1m``, ``iq``
-     - As E2. The sink stands at 2 to 6.5 uA over the corners, and the 50 and 200 mV runs of ``ripple`` agree within 0.12 dB.
+     - As E2. The sink stands at 2 to 6.5 uA over the corners (operating points of a development run at tt, ss_cold and ff_hot), and the 50 and 200 mV runs of ``ripple`` agree within 0.12 dB.
      - ``ripple`` (``rej_db`` against ``rej_db_50mv``) and ``iq``.
    * - E4
      - A release is a burst of 3 to 10 MHz pulses of the kick, sink and share paths, and one ff_hot peak moved by 35 mV with the stop time.
      - a row that passes by chance
-     - The kick, the sink drive, the share path, the droop pull-down and the droop sense with its hold-off are removed (``doc/failures.md``). The release is now one smooth overshoot, 1.883 to 1.890 V after a 1 us edge, with 2 to 8 mV of ringing.
+     - The kick, the sink drive, the share path, the droop pull-down and the droop sense with its hold-off are removed (``doc/failures.md``). The release is now one smooth overshoot, 1.882 to 1.890 V after a 1 us edge, with 2.2 to 7.7 mV of ringing (``make signoff`` at commit 839786b).
      - Rows ``load_step_high``, ``load_step_ring`` (peak-to-peak from 2 to 10 us after a 1 us release, at most 10 mV) and ``load_step_fast_high``.
    * - E5
      - An input at a mean of 2.68 to 2.75 V with the ripple on re-engages the hold on every trough, and the output stays at 0 V.
@@ -193,12 +193,12 @@ test or run that covers it. A row whose covering run is not built yet says so an
    * - E6
      - Three boost loads of W = 4, L = 0.5 carry 14 to 36 uA each, set by roll-off, and the input current at no load spreads from 95 to 212 uA.
      - erodes ``iq``
-     - The fold_m boost takes its load from a short diode on one unit, by ratio, and the fold sinks and the output sink were trimmed. The comp boost keeps its two short loads set by roll-off (27 to 71 uA), since every ratio-set version made the loop at ss_cold and 5 mA unstable (``doc/failures.md``). In development runs the no-load input current is 82, 119 and 178 uA at ss_cold, tt and ff_hot.
-     - Row ``iq_corners`` (at most 180 uA at every corner) and the stretch row ``iq_stretch``.
+     - The fold_m boost takes its load from a short diode on one unit, by ratio, and the fold sinks and the output sink were trimmed. The comp boost keeps its two short loads set by roll-off (27 to 71 uA), since every ratio-set version made the loop at ss_cold and 5 mA unstable (``doc/failures.md``). In ``make signoff`` at commit 839786b the no-load input current is 81.9, 119.2 and 178.4 uA at ss_cold, tt and ff_hot.
+     - Row ``iq_corners`` (at most 180 uA at every corner) and the stretch row ``iq_stretch``; the roll-off loads stand in ``signoff/pending`` (``comp_boost_ratio``).
    * - E7
      - The rejection sits on a floor of 24.5 to 27 dB from 60 kHz to 3 MHz, 23.2 dB at ff, 105 C, 3.15 V.
      - margin
-     - 0.45 pF of Cff from ``vin`` into ``comp``. In development runs it gives 39.9 to 41.9 dB at the three corners, with no deep null; 1 pF overcancels on this stage (25 dB).
+     - 0.45 pF of Cff from ``vin`` into ``comp``. In ``make signoff`` at commit 839786b it gives 39.9 to 41.9 dB at the three corners, with no deep null; 1 pF overcancels on this stage (25 dB in a development run).
      - Row ``psrr_1m_design`` (at least 35 dB at every corner); the model's ``share`` lines show Cff's part.
    * - E8
      - The stabilizer's start-up fires once on the ramp's edge, and on a 100 ms ramp at ff_hot the core starts from leakage.

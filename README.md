@@ -304,6 +304,8 @@ What is still open:
 - The comp boost amplifier's two loads are still set by short-channel roll-off (27 to 71 uA over
   the corners). Every ratio-set version made the loop at ss_cold and 5 mA unstable. The no-load
   input current at ff_hot is within 2 uA of the 180 uA row.
+- The output sink stands at 6.5 uA at ff_hot, above the 5 uA that the plan allows at the hot
+  corners (`sink_standing`).
 - The modes (`en`, `pgood`, `trim[4:0]`), the layout of the amplifier, the pass stage and the top
   level, and the tests of the drawn matching are not built.
 - The output noise is about 240 uV rms from 10 Hz to 100 kHz, most of it the reference's. No row
