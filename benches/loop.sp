@@ -8,8 +8,9 @@ Rsource source source_l 1
 Lsource source_l vin 1n
 
 * wakrel_ldo wired by hand, with Tian's probe between the amplifier and the pass gate
-Xcore vin 0 vref nbias ncas ota ota ready wakrel_core
-Xea vin 0 nbias ncas vref ready fb gate_ea comp sense copy_top wakrel_ea
+Xcore vcore 0 vref nbias ncas ota ota ready wakrel_core
+Xea vin 0 nbias ncas vref ready fb gate_ea comp sense copy_top en vcore wakrel_ea
+Ven en 0 1.8
 Vprobe gate gate_ea dc 0 ac 0
 Iprobe 0 gate_ea dc 0 ac 0
 Xpass vin 0 gate vout fb comp sense copy_top wakrel_pass

@@ -1,6 +1,7 @@
 * Wakrel error amplifier
 .include wakrel_hold.spice
-.subckt wakrel_ea vin vss nbias ncas vref ready fb gate comp sense copy_top
+.include wakrel_enable.spice
+.subckt wakrel_ea vin vss nbias ncas vref ready fb gate comp sense copy_top en vcore
 
 * vref halved and low-passed, corner 30 kHz
 * Two strings of 860 kOhm give vhalf at VREF/2 behind 430 kOhm, which with the 12 pF sets the
@@ -67,13 +68,15 @@ XCps pshort vin sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 XMam boost_m fold_m vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMlm boost_m pshort vin vin sky130_fd_pr__pfet_g5v0d10v5 W=3 L=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
 
-* comp boost amplifier, 27 to 71 uA (ss_cold to ff_hot)
+* comp boost amplifier, 26 to 67 uA (ss_cold to ff_hot), 20 to 22 units
 * Its pole must sit well above the inner loop's 20 to 30 MHz crossover at 5 mA. At half this
 * current the loop at ss_cold and 5 mA peaked near 50 MHz and went unstable. Its two loads
-* are short and set by roll-off, the last such bias in the amplifier.
+* are short and set by roll-off, the last such bias in the amplifier. W=3.75 rather than 4
+* leaves room at ff_hot for the enable and power-good currents, for 0.6 dB of gain margin at
+* ss_cold and 5 mA (4.0 dB left).
 XMac boost_c comp vss vss sky130_fd_pr__nfet_g5v0d10v5 W=32 L=1 as=9.28 ad=9.28 ps=64.58 pd=64.58
-XMlc boost_c pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMlc_sink boost_c pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMlc boost_c pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=3.75 L=0.5 as=1.09 ad=1.09 ps=8.08 pd=8.08
+XMlc_sink boost_c pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=3.75 L=0.5 as=1.09 ad=1.09 ps=8.08 pd=8.08
 
 * PMOS cascode mirror, the gate's pull-up
 * W L 192 um2 for matching as before, but L 4, so that 27 uA at ff_hot and 5 mA still leaves the
@@ -102,9 +105,12 @@ XCsense_filter sense_slow vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 XMadapt_m fold_m sense_slow vss vss sky130_fd_pr__nfet_g5v0d10v5 W=16 L=8 as=4.64 ad=4.64 ps=32.58 pd=32.58
 XMadapt_c comp sense_slow vss vss sky130_fd_pr__nfet_g5v0d10v5 W=16 L=8 as=4.64 ad=4.64 ps=32.58 pd=32.58
 
+* enable
+Xenable vin vss en pbias vcore sleep awake wakrel_enable
+
 * start-up hold
 * gate stays at vin until the amplifier has headroom and the reference is in control
-Xhold vin vss nbias ncas pbias vref ready enabled held wakrel_hold
+Xhold vin vss nbias ncas pbias vref ready awake enabled held wakrel_hold
 XMhold gate enabled vin vin sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
 * soft start

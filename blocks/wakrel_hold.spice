@@ -1,6 +1,6 @@
 * Wakrel start-up hold of the error amplifier
 .include wakrel_unit.spice
-.subckt wakrel_hold vin vss nbias ncas pbias vref ready enabled held
+.subckt wakrel_hold vin vss nbias ncas pbias vref ready awake enabled held
 
 * headroom replica
 * The amplifier's tail and one input device against vref, at four times the real pair's current
@@ -18,8 +18,13 @@ Xroom_sink room nbias ncas vss wakrel_unit_sink
 * times that, so held swings to within a few millivolts of vss.
 XMheld_load held pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=8 L=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XMheld_room held room both vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMheld_ready both ready vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMheld_latch both enabled vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMheld_ready both ready foot vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMheld_latch both enabled foot vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* disabled
+* held goes to vin and the stack is cut, so the hold engages at once and draws nothing
+XMheld_awake foot awake vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMheld_asleep held awake vin vin sky130_fd_pr__pfet_g5v0d10v5 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * output stage
 * An inverter rather than a unit sink, so that enabled is low whenever held is high, also on a

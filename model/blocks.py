@@ -21,6 +21,17 @@ def ports(cell):
     raise ModelError(f"{path}: no .subckt {cell}")
 
 
+def pins():
+    """Sources on the top level's logic inputs as the benches drive them: enabled, default trim code."""
+    lines = []
+    for port in ports("wakrel_ldo"):
+        if port == "en":
+            lines.append("Ven en 0 1.8")
+        elif port.startswith("trim"):
+            lines.append(f"V{port} {port} 0 0")
+    return "\n".join(lines)
+
+
 def instance(name, cell):
     """An instance of a block on nodes named as its ports, with vss on ground."""
     return f"{name} {' '.join('0' if port == 'vss' else port for port in ports(cell))} {cell}"
@@ -47,11 +58,12 @@ Lsource source_l vin 1n
 
 def operating_point(setup, iload, tag):
     """Closed-loop node voltages at one load, from a settled transient op of the whole regulator."""
-    probes = "\n".join(f"let op_{node} = v({'xldo.' if node not in ('vin', 'vout') else ''}{node})"
+    probes = "\n".join(f"let op_{node} = v({'' if node in ports('wakrel_ldo') else 'xldo.'}{node})"
                        for node in NODES)
     body = f""".include {LDO}
 .include {LOAD}
-{SUPPLY}Xldo vin vout 0 wakrel_ldo
+{SUPPLY}{instance('Xldo', 'wakrel_ldo')}
+{pins()}
 Xload vout 0 wakrel_bench_load iload={iload}
 Xprobe xldo.nbias xldo.ncas 0 wakrel_bench_unit_probe
 .control
@@ -263,7 +275,8 @@ def regulator_noise(setup, iload, tag):
 Vsource source 0 dc {{vdd}} ac 1
 Rsource source source_l 1 noisy=0
 Lsource source_l vin 1n
-Xldo vin vout 0 wakrel_ldo
+{instance('Xldo', 'wakrel_ldo')}
+{pins()}
 Xload vout 0 wakrel_bench_load iload={iload}"""
     frequency, density, _, flagged = _noise_run(setup, f"noise_{tag}", "Wakrel output noise", body,
                                                 "v(vout)", "vsource")

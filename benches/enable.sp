@@ -1,0 +1,84 @@
+Wakrel enable: en after power-up, and en toggled during a ramp, a load step and at 10 kHz
+.param iload=0 mode=0
+.csparam mode={mode}
+.include blocks/wakrel_ldo.spice
+.include benches/load.spice
+
+* mode 0: en rises at 100 us after a 10 us ramp and falls at 300 us
+* mode 1: a 200 us ramp with en toggled on it, high for good from 150 us
+* mode 2: en low for 50 us from just after each edge of a 0 to 5 mA step and its release
+* mode 3: en at 10 kHz from 100 to 500 us, then high
+.param tramp={mode == 1 ? 200u : 10u}
+Vsource source 0 PWL(0 0 {tramp} {vdd})
+Rsource source source_l 1
+Lsource source_l vin 1n
+
+Ven0 en0 0 PWL(0 0 100u 0 100.01u 1.8 300u 1.8 300.01u 0)
+Ven1 en1 0 PWL(0 1.8 40u 1.8 40.01u 0 70u 0 70.01u 1.8 120u 1.8 120.01u 0 150u 0 150.01u 1.8)
+Ven2 en2 0 PWL(0 1.8 150.5u 1.8 150.51u 0 200u 0 200.01u 1.8 300.5u 1.8 300.51u 0 350u 0 350.01u 1.8)
+Ven3 en3 0 PULSE(1.8 0 100u 10n 10n 50u 100u 4)
+Ben en 0 V = {mode} == 0 ? v(en0) : ({mode} == 1 ? v(en1) : ({mode} == 2 ? v(en2) : v(en3)))
+
+Xldo vin vout 0 en wakrel_ldo
+Xprobe xldo.nbias xldo.ncas 0 wakrel_bench_unit_probe
+
+* the load's own reference carries iload, and in mode 2 a bench PWL beside it steps the sink
+Xload vout 0 wakrel_bench_load iload={mode == 2 ? 0 : iload}
+Istep xload.ref_supply xload.ref_top PWL(0 0 150u 0 151u {mode == 2 ? 5m : 0} 300u {mode == 2 ? 5m : 0} 301u 0)
+
+.control
+save v(vout) v(en) i(v.xprobe.vprobe)
+let stop = 700e-6
+if mode = 0
+  let stop = 650e-6
+end
+tran 50n $&stop 0 50n
+let last = length(time) - 1
+
+* working state at the end, with en high since 500 us or more
+let late = time ge stop - 20e-6
+let vout_end_v = mean(v(vout) * late) / mean(late)
+let unit_ua = -1e6 * i(v.xprobe.vprobe)[last]
+if mode = 0
+  * the end of mode 0 is disabled, so its working state is the 20 us before en falls
+  let late = (time ge 280e-6) * (time lt 300e-6)
+  let vout_end_v = mean(v(vout) * late) / mean(late)
+  let unit_ua = -1e6 * mean(i(v.xprobe.vprobe) * late) / mean(late)
+end
+let vout_late_min = vecmin(v(vout) + 10 * (1 - late))
+let vout_late_max = vecmax(v(vout) * late)
+
+if unit_ua < 0.5
+  echo "dead: stabilizer unit current $&unit_ua uA"
+else
+  if vout_late_min < 1.71 or vout_late_max > 1.89
+    echo "dead: vout $&vout_late_min to $&vout_late_max V, outside 1.71 to 1.89 V"
+  else
+    let vout_peak_v = vecmax(v(vout))
+    echo "vout_peak_v = $&vout_peak_v"
+    echo "vout_end_v = $&vout_end_v"
+    if mode = 0
+      * disabled before en rises, settled within 1% after, discharged below 0.1 V after it falls
+      let off_before = (time ge 20e-6) * (time lt 100e-6)
+      let standby_vout_max_v = vecmax(v(vout) * off_before)
+      let on_window = (time ge 100e-6) * (time lt 300e-6)
+      let last_out = vecmax(time * on_window * (abs(v(vout) - vout_end_v) gt 0.01 * vout_end_v))
+      let enable_settle_us = 1e6 * (last_out - 100e-6)
+      let after_off = time ge 300e-6
+      let discharged = after_off * (v(vout) lt 0.1)
+      if vecmax(discharged) < 0.5
+        echo "unfinished: vout does not fall below 0.1 V within 350 us of en falling"
+      else
+        let first_low = vecmin(time + 1 * (1 - discharged))
+        let disable_us = 1e6 * (first_low - 300e-6)
+        let unit_off_ua = -1e6 * i(v.xprobe.vprobe)[last]
+        echo "standby_vout_max_v = $&standby_vout_max_v"
+        echo "enable_settle_us = $&enable_settle_us"
+        echo "disable_us = $&disable_us"
+        echo "unit_off_ua = $&unit_off_ua"
+      end
+    end
+  end
+end
+.endc
+.end
