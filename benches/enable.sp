@@ -8,6 +8,7 @@ Wakrel enable: en after power-up, and en toggled during a ramp, a load step and 
 * mode 1: a 200 us ramp with en toggled on it, high for good from 150 us
 * mode 2: en low for 50 us from just after each edge of a 0 to 5 mA step and its release
 * mode 3: en at 10 kHz from 100 to 500 us, then high
+* mode 4: en ramped from 0 to 1.8 V over 200 us from 100 us, and back from 400 us, for its thresholds
 .param tramp={mode == 1 ? 200u : 10u}
 Vsource source 0 PWL(0 0 {tramp} {vdd})
 Rsource source source_l 1
@@ -17,7 +18,8 @@ Ven0 en0 0 PWL(0 0 100u 0 100.01u 1.8 300u 1.8 300.01u 0)
 Ven1 en1 0 PWL(0 1.8 40u 1.8 40.01u 0 70u 0 70.01u 1.8 120u 1.8 120.01u 0 150u 0 150.01u 1.8)
 Ven2 en2 0 PWL(0 1.8 150.5u 1.8 150.51u 0 200u 0 200.01u 1.8 300.5u 1.8 300.51u 0 350u 0 350.01u 1.8)
 Ven3 en3 0 PULSE(1.8 0 100u 10n 10n 50u 100u 4)
-Ben en 0 V = {mode} == 0 ? v(en0) : ({mode} == 1 ? v(en1) : ({mode} == 2 ? v(en2) : v(en3)))
+Ven4 en4 0 PWL(0 0 100u 0 300u 1.8 400u 1.8 600u 0)
+Ben en 0 V = {mode} == 0 ? v(en0) : ({mode} == 1 ? v(en1) : ({mode} == 2 ? v(en2) : ({mode} == 3 ? v(en3) : v(en4))))
 
 Xldo vin vout 0 en wakrel_ldo
 Xprobe xldo.nbias xldo.ncas 0 wakrel_bench_unit_probe
@@ -27,9 +29,12 @@ Xload vout 0 wakrel_bench_load iload={mode == 2 ? 0 : iload}
 Istep xload.ref_supply xload.ref_top PWL(0 0 150u 0 151u {mode == 2 ? 5m : 0} 300u {mode == 2 ? 5m : 0} 301u 0)
 
 .control
-save v(vout) v(en) i(v.xprobe.vprobe)
+save v(vout) v(en) v(vin) v(xldo.xea.awake) i(v.xprobe.vprobe)
 let stop = 700e-6
 if mode = 0
+  let stop = 650e-6
+end
+if mode = 4
   let stop = 650e-6
 end
 tran 50n $&stop 0 50n
@@ -42,6 +47,11 @@ let unit_ua = -1e6 * i(v.xprobe.vprobe)[last]
 if mode = 0
   * the end of mode 0 is disabled, so its working state is the 20 us before en falls
   let late = (time ge 280e-6) * (time lt 300e-6)
+  let vout_end_v = mean(v(vout) * late) / mean(late)
+  let unit_ua = -1e6 * mean(i(v.xprobe.vprobe) * late) / mean(late)
+end
+if mode = 4
+  let late = (time ge 380e-6) * (time lt 400e-6)
   let vout_end_v = mean(v(vout) * late) / mean(late)
   let unit_ua = -1e6 * mean(i(v.xprobe.vprobe) * late) / mean(late)
 end
@@ -76,6 +86,22 @@ else
         echo "enable_settle_us = $&enable_settle_us"
         echo "disable_us = $&disable_us"
         echo "unit_off_ua = $&unit_off_ua"
+      end
+    end
+    if mode = 4
+      * en where the shifter's output crosses half the input, rising and then falling
+      let half = v(xldo.xea.awake) - v(vin) / 2
+      let up = (time ge 100e-6) * (time lt 350e-6) * (half gt 0)
+      let down = (time ge 350e-6) * (half lt 0)
+      if vecmax(up) < 0.5 or vecmax(down) < 0.5
+        echo "unfinished: the shifter did not switch both ways"
+      else
+        let t_up = vecmin(time + 1 * (1 - up))
+        let t_down = vecmin(time + 1 * (1 - down))
+        let en_on_v = 1.8 * (t_up - 100e-6) / 200e-6
+        let en_off_v = 1.8 * (600e-6 - t_down) / 200e-6
+        echo "en_on_v = $&en_on_v"
+        echo "en_off_v = $&en_off_v"
       end
     end
   end
