@@ -1,5 +1,5 @@
 Wakrel enable: en after power-up, and en toggled during a ramp, a load step and at 10 kHz
-.param iload=0 mode=0
+.param iload=0 mode=0 ripple_pp=0
 .csparam mode={mode}
 .include blocks/wakrel_ldo.spice
 .include benches/load.spice
@@ -11,7 +11,8 @@ Wakrel enable: en after power-up, and en toggled during a ramp, a load step and 
 * mode 4: en ramped from 0 to 1.8 V over 200 us from 100 us, and back from 400 us, for its thresholds
 .param tramp={mode == 1 ? 200u : 10u}
 Vsource source 0 PWL(0 0 {tramp} {vdd})
-Rsource source source_l 1
+Vripple source_r source SIN(0 {ripple_pp / 2} 1e6 20u)
+Rsource source_r source_l 1
 Lsource source_l vin 1n
 
 Ven0 en0 0 PWL(0 0 100u 0 100.01u 1.8 300u 1.8 300.01u 0)
@@ -19,7 +20,9 @@ Ven1 en1 0 PWL(0 1.8 40u 1.8 40.01u 0 70u 0 70.01u 1.8 120u 1.8 120.01u 0 150u 0
 Ven2 en2 0 PWL(0 1.8 150.5u 1.8 150.51u 0 200u 0 200.01u 1.8 300.5u 1.8 300.51u 0 350u 0 350.01u 1.8)
 Ven3 en3 0 PULSE(1.8 0 100u 10n 10n 50u 100u 4)
 Ven4 en4 0 PWL(0 0 100u 0 300u 1.8 400u 1.8 600u 0)
-Ben en 0 V = {mode} == 0 ? v(en0) : ({mode} == 1 ? v(en1) : ({mode} == 2 ? v(en2) : ({mode} == 3 ? v(en3) : v(en4))))
+* weights as parameters, since a B source with nested conditionals picked the wrong branch
+.param w0={mode == 0 ? 1 : 0} w1={mode == 1 ? 1 : 0} w2={mode == 2 ? 1 : 0} w3={mode == 3 ? 1 : 0} w4={mode == 4 ? 1 : 0}
+Ben en 0 V = {w0} * v(en0) + {w1} * v(en1) + {w2} * v(en2) + {w3} * v(en3) + {w4} * v(en4)
 
 Xldo vin vout 0 en wakrel_ldo
 Xprobe xldo.nbias xldo.ncas 0 wakrel_bench_unit_probe
