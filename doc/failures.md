@@ -209,3 +209,8 @@ pull-down on `fb`, and the capacitive droop sense with its dead band and its hol
 - The rational fit put a pole in the right half plane for some orders (the `ncas` feed-through with one zero and two poles over 10 Hz to 10 MHz at tt). Such a pole is now reflected and the numerator refitted, and the order of each path is fixed and stated.
 - The PNP's mismatch term took the IS coefficient alone. The kit scales XTI by the same draw (XTI = 5(1 + mm_is), IS given at 30 C), so at 105 C the term is 2.1 times as large. It now carries that factor.
 - After `fb` moved to the divider's lower joint against VREF/2, the error budget still referred the amplifier's offsets to VREF (half their share at the output), missed the middle divider unit and had no term for the VREF/2 string. It now follows the resistor strings by their nodes and refers the offsets to the tap's voltage.
+
+## Modes
+
+- The `enable` bench first chose its `en` waveform with a B source of four nested conditionals. With five modes, mode 3 ran mode 4's slow ramp, so its end window was disabled and printed "dead". A rerun of the deck that printed `v(en)` at time zero showed the wrong branch. The waveforms are now summed with weights set by parameter conditionals, and a saved run of mode 3 shows `en` at 10 kHz.
+- The first probe of the enable shifter's output named it inside its subcircuit (`xldo.xea.xenable.awake`), which ngspice does not keep for a port. The bench reads the amplifier's net `xldo.xea.awake`.
