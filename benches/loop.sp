@@ -7,12 +7,13 @@ Vsource source 0 {vdd}
 Rsource source source_l 1
 Lsource source_l vin 1n
 
-* wakrel_ldo wired by hand, with Tian's probe between the amplifier and the pass gate
+* wakrel_ldo wired by hand at trim code 00000, with Tian's probe between the amplifier and the pass gate
 Xcore vin 0 vref nbias ncas ota ota ready wakrel_core
-Xea vin 0 nbias ncas vref ready fb gate_ea comp sense copy_top wakrel_ea
+Xea vin 0 nbias ncas vref ready fb gate_ea comp sense copy_top 0 0 0 0 0 sel0 sel1 sel2 sel3 sel4
++ seln0 seln1 seln2 seln3 seln4 wakrel_ea
 Vprobe gate gate_ea dc 0 ac 0
 Iprobe 0 gate_ea dc 0 ac 0
-Xpass vin 0 gate vout fb comp sense copy_top wakrel_pass
+Xpass vin 0 gate vout fb comp sense copy_top sel0 sel1 sel2 sel3 sel4 seln0 seln1 seln2 seln3 seln4 wakrel_pass
 Xload vout 0 wakrel_bench_load iload={iload}
 Xprobe nbias ncas 0 wakrel_bench_unit_probe
 

@@ -9,7 +9,8 @@ Vsource source 0 PWL(0 0 {tramp} {vdd})
 Rsource source source_l 1
 Lsource source_l vin 1n
 
-Xldo vin vout 0 wakrel_ldo
+* regulator at trim code 00000
+Xldo vin vout 0 0 0 0 0 0 wakrel_ldo
 Xload vout 0 wakrel_bench_load iload={iload}
 Xprobe xldo.nbias xldo.ncas 0 wakrel_bench_unit_probe
 

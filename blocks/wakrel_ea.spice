@@ -1,6 +1,7 @@
 * Wakrel error amplifier
 .include wakrel_hold.spice
-.subckt wakrel_ea vin vss nbias ncas vref ready fb gate comp sense copy_top
+.include wakrel_trim_shift.spice
+.subckt wakrel_ea vin vss nbias ncas vref ready fb gate comp sense copy_top trim0 trim1 trim2 trim3 trim4 sel0 sel1 sel2 sel3 sel4 seln0 seln1 seln2 seln3 seln4
 
 * vref halved and low-passed, corner 30 kHz
 * Two strings of 860 kOhm give vhalf at VREF/2 behind 430 kOhm, which with the 12 pF sets the
@@ -112,6 +113,11 @@ XMhold gate enabled vin vin sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 as=2.9 ad=2.9 
 * and its reference climbs to vref through the filter, from 0 V at power-up or from a partly
 * discharged output after a brown-out.
 XMsoft_track vfilt held fb vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* trim inputs
+* sleep stays low until the enable circuit drives it
+Vsleep sleep vss 0
+Xtrim_shift vin vss pbias sleep trim0 trim1 trim2 trim3 trim4 sel0 sel1 sel2 sel3 sel4 seln0 seln1 seln2 seln3 seln4 wakrel_trim_shift
 
 * estimated wire loads
 Cw_gate gate vss 10f

@@ -1,8 +1,9 @@
 * Wakrel top level
-.subckt wakrel_ldo vin vout vss
+.subckt wakrel_ldo vin vout vss trim0 trim1 trim2 trim3 trim4
 
 * ota and shunt are joined here so that bgr_loop can break the loop between them
 Xcore vin vss vref nbias ncas ota ota ready wakrel_core
-Xea vin vss nbias ncas vref ready fb gate comp sense copy_top wakrel_ea
-Xpass vin vss gate vout fb comp sense copy_top wakrel_pass
+Xea vin vss nbias ncas vref ready fb gate comp sense copy_top trim0 trim1 trim2 trim3 trim4 sel0 sel1 sel2 sel3 sel4
++ seln0 seln1 seln2 seln3 seln4 wakrel_ea
+Xpass vin vss gate vout fb comp sense copy_top sel0 sel1 sel2 sel3 sel4 seln0 seln1 seln2 seln3 seln4 wakrel_pass
 .ends wakrel_ldo

@@ -248,8 +248,8 @@ test or run that covers it. A row whose covering run is not built yet says so an
    * - F4
      - A trim of VREF through Ra/Rb leaves 0.26 times the correction at 105 C, and half of a +-4% range is never used.
      - breaks the trimmed 1% target
-     - Not built yet. It comes with the modes.
-     - In ``signoff/pending`` (``modes``).
+     - A 32-way tap selector on ``fb`` after the core. A string of 31 equal units across a 2.5 kOhm segment of the divider gives taps from -6.3% to +1.6% around the untrimmed output, 0.25 to 0.27% a step, and code 00000 selects tap 6 at vout/3. The switches carry no DC current, and crossed NOR drivers change taps break-before-make.
+     - Rows ``trim_low``, ``trim_high``, ``trim_step``, ``trim_range_low`` and ``trim_range_high`` of the ``trim`` bench, and the planted fault ``trim_switch_off``. Row ``trim_low`` is missed (1.776 V at 3 sigma at tt) and stands in ``signoff/pending``.
    * - F5
      - A power-good comparator built like the amplifier dies near 2.7 V, and a ``vout``-powered output can go high from a dead comparator.
      - ``pgood`` high on a failed rail

@@ -1,5 +1,7 @@
 """Block simulations: the regulator's operating point, then each block alone at that point."""
 
+import re
+
 import numpy as np
 
 from .spice import ROOT, ModelError, printed, read_columns, read_complex
@@ -9,6 +11,8 @@ LDO = BLOCKS / "wakrel_ldo.spice"
 LOAD = ROOT / "benches" / "load.spice"
 RIPPLE = ROOT / "benches" / "ripple.sp"
 
+# the top level at trim code 00000
+LDO_INSTANCE = "Xldo vin vout 0 0 0 0 0 0 wakrel_ldo"
 
 
 def ports(cell):
@@ -26,9 +30,23 @@ def instance(name, cell):
     return f"{name} {' '.join('0' if port == 'vss' else port for port in ports(cell))} {cell}"
 
 
+def static(port):
+    """The trim pins and the selector lines, which hold their levels: each block alone gets them as
+    DC sources at the operating point, and they are not swept."""
+    return bool(re.fullmatch(r"(trim|sel|seln)\d+", port))
+
+
+def swept(cell):
+    return [port for port in ports(cell) if port != "vss" and not static(port)]
+
+
+# trim pins, at code 00000
+PINS = {port: 0.0 for port in ports("wakrel_ea") if re.fullmatch(r"trim\d+", port)}
+
 # nodes of the closed loop that the blocks share, as the top level names them
 NODES = list(dict.fromkeys(["vin", "vout", *[port for cell in ("wakrel_ea", "wakrel_pass") for port in ports(cell)
-                                             if port != "vss"], "vref", "nbias", "ncas", "ready"]))
+                                             if port != "vss" and port not in PINS], "vref", "nbias", "ncas",
+                            "ready"]))
 VOUT_LOW, VOUT_HIGH = 1.71, 1.89
 UNIT_MIN_UA = 0.5
 BALANCE_A = 0.2e-6
@@ -51,7 +69,7 @@ def operating_point(setup, iload, tag):
                        for node in NODES)
     body = f""".include {LDO}
 .include {LOAD}
-{SUPPLY}Xldo vin vout 0 wakrel_ldo
+{SUPPLY}{LDO_INSTANCE}
 Xload vout 0 wakrel_bench_load iload={iload}
 Xprobe xldo.nbias xldo.ncas 0 wakrel_bench_unit_probe
 .control
@@ -64,6 +82,7 @@ print {' '.join('op_' + node for node in NODES)} op_unit_ua
     log = setup.run(f"op_{tag}", setup.deck(f"Wakrel operating point at {iload} A", body))
     values = printed(log, [f"op_{node}" for node in NODES] + ["op_unit_ua"])
     point = {node: values[f"op_{node}"] for node in NODES}
+    point.update(PINS)
     point["unit_ua"] = values["op_unit_ua"]
 
     # a dead regulator gives no parameters
@@ -74,14 +93,15 @@ print {' '.join('op_' + node for node in NODES)} op_unit_ua
     return point
 
 
-def admittance(setup, tag, title, block, held, point, probes=(), balanced=()):
+def admittance(setup, tag, title, block, held, point, probes=(), balanced=(), fixed=()):
     """Port admittances of one block held at the operating point by a source on every port.
 
     Y[k, i, j] is the current into the block at port i per volt at port j, at frequency k. Each port in
     `balanced` carries no DC current in the closed loop, so a block that draws more than
-    BALANCE_A there is not in the loop's state.
+    BALANCE_A there is not in the loop's state. Ports in `fixed` get a DC source only.
     """
-    sources = "\n".join(f"V{port} {port} 0 dc {point[port]:.12g} ac 0" for port in held)
+    sources = "\n".join([f"V{port} {port} 0 dc {point[port]:.12g} ac 0" for port in held]
+                         + [f"V{port} {port} 0 dc {point[port]:.12g}" for port in fixed])
     runs = []
     for port in held:
         currents = " ".join(f"i(v{other})" for other in held)
@@ -125,19 +145,21 @@ def device_gm(name, kind, instance="xea"):
 
 
 def amplifier(setup, point, tag):
-    held = [port for port in ports("wakrel_ea") if port != "vss"]
+    held = swept("wakrel_ea")
     frequency, y, log = admittance(setup, f"ea_{tag}", "Wakrel error amplifier alone", instance("Xea", "wakrel_ea"),
                                    held, point, probes=[device_gm(name, kind) for name, kind in AMPLIFIER_GM.items()],
-                                   balanced=["gate", "comp"])
+                                   balanced=["gate", "comp"],
+                                   fixed=[port for port in ports("wakrel_ea") if static(port)])
     values = printed(log, [device_gm(name, kind) for name, kind in AMPLIFIER_GM.items()])
     gm = {name: values[device_gm(name, kind)] for name, kind in AMPLIFIER_GM.items()}
     return held, frequency, y, gm
 
 
 def output_stage(setup, point, iload, tag):
-    held = [port for port in ports("wakrel_pass") if port != "vss"]
+    held = swept("wakrel_pass")
     body = f".include {LOAD}\n{instance('Xpass', 'wakrel_pass')}\nXload vout 0 wakrel_bench_load iload={iload}"
-    frequency, y, _ = admittance(setup, f"pass_{tag}", "Wakrel pass stage and load alone", body, held, point)
+    frequency, y, _ = admittance(setup, f"pass_{tag}", "Wakrel pass stage and load alone", body, held, point,
+                                 fixed=[port for port in ports("wakrel_pass") if static(port)])
     return held, frequency, y
 
 
@@ -263,7 +285,7 @@ def regulator_noise(setup, iload, tag):
 Vsource source 0 dc {{vdd}} ac 1
 Rsource source source_l 1 noisy=0
 Lsource source_l vin 1n
-Xldo vin vout 0 wakrel_ldo
+{LDO_INSTANCE}
 Xload vout 0 wakrel_bench_load iload={iload}"""
     frequency, density, _, flagged = _noise_run(setup, f"noise_{tag}", "Wakrel output noise", body,
                                                 "v(vout)", "vsource")

@@ -12,7 +12,9 @@ TEMPERATURES = [-40, -30, -20, -10, 0, 10, 20, 27, 35, 45, 55, 65, 75, 85, 95, 1
 THERMAL_VOLTAGE_PER_K = 8.617e-5
 
 # the divider's tap that the amplifier regulates, and the amplifier's tap of vref where it has one
-FEEDBACK_TAP = "fb"
+# fb reaches the divider through the trim selector, so the budget takes the main string's node just
+# under the trim string, 1.6% below the default tap.
+FEEDBACK_TAP = "trim_low"
 REFERENCE_TAP = "vhalf"
 
 DEVICE = re.compile(r"^(X\S+)\s+(.*?)\s+(sky130_fd_pr__\w+)\s*(.*)$", re.I)
@@ -171,9 +173,12 @@ def tap_fraction(above, below):
 
 
 def string_ratio_sigma(mismatch, above, below):
-    """Relative sigma of a tap's voltage: the share above times the match of the two strings."""
-    sigma_above = mismatch.resistor(above[0]) / math.sqrt(len(above))
-    sigma_below = mismatch.resistor(below[0]) / math.sqrt(len(below))
+    """Relative sigma of a tap's voltage: the share above times the match of the two strings.
+
+    Strips of one width in series match as one strip of their summed area, whatever their lengths.
+    """
+    sigma_above = mismatch.poly_resistor / math.sqrt(parallel_area(above))
+    sigma_below = mismatch.poly_resistor / math.sqrt(parallel_area(below))
     return (1 - tap_fraction(above, below)) * math.hypot(sigma_above, sigma_below)
 
 

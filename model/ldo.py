@@ -113,6 +113,7 @@ class OutputStage:
     divider: list          # (upper node, lower node, conductance) from vout down to ground
     c_taps: dict           # each tap to ground
     c_out_comp: float = None   # vout to comp: Cc with the sink's Cdg as vout sees it; cc where not given
+    c_divider: list = None     # (upper node, lower node, capacitance) along the divider, as the lower sees it
     gm_sink: float = 0.0   # output sink, from its gate on comp into vout
     gm_copy: float = 0.0   # pass copy: gate to the sense drain, source on copy_top
     gmb_copy: float = 0.0      # its body effect, the body on vin
@@ -132,6 +133,7 @@ class OutputStage:
         divider = [(upper, lower, p.conductance(upper, lower)) for upper, lower in zip(chain, chain[1:])]
         divider.append((chain[-1], 0, float(p.to_ground(chain[-1])[p.low].real)))
         c_taps = {tap: p.ground_capacitance(tap) for tap in roles.taps}
+        c_divider = [(upper, lower, p.capacitance(lower, upper)) for upper, lower in zip(chain, chain[1:])]
 
         # the vout row sums every element to ground, and the sink's gm, which is stamped apart
         gm_sink = float(p.entry("vout", roles.sink_gate)[p.low].real)
@@ -152,6 +154,7 @@ class OutputStage:
             divider=divider,
             c_taps=c_taps,
             c_out_comp=p.capacitance("vout", "comp"),
+            c_divider=c_divider,
             gm_sink=gm_sink,
         )
 
@@ -201,6 +204,8 @@ class OutputStage:
             net.admittance(upper, lower, conductance)
         for tap, capacitance in self.c_taps.items():
             net.admittance(tap, 0, s * capacitance)
+        for upper, lower, capacitance in self.c_divider or ():
+            net.admittance(upper, lower, s * capacitance)
         net.draw("vout", "comp", self.gm_sink)
 
         # pass copy: gm (top - gate) - gmb (vin - top) + gds (top - sense) from copy_top into sense
@@ -240,6 +245,8 @@ class OutputStage:
         }
         for upper, lower, conductance in self.divider:
             values[f"r_{upper}_{lower or 'vss'}_kohm"] = 1e-3 / conductance
+        for upper, lower, capacitance in self.c_divider or ():
+            values[f"c_{upper}_{lower}_ff"] = 1e15 * capacitance
         if self.copy_drain:
             values.update(gm_copy_us=1e6 * self.gm_copy, gmb_copy_us=1e6 * self.gmb_copy,
                           gds_copy_us=1e6 * self.gds_copy)

@@ -336,8 +336,11 @@ STAGE = {
 G_TOP, G_BOTTOM, C_FB = 1 / 30e3, 1 / 60e3, 5e-15
 
 
-def stage_admittance(frequency=STAGE_FREQUENCY, **changes):
-    """y[k, i, j] of a pass stage built from STAGE: current drawn from port i per volt at port j."""
+def stage_admittance(frequency=STAGE_FREQUENCY, c_top=0.0, **changes):
+    """y[k, i, j] of a pass stage built from STAGE: current drawn from port i per volt at port j.
+
+    `c_top` is a capacitor from vout to fb, across the divider's upper part.
+    """
     element = {**STAGE, **changes}
     s = 2j * np.pi * frequency
     y = np.zeros((len(frequency), len(PORTS), len(PORTS)), dtype=complex)
@@ -369,7 +372,7 @@ def stage_admittance(frequency=STAGE_FREQUENCY, **changes):
     row("comp", "vout", s * element["cc"])
     row("vout", "comp", s * element["c_out_comp"])
     between("comp", "vin", s * element["c_ff"])
-    between("vout", "fb", G_TOP)
+    between("vout", "fb", G_TOP + s * c_top)
     draw("gate", "gate", s * element["c_gate"])
     draw("comp", "comp", s * element["c_comp"])
     draw("vout", "vout", element["g_load"] + s * element["c_load"])
@@ -402,6 +405,28 @@ def test_stage_divider_reads_back():
     assert stage.c_taps == {"fb": pytest.approx(C_FB, rel=1e-9)}
     assert stage.tap_resistance("fb") == pytest.approx(20e3, rel=1e-9)
     assert (stage.copy_drain, stage.copy_source) == ("sense", "copy_top")
+
+
+def test_capacitor_across_the_divider_reads_and_stamps_back():
+    # 1 pF from vout to fb belongs to neither node's ground capacitance
+    y = stage_admittance(c_top=1e-12)
+    stage = OutputStage.from_admittance(PORTS, STAGE_FREQUENCY, y)
+    assert stage.c_divider == [("vout", "fb", pytest.approx(1e-12, rel=1e-9))]
+    assert stage.c_taps == {"fb": pytest.approx(C_FB, rel=1e-9)}
+    assert stage.c_load == pytest.approx(STAGE["c_load"], rel=1e-9)
+    assert stage.elements()["c_vout_fb_ff"] == pytest.approx(1000, rel=1e-9)
+    for k, frequency in enumerate(STAGE_FREQUENCY):
+        net = Network(PORTS)
+        stage.stamp(net, frequency)
+        np.testing.assert_allclose(net.a, y[k], rtol=1e-9, atol=1e-15)
+
+    # without it the stamp misses the fb column of vout's row by exactly s C
+    plain = replace(stage, c_divider=None)
+    k = int(np.argmin(np.abs(STAGE_FREQUENCY - 1e6)))
+    net = Network(PORTS)
+    plain.stamp(net, STAGE_FREQUENCY[k])
+    missing = net.a[PORTS.index("vout"), PORTS.index("fb")] - y[k, PORTS.index("vout"), PORTS.index("fb")]
+    assert missing == pytest.approx(2j * np.pi * STAGE_FREQUENCY[k] * 1e-12, rel=1e-6)
 
 
 def test_pass_device_run_alone_splits_cgs_from_cgv():

@@ -23,6 +23,7 @@ from model.error import (  # noqa: E402
     parallel_area,
     series_area,
     string,
+    string_ratio_sigma,
     three_sigma,
 )
 from model.spice import ModelError  # noqa: E402
@@ -285,14 +286,25 @@ def string_area(devices_in_string):
 
 
 def test_divider_term():
-    # fb at the lower joint: two units above, one below, so the upper string's share is 2/3
+    # the budget's tap is trim_low: the top strips and the trim segment above, the bottom strip below
     stage = devices(BLOCKS / "wakrel_pass.spice")
-    above = string(stage, "vout", "fb")
-    below = string(stage, "fb", "vss")
-    assert [device.name for device in above] == ["XRtop", "XRmid"]
-    assert [device.name for device in below] == ["XRbot1"]
-    expected = 2 / 3 * math.hypot(25e-3 / math.sqrt(string_area(above)), 25e-3 / math.sqrt(string_area(below)))
+    above = string(stage, "vout", "trim_low")
+    below = string(stage, "trim_low", "vss")
+    assert [device.name for device in above] == ["XRtop", "XRmid", "XRtrim"]
+    assert [device.name for device in below] == ["XRbot"]
+    share_above = (92 + 85.705 + 6.72) / (92 + 85.705 + 6.72 + 90.49)
+    expected = share_above * math.hypot(25e-3 / math.sqrt(string_area(above)), 25e-3 / math.sqrt(string_area(below)))
     assert run_budget()["divider Rtop/Rbot"] == pytest.approx(expected, rel=1e-9)
+
+
+def test_string_of_unequal_strips():
+    # 10 and 30 um above match as 40 um2, 40 um below as 40 um2, and half the tap's voltage is above
+    strip = "sky130_fd_pr__res_high_po"
+    above = [Device("XRa", strip, 1, 10), Device("XRb", strip, 1, 30)]
+    below = [Device("XRc", strip, 1, 40)]
+    expected = 0.5 * math.hypot(25e-3 / math.sqrt(40), 25e-3 / math.sqrt(40))
+    assert string_ratio_sigma(KIT, above, below) == pytest.approx(expected, rel=1e-12)
+    assert string_ratio_sigma(KIT, below, above) == pytest.approx(expected, rel=1e-12)
 
 
 def test_reference_tap_term():
@@ -315,8 +327,8 @@ def test_amplifier_terms():
     amplifier = devices(BLOCKS / "wakrel_ea.spice")
     sources = run_budget()
 
-    # offsets at the pair's input, which sits at fb, a third of vout
-    feedback = VOUT / 3
+    # offsets at the pair's input, taken at trim_low, 90.49 of the divider's 275.915 um
+    feedback = VOUT * 90.49 / (92 + 85.705 + 6.72 + 90.49)
     pair = math.sqrt(2) * 10e-3 / math.sqrt(amplifier["XM1"].area) / feedback
     assert sources["amplifier input pair"] == pytest.approx(pair, rel=1e-9)
 
@@ -494,7 +506,7 @@ def noise_table(rows, second_frequency=None):
 
 
 def noise_run(setup):
-    return blocks._noise_run(setup, "noise_5ma", "Wakrel output noise", "Xldo vin vout 0 wakrel_ldo",
+    return blocks._noise_run(setup, "noise_5ma", "Wakrel output noise", blocks.LDO_INSTANCE,
                              "v(vout)", "vsource")
 
 
@@ -523,3 +535,13 @@ def test_noise_run_short_rows_fail(tmp_path):
     table = "".join(f" {frequency:.6e}  {onoise:.6e} \n" for frequency, onoise, _ in NOISE_ROWS)
     with pytest.raises(ModelError, match="2 columns, expected 4"):
         noise_run(NoiseSetup(tmp_path, table))
+
+
+def test_trim_lines_are_held_and_not_swept():
+    # the selector lines come from the operating point, the pins sit at code 00000
+    assert [port for port in blocks.swept("wakrel_ea") if blocks.static(port)] == []
+    assert "fb" in blocks.swept("wakrel_pass") and "sel0" not in blocks.swept("wakrel_pass")
+    assert blocks.PINS == {f"trim{bit}": 0.0 for bit in range(5)}
+    assert not set(blocks.PINS) & set(blocks.NODES)
+    assert {"sel0", "seln4"} <= set(blocks.NODES)
+    assert not blocks.static("fb") and not blocks.static("sense")

@@ -27,11 +27,13 @@ to the input, so that ripple does not ride in on the bias currents.
 | `wakrel_stab` | `vin vss nbias ncas` | `blocks/wakrel_stab.spice` |
 | `wakrel_bgr` | `vin vss nbias ncas vref ota shunt ready` | `blocks/wakrel_bgr.spice` |
 | `wakrel_core` | `vin vss vref nbias ncas ota shunt ready` | `blocks/wakrel_core.spice` |
-| `wakrel_ea` | `vin vss nbias ncas vref ready fb gate comp sense copy_top` | `blocks/wakrel_ea.spice` |
+| `wakrel_ea` | `vin vss nbias ncas vref ready fb gate comp sense copy_top trim0`..`trim4 sel0`..`sel4 seln0`..`seln4` | `blocks/wakrel_ea.spice` |
 | `wakrel_hold` | `vin vss nbias ncas pbias vref ready enabled held` | `blocks/wakrel_hold.spice` |
-| `wakrel_pass` | `vin vss gate vout fb comp sense copy_top` | `blocks/wakrel_pass.spice` |
+| `wakrel_trim_shift` | `vin vss pbias sleep trim0`..`trim4 sel0`..`sel4 seln0`..`seln4` | `blocks/wakrel_trim_shift.spice` |
+| `wakrel_pass` | `vin vss gate vout fb comp sense copy_top sel0`..`sel4 seln0`..`seln4` | `blocks/wakrel_pass.spice` |
+| `wakrel_trim` | `tap0 tap31 fb sel0`..`sel4 seln0`..`seln4 vss` | `blocks/wakrel_trim.spice` |
 | `wakrel_unit_sink` | `drain nbias ncas vss` | `blocks/wakrel_unit.spice` |
-| `wakrel_ldo` | `vin vout vss` | `blocks/wakrel_ldo.spice` |
+| `wakrel_ldo` | `vin vout vss trim0 trim1 trim2 trim3 trim4` | `blocks/wakrel_ldo.spice` |
 
 ## Results
 
@@ -158,6 +160,11 @@ as `element` lines of its log.
 | Feed-through into the buffer from `nbias`, `ncas` | `comp` row at each | 3233 and 29 uS per volt of the line, pole 0.79 MHz (the `pbias` line) |
 | Load and feed-through on `fb` | `fb` row, and the tail's coupling from each line | 0.58 pF; -0.66 pF from `nbias`, -0.27 pF from `vref` |
 
+With the trim, `fb` reaches the divider through the selected tap and its switches, so the divider
+reads as 200.6 and 100.3 kOhm from `vout` to `fb` to `vss`, and a new element, the capacitance from
+`vout` to `fb` as `fb` sees it, reads 1.01 pF, nearly all of it Cfb (model bench at tt and 5 mA,
+`signoff sim` of the trimmed design; the table above is from before the trim).
+
 The core's ripple enters as it was measured, per volt of input at each frequency (at 1 MHz and tt:
 0.245 on `vref`, 0.0125 on `nbias`, 0.070 on `ncas`).
 
@@ -275,10 +282,12 @@ of a first drawn core, not a target.
 
 ## Sign-off
 
-Both `signoff run signoff/wakrel.toml` and `signoff run signoff/wakrel_core.toml` end in SIGNOFF
-PASS. The open items below are the project's own rows of `signoff/pending` (keys without a colon),
-which no check of the sign-off judges. Every row that is not met stands in `signoff/pending` with its figure and reason, and
-CI prints that list. Only SIGNOFF PASS is signed off. Four planted faults come with the parts that
+At commit 839786b, before the trim, both `signoff run signoff/wakrel.toml` and
+`signoff run signoff/wakrel_core.toml` ended in SIGNOFF PASS. With the trim, row `trim_low` is missed
+and stands in `signoff/pending` as `wakrel:spec:trim_low`, so the first run can end in SIGNOFF OPEN at
+best. No whole `signoff run` has been made with the trim. The other open items below are the
+project's own rows of `signoff/pending` (keys without a colon), which no check of the sign-off judges. Every row that is not met stands in `signoff/pending` with its figure and reason, and
+CI prints that list. Only SIGNOFF PASS is signed off. Five planted faults come with the parts that
 they test.
 `tests/faults/stab_startup_open.patch` cuts the stabilizer's start-up injector in the schematic and
 in the drawn core, and sign-off checks that row `regulate_tt` then fails.
@@ -288,6 +297,8 @@ the hold lets go at about 1.7 V, and row `hold_margin` must then fail.
 metal3 that joins the outer eight, and the core's LVS must then fail.
 `tests/faults/cc_fifth.patch` draws Cc at a fifth of its value, and row `model_pm` must then
 fail.
+`tests/faults/trim_switch_off.patch` puts the gate of the switch that passes tap 3 (code 29) on
+`vss`, so that code leaves `fb` floating, and row `trim_step` must then fail.
 
 What is still open:
 
@@ -306,8 +317,15 @@ What is still open:
   input current at ff_hot is within 2 uA of the 180 uA row.
 - The output sink stands at 6.5 uA at ff_hot, above the 5 uA that the plan allows at the hot
   corners (`sink_standing`).
-- The modes (`en`, `pgood`, `trim[4:0]`), the layout of the amplifier, the pass stage and the top
-  level, and the tests of the drawn matching are not built.
+- The modes `en` and `pgood`, the layout of the amplifier, the pass stage and the top level, and
+  the tests of the drawn matching are not built. Until the enable circuit exists, `wakrel_ea` holds
+  the trim's `sleep` line low with a source of its own.
+- Row `trim_low` is missed. Trimmed at 27 C, 3.3 V and 5 mA, a part falls to 1.776 V at 3 sigma
+  over temperature, input and load (tt, 20 samples, against 1.782 V), while `trim_high` holds at
+  1.817 V. The output drifts 5 to 10 mV down at both ends of the temperature range, and in some
+  samples the amplifier's offset moves by up to 5 mV at `fb` between 5 mA and no load, which the
+  untrimmed `ldo_dc` runs show as well (a 16 to 18 mV span within one run in sample 13). The row
+  stands in `signoff/pending` with these figures.
 - The output noise is about 240 uV rms from 10 Hz to 100 kHz, most of it the reference's. No row
   limits it, and nothing was done to lower it.
 - The `loop` bench's operating point comes from ngspice's transient op, run for 200 us, because the
@@ -365,7 +383,7 @@ go, and in a development run of the start-up bench at ss_cold on a 10 us ramp VR
 1.25 V for a few microseconds, which the filter keeps from the output.
 
 The error amplifier is a PMOS-input folded cascode with `fb` as its non-inverting input. `fb` is the
-divider's lower joint, a third of the output (0.6 V), and the other input is VREF/2 from a string of
+divider's tap that the trim selects, a third of the output (0.6 V) at the default code, and the other input is VREF/2 from a string of
 twelve 143 kOhm units on `vref`, behind 430 kOhm that form the 30 kHz low-pass with a 12 pF MIM. The
 soft start's switch sits after the tap, so it carries none of the string's 0.7 uA. With the pair at
 0.6 V the amplifier needs only 1.72 to 1.88 V of input. The pair (W = 192 um, L = 4 um) carries
@@ -397,11 +415,56 @@ nodes, so the cascode that pulls `gate` down and the mirror that pulls it up eac
 feeds the copy and caps it. A small sink on `vout` with its gate on `comp` stands at 2 to 6.5 uA and
 keeps the pass device out of deep subthreshold at no load. Cff (0.45 pF from `vin` into `comp`)
 cancels the quadrature part of the gate's error at 1 MHz, which lifts the rejection from about 28
-to about 40 dB.
+to about 40 dB. With Cfb (below) it reaches 42 to 49 dB.
 
 The reference settles at its least-drift level of about 1.226 V rather than at 1.200 V, so with the
-divider gain of 1.5 the output sits near 1.84 V at tt, inside the 1.71 to 1.89 V window. Wakrel has no
-trim.
+divider gain of 1.5 the output sits near 1.84 V at tt, inside the 1.71 to 1.89 V window. Every row of
+the specification is judged there, at trim code 00000, and the trim below brings a part to 1.800 V.
+
+The trim sets the divider's gain after the core and leaves VREF at its least-drift level. The divider
+(90.8 kOhm, which is also the minimum load and the discharge path) has a 2.5 kOhm segment from
+`trim_low` at 0.328 of the output to `trim_high` at 0.356, and a string of 31 equal units
+(`res_high_po`, W = 1 um, L = 20 um, 6.9 kOhm) lies across it. The taps of that string divide the
+segment's voltage evenly whatever the unit's value, so each one moves `fb` by 0.09% of the output, and
+the lengths of the main strips put tap 6 at vout/3 (within 0.002% at tt in a DC run of the divider
+alone, and 0.007% from -40 to 105 C). A tree of 62 NMOS switches (W = 1 um, L = 0.5 um) in five
+levels passes one tap to `fb`. They carry no DC current, because `fb` goes only to gates, so their
+resistance and its drift drop out. Code c selects tap (c + 6) mod 32:
+
+| Code | Tap | Output |
+|---|---|---|
+| 00000 | 6 | untrimmed (vout/3 at `fb`) |
+| 00001 to 11001 | 7 to 31 | one step lower each, 6.3% lower at 11001 |
+| 11010 to 11111 | 0 to 5 | 1.6% higher at 11010, one step higher at 11111 |
+
+A step is 0.27% of the output at the top of the range and 0.25% at the bottom. `fb` sits behind the
+string's taps and five switches, about 80 kOhm, and with the pair's gate that lag slowed the loop, so
+a 1 pF MIM (Cfb) from `vout` to `fb` carries the output's edges to `fb` directly. Without it the
+ringing after a 1 us release rose from 7.7 to 12.6 mV at tt, past its 10 mV row. With it the ringing is
+1.8 mV, the 1 MHz rejection is 42.1 to 49.1 dB over the three corners (39.9 to 41.9 dB before the
+trim), and the lowest phase margin is 62.8 degrees at ff_hot and no load (60.8 before), while the
+margins at 0.1 and 1 mA fell by up to 5 degrees.
+
+Each trim pin (a static 1.8 V level from fuses or registers) drives an NMOS that pulls a node down
+against about a tenth of a pbias unit (0.2 uA at tt), so that node is the bit inverted at the input's
+level. A bit held high draws that current while the regulator runs and nothing in standby, when the
+bias is off, and a bit held low draws nothing. An NMOS on `sleep` holds the node low in standby, so no
+gate input floats. Two crossed NOR gates drive each bit's `sel` and `seln`, and each line rises only
+once its partner has fallen below the NOR's threshold, so taps change break-before-make. In a run of
+one bit alone at each corner, with 5 and 60 fF on the lines, the partner was below 15 mV when a
+rising line reached 1.4 V. The NOR gates run from a quiet line, `vin` filtered near 45 kHz by five
+long PMOS in series and 2 pF, because every switch that is on couples its gate into `fb`. With the gates on `vin`, and
+before Cfb, the 1 MHz rejection fell to about 34 dB.
+
+The `trim` bench (`scripts/trim.py`, a command bench) runs each sample in two decks. The first powers
+up at 27 C, 3.3 V and 5 mA and steps the pins through all 32 codes, 20 us each, and the output over the
+last 2 us of each code forms the table. `scripts/trim_search.py` picks the code nearest 1.800 V, and the
+bench stops with an error when no code lies within half a step of it or a code is missing. The second
+deck powers up at that code and holds it at -40, 27 and 105 C, at 3.15, 3.3 and 3.6 V and at 0 and
+5 mA. Both decks place the same devices in the same order, so ngspice draws the same mismatch in
+both, and the bench checks that the held deck gives the table's output again within 0.5 mV (it
+agreed within 16 uV in every sample). A sample takes about 38 s of one core.
+
 
 ## Tools
 
@@ -457,6 +520,14 @@ Tian's probe, a loop through gm1 alone, and a pass device with Cg, Cc and a curr
 gm1 makes them fail. The rational fits are checked on known poles and zeros, and the error budget on
 the PNP's XTI share and the divider and VREF/2 strings.
 Their inputs are in `tests/cases/` (`make_model_cases.py`) or made in the test.
+The trim search (`scripts/trim_search.py`, `tests/test_trim_search.py`) is tested on a known
+table of the 32 codes built from the divider's design, with targets on either side of a midpoint, the
+codes reversed, half a step inside and outside either end, a part too low to reach 1.800 V, and a
+missing, repeated, garbled, out-of-range or non-finite code, which must fail. Its largest step is
+checked on the known table and on a code stuck on its neighbour at two places, in both code orders. The
+trim bench's own tests (`tests/test_trim_bench.py`) check its window reader on a known waveform and
+on a cut, garbled or missing file, and that its two decks place the same devices in the same order.
+The tables are in `tests/cases/`, written by `tests/cases/make_trim_cases.py`.
 
 `.ci/run` installs what it uses (`make` and `patch` from Debian, the Python packages of
 `requirements.txt` from PyPI), runs `make test`, draws the core, prints `signoff/pending`, and then runs
@@ -478,6 +549,7 @@ its 30-minute aim.
 | `benches/` | One ngspice deck a bench, and `load.spice` with the regulator load and the stabilizer probe |
 | `gmid/`, `scripts/gmid.py` | gm/ID sweeps of the 5 V devices and the script that prints their tables |
 | `scripts/sinefit.py` | The `ripple` bench's sine fit |
+| `scripts/trim.py`, `scripts/trim_search.py` | The `trim` bench and its code search |
 | `model/` | The model and its command bench |
 | `scripts/plots.py`, `scripts/datasheet.py` | The datasheet's plots and tables |
 | `signoff/` | The sign-off configurations of the regulator and of the drawn core, the locked limits and `pending` |
