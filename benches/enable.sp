@@ -24,7 +24,7 @@ Ven4 en4 0 PWL(0 0 100u 0 300u 1.8 400u 1.8 600u 0)
 .param w0={mode == 0 ? 1 : 0} w1={mode == 1 ? 1 : 0} w2={mode == 2 ? 1 : 0} w3={mode == 3 ? 1 : 0} w4={mode == 4 ? 1 : 0}
 Ben en 0 V = {w0} * v(en0) + {w1} * v(en1) + {w2} * v(en2) + {w3} * v(en3) + {w4} * v(en4)
 
-Xldo vin vout 0 en wakrel_ldo
+Xldo vin vout 0 en 0 0 0 0 0 wakrel_ldo
 Xprobe xldo.nbias xldo.ncas 0 wakrel_bench_unit_probe
 
 * the load's own reference carries iload, and in mode 2 a bench PWL beside it steps the sink

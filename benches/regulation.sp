@@ -8,7 +8,8 @@ Vsource source 0 dc 3.3 PWL(0 3.3 200u 3.3 700u 2.3)
 Rsource source source_l 1
 Lsource source_l vin 1n
 
-Xldo vin vout 0 en wakrel_ldo
+* regulator enabled, at trim code 00000
+Xldo vin vout 0 en 0 0 0 0 0 wakrel_ldo
 Ven en 0 1.8
 Xprobe xldo.nbias xldo.ncas 0 wakrel_bench_unit_probe
 
