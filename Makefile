@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/wakrel.toml
 JOBS ?= 4
-MAIN_BENCHES := startup ripple line loop ldo_dc iq load_step line_step brownout hold regulation stab_line stab_start bgr_tc bgr_start bgr_loop
+MAIN_BENCHES := startup ripple line loop ldo_dc iq load_step line_step brownout hold regulation pgood stab_line stab_start bgr_tc bgr_start bgr_loop
 
 .PHONY: setup test table gmid layout layout-png signoff sweep datasheet crossings ramps clean
 

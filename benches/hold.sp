@@ -9,7 +9,8 @@ Vsource source 0 PWL(0 0 {tramp} {vdd})
 Rsource source source_l 1
 Lsource source_l vin 1n
 
-Xldo vin vout 0 wakrel_ldo
+Xldo vin vout 0 pgood wakrel_ldo
+Xpgood_load pgood 0 wakrel_bench_pgood_load
 Xload vout 0 wakrel_bench_load iload=0
 Xprobe xldo.nbias xldo.ncas 0 wakrel_bench_unit_probe
 

@@ -13,7 +13,8 @@ Vsource source 0 PWL(0u 0 10u 3.15 70u 3.15 71u 3.15 90u 3.15 91u 3.3 110u 3.3 1
 Rsource source source_l 1
 Lsource source_l vin 1n
 
-Xldo vin vout 0 wakrel_ldo
+Xldo vin vout 0 pgood wakrel_ldo
+Xpgood_load pgood 0 wakrel_bench_pgood_load
 Xprobe xldo.nbias xldo.ncas 0 wakrel_bench_unit_probe
 
 * the load's own reference stays at zero, and a bench PWL beside it steps the sink

@@ -8,7 +8,8 @@ Vsource source 0 PWL(0 0 10u 3.15 90u 3.15 130u 3.6 230u 3.6)
 Rsource source source_l 1
 Lsource source_l vin 1n
 
-Xldo vin vout 0 wakrel_ldo
+Xldo vin vout 0 pgood wakrel_ldo
+Xpgood_load pgood 0 wakrel_bench_pgood_load
 Xload vout 0 wakrel_bench_load iload={iload}
 Xprobe xldo.nbias xldo.ncas 0 wakrel_bench_unit_probe
 

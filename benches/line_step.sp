@@ -20,7 +20,8 @@ Vripple source_r source SIN(0 {ripple_pp / 2} 1e6 60u)
 Rsource source_r source_l 1
 Lsource source_l vin 1n
 
-Xldo vin vout 0 wakrel_ldo
+Xldo vin vout 0 pgood wakrel_ldo
+Xpgood_load pgood 0 wakrel_bench_pgood_load
 Xload vout 0 wakrel_bench_load iload={iload}
 Xprobe xldo.nbias xldo.ncas 0 wakrel_bench_unit_probe
 

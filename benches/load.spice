@@ -27,3 +27,8 @@ Vprobe probe_drain vss 1.5
 XMcascode probe_drain ncas probe_mid vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=1 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
 XMsink probe_mid nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=4 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
 .ends wakrel_bench_unit_probe
+
+* pgood's load: a CMOS input, 50 fF
+.subckt wakrel_bench_pgood_load pgood vss
+XC pgood vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
+.ends wakrel_bench_pgood_load

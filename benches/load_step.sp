@@ -14,7 +14,8 @@ Vripple source_r source SIN(0 {ripple_pp / 2} 1e6 60u)
 Rsource source_r source_l 1
 Lsource source_l vin 1n
 
-Xldo vin vout 0 wakrel_ldo
+Xldo vin vout 0 pgood wakrel_ldo
+Xpgood_load pgood 0 wakrel_bench_pgood_load
 Xprobe xldo.nbias xldo.ncas 0 wakrel_bench_unit_probe
 
 * the load's own reference stays at zero, and a bench PWL beside it steps the sink
@@ -28,7 +29,7 @@ if step_max > 50e-9
   let step_max = 50e-9
 end
 let step_print = step_max / 2
-save v(vout) i(v.xprobe.vprobe)
+save v(vout) v(pgood) i(v.xprobe.vprobe)
 tran $&step_print $&t_stop 0 $&step_max
 
 * working state over the 4 us ahead of each step
@@ -49,6 +50,10 @@ let release_max_v = vecmax(v(vout) * after_release)
 let release_min_v = vecmin(v(vout) + 10 * (1 - after_release))
 let vout_v = v(vout)[length(time) - 1]
 
+* pgood from 4 us before the rise to the end, through both steps and the ripple when it is on
+let watched = time ge t_rise - 4e-6
+let pgood_min_v = vecmin(v(pgood) + 10 * (1 - watched))
+
 * ringing: peak-to-peak from 2 to 10 us after the release edge, where a damped loop has
 * little left and a burst of pulses still swings
 let ring = (time ge t_release + edge + 2e-6) * (time le t_release + edge + 10e-6)
@@ -61,6 +66,7 @@ else
     echo "dead: vout $&rise_low to $&rise_high V before the rise, outside 1.71 to 1.89 V"
   else
     echo "rise_min_v = $&rise_min_v"
+    echo "pgood_min_v = $&pgood_min_v"
   end
 end
 

@@ -9,11 +9,12 @@ Lsource source_l vin 1n
 
 * wakrel_ldo wired by hand, with Tian's probe between the amplifier and the pass gate
 Xcore vin 0 vref nbias ncas ota ota ready wakrel_core
-Xea vin 0 nbias ncas vref ready fb gate_ea comp sense copy_top wakrel_ea
+Xea vin 0 nbias ncas vref ready fb gate_ea comp sense copy_top vout pgood wakrel_ea
 Vprobe gate gate_ea dc 0 ac 0
 Iprobe 0 gate_ea dc 0 ac 0
 Xpass vin 0 gate vout fb comp sense copy_top wakrel_pass
 Xload vout 0 wakrel_bench_load iload={iload}
+Xpgood_load pgood 0 wakrel_bench_pgood_load
 Xprobe nbias ncas 0 wakrel_bench_unit_probe
 
 .control

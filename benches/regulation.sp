@@ -8,7 +8,8 @@ Vsource source 0 dc 3.3 PWL(0 3.3 200u 3.3 700u 2.3)
 Rsource source source_l 1
 Lsource source_l vin 1n
 
-Xldo vin vout 0 wakrel_ldo
+Xldo vin vout 0 pgood wakrel_ldo
+Xpgood_load pgood 0 wakrel_bench_pgood_load
 Xprobe xldo.nbias xldo.ncas 0 wakrel_bench_unit_probe
 
 * The load's own reference stays at zero. A bench PWL beside it ramps the sink to 5 mA in the

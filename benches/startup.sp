@@ -9,13 +9,14 @@ Vsource source 0 PWL(0 0 {tramp} {vdd})
 Rsource source source_l 1
 Lsource source_l vin 1n
 
-Xldo vin vout 0 wakrel_ldo
+Xldo vin vout 0 pgood wakrel_ldo
+Xpgood_load pgood 0 wakrel_bench_pgood_load
 Xload vout 0 wakrel_bench_load iload={iload}
 Xprobe xldo.nbias xldo.ncas 0 wakrel_bench_unit_probe
 
 .control
 * The step follows the ramp, so a 10 ms ramp costs about as many points as a 10 us one.
-save v(vin) v(vout) v(xldo.vref) i(v.xprobe.vprobe)
+save v(vin) v(vout) v(xldo.vref) v(pgood) i(v.xprobe.vprobe)
 let ramp_end = tramp
 let stop = ramp_end + 70e-6
 let step = tramp / 2000
@@ -49,6 +50,17 @@ else
     echo "vout_peak_v = $&vout_peak_v"
     echo "vout_ramp_min_v = $&vout_ramp_min_v"
     echo "unit_ua = $&unit_ua"
+
+    * pgood counts as not low above 30% of 1.8 V and as high above 70%
+    let t_pgood = vecmin(time + 1 * (v(pgood) le 0.54))
+    let pgood_end = v(pgood)[last] gt 1.26
+    echo "pgood_end = $&pgood_end"
+    if t_pgood gt stop
+      echo "pgood never rose"
+    else
+      let pgood_wait_us = 1e6 * (t_pgood - last_out)
+      echo "pgood_wait_us = $&pgood_wait_us"
+    end
   end
 end
 .endc

@@ -1,18 +1,21 @@
 * Wakrel error amplifier
 .include wakrel_hold.spice
-.subckt wakrel_ea vin vss nbias ncas vref ready fb gate comp sense copy_top
+.include wakrel_pgood.spice
+.subckt wakrel_ea vin vss nbias ncas vref ready fb gate comp sense copy_top vout pgood
 
 * vref halved and low-passed, corner 30 kHz
 * Two strings of 860 kOhm give vhalf at VREF/2 behind 430 kOhm, which with the 12 pF sets the
 * corner. The switch opens while the amplifier is held and sits after the tap, so it never
-* carries the string's DC current and its resistance adds no offset.
+* carries the string's DC current and its resistance adds no offset. The first lower unit is split
+* at 0.93 of vhalf for pgood's trip, 1.2 squares short in all for the head that the split adds.
 XRh1 vref half_1 vss sky130_fd_pr__res_high_po W=1 L=450
 XRh2 half_1 half_2 vss sky130_fd_pr__res_high_po W=1 L=450
 XRh3 half_2 half_3 vss sky130_fd_pr__res_high_po W=1 L=450
 XRh4 half_3 half_4 vss sky130_fd_pr__res_high_po W=1 L=450
 XRh5 half_4 half_5 vss sky130_fd_pr__res_high_po W=1 L=450
 XRh6 half_5 vhalf vss sky130_fd_pr__res_high_po W=1 L=450
-XRl1 vhalf low_1 vss sky130_fd_pr__res_high_po W=1 L=450
+XRl1a vhalf trip vss sky130_fd_pr__res_high_po W=1 L=188.3
+XRl1b trip low_1 vss sky130_fd_pr__res_high_po W=1 L=260.5
 XRl2 low_1 low_2 vss sky130_fd_pr__res_high_po W=1 L=450
 XRl3 low_2 low_3 vss sky130_fd_pr__res_high_po W=1 L=450
 XRl4 low_3 low_4 vss sky130_fd_pr__res_high_po W=1 L=450
@@ -112,6 +115,11 @@ XMhold gate enabled vin vin sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 as=2.9 ad=2.9 
 * and its reference climbs to vref through the filter, from 0 V at power-up or from a partly
 * discharged output after a brown-out.
 XMsoft_track vfilt held fb vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* power good
+* sleep stays at vss until the enable stage drives it.
+Vsleep sleep vss 0
+Xpgood vin vss vout pbias fb trip enabled held ready sleep pgood wakrel_pgood
 
 * estimated wire loads
 Cw_gate gate vss 10f

@@ -253,5 +253,5 @@ test or run that covers it. A row whose covering run is not built yet says so an
    * - F5
      - A power-good comparator built like the amplifier dies near 2.7 V, and a ``vout``-powered output can go high from a dead comparator.
      - ``pgood`` high on a failed rail
-     - Not built yet. It comes with the modes.
-     - In ``signoff/pending`` (``modes``).
+     - ``wakrel_pgood`` compares ``fb`` with a tap at 0.93 of ``vhalf`` on the amplifier's own string, so it works down to about 2 V of input. Its trip side's current is copied into the ``vout`` domain only while ``enabled`` and ``ready`` are high, against a bias-free default that holds ``pgood`` low, and a 28 to 38 us rising-edge delay covers the soft start. ``held`` and a collapse detector fed from a stored copy of ``vout`` pull ``pgood`` down from the input side when ``vout`` empties faster than its own stages can act (a dip at 5 mA).
+     - Rows ``brownout_pgood_out``, ``brownout_pgood_wait`` and ``brownout_pgood_end`` (dips to 0.5 to 2.5 V, 1 and 50 us edges, 0 and 5 mA) and their ripple rows, ``startup_pgood_wait`` and ``startup_pgood_end`` (10 us to 10 ms ramps), ``pgood_fall``, ``pgood_rise``, ``pgood_hysteresis`` and ``pgood_fall_delay`` (10 samples), and ``load_step_pgood``, every corner.

@@ -26,9 +26,11 @@ def instance(name, cell):
     return f"{name} {' '.join('0' if port == 'vss' else port for port in ports(cell))} {cell}"
 
 
-# nodes of the closed loop that the blocks share, as the top level names them
+# nodes of the closed loop that the blocks share, as the top level names them; the top level's own
+# ports sit at the bench's top, the rest inside Xldo
 NODES = list(dict.fromkeys(["vin", "vout", *[port for cell in ("wakrel_ea", "wakrel_pass") for port in ports(cell)
                                              if port != "vss"], "vref", "nbias", "ncas", "ready"]))
+TOP = [port for port in ports("wakrel_ldo") if port != "vss"]
 VOUT_LOW, VOUT_HIGH = 1.71, 1.89
 UNIT_MIN_UA = 0.5
 BALANCE_A = 0.2e-6
@@ -47,11 +49,10 @@ Lsource source_l vin 1n
 
 def operating_point(setup, iload, tag):
     """Closed-loop node voltages at one load, from a settled transient op of the whole regulator."""
-    probes = "\n".join(f"let op_{node} = v({'xldo.' if node not in ('vin', 'vout') else ''}{node})"
-                       for node in NODES)
+    probes = "\n".join(f"let op_{node} = v({'' if node in TOP else 'xldo.'}{node})" for node in NODES)
     body = f""".include {LDO}
 .include {LOAD}
-{SUPPLY}Xldo vin vout 0 wakrel_ldo
+{SUPPLY}{instance("Xldo", "wakrel_ldo")}
 Xload vout 0 wakrel_bench_load iload={iload}
 Xprobe xldo.nbias xldo.ncas 0 wakrel_bench_unit_probe
 .control
@@ -263,7 +264,7 @@ def regulator_noise(setup, iload, tag):
 Vsource source 0 dc {{vdd}} ac 1
 Rsource source source_l 1 noisy=0
 Lsource source_l vin 1n
-Xldo vin vout 0 wakrel_ldo
+{instance("Xldo", "wakrel_ldo")}
 Xload vout 0 wakrel_bench_load iload={iload}"""
     frequency, density, _, flagged = _noise_run(setup, f"noise_{tag}", "Wakrel output noise", body,
                                                 "v(vout)", "vsource")

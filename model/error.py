@@ -170,11 +170,16 @@ def tap_fraction(above, below):
     return lower / (upper + lower)
 
 
+def series_sigma(mismatch, resistors):
+    """Relative sigma of a series string, each piece weighted by its share of the resistance."""
+    squares = [device.length / device.width for device in resistors]
+    spread = math.sqrt(sum((mismatch.resistor(device) * share) ** 2 for device, share in zip(resistors, squares)))
+    return spread / sum(squares)
+
+
 def string_ratio_sigma(mismatch, above, below):
     """Relative sigma of a tap's voltage: the share above times the match of the two strings."""
-    sigma_above = mismatch.resistor(above[0]) / math.sqrt(len(above))
-    sigma_below = mismatch.resistor(below[0]) / math.sqrt(len(below))
-    return (1 - tap_fraction(above, below)) * math.hypot(sigma_above, sigma_below)
+    return (1 - tap_fraction(above, below)) * math.hypot(series_sigma(mismatch, above), series_sigma(mismatch, below))
 
 
 def parallel_area(devices_side):

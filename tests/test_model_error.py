@@ -296,12 +296,14 @@ def test_divider_term():
 
 
 def test_reference_tap_term():
-    # VREF/2 from two strings of six units
+    # VREF/2 from two strings of six units, the lower one's first unit split at pgood's trip tap
     amplifier = devices(BLOCKS / "wakrel_ea.spice")
     above = string(amplifier, "vref", "vhalf")
     below = string(amplifier, "vhalf", "vss")
-    assert (len(above), len(below)) == (6, 6)
-    expected = 0.5 * math.hypot(25e-3 / math.sqrt(string_area(above)), 25e-3 / math.sqrt(string_area(below)))
+    assert (len(above), len(below)) == (6, 7)
+    # the split unit is 1.2 squares short, for the second head that the split adds
+    share = 2700 / (2700 + 2698.8)
+    expected = share * math.hypot(25e-3 / math.sqrt(string_area(above)), 25e-3 / math.sqrt(string_area(below)))
     assert run_budget()["reference tap of vref"] == pytest.approx(expected, rel=1e-9)
 
 
@@ -494,7 +496,7 @@ def noise_table(rows, second_frequency=None):
 
 
 def noise_run(setup):
-    return blocks._noise_run(setup, "noise_5ma", "Wakrel output noise", "Xldo vin vout 0 wakrel_ldo",
+    return blocks._noise_run(setup, "noise_5ma", "Wakrel output noise", blocks.instance("Xldo", "wakrel_ldo"),
                              "v(vout)", "vsource")
 
 

@@ -27,11 +27,12 @@ to the input, so that ripple does not ride in on the bias currents.
 | `wakrel_stab` | `vin vss nbias ncas` | `blocks/wakrel_stab.spice` |
 | `wakrel_bgr` | `vin vss nbias ncas vref ota shunt ready` | `blocks/wakrel_bgr.spice` |
 | `wakrel_core` | `vin vss vref nbias ncas ota shunt ready` | `blocks/wakrel_core.spice` |
-| `wakrel_ea` | `vin vss nbias ncas vref ready fb gate comp sense copy_top` | `blocks/wakrel_ea.spice` |
+| `wakrel_ea` | `vin vss nbias ncas vref ready fb gate comp sense copy_top vout pgood` | `blocks/wakrel_ea.spice` |
 | `wakrel_hold` | `vin vss nbias ncas pbias vref ready enabled held` | `blocks/wakrel_hold.spice` |
+| `wakrel_pgood` | `vin vss vout pbias fb trip enabled held ready sleep pgood` | `blocks/wakrel_pgood.spice` |
 | `wakrel_pass` | `vin vss gate vout fb comp sense copy_top` | `blocks/wakrel_pass.spice` |
 | `wakrel_unit_sink` | `drain nbias ncas vss` | `blocks/wakrel_unit.spice` |
-| `wakrel_ldo` | `vin vout vss` | `blocks/wakrel_ldo.spice` |
+| `wakrel_ldo` | `vin vout vss pgood` | `blocks/wakrel_ldo.spice` |
 
 ## Results
 
@@ -106,6 +107,33 @@ output noise and the core's area, and shows the main curves. `scripts/datasheet.
 `scripts/plots.py` its plots, from the last `make signoff` and `make sweep` runs (`make datasheet`).
 The committed datasheet was written from the sign-off folder of the last clean-clone CI run
 (`build/signoff` of that clone) and from `make sweep`.
+
+### Power good
+
+The power-good rows came after the run above, so they are not in its table. Their figures come from
+`signoff sim signoff/wakrel.toml BENCH --corner tt,ss_cold,ff_hot -j 3` on the extracted core and the
+schematic amplifier, with the samples and `at` sets of each row. The thresholds are shares of the
+output that the same run regulated before its output was forced.
+
+| Row | Bench and figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| pgood_fall | `pgood.fall_pct`, 10 samples | 90 to 95% | 91.8 to 93.3% | 91.6 to 93.2% | 92.0 to 93.4% |
+| pgood_rise | `pgood.rise_pct`, 10 samples | at most 97% | 93.7 to 95.0% | 93.9 to 95.2% | 93.5 to 94.7% |
+| pgood_hysteresis | `pgood.hysteresis_pct`, 10 samples | at least 1% | 1.63 to 2.04% | 1.90 to 2.44% | 1.31 to 1.61% |
+| pgood_fall_delay | `pgood.fall_us`, 10 samples | at most 5 us | 1.31 to 1.51 us | 1.72 to 2.01 us | 1.05 to 1.27 us |
+| startup_pgood_wait | `startup.pgood_wait_us` | at least 0 us | 14.4 to 20 us | 17.6 to 23.9 us | 11.5 to 25 us |
+| startup_pgood_end | `startup.pgood_end` | 1 | 1 | 1 | 1 |
+| brownout_pgood_out | `brownout.pgood_out_us` | at most 5 us | 0 to 0.21 us | 0 to 0.50 us | 0 to 0.15 us |
+| brownout_pgood_wait | `brownout.pgood_wait_us` | at least 0 us | 14.0 to 15.1 us | 14.7 to 18.6 us | 11.2 to 14.2 us |
+| brownout_pgood_end | `brownout.pgood_end` | 1 | 1 | 1 | 1 |
+| brownout_ripple_pgood_out | `brownout.pgood_out_us` | at most 5 us | 0 to 0.73 us | 0 to 0.77 us | 0 to 0.16 us |
+| brownout_ripple_pgood_end | `brownout.pgood_end` | 1 | 1 | 1 | 1 |
+| load_step_pgood | `load_step.pgood_min_v` | at least 1.26 V | 1.798 V | 1.799 V | 1.782 V |
+
+The falling threshold sits at 1.669 to 1.708 V of output and the rising one at 1.698 to 1.739 V over
+the three corners and samples. pgood rises 28.1 to 38.0 us after the output returns above 90% of its
+regulated value (`pgood.rise_us`). With pgood the no-load input current is 119.8 uA at tt, 82.4 uA
+at ss_cold and 179.3 uA at ff_hot, 0.61, 0.42 and 0.90 uA above the run at commit 839786b.
 
 ## Model
 
@@ -302,12 +330,13 @@ What is still open:
 - The `loop` bench breaks the loop only at `gate`, so the output sink's own path is not probed
   (`sink_probe` in `signoff/pending`).
 - The comp boost amplifier's two loads are still set by short-channel roll-off (27 to 71 uA over
-  the corners). Every ratio-set version made the loop at ss_cold and 5 mA unstable. The no-load
-  input current at ff_hot is within 2 uA of the 180 uA row.
+  the corners). Every ratio-set version made the loop at ss_cold and 5 mA unstable. With pgood the
+  no-load input current at ff_hot is within 0.7 uA of the 180 uA row.
 - The output sink stands at 6.5 uA at ff_hot, above the 5 uA that the plan allows at the hot
   corners (`sink_standing`).
-- The modes (`en`, `pgood`, `trim[4:0]`), the layout of the amplifier, the pass stage and the top
-  level, and the tests of the drawn matching are not built.
+- The modes `en` and `trim[4:0]`, the layout of the amplifier, the pass stage and the top level,
+  and the tests of the drawn matching are not built. Until the enable stage drives it, `sleep` is
+  held at `vss` inside `wakrel_ea`, so no bench shows pgood forced low by it.
 - The output noise is about 240 uV rms from 10 Hz to 100 kHz, most of it the reference's. No row
   limits it, and nothing was done to lower it.
 - The `loop` bench's operating point comes from ngspice's transient op, run for 200 us, because the
@@ -399,6 +428,30 @@ keeps the pass device out of deep subthreshold at no load. Cff (0.45 pF from `vi
 cancels the quadrature part of the gate's error at 1 MHz, which lifts the rejection from about 28
 to about 40 dB.
 
+The power-good output `pgood` (`wakrel_pgood`) is a 1.8 V logic level, high while the output is in
+regulation. It is the AND of three conditions: a comparator finds `fb` above a tap at 0.93 of
+`vhalf`, the hold has released the gate (`enabled`), and the bandgap is `ready`. The tap splits the
+first unit of the lower VREF/2 string, which carries no switch current, so the threshold follows the
+amplifier's own reference. The comparator is a PMOS pair (W = 32 um, L = 4 um) on the 0.6 V taps,
+fed by a quarter of a pbias unit (0.29 to 0.74 uA over the corners), so its tail stays out of triode
+down to about 2 V of input, well under the hold's engage point. Its loads are cross-coupled for about
+2% of hysteresis. We copy the trip side's current into `silent`, a node that four long PMOS with their
+gates on `vss` pull up to `vout` (0.12 to 0.15 uA), through two switches on `enabled` and `ready`. So
+pgood rises only on current from a working comparator. A dead comparator or stabilizer, a held
+amplifier or a reference that is not ready leaves `silent` high and pgood low, also in a dip to 0.5 V
+where `vout` stays near 1.1 V.
+
+The trip tap follows the soft start, so the comparator passes its threshold long before the output
+has settled. A rising-edge delay of 1.76 MOhm and 18 pF therefore follows, built from the soft start's
+own kinds of resistor and capacitor, and pgood rises 28 to 38 us after the output returns. The delay
+resets in well under a microsecond, so pgood falls 1.0 to 2.0 us after the output drops below 90%.
+The last stage is a NOR with `sleep` (high while `en` is low), and two devices pull pgood down from
+the input side. One is on `held`. The other is driven from a small capacitor that keeps a copy of
+`vout` once the input falls, because a dip at 5 mA empties `vout` in under a microsecond, before the
+`vout`-powered stages can act, and at -40 C pgood would otherwise keep about 0.6 V. In the good state
+pgood costs the comparator's tail from `vin` and `silent`'s pull-up from `vout`: 0.47 and 0.14 uA at
+tt, 0.29 and 0.12 uA at ss_cold, 0.74 and 0.15 uA at ff_hot (operating points of development runs).
+
 The reference settles at its least-drift level of about 1.226 V rather than at 1.200 V, so with the
 divider gain of 1.5 the output sits near 1.84 V at tt, inside the 1.71 to 1.89 V window. Wakrel has no
 trim.
@@ -463,7 +516,9 @@ Their inputs are in `tests/cases/` (`make_model_cases.py`) or made in the test.
 `signoff run` on every configuration in `signoff/`. In a fresh clone with an empty HOME on this
 8-core machine it took 946 s at commit c85d337, of which the regulator's rows took 771 s and its
 three planted faults 156 s. The datasheet's figures come from that run, with the curves of
-`make sweep`.
+`make sweep`. The pgood bench came later and was not timed in CI. It makes 30 runs, which took
+105 s on 3 cores in a development run. The pgood figures of `startup`, `brownout` and `load_step` come
+from their existing runs.
 Every bench simulates the extracted core with its wiring capacitors. A 2-core machine was not
 tried; scaling the 8-core run by the cores gives about an hour, inside CI's 120 minutes but over
 its 30-minute aim.
