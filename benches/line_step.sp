@@ -21,8 +21,9 @@ Rsource source_r source_l 1
 Lsource source_l vin 1n
 
 * regulator enabled, at trim code 00000
-Xldo vin vout 0 en 0 0 0 0 0 wakrel_ldo
+Xldo vin vout 0 en pgood 0 0 0 0 0 wakrel_ldo
 Ven en 0 1.8
+Xpgood_load pgood 0 wakrel_bench_pgood_load
 Xload vout 0 wakrel_bench_load iload={iload}
 Xprobe xldo.nbias xldo.ncas 0 wakrel_bench_unit_probe
 

@@ -9,13 +9,14 @@ Lsource source_l vin 1n
 
 * wakrel_ldo wired by hand, enabled at trim code 00000, with Tian's probe between the amplifier and the pass gate
 Xcore vcore 0 vref nbias ncas ota ota ready wakrel_core
-Xea vin 0 nbias ncas vref ready fb gate_ea comp sense copy_top en vcore 0 0 0 0 0 sel0 sel1 sel2 sel3 sel4
-+ seln0 seln1 seln2 seln3 seln4 wakrel_ea
+Xea vin 0 nbias ncas vref ready fb gate_ea comp sense copy_top en vcore vout pgood 0 0 0 0 0
++ sel0 sel1 sel2 sel3 sel4 seln0 seln1 seln2 seln3 seln4 wakrel_ea
 Ven en 0 1.8
 Vprobe gate gate_ea dc 0 ac 0
 Iprobe 0 gate_ea dc 0 ac 0
 Xpass vin 0 gate vout fb comp sense copy_top sel0 sel1 sel2 sel3 sel4 seln0 seln1 seln2 seln3 seln4 wakrel_pass
 Xload vout 0 wakrel_bench_load iload={iload}
+Xpgood_load pgood 0 wakrel_bench_pgood_load
 Xprobe nbias ncas 0 wakrel_bench_unit_probe
 
 .control

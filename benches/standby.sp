@@ -8,7 +8,8 @@ Lsource source_l vin 1n
 
 * enabled through power-up, then disabled at 150 us
 Ven en 0 PWL(0 1.8 150u 1.8 150.01u 0)
-Xldo vin vout 0 en 0 0 0 0 0 wakrel_ldo
+Xldo vin vout 0 en pgood 0 0 0 0 0 wakrel_ldo
+Xpgood_load pgood 0 wakrel_bench_pgood_load
 Xload vout 0 wakrel_bench_load iload=0
 Xprobe xldo.nbias xldo.ncas 0 wakrel_bench_unit_probe
 

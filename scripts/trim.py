@@ -14,7 +14,7 @@ from model.spice import ModelError, Setup, read_columns  # noqa: E402
 from trim_search import CODES, SearchError, largest_step_pct, search, write_table  # noqa: E402
 
 # the top level's ports in order, as this bench wires them
-LDO_PORTS = ("vin", "vout", "0", "en", "trim0", "trim1", "trim2", "trim3", "trim4")
+LDO_PORTS = ("vin", "vout", "0", "en", "pgood", "trim0", "trim1", "trim2", "trim3", "trim4")
 BITS = 5
 
 TARGET_V = 1.800
@@ -84,6 +84,7 @@ Vsource source 0 PWL({pwl(vin_points)})
 Rsource source source_l 1
 Lsource source_l vin 1n
 Ven en 0 {LOGIC_HIGH}
+Xpgood_load pgood 0 wakrel_bench_pgood_load
 {chr(10).join(pins)}
 Xldo {' '.join(LDO_PORTS)} wakrel_ldo
 Xprobe xldo.nbias xldo.ncas 0 wakrel_bench_unit_probe

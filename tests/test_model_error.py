@@ -308,12 +308,14 @@ def test_string_of_unequal_strips():
 
 
 def test_reference_tap_term():
-    # VREF/2 from two strings of six units
+    # VREF/2 from two strings of six units, the lower one's first unit split at pgood's trip tap
     amplifier = devices(BLOCKS / "wakrel_ea.spice")
     above = string(amplifier, "vref", "vhalf")
     below = string(amplifier, "vhalf", "vss")
-    assert (len(above), len(below)) == (6, 6)
-    expected = 0.5 * math.hypot(25e-3 / math.sqrt(string_area(above)), 25e-3 / math.sqrt(string_area(below)))
+    assert (len(above), len(below)) == (6, 7)
+    # the split unit is 1.2 squares short, for the second head that the split adds
+    share = 2700 / (2700 + 2698.8)
+    expected = share * math.hypot(25e-3 / math.sqrt(string_area(above)), 25e-3 / math.sqrt(string_area(below)))
     assert run_budget()["reference tap of vref"] == pytest.approx(expected, rel=1e-9)
 
 
