@@ -33,7 +33,7 @@ Xload vout 0 wakrel_bench_load iload={mode == 2 ? 0 : iload}
 Istep xload.ref_supply xload.ref_top PWL(0 0 150u 0 151u {mode == 2 ? 5m : 0} 300u {mode == 2 ? 5m : 0} 301u 0)
 
 .control
-save v(vout) v(en) v(vin) v(xldo.xea.awake) i(v.xprobe.vprobe)
+save v(vout) v(en) v(vin) v(pgood) v(xldo.xea.awake) i(v.xprobe.vprobe)
 let stop = 700e-6
 if mode = 0
   let stop = 650e-6
@@ -90,6 +90,21 @@ else
         echo "enable_settle_us = $&enable_settle_us"
         echo "disable_us = $&disable_us"
         echo "unit_off_ua = $&unit_off_ua"
+        * pgood high (70% of 1.8 V) only after the output has settled, and low (30%) soon after en falls
+        let pgood_high = on_window * (v(pgood) gt 1.26)
+        let pgood_low = after_off * (v(pgood) lt 0.54)
+        if vecmax(pgood_high) < 0.5 or vecmax(pgood_low) < 0.5
+          echo "unfinished: pgood did not rise after en rose and fall after en fell"
+        else
+          let pgood_rise = vecmin(time + 1 * (1 - pgood_high))
+          let pgood_fall = vecmin(time + 1 * (1 - pgood_low))
+          let enable_pgood_wait_us = 1e6 * (pgood_rise - last_out)
+          let disable_pgood_us = 1e6 * (pgood_fall - 300e-6)
+          let standby_pgood_max_v = vecmax(v(pgood) * off_before)
+          echo "enable_pgood_wait_us = $&enable_pgood_wait_us"
+          echo "disable_pgood_us = $&disable_pgood_us"
+          echo "standby_pgood_max_v = $&standby_pgood_max_v"
+        end
       end
     end
     if mode = 4
