@@ -238,8 +238,8 @@ test or run that covers it. A row whose covering run is not built yet says so an
    * - F2
      - At the hot crossings the unit current is 1.22 to 1.28 times its tt value, so a 150 uA design at tt draws 182 to 189 uA there.
      - breaks the every-corner current row
-     - The no-load budget is held at the hot corner: the fold_m boost is set by ratio, the hold's enable stage is an inverter with no standing current, and the fold and output sinks were trimmed. The comp boost still follows roll-off, as E6.
-     - Row ``iq_corners`` at every corner.
+     - The no-load budget is held at the hot corner: the fold_m boost is set by ratio, the hold's enable stage is an inverter with no standing current, and the fold and output sinks were trimmed. The comp boost still follows roll-off, as E6, and its loads were narrowed from W = 4 to 3.75 um to pay for the modes' current at ff_hot. The enable shifter draws an eighth of a pbias unit while running and nothing in standby, a trim bit held low draws nothing, and pgood's comparator runs on a quarter unit.
+     - Row ``iq_corners`` at every corner, with ``en`` high, ``pgood`` loaded and the trim at its default code.
    * - F3
      - A sink driven linearly at a gain near 33 stands at 67 to 100 uA, and ``loop`` leaves the sink's path closed.
      - breaks ``iq``, erodes ``ldo_pm``; a check that cannot fail

@@ -165,7 +165,8 @@ def main():
         "ripple on it. A PMOS pass device drives the output, and a current buffer at `comp` carries the current "
         "of Cc into the pass gate, which keeps the output still at 1 MHz where the main loop has little gain left. "
         "Every block takes its bias from a ripple stabilizer, a self-biased cascode current reference, so that no "
-        "bias current follows the input. The output needs no trim.")
+        "bias current follows the input. `en` turns it on and off, `pgood` reports a regulated output, and a 5-bit "
+        "code trims the output once at test.")
     out("")
     out("## Pins")
     out("")
@@ -174,6 +175,17 @@ def main():
     out("| `vin` | supply | input, 3.15 to 3.6 V, may carry up to 200 mV pp of ripple at 1 MHz |")
     out("| `vout` | output | regulated 1.8 V rail, 0 to 5 mA, for a 500 pF load |")
     out("| `vss` | ground | common ground and substrate |")
+    on = values.get("en_on_threshold")
+    off = values.get("en_off_threshold")
+    if not on or not off:
+        fail("no en_on_threshold or en_off_threshold figure in the run")
+    out(f"| `en` | input, 1.8 V CMOS, static | high enables the regulator, low turns every block off; it switches on "
+        f"below {number(max(value for _, _, value in on))} V rising and off above "
+        f"{number(min(value for _, _, value in off))} V falling (enable bench, slow ramp) |")
+    out("| `pgood` | output, 1.8 V CMOS from `vout` | high while `vout` is above about 93% of its target, the start-up "
+        "hold is released and the reference is ready; low while disabled and through start-up |")
+    out("| `trim0` to `trim4` | inputs, 1.8 V CMOS, static | output trim code, bit 0 first; 00000 gives the untrimmed "
+        "output, at which every other figure is taken |")
     out("")
     out("## Operating conditions")
     out("")

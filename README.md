@@ -111,32 +111,51 @@ output noise and the core's area, and shows the main curves. `scripts/datasheet.
 The committed datasheet was written from the sign-off folder of the last clean-clone CI run
 (`build/signoff` of that clone) and from `make sweep`.
 
-### Power good
+### Modes
 
-The power-good rows came after the run above, so they are not in its table. Their figures come from
-`signoff sim signoff/wakrel.toml BENCH --corner tt,ss_cold,ff_hot -j 3` on the extracted core and the
-schematic amplifier, with the samples and `at` sets of each row. The thresholds are shares of the
-output that the same run regulated before its output was forced.
+The rows of `en`, standby, the trim and `pgood` came after the run above, so they are not in its
+table. Their figures come from a development `make signoff` at commit 9fa38e1 (the spec check, 66 of
+67 items passed, 1852 s; the run was stopped during its planted faults, so it wrote no report and
+its faults were not judged). The worst column is taken from that run's `spec/values.csv`, over tt,
+ss_cold and ff_hot and the samples and `at` sets of each row. In the same run the no-load input
+current was 117.1, 80.8 and 175.0 uA at tt, ss_cold and ff_hot (`iq_corners`), and every locked row
+was met at the default trim code. `doc/datasheet.md` is still the one written from the run at
+839786b, before the modes. `scripts/datasheet.py` now writes the pins `en`, `pgood` and `trim0` to
+`trim4` with the thresholds of `en`, and the modes' rows join its table when it is next run.
 
-| Row | Bench and figure | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| pgood_fall | `pgood.fall_pct`, 10 samples | 90 to 95% | 91.8 to 93.3% | 91.6 to 93.2% | 92.0 to 93.4% |
-| pgood_rise | `pgood.rise_pct`, 10 samples | at most 97% | 93.7 to 95.0% | 93.9 to 95.2% | 93.5 to 94.7% |
-| pgood_hysteresis | `pgood.hysteresis_pct`, 10 samples | at least 1% | 1.63 to 2.04% | 1.90 to 2.44% | 1.31 to 1.61% |
-| pgood_fall_delay | `pgood.fall_us`, 10 samples | at most 5 us | 1.31 to 1.51 us | 1.72 to 2.01 us | 1.05 to 1.27 us |
-| startup_pgood_wait | `startup.pgood_wait_us` | at least 0 us | 14.4 to 20 us | 17.6 to 23.9 us | 11.5 to 25 us |
-| startup_pgood_end | `startup.pgood_end` | 1 | 1 | 1 | 1 |
-| brownout_pgood_out | `brownout.pgood_out_us` | at most 5 us | 0 to 0.21 us | 0 to 0.50 us | 0 to 0.15 us |
-| brownout_pgood_wait | `brownout.pgood_wait_us` | at least 0 us | 14.0 to 15.1 us | 14.7 to 18.6 us | 11.2 to 14.2 us |
-| brownout_pgood_end | `brownout.pgood_end` | 1 | 1 | 1 | 1 |
-| brownout_ripple_pgood_out | `brownout.pgood_out_us` | at most 5 us | 0 to 0.73 us | 0 to 0.77 us | 0 to 0.16 us |
-| brownout_ripple_pgood_end | `brownout.pgood_end` | 1 | 1 | 1 | 1 |
-| load_step_pgood | `load_step.pgood_min_v` | at least 1.26 V | 1.798 V | 1.799 V | 1.782 V |
+| Row | Figure | Limit | Worst over tt, ss_cold, ff_hot | Status |
+|---|---|---|---|---|
+| enable_settle | `enable.enable_settle_us` | at most 50 us | 42.26 us (ss_cold iload=0.005 mode=0) | met |
+| enable_peak | `enable.vout_peak_v` | at most 1.89 V | 1.866 V (tt iload=0 mode=2) | met |
+| enable_peak_ripple | `enable.vout_peak_v` | at most 1.89 V | 1.838 V (tt iload=0 mode=0 ripple_pp=0.2) | met |
+| enable_recover | `enable.vout_end_v` | 1.71 to 1.89 V | 1.838 V (tt iload=0.005 mode=0) | met |
+| en_on_threshold | `enable.en_on_v` | at most 1.26 V | 1.015 V (ss_cold iload=0 mode=4) | met |
+| en_off_threshold | `enable.en_off_v` | at least 0.54 V | 0.6401 V (ff_hot iload=0 mode=4) | met |
+| disable_time | `enable.disable_us` | at most 250 us | 163.8 us (ss_cold iload=0 mode=0) | met |
+| standby_output | `enable.standby_vout_max_v` | at most 0.1 V | 0.00388 V (ff_hot iload=0 mode=0) | met |
+| enable_pgood_wait | `enable.enable_pgood_wait_us` | at least 0 us | 11.95 us (ff_hot iload=0 mode=0) | met |
+| disable_pgood | `enable.disable_pgood_us` | at most 5 us | 0.3754 us (ss_cold iload=0 mode=0) | met |
+| standby_pgood | `enable.standby_pgood_max_v` | at most 0.54 V | 2.819e-08 V (ff_hot iload=0 mode=0) | met |
+| standby_tt | `standby.standby_ua` | at most 1 uA | 0.1858 uA (tt) | met |
+| standby_corners | `standby.standby_ua` | at most 5 uA | 0.2874 uA (ff_hot) | met |
+| trim_low | `trim.vout_min_v` | at least 1.782 V | 1.773 V (ss_cold, 3sigma of 20 samples) | missed |
+| trim_high | `trim.vout_max_v` | at most 1.818 V | 1.808 V (ss_cold, 3sigma of 20 samples) | met |
+| trim_step | `trim.step_max_pct` | at most 0.3 % | 0.2822 % (ss_cold sample 1) | met |
+| trim_range_low | `trim.range_low_v` | at most 1.782 V | 1.767 V (ss_cold sample 6) | met |
+| trim_range_high | `trim.range_high_v` | at least 1.818 V | 1.848 V (ff_hot sample 4) | met |
+| pgood_fall | `pgood.fall_pct` | 90 to 95 % | 91.37 % (ss_cold sample 9) | met |
+| pgood_rise | `pgood.rise_pct` | at most 97 % | 95.03 % (ss_cold sample 10) | met |
+| pgood_hysteresis | `pgood.hysteresis_pct` | at least 1 % | 1.171 % (ff_hot sample 6) | met |
+| pgood_fall_delay | `pgood.fall_us` | at most 5 us | 1.87 us (ss_cold sample 1) | met |
+| startup_pgood_wait | `startup.pgood_wait_us` | at least 0 us | 11.5 us (ff_hot iload=0 tramp=5e-05) | met |
+| startup_pgood_end | `startup.pgood_end` | at least 1  | 1  (tt iload=0 tramp=1e-05) | met |
+| brownout_pgood_out | `brownout.pgood_out_us` | at most 5 us | 0.5433 us (ss_cold edge=1e-06 iload=0 vdip=0.5) | met |
+| brownout_pgood_wait | `brownout.pgood_wait_us` | at least 0 us | 11.2 us (ff_hot edge=5e-05 iload=0 vdip=0.5) | met |
+| brownout_pgood_end | `brownout.pgood_end` | at least 1  | 1  (tt edge=1e-06 iload=0 vdip=0.5) | met |
+| brownout_ripple_pgood_out | `brownout.pgood_out_us` | at most 5 us | 0.7904 us (ss_cold dip_len=6e-05 edge=5e-05 iload=0.005 ripple_pp=0.2 vdip=2.6) | met |
+| brownout_ripple_pgood_end | `brownout.pgood_end` | at least 1  | 1  (tt dip_len=6e-05 edge=5e-05 iload=0 ripple_pp=0.2 vdip=2.4) | met |
+| load_step_pgood | `load_step.pgood_min_v` | at least 1.26 V | 1.787 V (ff_hot edge=1e-06 ripple_pp=0.2) | met |
 
-The falling threshold sits at 1.669 to 1.708 V of output and the rising one at 1.698 to 1.739 V over
-the three corners and samples. pgood rises 28.1 to 38.0 us after the output returns above 90% of its
-regulated value (`pgood.rise_us`). With pgood the no-load input current is 119.8 uA at tt, 82.4 uA
-at ss_cold and 179.3 uA at ff_hot, 0.61, 0.42 and 0.90 uA above the run at commit 839786b.
 
 ## Model
 
@@ -311,10 +330,10 @@ of a first drawn core, not a target.
 
 ## Sign-off
 
-At commit 839786b, before the trim, both `signoff run signoff/wakrel.toml` and
-`signoff run signoff/wakrel_core.toml` ended in SIGNOFF PASS. With the trim, row `trim_low` is missed
-and stands in `signoff/pending` as `wakrel:spec:trim_low`, so the first run can end in SIGNOFF OPEN at
-best. No whole `signoff run` has been made with the trim. The other open items below are the
+At commit 839786b, before the modes, both `signoff run signoff/wakrel.toml` and
+`signoff run signoff/wakrel_core.toml` ended in SIGNOFF PASS. With the modes, row `trim_low` is missed
+and stands in `signoff/pending` as `wakrel:spec:trim_low`, so the regulator's run ends in SIGNOFF
+OPEN at best (the development run at 9fa38e1 above met every other row). The other open items below are the
 project's own rows of `signoff/pending` (keys without a colon), which no check of the sign-off judges. Every row that is not met stands in `signoff/pending` with its figure and reason, and
 CI prints that list. Only SIGNOFF PASS is signed off. Five planted faults come with the parts that
 they test.
@@ -341,9 +360,9 @@ What is still open:
   and 2.4 V the hold switches it off until the input returns, after which it recovers everywhere.
 - The `loop` bench breaks the loop only at `gate`, so the output sink's own path is not probed
   (`sink_probe` in `signoff/pending`).
-- The comp boost amplifier's two loads are still set by short-channel roll-off (27 to 71 uA over
-  the corners). Every ratio-set version made the loop at ss_cold and 5 mA unstable. With pgood the
-  no-load input current at ff_hot is within 0.7 uA of the 180 uA row.
+- The comp boost amplifier's two loads are still set by short-channel roll-off (26 to 67 uA over
+  the corners, which tracks the unit current within about 8%). Every ratio-set version made the
+  loop at ss_cold and 5 mA unstable.
 - The output sink stands at 6.5 uA at ff_hot, above the 5 uA that the plan allows at the hot
   corners (`sink_standing`).
 - The layout of the amplifier, the pass stage and the top level, and the tests of the drawn
@@ -516,6 +535,25 @@ deck powers up at that code and holds it at -40, 27 and 105 C, at 3.15, 3.3 and 
 5 mA. Both decks place the same devices in the same order, so ngspice draws the same mismatch in
 both, and the bench checks that the held deck gives the table's output again within 0.5 mV (it
 agreed within 16 uV in every sample). A sample takes about 38 s of one core.
+
+`en` (`wakrel_enable`) is a static 1.8 V input. It drives an NMOS that pulls a node down against a
+weak PMOS latch (W = 1 um, L = 16 um) whose gate is the shifter's own output, so neither state draws
+current from the input. Once the regulator runs, the latch is off and an eighth of a pbias unit
+takes its place as the pull-up, which lifts the node when `en` falls and then goes away with the
+bias. A small MIM from that node to `vin` keeps a part that is powered up with `en` low disabled on
+any ramp. Two inverters give `awake` and `sleep`. While disabled, a PMOS switch (W = 40 um,
+L = 0.5 um) takes the supply from the stabilizer and bandgap core, so every bias line of the
+regulator falls with it, the hold is forced on and its stack cut, the gate sits at `vin` and the
+divider discharges the output. Enabled, the switch drops about 4 mV at the core's current, and that
+current is the stabilized one, so the ripple reaches the core as before. Raising `en` is then a
+power-up of the core with the input already there, through the same hold and soft start. The shifter
+switches at 0.80 to 1.02 V of `en` rising and 0.64 to 0.88 V falling (enable bench, slow ramps, tt to
+ff_hot), and the standby current is a few hundred nanoamperes, mostly leakage.
+
+The comp boost's two loads went from W = 4 to 3.75 um to pay for the modes' current at ff_hot, where
+the no-load current had stood within 2 uA of the 180 uA row. That took the gain margin of the loop at
+ss_cold and 5 mA from 4.6 to 4.0 dB, with the phase margin there at 65.1 degrees (loop bench at
+ss_cold, development runs).
 
 
 ## Tools
