@@ -214,3 +214,7 @@ pull-down on `fb`, and the capacitive droop sense with its dead band and its hol
 
 - The `enable` bench first chose its `en` waveform with a B source of four nested conditionals. With five modes, mode 3 ran mode 4's slow ramp, so its end window was disabled and printed "dead". A rerun of the deck that printed `v(en)` at time zero showed the wrong branch. The waveforms are now summed with weights set by parameter conditionals, and a saved run of mode 3 shows `en` at 10 kHz.
 - The first probe of the enable shifter's output named it inside its subcircuit (`xldo.xea.xenable.awake`), which ngspice does not keep for a port. The bench reads the amplifier's net `xldo.xea.awake`.
+- With the trim's selector drivers on `vin`, every switch that was on coupled the input's ripple from its gate into `fb`, and the 1 MHz rejection fell to about 34 dB. The drivers now run from a quiet line, `vin` through five long PMOS and 2 pF (about 45 kHz).
+- Through the tap string and its five switches `fb` sits about 80 kOhm from the divider, and that lag raised the ringing after a 1 us release from 7.7 to 12.6 mV and the release peak to 1.891 V at tt. Wider switches did not help (13.6 mV at W = 4 um). Cfb, 1 pF from `vout` to `fb`, brought the ringing to 1.8 mV.
+- Row `trim_low` is missed (1.776 V at 3 sigma at tt, 1.773 V at ss_cold, against 1.782 V). A trimmed part drifts 5 to 10 mV down at both ends of the temperature range, and in some samples the amplifier's offset moves by up to 5 mV at `fb` between 5 mA and no load, which the untrimmed `ldo_dc` shows too. It stands in `signoff/pending`; no fix has been tried yet.
+- In a 0.5 V dip at 5 mA and ss_cold, `vout` emptied in under a microsecond, before the `vout`-powered stages of pgood could act, and pgood stayed at 0.58 to 0.72 V for 21 us. A collapse detector, a 0.5 pF store of `vout` driving an inverter from the input side, now pulls pgood down.
