@@ -10,9 +10,10 @@ XMtail tail pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 W=8 L=16 as=2.32 ad=2.32 
 XMin_fb side_fb fb tail tail sky130_fd_pr__pfet_g5v0d10v5 W=32 L=4 as=9.28 ad=9.28 ps=64.58 pd=64.58
 XMin_trip side_trip trip tail tail sky130_fd_pr__pfet_g5v0d10v5 W=32 L=4 as=9.28 ad=9.28 ps=64.58 pd=64.58
 
-* loads, cross-coupled for hysteresis
-* Equal diodes and cross devices leave the latch just bistable, which gives 1.3 to 2.4% of the
-* output as hysteresis over the corners and mismatch. Cross devices 1.15 times wider gave 4.6%.
+* loads, cross-coupled
+* Equal diodes and cross devices leave the latch only just bistable, so the rising and falling
+* thresholds nearly coincide on a slow ramp. The 1.3 to 2.4% that the pgood bench prints is mostly
+* the comparator's delay on its 2 mV/us ramp. Cross devices 1.15 times wider gave 4.6% there.
 XMload_fb side_fb side_fb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=20 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMcross_fb side_fb side_trip vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=20 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMload_trip side_trip side_trip vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=20 as=0.58 ad=0.58 ps=4.58 pd=4.58

@@ -255,3 +255,8 @@ test or run that covers it. A row whose covering run is not built yet says so an
      - ``pgood`` high on a failed rail
      - ``wakrel_pgood`` compares ``fb`` with a tap at 0.93 of ``vhalf`` on the amplifier's own string, so it works down to about 2 V of input. Its trip side's current is copied into the ``vout`` domain only while ``enabled`` and ``ready`` are high, against a bias-free default that holds ``pgood`` low, and a 28 to 38 us rising-edge delay covers the soft start. ``held`` and a collapse detector fed from a stored copy of ``vout`` pull ``pgood`` down from the input side when ``vout`` empties faster than its own stages can act (a dip at 5 mA).
      - Rows ``brownout_pgood_out``, ``brownout_pgood_wait`` and ``brownout_pgood_end`` (dips to 0.5 to 2.5 V, 1 and 50 us edges, 0 and 5 mA) and their ripple rows, ``startup_pgood_wait`` and ``startup_pgood_end`` (10 us to 10 ms ramps), ``pgood_fall``, ``pgood_rise``, ``pgood_hysteresis`` and ``pgood_fall_delay`` (10 samples), and ``load_step_pgood``, every corner.
+   * - F5 (open)
+     - Slow ramps show almost no hysteresis, and a cold no-load dip to 0.5 V leaves ``pgood`` up about 10 us.
+     - ``pgood`` high on a failed rail
+     - None yet.
+     - Not covered: the bench ramp and MIM load hide both (``signoff/pending``).

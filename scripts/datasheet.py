@@ -20,6 +20,10 @@ SOURCES = {
     "L": "the drawn core (layout)",
 }
 CORE_BENCHES = {"stab_line", "stab_start", "bgr_tc", "bgr_start", "bgr_loop"}
+MODE_BENCHES = {"enable", "standby", "trim", "pgood"}
+
+# conditions that a row's own text leaves out
+NOMINAL_ONLY = {"load_regulation"}
 
 
 def fail(message):
@@ -117,12 +121,19 @@ def limit_text(row):
 
 def conditions(row):
     text = row.get("about", "")
+    if row["name"] in NOMINAL_ONLY:
+        text += ", nominal devices"
     extra = []
     if row.get("samples"):
         extra.append(f"{row['samples']} mismatch samples" + (f", {row['statistic']}" if row.get("statistic") else ""))
     if row.get("corners") and len(row["corners"]) < 3:
         extra.append(", ".join(row["corners"]) + " only")
     return text + (f" ({'; '.join(extra)})" if extra else "")
+
+
+def mode_row(row):
+    """A row of en, standby, the trim or pgood."""
+    return row["figure"].split(".")[0] in MODE_BENCHES or "pgood" in row["name"]
 
 
 def source(row):
@@ -152,6 +163,12 @@ def main():
     commit = sys.argv[3]
     if not re.fullmatch(r"[0-9a-f]{7,40}", commit):
         fail("give the commit of the sign-off run as the third argument")
+    # a run from before en, pgood and the trim has none of their figures
+    on = values.get("en_on_threshold")
+    off = values.get("en_off_threshold")
+    modes = bool(on or off)
+    if modes and not (on and off):
+        fail("the run gives only one of en_on_threshold and en_off_threshold")
 
     lines = []
     out = lines.append
@@ -160,13 +177,20 @@ def main():
     out("")
     out("# Wakrel datasheet")
     out("")
-    out("Wakrel is a 1.8 V linear regulator for the analog rail of an optical receiver, on SKY130 with the 5 V "
-        "devices only. It takes a 3.15 to 3.6 V input that is shared with switching logic and rejects the 1 MHz "
-        "ripple on it. A PMOS pass device drives the output, and a current buffer at `comp` carries the current "
-        "of Cc into the pass gate, which keeps the output still at 1 MHz where the main loop has little gain left. "
-        "Every block takes its bias from a ripple stabilizer, a self-biased cascode current reference, so that no "
-        "bias current follows the input. `en` turns it on and off, `pgood` reports a regulated output, and a 5-bit "
-        "code trims the output once at test.")
+    opening = ("Wakrel is a 1.8 V linear regulator for the analog rail of an optical receiver, on SKY130 with the "
+               "5 V devices only. It takes a 3.15 to 3.6 V input that is shared with switching logic and rejects "
+               "the 1 MHz ripple on it. A PMOS pass device drives the output, and a current buffer at `comp` "
+               "carries the current of Cc into the pass gate, which keeps the output still at 1 MHz where the main "
+               "loop has little gain left. Every block takes its bias from a ripple stabilizer, a self-biased "
+               "cascode current reference, so that no bias current follows the input. `en` turns it on and off, "
+               "`pgood` reports a regulated output, and a 5-bit code trims the output once at test.")
+    if modes:
+        opening += " Every electrical figure below is untrimmed, at code 00000, with `en` high."
+    else:
+        opening += (f" The electrical figures below come from the sign-off run at commit {commit}, which was made "
+                    "before `en`, `pgood` and the trim were added, so the table has no rows for them. They are "
+                    "untrimmed figures, those of code 00000.")
+    out(opening)
     out("")
     out("## Pins")
     out("")
@@ -175,13 +199,12 @@ def main():
     out("| `vin` | supply | input, 3.15 to 3.6 V, may carry up to 200 mV pp of ripple at 1 MHz |")
     out("| `vout` | output | regulated 1.8 V rail, 0 to 5 mA, for a 500 pF load |")
     out("| `vss` | ground | common ground and substrate |")
-    on = values.get("en_on_threshold")
-    off = values.get("en_off_threshold")
-    if not on or not off:
-        fail("no en_on_threshold or en_off_threshold figure in the run")
-    out(f"| `en` | input, 1.8 V CMOS, static | high enables the regulator, low turns every block off; it switches on "
-        f"below {number(max(value for _, _, value in on))} V rising and off above "
-        f"{number(min(value for _, _, value in off))} V falling (enable bench, slow ramp) |")
+    if modes:
+        out(f"| `en` | input, 1.8 V CMOS, static | high enables the regulator, low turns every block off; it switches "
+            f"on below {number(max(value for _, _, value in on))} V rising and off above "
+            f"{number(min(value for _, _, value in off))} V falling (enable bench, slow ramp) |")
+    else:
+        out("| `en` | input, 1.8 V CMOS, static | high enables the regulator, low turns every block off |")
     out("| `pgood` | output, 1.8 V CMOS from `vout` | high while `vout` is above about 93% of its target, the start-up "
         "hold is released and the reference is ready; low while disabled and through start-up |")
     out("| `trim0` to `trim4` | inputs, 1.8 V CMOS, static | output trim code, bit 0 first; 00000 gives the untrimmed "
@@ -226,6 +249,8 @@ def main():
             pick = min if "min" in row else max
             records = [(corner, where, pick(pair)) for (corner, where), pair in bounds.items()]
         figures = summary(records)
+        if figures is None and not modes and mode_row(row):
+            continue
         if figures is None:
             fail(f"row {row['name']} has no figure in {run / 'spec' / 'values.csv'}")
         status = ""
@@ -235,6 +260,11 @@ def main():
             status = " (stretch)"
         out(f"| {row['name']}{status} | {conditions(row)} | {' | '.join(figures)} | {row.get('unit', '')} | "
             f"{limit_text(row)} | {source(row)} |")
+    out("")
+    out("Row `load_regulation` holds for nominal devices. With mismatch, the output of one part can move by "
+        "several millivolts between no load and 5 mA, as the untrimmed `ldo_dc` mismatch runs show (sample 13 "
+        "spanned 16 to 18 mV within one run), while rows `vout_low` and `vout_high` keep every part inside 1.71 "
+        "to 1.89 V.")
     out("")
 
     # figures that no row judges

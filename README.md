@@ -119,9 +119,10 @@ table. Their figures come from a development `make signoff` at commit 9fa38e1 (t
 its faults were not judged). The worst column is taken from that run's `spec/values.csv`, over tt,
 ss_cold and ff_hot and the samples and `at` sets of each row. In the same run the no-load input
 current was 117.1, 80.8 and 175.0 uA at tt, ss_cold and ff_hot (`iq_corners`), and every locked row
-was met at the default trim code. `doc/datasheet.md` is still the one written from the run at
-839786b, before the modes. `scripts/datasheet.py` now writes the pins `en`, `pgood` and `trim0` to
-`trim4` with the thresholds of `en`, and the modes' rows join its table when it is next run.
+was met at the default trim code. The electrical figures of `doc/datasheet.md` are still those of
+the run at 839786b, before the modes, and it says so. Its pin table lists `en`, `pgood` and `trim0`
+to `trim4`. The modes' rows, and the thresholds of `en` in the pin table, join it when
+`scripts/datasheet.py` is next run on a sign-off run that has them.
 
 | Row | Figure | Limit | Worst over tt, ss_cold, ff_hot | Status |
 |---|---|---|---|---|
@@ -145,11 +146,11 @@ was met at the default trim code. `doc/datasheet.md` is still the one written fr
 | trim_range_high | `trim.range_high_v` | at least 1.818 V | 1.848 V (ff_hot sample 4) | met |
 | pgood_fall | `pgood.fall_pct` | 90 to 95 % | 91.37 % (ss_cold sample 9) | met |
 | pgood_rise | `pgood.rise_pct` | at most 97 % | 95.03 % (ss_cold sample 10) | met |
-| pgood_hysteresis | `pgood.hysteresis_pct` | at least 1 % | 1.171 % (ff_hot sample 6) | met |
+| pgood_hysteresis | `pgood.hysteresis_pct` | at least 1 % | 1.171 % (ff_hot sample 6) | met on the bench's 2 mV/us ramp only; failing as a static hysteresis, which is far under 1 % on slow ramps |
 | pgood_fall_delay | `pgood.fall_us` | at most 5 us | 1.87 us (ss_cold sample 1) | met |
 | startup_pgood_wait | `startup.pgood_wait_us` | at least 0 us | 11.5 us (ff_hot iload=0 tramp=5e-05) | met |
 | startup_pgood_end | `startup.pgood_end` | at least 1  | 1  (tt iload=0 tramp=1e-05) | met |
-| brownout_pgood_out | `brownout.pgood_out_us` | at most 5 us | 0.5433 us (ss_cold edge=1e-06 iload=0 vdip=0.5) | met |
+| brownout_pgood_out | `brownout.pgood_out_us` | at most 5 us | 0.5433 us (ss_cold edge=1e-06 iload=0 vdip=0.5) | met with the bench's MIM load; failing at ss_cold, 0 mA, dip to 0.5 V, 1 us edges, with a 500 pF load that does not rise with the capacitance corner |
 | brownout_pgood_wait | `brownout.pgood_wait_us` | at least 0 us | 11.2 us (ff_hot edge=5e-05 iload=0 vdip=0.5) | met |
 | brownout_pgood_end | `brownout.pgood_end` | at least 1  | 1  (tt edge=1e-06 iload=0 vdip=0.5) | met |
 | brownout_ripple_pgood_out | `brownout.pgood_out_us` | at most 5 us | 0.7904 us (ss_cold dip_len=6e-05 edge=5e-05 iload=0.005 ripple_pp=0.2 vdip=2.6) | met |
@@ -451,18 +452,19 @@ reference climbs to VREF through the 30 kHz filter. In development runs of the s
 ss_cold this soft start took about 25 us of the 42 us settling time that sign-off measures there.
 
 The gate is driven by one linear stage. Cc (10 pF) carries the output's slope into `comp`, and the
-regulated cascode at `comp` passes it one for one to `gate`, which carries only the pass device,
-0.5 pF of Cgv and wiring, about 1.7 pF in all. A 0 to 5 mA step therefore needs about 1.1 pC of gate
+regulated cascode at `comp` passes it one for one to `gate`, which carries only the pass device, 0.5
+pF of Cgv and wiring, about 1.7 pF in all. A 0 to 5 mA step therefore needs about 1.1 pC of gate
 charge, which Cc delivers at about 0.1 V of output error and the 8 uA input pair adds to in
 proportion. The current buffer has to be fast at 5 mA, where the inner loop crosses near 25 MHz, and
 cheap with no load. A 1:150 copy of the pass device (in `wakrel_pass`, on the ports `sense` and
 `copy_top`) returns its current to the amplifier, which adds the same slow copy of it to both fold
-nodes, so the cascode that pulls `gate` down and the mirror that pulls it up each carry about 20 uA at
-5 mA and 1 to 4 uA at no load, and the offset does not move with the load. A PMOS of 12 pbias units
-feeds the copy and caps it. A small sink on `vout` with its gate on `comp` stands at 2 to 6.5 uA and
-keeps the pass device out of deep subthreshold at no load. Cff (0.45 pF from `vin` into `comp`)
-cancels the quadrature part of the gate's error at 1 MHz, which lifts the rejection from about 28
-to about 40 dB. With Cfb (below) it reaches 42 to 49 dB.
+nodes, so the cascode that pulls `gate` down and the mirror that pulls it up each carry about 20 uA
+at 5 mA and 1 to 4 uA at no load. At nominal devices the offset therefore does not move with the
+load, but mismatch between the two copies lets it move by a few millivolts at `fb`, as the open
+items state. A PMOS of 12 pbias units feeds the copy and caps it. A small sink on `vout` with its
+gate on `comp` stands at 2 to 6.5 uA and keeps the pass device out of deep subthreshold at no load.
+Cff (0.45 pF from `vin` into `comp`) cancels the quadrature part of the gate's error at 1 MHz, which
+lifts the rejection from about 28 to about 40 dB. With Cfb (below) it reaches 42 to 49 dB.
 
 The power-good output `pgood` (`wakrel_pgood`) is a 1.8 V logic level, high while the output is in
 regulation. It is the AND of three conditions: a comparator finds `fb` above a tap at 0.93 of
@@ -470,12 +472,17 @@ regulation. It is the AND of three conditions: a comparator finds `fb` above a t
 first unit of the lower VREF/2 string, which carries no switch current, so the threshold follows the
 amplifier's own reference. The comparator is a PMOS pair (W = 32 um, L = 4 um) on the 0.6 V taps,
 fed by a quarter of a pbias unit (0.29 to 0.74 uA over the corners), so its tail stays out of triode
-down to about 2 V of input, well under the hold's engage point. Its loads are cross-coupled for about
-2% of hysteresis. We copy the trip side's current into `silent`, a node that four long PMOS with their
-gates on `vss` pull up to `vout` (0.12 to 0.15 uA), through two switches on `enabled` and `ready`. So
-pgood rises only on current from a working comparator. A dead comparator or stabilizer, a held
-amplifier or a reference that is not ready leaves `silent` high and pgood low, also in a dip to 0.5 V
-where `vout` stays near 1.1 V.
+down to about 2 V of input, well under the hold's engage point. Its loads are cross-coupled, but
+they leave the latch only just bistable, so the rising and falling thresholds nearly coincide. The
+hysteresis that the pgood bench prints is the comparator's delay on its 2 mV/us ramp. We copy the
+trip side's current into `silent`, a node that four long PMOS with their gates on `vss` pull up to
+`vout` (0.12 to 0.15 uA), through two switches on `enabled` and `ready`. So pgood rises only on
+current from a working comparator. A dead comparator or stabilizer, a held amplifier or a reference
+that is not ready leaves `silent` high and pgood low, also in a dip to 0.5 V where `vout` stays near
+1.1 V. This holds except at -40 C on slow devices with no load. There the output sits near 1.0 V on
+the pass device's drain-to-well diode, where the four pull-ups barely conduct, so in a dip to 0.5 V
+pgood follows the output down until the collapse detector (below) acts near 0.8 V (runs of the
+brownout deck at ss_cold with an ideal 500 pF load in place of its MIM plates).
 
 The trip tap follows the soft start, so the comparator passes its threshold long before the output
 has settled. A rising-edge delay of 1.76 MOhm and 18 pF therefore follows, built from the soft start's

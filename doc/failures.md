@@ -218,3 +218,5 @@ pull-down on `fb`, and the capacitive droop sense with its dead band and its hol
 - Through the tap string and its five switches `fb` sits about 80 kOhm from the divider, and that lag raised the ringing after a 1 us release from 7.7 to 12.6 mV and the release peak to 1.891 V at tt. Wider switches did not help (13.6 mV at W = 4 um). Cfb, 1 pF from `vout` to `fb`, brought the ringing to 1.8 mV.
 - Row `trim_low` is missed (1.776 V at 3 sigma at tt, 1.773 V at ss_cold, against 1.782 V). A trimmed part drifts 5 to 10 mV down at both ends of the temperature range, and in some samples the amplifier's offset moves by up to 5 mV at `fb` between 5 mA and no load, which the untrimmed `ldo_dc` shows too. It stands in `signoff/pending`; no fix has been tried yet.
 - In a 0.5 V dip at 5 mA and ss_cold, `vout` emptied in under a microsecond, before the `vout`-powered stages of pgood could act, and pgood stayed at 0.58 to 0.72 V for 21 us. A collapse detector, a 0.5 pF store of `vout` driving an inverter from the input side, now pulls pgood down.
+- pgood's cross-coupled loads were taken to give 1.3 to 2.4% of hysteresis, from the pgood bench, which forces the output at 2 mV/us. On the same deck at 0.05 mV/us, and on 10 ms ramps, the two thresholds nearly coincide at tt, ss_cold and ff_hot, so that figure is mostly the delay of a comparator on a 0.3 to 0.7 uA tail, and the latch is only just bistable. No fix has been tried, and the static hysteresis stands in `signoff/pending` (`pgood_static_hysteresis`).
+- At ss_cold with no load, a dip to 0.5 V with 1 us edges leaves the output near 1.0 V on the pass device's drain-to-well diode, where the four long PMOS that pull `silent` up from `vout` barely conduct. `silent` rises only part way and falls back, the delay reset does not fire, and pgood stays at the output's level for about 10 us, until the collapse detector acts near 0.8 V. The brownout bench passes because its five MIM plates, at that corner's high capacitance, hold the output up longer. With an ideal 500 pF in their place the same deck misses `brownout_pgood_out` there and still passes at tt. No fix has been tried (`pgood_cold_dip` in `signoff/pending`).
