@@ -452,8 +452,8 @@ reference climbs to VREF through the 30 kHz filter. In development runs of the s
 ss_cold this soft start took about 25 us of the 42 us settling time that sign-off measures there.
 
 The gate is driven by one linear stage. Cc (10 pF) carries the output's slope into `comp`, and the
-regulated cascode at `comp` passes it one for one to `gate`, which carries only the pass device, 0.5
-pF of Cgv and wiring, about 1.7 pF in all. A 0 to 5 mA step therefore needs about 1.1 pC of gate
+regulated cascode at `comp` passes it one for one to `gate`, which carries only the pass device,
+0.5 pF of Cgv and wiring, about 1.7 pF in all. A 0 to 5 mA step therefore needs about 1.1 pC of gate
 charge, which Cc delivers at about 0.1 V of output error and the 8 uA input pair adds to in
 proportion. The current buffer has to be fast at 5 mA, where the inner loop crosses near 25 MHz, and
 cheap with no load. A 1:150 copy of the pass device (in `wakrel_pass`, on the ports `sense` and
@@ -474,7 +474,7 @@ amplifier's own reference. The comparator is a PMOS pair (W = 32 um, L = 4 um) o
 fed by a quarter of a pbias unit (0.29 to 0.74 uA over the corners), so its tail stays out of triode
 down to about 2 V of input, well under the hold's engage point. Its loads are cross-coupled, but
 they leave the latch only just bistable, so the rising and falling thresholds nearly coincide. The
-hysteresis that the pgood bench prints is the comparator's delay on its 2 mV/us ramp. We copy the
+hysteresis that the pgood bench prints is mostly the comparator's delay on its 2 mV/us ramp. We copy the
 trip side's current into `silent`, a node that four long PMOS with their gates on `vss` pull up to
 `vout` (0.12 to 0.15 uA), through two switches on `enabled` and `ready`. So pgood rises only on
 current from a working comparator. A dead comparator or stabilizer, a held amplifier or a reference
